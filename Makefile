@@ -1,0 +1,40 @@
+# zammuxbank build
+
+CELLS := ota cmfb tgate tgate_lvt driver bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+export TMPDIR := /tmp
+
+.PHONY: all netlists test check step signoff pending clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: netlists seq
+
+netlists: $(NETLISTS)
+
+# Netlist one schematic at a time, because xschem runs started together can lose their output.
+build/xschem/%.spice: cells/%.sch cells/xschemrc
+	@mkdir -p $(HOME)/.xschem build/xschem
+	cd build/xschem && xschem -n -s -q -x --rcfile ../../cells/xschemrc --tcl 'set undo_type memory' -o . -N $*.spice ../../cells/$*.sch
+	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+include mk/seq.mk
+
+test: all
+	python3 -m pytest -q tests
+
+step: all
+	signoff sim signoff/filterbank.toml step --corner tt
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# Print the open rows whatever the verdict, then give the verdict.
+check: test
+	@status=0; $(MAKE) -s signoff || status=1; echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

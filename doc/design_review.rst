@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, and again in a second pass
+over the plan and the specification. Each line below gives the failing case, its severity, the
+fix that the design carries (or the reason for none), and the test or run that covers it. The
+status column says whether that test or run exists now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A reset of one half-clock leaves about 1% of the previous output on the summing bus at
+       ss_cold, and channel 4 integrates Cp/Cint of it every frame (0.13 to 0.2% carryover).
+     - Blocks carryover
+     - rst spans h7 and h0 (244 ns) and sel spans h1 to h6. The inp-to-inn switch of this fix was
+       later removed (case R2), so the bus discharges through the OTA in unity feedback.
+     - carryover row at every corner (exists). Bus residue at ss_cold from the ota_core residue
+       bench (exists, outside CI, figure below).
+   * - 2
+     - The centre-frequency formula ignored K3 and put channel 4 at +1.0%.
+     - Blocks centre_frequency
+     - Unit counts from the exact response of the equations. The unit test also showed that
+       channel 1 peaked 0.153% low with 286 units on both Cint, so its low-pass Cint is 285 units.
+     - tests/test_biquad.py (exists, passes). centre_frequency row (model not built yet).
+   * - 3
+     - Channel 4's own offset, start-up and reltol error counted as carryover.
+     - False failure of carryover
+     - Carryover is the difference of channel 4 between runs with and without the channel 3
+       step, from the same start, with reltol 1e-5 in that deck only.
+     - tests/test_measure.py carryover tests (exist, pass). carryover row (exists).
+   * - 4
+     - The finite-gain term of the Q budget was taken as 84/A.
+     - Costs margin on q
+     - The charge analysis gives about 4.8/A on channel 1. K3 predistortion from the one-frame
+       integrator steps comes with the model. The OTA is designed for 76 dB.
+     - ota_gain row (exists). q row and predistortion (model not built yet).
+   * - 5
+     - Summing-bus noise is sampled twice a slot, which left 69.3 dB at ff_hot with 10 pF.
+     - Blocks dynamic_range
+     - Cint of 283 to 287 units (about 14 pF).
+     - dynamic_range row (model not built yet).
+   * - 6
+     - With one select switch per Cint, the other plate stays on a bus and the switch leakage
+       gives about 0.09% carryover at ff_hot.
+     - Blocks carryover
+     - Sixteen select switches, one on each plate, the summing side opening first. Only the
+       summing-side plate holds the charge that returns, so that switch is regular-Vt and
+       sits with almost no voltage across it.
+     - carryover row at ff_hot (exists). ota_core leakage bench at ff_hot (exists, outside CI).
+   * - 7
+     - CI time was underestimated at 2,000 to 4,500 time points a frame.
+     - Costs the CI aim
+     - RTL through d_cosim in the whole-circuit decks, the kit-cell sequencer only in idd,
+       tight tolerance only in the carryover deck.
+     - CPU minutes of each bench, recorded in the README from the CI run.
+   * - 8
+     - Pulling the outputs low in power-down moved the CMFB sense charge, and with one refresh a
+       slot the common mode took about 27 us.
+     - Blocks wake
+     - The CMFB control node is held in power-down, cmfb_a and cmfb_b alternate every clock
+       through the 48-clock clear, and the refresh capacitors are at least a third of the sense
+       capacitors.
+     - wake row at every corner, from full-scale outputs and from a long power-down (exists).
+   * - 9
+     - Stability was judged on the lighter load.
+     - Costs margin on ota_stability and cmfb_stability
+     - ota_ac prints both margins with channel 4's load and with the clear-state load.
+     - ota_stability and cmfb_stability rows on both loads (exist).
+   * - 10
+     - With mismatch, the differential wake settles at the OTA offsets (sigma about 1.5 mV).
+     - Costs wake_dm_mismatch (stretch)
+     - None in this design: the differential part is met on nominal devices and the stretch row
+       stays printed. Offset storage during rst is a later mode.
+     - wake_dm_mismatch with 8 seeds (exists).
+   * - R1
+     - The carryover bench stopped at 16 frames, while channel 4's difference peaks near frame 32
+       (17.7 times the per-frame share, against 2.4 times at frame 16).
+     - Blocks carryover
+     - Both carryover runs go on for 37 frames after the step.
+     - carryover row (exists).
+   * - R2
+     - The inp-to-inn reset switch cuts the reset loop's feedback to a third, so the reset time
+       constant at ss_cold grows to 78 ns or more and the bus keeps about 1.5% of the output.
+     - Blocks carryover
+     - The inp-to-inn switch is removed. The two output-to-input switches reset each OTA in
+       unity feedback.
+     - ota_core residue bench at ss_cold (exists, outside CI) and the carryover row.
+   * - R3
+     - cmfb_a and cmfb_b were missing from the frame table, so the CMFB control node could float
+       while frames run.
+     - Blocks wake and long listening
+     - The frame table gives cmfb_b in h7 (inside the reset) and cmfb_a in h1 and h2, one refresh
+       a slot and clear of the valid window. seq_sim checks both in every half-clock.
+     - logic_bench row (exists).
+   * - R4
+     - valid fell on the same edge that starts the reset, so a sampler that holds on valid's
+       falling edge had no hold time.
+     - Costs the user's sample
+     - valid is high in h4 and h5 and falls at the start of h6, which is the sampling instant,
+       a half-clock before the reset.
+     - logic_bench row (exists). The frame measurements sample at valid's falling edge.

@@ -1,0 +1,44 @@
+# Sequencer
+
+SEQ_BUILD      := build/seq
+SEQ_CELL_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ_LIBERTY    := $(SEQ_CELL_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_CELL_SPICE := $(SEQ_CELL_DIR)/spice/sky130_fd_sc_hd.spice
+SEQ_CELL_MODELS := $(SEQ_CELL_DIR)/verilog/primitives.v $(SEQ_CELL_DIR)/verilog/sky130_fd_sc_hd.v
+
+.PHONY: seq seq_sim seq_gate_sim
+
+seq: $(SEQ_BUILD)/seq.vvp $(SEQ_BUILD)/seq_synth.v $(SEQ_BUILD)/seq_cells.spice
+
+# Run the bench on the RTL
+seq_sim: $(SEQ_BUILD)/seq_tb.vvp
+	vvp -n $<
+
+$(SEQ_BUILD)/seq_tb.vvp: rtl/seq.sv tb/seq_tb.sv
+	@mkdir -p $(SEQ_BUILD)
+	iverilog -g2012 -Wall -o $@ rtl/seq.sv tb/seq_tb.sv
+
+# Run the bench on the synthesised netlist
+# The kit's cell models take 1 ns per cell here, so outputs may settle 5 ns after an edge.
+seq_gate_sim: $(SEQ_BUILD)/seq_gate_tb.vvp
+	vvp -n $<
+
+$(SEQ_BUILD)/seq_gate_tb.vvp: $(SEQ_BUILD)/seq_synth.v tb/seq_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -Pseq_tb.SETTLE=5 -o $@ \
+		$(SEQ_CELL_MODELS) $(SEQ_BUILD)/seq_synth.v tb/seq_tb.sv
+
+# Build the d_cosim model
+$(SEQ_BUILD)/seq.vvp: rtl/seq_cosim.sv rtl/seq.sv
+	@mkdir -p $(SEQ_BUILD)
+	iverilog -g2012 -Wall -o $@ rtl/seq_cosim.sv rtl/seq.sv
+
+# Synthesise to sky130_fd_sc_hd
+$(SEQ_BUILD)/seq_synth.v: rtl/seq.sv synth/seq.tcl
+	@mkdir -p $(SEQ_BUILD)
+	TMPDIR=/tmp SEQ_LIBERTY=$(SEQ_LIBERTY) yosys -q -l $(SEQ_BUILD)/seq_synth.log -c synth/seq.tcl
+	@grep -E 'cells$$|Chip area' $(SEQ_BUILD)/seq_stat.txt
+
+# Turn the netlist into kit-cell SPICE
+$(SEQ_BUILD)/seq_cells.spice: $(SEQ_BUILD)/seq_synth.v tools/verilog_to_spice.py
+	python3 tools/verilog_to_spice.py --cells $(SEQ_CELL_SPICE) --top seq \
+		--subckt seq_cells -o $@ $<

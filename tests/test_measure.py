@@ -1,0 +1,147 @@
+"""Frame measurements on signals with known answers"""
+
+import numpy as np
+import pytest
+
+from zammux.biquad import CHANNELS, step
+from zammux.measure import carryover, main, settle_time, step_error
+from zammux.waves import MeasureError, falling_edges, read_table, strobe
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+# Step error
+
+def ideal_run(channel, frames=40, start=3, height=1.0):
+    inputs = np.zeros(frames)
+    inputs[start:] = height
+    outputs = np.zeros(frames)
+    bp, _ = step(channel, inputs[start:])
+    outputs[start:] = bp
+    return outputs, inputs
+
+
+def test_step_error_is_zero_on_the_equations_with_an_offset():
+    channel = CHANNELS[3]
+    outputs, inputs = ideal_run(channel)
+    assert step_error(channel, outputs + 1e-3, inputs) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_error_sees_a_gain_error_and_a_swapped_sign():
+    channel = CHANNELS[3]
+    outputs, inputs = ideal_run(channel)
+    assert step_error(channel, 1.05 * outputs, inputs) == pytest.approx(5, rel=1e-6)
+    assert step_error(channel, 2 * outputs, inputs) == pytest.approx(100, rel=1e-6)
+    assert step_error(channel, -outputs, inputs) == pytest.approx(200, rel=1e-6)
+
+
+def test_step_error_sees_a_frame_of_delay():
+    channel = CHANNELS[3]
+    outputs, inputs = ideal_run(channel)
+    late = np.concatenate([[0.0], outputs[:-1]])
+    assert step_error(channel, late, inputs) > 10
+
+
+def test_step_error_needs_32_frames_after_the_step():
+    channel = CHANNELS[0]
+    outputs, inputs = ideal_run(channel, frames=30)
+    with pytest.raises(MeasureError, match="frames after the step"):
+        step_error(channel, outputs, inputs)
+
+
+def test_step_error_refuses_a_flat_input():
+    with pytest.raises(MeasureError, match="never steps"):
+        step_error(CHANNELS[0], np.zeros(40), np.zeros(40))
+
+
+# Carryover
+
+def carryover_runs():
+    frames = np.arange(40)
+    source = np.where(frames >= 2, 0.8 * np.sin(0.1 * frames), 0.0)
+    quiet_victim = np.full(40, 1e-3)
+    stepped_victim = quiet_victim + 1e-4 * np.roll(source, 1)
+    return stepped_victim, quiet_victim, source, np.zeros(40)
+
+
+def test_carryover_returns_the_planted_share():
+    victim_a, victim_b, source_a, source_b = carryover_runs()
+    assert carryover(victim_a, victim_b, source_a, source_b) == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_carryover_is_the_same_in_either_order():
+    victim_a, victim_b, source_a, source_b = carryover_runs()
+    assert carryover(victim_b, victim_a, source_b, source_a) == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_carryover_fails_without_the_quiet_run():
+    victim_a, _, source_a, _ = carryover_runs()
+    with pytest.raises(MeasureError):
+        carryover(victim_a, [], source_a, [])
+
+
+def test_carryover_fails_when_the_source_never_moves():
+    victim_a, victim_b, source_a, _ = carryover_runs()
+    with pytest.raises(MeasureError, match="same in both runs"):
+        carryover(victim_a, victim_b, source_a, source_a)
+
+
+# Settling
+
+def test_settle_time_takes_the_sample_after_the_last_excursion():
+    times = np.arange(6.0)
+    assert settle_time(times, [False, True, False, True, True, True]) == 3.0
+    assert settle_time(times, [True, True, True, False, True, True]) == 4.0
+    assert settle_time(times, [True] * 6) == 0.0
+
+
+def test_settle_time_is_none_when_the_last_sample_is_outside():
+    assert settle_time(np.arange(3.0), [True, True, False]) is None
+
+
+# Tables and strobes
+
+def test_falling_edges_are_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([1.8, 1.8, 0.0, 1.8, 0.0])
+    assert falling_edges(time, signal, 0.9) == pytest.approx([1.5, 3.5])
+
+
+def test_strobe_reads_channels_from_the_slot_bits(tmp_path):
+    time = np.linspace(0, 8, 801)
+    valid = np.where((time % 2) < 1, 1.8, 0.0)
+    slot = np.floor(time / 2) % 4
+    slot0 = np.where(slot % 2 == 1, 1.8, 0.0)
+    slot1 = np.where(slot >= 2, 1.8, 0.0)
+    path = write_table(tmp_path / "w.txt", ["time", "valid", "slot0", "slot1", "out"], [time, valid, slot0, slot1, time])
+    edges, channels, values = strobe(read_table(path), ["out"], 0.9)
+    assert list(channels) == [1, 2, 3, 4]
+    assert values["out"] == pytest.approx(edges)
+
+
+def test_read_table_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        read_table(tmp_path / "absent.txt")
+
+
+def test_read_table_fails_on_garbled_numbers(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        read_table(path)
+
+
+def test_read_table_fails_on_a_short_row(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("time a b\n0 1 2\n1 2\n2 3 4\n")
+    with pytest.raises(MeasureError, match="columns"):
+        read_table(path)
+
+
+def test_command_fails_clearly_without_its_files(tmp_path, capsys):
+    assert main(["carryover", str(tmp_path)]) == 1
+    assert "no such waveform file" in capsys.readouterr().err

@@ -1,0 +1,1 @@
+"""zammuxbank measurements and reference equations."""

@@ -1,0 +1,138 @@
+"""Frame measurements of the whole-circuit benches"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .biquad import CHANNELS, step
+from .waves import MeasureError, column, falling_edges, read_table, strobe
+
+HALF_CLOCK = 0.5 / 4.096e6
+FRAMES = 32
+
+
+def differential(values, plus, minus):
+    return values[plus] - values[minus]
+
+
+def by_channel(channels, samples, channel):
+    return samples[channels == channel]
+
+
+def step_error(channel, outputs, inputs, frames=FRAMES):
+    """Largest distance from the ideal equations over the frames after the step, as a share of the ideal peak."""
+    outputs, inputs = np.asarray(outputs, float), np.asarray(inputs, float)
+    if len(outputs) != len(inputs):
+        raise MeasureError(f"channel {channel.number}: {len(outputs)} output samples against {len(inputs)} input samples")
+    height = np.max(np.abs(inputs))
+    if height == 0:
+        raise MeasureError(f"channel {channel.number}: the input never steps")
+    start = int(np.flatnonzero(np.abs(inputs) > height / 2)[0])
+    if len(outputs) < start + frames + 1:
+        raise MeasureError(f"channel {channel.number}: {len(outputs) - start - 1} frames after the step, {frames} needed")
+    window = slice(start, start + frames + 1)
+    ideal, _ = step(channel, inputs[window])
+    measured = outputs[window] - outputs[start]
+    return 100 * np.max(np.abs(measured - ideal)) / np.max(np.abs(ideal))
+
+
+def carryover(victim_a, victim_b, source_a, source_b):
+    """Largest change of the victim between two runs over the largest change of the source."""
+    arrays = [np.asarray(values, float) for values in (victim_a, victim_b, source_a, source_b)]
+    if len({len(values) for values in arrays}) != 1 or len(arrays[0]) == 0:
+        raise MeasureError(f"the runs hold different or no frame counts: {[len(values) for values in arrays]}")
+    source = np.max(np.abs(arrays[2] - arrays[3]))
+    if source == 0:
+        raise MeasureError("the source channel is the same in both runs")
+    return np.max(np.abs(arrays[0] - arrays[1])) / source
+
+
+def settle_time(times, inside):
+    """Time of the first sample after which every sample is inside, or None."""
+    inside = np.asarray(inside, bool)
+    if len(inside) == 0:
+        raise MeasureError("no output samples")
+    if not inside[-1]:
+        return None
+    outside = np.flatnonzero(~inside)
+    return times[0 if len(outside) == 0 else outside[-1] + 1]
+
+
+# Benches
+
+def _level(table):
+    return 0.5 * np.max(column(table, "valid"))
+
+
+def run_step(folder):
+    table = read_table(Path(folder) / "step.txt")
+    names = ["outp", "outn", *(f"in{number}{side}" for number in range(1, 5) for side in "pn")]
+    level = _level(table)
+    edges, channels, values = strobe(table, names[:2], level)
+    time = column(table, "time")
+    later = {name: np.interp(edges + HALF_CLOCK, time, column(table, name)) for name in names[2:]}
+    output = differential(values, "outp", "outn")
+    for channel in CHANNELS:
+        mine = channels == channel.number
+        entry = differential(later, f"in{channel.number}p", f"in{channel.number}n")[mine]
+        error = step_error(channel, output[mine], entry)
+        print(f"channel {channel.number}: {mine.sum()} frames, error {error:.3f} % of peak")
+        print(f"error_pct = {error:.6g}")
+
+
+def run_carryover(folder):
+    runs = []
+    for name in ("carry_step.txt", "carry_quiet.txt"):
+        table = read_table(Path(folder) / name)
+        edges, channels, values = strobe(table, ["outp", "outn"], _level(table))
+        runs.append((edges, channels, differential(values, "outp", "outn")))
+    (edges_a, channels_a, output_a), (edges_b, channels_b, output_b) = runs
+    if len(edges_a) != len(edges_b) or np.max(np.abs(edges_a - edges_b)) > 1e-9 or np.any(channels_a != channels_b):
+        raise MeasureError("the two carryover runs are not sampled at the same instants")
+    ratio = carryover(output_a[channels_a == 4], output_b[channels_b == 4], output_a[channels_a == 3], output_b[channels_b == 3])
+    print(f"channel 4 over channel 3 across {np.sum(channels_a == 4)} frames: {ratio:.3e}")
+    print(f"carryover_pct = {100 * ratio:.6g}")
+
+
+def run_wake(folder, files=("wake_full.txt", "wake_long.txt")):
+    for name in files:
+        table = read_table(Path(folder) / name)
+        time, level = column(table, "time"), _level(table)
+        released = falling_edges(time, column(table, "pd"), level)
+        if len(released) != 1:
+            raise MeasureError(f"{name}: pd falls {len(released)} times, once expected")
+        edges, _, values = strobe(table, ["a1p", "a1n", "a2p", "a2n", "vcm"], level)
+        keep = edges > released[0]
+        values = {key: array[keep] for key, array in values.items()}
+        if not keep.any():
+            raise MeasureError(f"{name}: no valid sample after pd falls")
+        dm = np.maximum(np.abs(values["a1p"] - values["a1n"]), np.abs(values["a2p"] - values["a2n"]))
+        cm = np.maximum(np.abs(0.5 * (values["a1p"] + values["a1n"]) - values["vcm"]), np.abs(0.5 * (values["a2p"] + values["a2n"]) - values["vcm"]))
+        marks = {"dm_us": dm <= 1e-3, "cm_us": cm <= 10e-3}
+        marks["wake_us"] = marks["dm_us"] & marks["cm_us"]
+        print(f"{name}: {keep.sum()} samples after pd, last dm {dm[-1] * 1e3:.3f} mV, last cm {cm[-1] * 1e3:.3f} mV")
+        for figure, inside in marks.items():
+            settled = settle_time(edges[keep], inside)
+            if settled is None:
+                print(f"{figure}: not settled by the end of the run, so the run's length stands as a lower bound")
+                settled = time[-1]
+            print(f"{figure} = {(settled - released[0]) * 1e6:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zammux.measure")
+    parser.add_argument("bench", choices=["step", "carryover", "wake"])
+    parser.add_argument("folder", nargs="?", default=".")
+    arguments = parser.parse_args(argv)
+    try:
+        {"step": run_step, "carryover": run_carryover, "wake": run_wake}[arguments.bench](arguments.folder)
+    except MeasureError as error:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
