@@ -13,10 +13,26 @@ all: netlists seq
 netlists: $(NETLISTS)
 
 # Netlist one schematic at a time, because xschem runs started together can lose their output.
-build/xschem/%.spice: cells/%.sch cells/xschemrc
+build/xschem/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sym)
 	@mkdir -p $(HOME)/.xschem build/xschem
 	cd build/xschem && xschem -n -s -q -x --rcfile ../../cells/xschemrc --tcl 'set undo_type memory' -o . -N $*.spice ../../cells/$*.sch
 	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -i 'IS MISSING' $@ || { echo "$@: a symbol is missing"; rm -f $@; exit 1; }
+
+# Regenerate the leaf schematics; the .sch files stay committed, so the build never runs this.
+.PHONY: schematics
+schematics:
+	python3 tools/schematics/ota.py
+	python3 tools/schematics/cmfb.py
+	python3 tools/schematics/bias.py
+	python3 tools/schematics/driver.py
+
+# Redraw the datasheet curves from a step run at tt (needs matplotlib)
+STEP_TABLE ?= build/signoff/filterbank.sim.step/spec/step/tt/step.txt
+.PHONY: plots
+plots:
+	python3 -m zammux.plots response doc/response.png
+	python3 -m zammux.plots step doc/step_tt.png --table $(STEP_TABLE) --title "Step response at tt, schematic (signoff sim step --corner tt)"
 
 include mk/seq.mk
 

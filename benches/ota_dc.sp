@@ -43,12 +43,16 @@ xcma cma_e cma_e_b cma_l cma_l_b pair td=1u tw=244n per=488n
 xcmb cmb_e cmb_e_b cmb_l cmb_l_b pair td=1.244u tw=244n per=488n
 
 .control
-save vdd#branch outp outn vc vref vcm xota.d1p xota.d1n xota.tail xota.vb3 xota.cs
+echo "ota_dc: 1 us of power-down, then the wake with the CMFB refreshed every clock"
+save vdd#branch outp outn vc vref vcm ibias xota.d1p xota.d1n xota.tail xota.vb3 xota.cs
 tran 1n 12u
 meas tran idd avg vdd#branch from=11u to=12u
 meas tran ipd avg vdd#branch from=0.5u to=0.9u
 let voc = (v(outp)+v(outn))/2 - v(vcm)
 meas tran cm_err find voc at=12u
+let cm_abs = abs(voc)
+meas tran t_cm when cm_abs=10m cross=last
+meas tran ibias_v find v(ibias) at=12u
 let vd = v(outp)-v(outn)
 meas tran vdiff find vd at=12u
 meas tran vc_v find v(vc) at=12u
@@ -62,7 +66,7 @@ let idd_ua = -idd*1e6
 let ipd_ua = -ipd*1e6
 let cm_err_mv = cm_err*1e3
 let vdiff_mv = vdiff*1e3
-print idd_ua ipd_ua cm_err_mv vdiff_mv
-
+let cm_wake_us = (t_cm-1u)*1e6
+print idd_ua ipd_ua cm_err_mv vdiff_mv cm_wake_us
 .endc
 .end

@@ -74,7 +74,7 @@ vmb c1sp c1sp_cap 0
 .ic v(c2sn)={0.3*vdd} v(c2op)={0.3*vdd} v(c2sp)={0.3*vdd} v(c2on)={0.3*vdd}
 .ic v(c4sn)={0.3*vdd} v(c4op)={0.3*vdd} v(c4sp)={0.3*vdd} v(c4on)={0.3*vdd}
 
-* start the CMFB control near its working point, one PMOS gate drop below vdd
+* start the CMFB control near its working point, a PMOS gate drop below vdd, and the buses at vcm
 .ic v(xcore.vc)={vdd-1.15} v(op)={0.3*vdd} v(on)={0.3*vdd} v(sp)={0.3*vdd} v(sn)={0.3*vdd}
 
 * macro output load

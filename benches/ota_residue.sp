@@ -48,7 +48,7 @@ cbp c4op 0 283f
 cbn c4on 0 283f
 .ic v(c4sn)={0.3*vdd} v(c4op)={0.3*vdd+0.25} v(c4sp)={0.3*vdd} v(c4on)={0.3*vdd-0.25}
 
-* start the CMFB control near its working point, one PMOS gate drop below vdd
+* start the CMFB control near its working point, a PMOS gate drop below vdd, and the buses at vcm
 .ic v(xcore.vc)={vdd-1.15} v(op)={0.3*vdd} v(on)={0.3*vdd} v(sp)={0.3*vdd} v(sn)={0.3*vdd}
 
 * channel 4 phase-1 inputs: K2 55, K3 10.9 and K4 10.9 units per side onto the summing buses

@@ -9,7 +9,9 @@ Filter bank step response
 .param tpd=1u tstart={53*tclk} tstep={tstart+tframe+2.5*thalf}
 .param tstop={tstart+33*tframe+31.5*thalf}
 .param vstep1=1 vstep2=1 vstep3=1 vstep4=1
+.param tlong=1 twake=2
 .include bank_fixture.spice
+.include bank_dut.spice
 
 .save v(valid) v(slot0) v(slot1) v(outp) v(outn) v(in1p) v(in1n) v(in2p) v(in2n) v(in3p) v(in3n) v(in4p) v(in4n)
 .tran 50n {tstop}

@@ -3,47 +3,39 @@ Wake from power-down
 .include ../spice/macro.spice
 .options klu
 
-* The first run starts in power-down from full-scale outputs on every integrator and wakes after
-* 2 us. The second starts from the power-down operating point and wakes after 50 us. The clock
-* stops in power-down and starts a little over two clocks before pd falls.
-.param tclk={1/4.096meg} thalf={tclk/2}
-.param tpd=2u tclkon={tpd-2.25*tclk} tstep=1
+* The run starts in power-down with full-scale outputs on both buses and every integrating
+* capacitor, and wakes after 2 us. It then powers down again for 50 us, long enough for the held
+* CMFB control nodes to leak, and wakes once more.
+.param tclk={1/4.096meg} thalf={tclk/2} tclkon=0 tstep=1
+.param tpd=2u tlong=24u twake=74u
 .param vstep1=0 vstep2=0 vstep3=0 vstep4=0
-.param full=1 swing=0.25 level={0.3*vdd}
+.param swing=0.25 level={0.3*vdd}
 .include bank_fixture.spice
+.include bank_dut.spice
 
-* full-scale start on both buses and every integrating capacitor
-.ic v(outp)={full*(level+swing)} v(outn)={full*(level-swing)}
-+ v(xdut.o2p)={full*(level+swing)} v(xdut.o2n)={full*(level-swing)}
-+ v(xdut.c11sn)={full*level} v(xdut.c11op)={full*(level+swing)} v(xdut.c11sp)={full*level} v(xdut.c11on)={full*(level-swing)}
-+ v(xdut.c12sn)={full*level} v(xdut.c12op)={full*(level+swing)} v(xdut.c12sp)={full*level} v(xdut.c12on)={full*(level-swing)}
-+ v(xdut.c13sn)={full*level} v(xdut.c13op)={full*(level+swing)} v(xdut.c13sp)={full*level} v(xdut.c13on)={full*(level-swing)}
-+ v(xdut.c14sn)={full*level} v(xdut.c14op)={full*(level+swing)} v(xdut.c14sp)={full*level} v(xdut.c14on)={full*(level-swing)}
-+ v(xdut.c21sn)={full*level} v(xdut.c21op)={full*(level+swing)} v(xdut.c21sp)={full*level} v(xdut.c21on)={full*(level-swing)}
-+ v(xdut.c22sn)={full*level} v(xdut.c22op)={full*(level+swing)} v(xdut.c22sp)={full*level} v(xdut.c22on)={full*(level-swing)}
-+ v(xdut.c23sn)={full*level} v(xdut.c23op)={full*(level+swing)} v(xdut.c23sp)={full*level} v(xdut.c23on)={full*(level-swing)}
-+ v(xdut.c24sn)={full*level} v(xdut.c24op)={full*(level+swing)} v(xdut.c24sp)={full*level} v(xdut.c24on)={full*(level-swing)}
+* full-scale start
+.ic v(outp)={level+swing} v(outn)={level-swing}
++ v(xdut.xcore.o2p)={level+swing} v(xdut.xcore.o2n)={level-swing}
++ v(xdut.xcore.c11sn)={level} v(xdut.xcore.c11op)={level+swing} v(xdut.xcore.c11sp)={level} v(xdut.xcore.c11on)={level-swing}
++ v(xdut.xcore.c12sn)={level} v(xdut.xcore.c12op)={level+swing} v(xdut.xcore.c12sp)={level} v(xdut.xcore.c12on)={level-swing}
++ v(xdut.xcore.c13sn)={level} v(xdut.xcore.c13op)={level+swing} v(xdut.xcore.c13sp)={level} v(xdut.xcore.c13on)={level-swing}
++ v(xdut.xcore.c14sn)={level} v(xdut.xcore.c14op)={level+swing} v(xdut.xcore.c14sp)={level} v(xdut.xcore.c14on)={level-swing}
++ v(xdut.xcore.c21sn)={level} v(xdut.xcore.c21op)={level+swing} v(xdut.xcore.c21sp)={level} v(xdut.xcore.c21on)={level-swing}
++ v(xdut.xcore.c22sn)={level} v(xdut.xcore.c22op)={level+swing} v(xdut.xcore.c22sp)={level} v(xdut.xcore.c22on)={level-swing}
++ v(xdut.xcore.c23sn)={level} v(xdut.xcore.c23op)={level+swing} v(xdut.xcore.c23sp)={level} v(xdut.xcore.c23on)={level-swing}
++ v(xdut.xcore.c24sn)={level} v(xdut.xcore.c24op)={level+swing} v(xdut.xcore.c24sp)={level} v(xdut.xcore.c24on)={level-swing}
 
-.save v(pd) v(valid) v(slot0) v(slot1) v(outp) v(outn) v(xdut.o2p) v(xdut.o2n) v(xdut.vcm)
+.save v(pd) v(valid) v(slot0) v(slot1) v(outp) v(outn) v(xdut.xcore.o2p) v(xdut.xcore.o2n) v(xdut.xcore.vcm)
+.tran 50n 96u
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 24u
+run
 let a1p = v(outp)
 let a1n = v(outn)
-let a2p = v(xdut.o2p)
-let a2n = v(xdut.o2n)
-let vcm = v(xdut.vcm)
-wrdata wake_full.txt pd valid slot0 slot1 a1p a1n a2p a2n vcm
-alterparam full=0
-alterparam tpd=50u
-reset
-tran 50n 72u
-let a1p = v(outp)
-let a1n = v(outn)
-let a2p = v(xdut.o2p)
-let a2n = v(xdut.o2n)
-let vcm = v(xdut.vcm)
-wrdata wake_long.txt pd valid slot0 slot1 a1p a1n a2p a2n vcm
+let a2p = v(xdut.xcore.o2p)
+let a2n = v(xdut.xcore.o2n)
+let vcm = v(xdut.xcore.vcm)
+wrdata wake.txt pd valid slot0 slot1 a1p a1n a2p a2n vcm
 .endc
 .end

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Bias: beta multiplier, vcm divider, power-down} 0 -260 0 0 0.4 0.4 {}
-T {The start-up latch holds no current once z is low; pd sets it again} 0 -220 0 0 0.25 0.25 {}
+T {Written by tools/schematics/bias.py; change it there, not here} 0 -220 0 0 0.25 0.25 {}
+T {The start-up latch holds no current once z is low; pd sets it again} 0 -195 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -160 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -130 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 -100 0 0 {name=p3 lab=en}
@@ -247,7 +248,8 @@ W=1
 L=108
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 2180 770 0 1 {name=l49 lab=ns}
 C {devices/lab_pin.sym} 2180 830 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 2160 800 0 0 {name=l51 lab=vss}
@@ -546,7 +548,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 620 2270 0 1 {name=l114 lab=vt}
 C {devices/lab_pin.sym} 620 2330 0 1 {name=l115 lab=v1}
 C {devices/lab_pin.sym} 600 2300 0 0 {name=l116 lab=vss}
@@ -556,7 +559,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 1140 2270 0 1 {name=l117 lab=v1}
 C {devices/lab_pin.sym} 1140 2330 0 1 {name=l118 lab=v2}
 C {devices/lab_pin.sym} 1120 2300 0 0 {name=l119 lab=vss}
@@ -566,7 +570,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 1660 2270 0 1 {name=l120 lab=v2}
 C {devices/lab_pin.sym} 1660 2330 0 1 {name=l121 lab=v3}
 C {devices/lab_pin.sym} 1640 2300 0 0 {name=l122 lab=vss}
@@ -576,7 +581,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 2180 2270 0 1 {name=l123 lab=v3}
 C {devices/lab_pin.sym} 2180 2330 0 1 {name=l124 lab=v4}
 C {devices/lab_pin.sym} 2160 2300 0 0 {name=l125 lab=vss}
@@ -586,7 +592,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 2700 2270 0 1 {name=l126 lab=v4}
 C {devices/lab_pin.sym} 2700 2330 0 1 {name=l127 lab=v5}
 C {devices/lab_pin.sym} 2680 2300 0 0 {name=l128 lab=vss}
@@ -596,7 +603,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 100 2570 0 1 {name=l129 lab=v5}
 C {devices/lab_pin.sym} 100 2630 0 1 {name=l130 lab=v6}
 C {devices/lab_pin.sym} 80 2600 0 0 {name=l131 lab=vss}
@@ -606,7 +614,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 620 2570 0 1 {name=l132 lab=v6}
 C {devices/lab_pin.sym} 620 2630 0 1 {name=l133 lab=vcm}
 C {devices/lab_pin.sym} 600 2600 0 0 {name=l134 lab=vss}
@@ -616,7 +625,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 1140 2570 0 1 {name=l135 lab=vcm}
 C {devices/lab_pin.sym} 1140 2630 0 1 {name=l136 lab=v8}
 C {devices/lab_pin.sym} 1120 2600 0 0 {name=l137 lab=vss}
@@ -626,7 +636,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 1660 2570 0 1 {name=l138 lab=v8}
 C {devices/lab_pin.sym} 1660 2630 0 1 {name=l139 lab=v9}
 C {devices/lab_pin.sym} 1640 2600 0 0 {name=l140 lab=vss}
@@ -636,7 +647,8 @@ W=1
 L=45
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=1
+}
 C {devices/lab_pin.sym} 2180 2570 0 1 {name=l141 lab=v9}
 C {devices/lab_pin.sym} 2180 2630 0 1 {name=l142 lab=vss}
 C {devices/lab_pin.sym} 2160 2600 0 0 {name=l143 lab=vss}

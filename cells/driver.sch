@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Switch driver} 0 -260 0 0 0.4 0.4 {}
-T {Early pair off at the input fall; both pairs on after the 3 ns tap} 0 -220 0 0 0.25 0.25 {}
+T {Written by tools/schematics/driver.py; change it there, not here} 0 -220 0 0 0.25 0.25 {}
+T {Early pair off at the input fall; both pairs on after the 3 ns tap} 0 -195 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -160 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -200 -130 0 0 {name=p2 lab=e}
 C {devices/opin.sym} -200 -100 0 0 {name=p3 lab=e_b}
@@ -135,7 +136,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 500 0 0 {name=CW2 model=cap_mim_m3_1 W=4.
 C {devices/lab_pin.sym} 2700 470 0 1 {name=l27 lab=w2}
 C {devices/lab_pin.sym} 2700 530 0 1 {name=l28 lab=vss}
 T {CW2: one 49 fF unit per stage} 2660 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3220 500 0 0 {name=MW3n
+C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MW3n
 W=0.42
 L=0.25
 nf=1
@@ -149,12 +150,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3240 470 0 1 {name=l29 lab=w3}
-C {devices/lab_pin.sym} 3200 500 0 0 {name=l30 lab=w2}
-C {devices/lab_pin.sym} 3240 530 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 3240 500 0 1 {name=l32 lab=vss}
-T {MW3n: W 0.42 with its MIM: both pairs rise 2.91 ns after in at tt} 3180 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3740 500 0 0 {name=MW3p
+C {devices/lab_pin.sym} 120 770 0 1 {name=l29 lab=w3}
+C {devices/lab_pin.sym} 80 800 0 0 {name=l30 lab=w2}
+C {devices/lab_pin.sym} 120 830 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 120 800 0 1 {name=l32 lab=vss}
+T {MW3n: W 0.42 with its MIM: both pairs rise 2.91 ns after in at tt} 60 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=MW3p
 W=1.26
 L=0.25
 nf=1
@@ -168,16 +169,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3760 470 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 3720 500 0 0 {name=l34 lab=w2}
-C {devices/lab_pin.sym} 3760 530 0 1 {name=l35 lab=w3}
-C {devices/lab_pin.sym} 3760 500 0 1 {name=l36 lab=vdd}
-T {MW3p: three times the nfet for equal edges} 3700 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4260 500 0 0 {name=CW3 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4260 470 0 1 {name=l37 lab=w3}
-C {devices/lab_pin.sym} 4260 530 0 1 {name=l38 lab=vss}
-T {CW3: one 49 fF unit per stage} 4220 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4780 500 0 0 {name=MW4n
+C {devices/lab_pin.sym} 640 770 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 600 800 0 0 {name=l34 lab=w2}
+C {devices/lab_pin.sym} 640 830 0 1 {name=l35 lab=w3}
+C {devices/lab_pin.sym} 640 800 0 1 {name=l36 lab=vdd}
+T {MW3p: three times the nfet for equal edges} 580 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 800 0 0 {name=CW3 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 770 0 1 {name=l37 lab=w3}
+C {devices/lab_pin.sym} 1140 830 0 1 {name=l38 lab=vss}
+T {CW3: one 49 fF unit per stage} 1100 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 800 0 0 {name=MW4n
 W=0.42
 L=0.25
 nf=1
@@ -191,12 +192,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4800 470 0 1 {name=l39 lab=w4}
-C {devices/lab_pin.sym} 4760 500 0 0 {name=l40 lab=w3}
-C {devices/lab_pin.sym} 4800 530 0 1 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 4800 500 0 1 {name=l42 lab=vss}
-T {MW4n: W 0.42 with its MIM: both pairs rise 2.91 ns after in at tt} 4740 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 500 0 0 {name=MW4p
+C {devices/lab_pin.sym} 1680 770 0 1 {name=l39 lab=w4}
+C {devices/lab_pin.sym} 1640 800 0 0 {name=l40 lab=w3}
+C {devices/lab_pin.sym} 1680 830 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 1680 800 0 1 {name=l42 lab=vss}
+T {MW4n: W 0.42 with its MIM: both pairs rise 2.91 ns after in at tt} 1620 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 800 0 0 {name=MW4p
 W=1.26
 L=0.25
 nf=1
@@ -210,54 +211,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5320 470 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 5280 500 0 0 {name=l44 lab=w3}
-C {devices/lab_pin.sym} 5320 530 0 1 {name=l45 lab=w4}
-C {devices/lab_pin.sym} 5320 500 0 1 {name=l46 lab=vdd}
-T {MW4p: three times the nfet for equal edges} 5260 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5820 500 0 0 {name=CW4 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 5820 470 0 1 {name=l47 lab=w4}
-C {devices/lab_pin.sym} 5820 530 0 1 {name=l48 lab=vss}
-T {CW4: one 49 fF unit per stage} 5780 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MT1n
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 770 0 1 {name=l49 lab=d1}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l50 lab=w2}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 120 800 0 1 {name=l52 lab=vss}
-T {MT1n: restores the 1.5 ns tap} 60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=MT1p
-W=1.26
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 770 0 1 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 600 800 0 0 {name=l54 lab=w2}
-C {devices/lab_pin.sym} 640 830 0 1 {name=l55 lab=d1}
-C {devices/lab_pin.sym} 640 800 0 1 {name=l56 lab=vdd}
-T {MT1p: three times MT1n at L 0.25} 580 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 800 0 0 {name=MT3n
+C {devices/lab_pin.sym} 2200 770 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 2160 800 0 0 {name=l44 lab=w3}
+C {devices/lab_pin.sym} 2200 830 0 1 {name=l45 lab=w4}
+C {devices/lab_pin.sym} 2200 800 0 1 {name=l46 lab=vdd}
+T {MW4p: three times the nfet for equal edges} 2140 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 800 0 0 {name=CW4 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 770 0 1 {name=l47 lab=w4}
+C {devices/lab_pin.sym} 2700 830 0 1 {name=l48 lab=vss}
+T {CW4: one 49 fF unit per stage} 2660 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=MT1n
 W=0.42
 L=0.15
 nf=1
@@ -271,12 +234,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 770 0 1 {name=l57 lab=d3}
-C {devices/lab_pin.sym} 1120 800 0 0 {name=l58 lab=w4}
-C {devices/lab_pin.sym} 1160 830 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 1160 800 0 1 {name=l60 lab=vss}
-T {MT3n: restores the 3 ns tap} 1100 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 800 0 0 {name=MT3p
+C {devices/lab_pin.sym} 120 1070 0 1 {name=l49 lab=d1}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=l50 lab=w2}
+C {devices/lab_pin.sym} 120 1130 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 120 1100 0 1 {name=l52 lab=vss}
+T {MT1n: restores the 1.5 ns tap} 60 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1100 0 0 {name=MT1p
 W=1.26
 L=0.25
 nf=1
@@ -290,12 +253,50 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 770 0 1 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 1640 800 0 0 {name=l62 lab=w4}
-C {devices/lab_pin.sym} 1680 830 0 1 {name=l63 lab=d3}
-C {devices/lab_pin.sym} 1680 800 0 1 {name=l64 lab=vdd}
-T {MT3p: three times MT3n at L 0.25} 1620 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=MEa
+C {devices/lab_pin.sym} 640 1070 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 600 1100 0 0 {name=l54 lab=w2}
+C {devices/lab_pin.sym} 640 1130 0 1 {name=l55 lab=d1}
+C {devices/lab_pin.sym} 640 1100 0 1 {name=l56 lab=vdd}
+T {MT1p: three times MT1n at L 0.25} 580 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1100 0 0 {name=MT3n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 1070 0 1 {name=l57 lab=d3}
+C {devices/lab_pin.sym} 1120 1100 0 0 {name=l58 lab=w4}
+C {devices/lab_pin.sym} 1160 1130 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 1160 1100 0 1 {name=l60 lab=vss}
+T {MT3n: restores the 3 ns tap} 1100 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1100 0 0 {name=MT3p
+W=1.26
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1070 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1640 1100 0 0 {name=l62 lab=w4}
+C {devices/lab_pin.sym} 1680 1130 0 1 {name=l63 lab=d3}
+C {devices/lab_pin.sym} 1680 1100 0 1 {name=l64 lab=vdd}
+T {MT3p: three times MT3n at L 0.25} 1620 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MEa
 W=0.84
 L=0.15
 nf=1
@@ -309,12 +310,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l65 lab=Ex}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l66 lab=in}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l67 lab=Em}
-C {devices/lab_pin.sym} 120 1100 0 1 {name=l68 lab=vss}
-T {MEa: series pair twice the inverter nfet} 60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1100 0 0 {name=MEb
+C {devices/lab_pin.sym} 120 1370 0 1 {name=l65 lab=Ex}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l66 lab=in}
+C {devices/lab_pin.sym} 120 1430 0 1 {name=l67 lab=Em}
+C {devices/lab_pin.sym} 120 1400 0 1 {name=l68 lab=vss}
+T {MEa: series pair twice the inverter nfet} 60 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1400 0 0 {name=MEb
 W=0.84
 L=0.15
 nf=1
@@ -328,12 +329,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1070 0 1 {name=l69 lab=Em}
-C {devices/lab_pin.sym} 600 1100 0 0 {name=l70 lab=d3}
-C {devices/lab_pin.sym} 640 1130 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 640 1100 0 1 {name=l72 lab=vss}
-T {MEb: series pair twice the inverter nfet} 580 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1100 0 0 {name=MEc
+C {devices/lab_pin.sym} 640 1370 0 1 {name=l69 lab=Em}
+C {devices/lab_pin.sym} 600 1400 0 0 {name=l70 lab=d3}
+C {devices/lab_pin.sym} 640 1430 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 640 1400 0 1 {name=l72 lab=vss}
+T {MEb: series pair twice the inverter nfet} 580 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1400 0 0 {name=MEc
 W=2
 L=0.25
 nf=1
@@ -347,12 +348,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1070 0 1 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 1120 1100 0 0 {name=l74 lab=in}
-C {devices/lab_pin.sym} 1160 1130 0 1 {name=l75 lab=Ex}
-C {devices/lab_pin.sym} 1160 1100 0 1 {name=l76 lab=vdd}
-T {MEc: parallel pullups} 1100 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1100 0 0 {name=MEd
+C {devices/lab_pin.sym} 1160 1370 0 1 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 1120 1400 0 0 {name=l74 lab=in}
+C {devices/lab_pin.sym} 1160 1430 0 1 {name=l75 lab=Ex}
+C {devices/lab_pin.sym} 1160 1400 0 1 {name=l76 lab=vdd}
+T {MEc: parallel pullups} 1100 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1400 0 0 {name=MEd
 W=2
 L=0.25
 nf=1
@@ -366,12 +367,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1070 0 1 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} 1640 1100 0 0 {name=l78 lab=d3}
-C {devices/lab_pin.sym} 1680 1130 0 1 {name=l79 lab=Ex}
-C {devices/lab_pin.sym} 1680 1100 0 1 {name=l80 lab=vdd}
-T {MEd: parallel pullups} 1620 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MEe
+C {devices/lab_pin.sym} 1680 1370 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 1640 1400 0 0 {name=l78 lab=d3}
+C {devices/lab_pin.sym} 1680 1430 0 1 {name=l79 lab=Ex}
+C {devices/lab_pin.sym} 1680 1400 0 1 {name=l80 lab=vdd}
+T {MEd: parallel pullups} 1620 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1700 0 0 {name=MEe
 W=0.7
 L=0.15
 nf=1
@@ -385,12 +386,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1370 0 1 {name=l81 lab=Eq}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l82 lab=Ex}
-C {devices/lab_pin.sym} 120 1430 0 1 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 120 1400 0 1 {name=l84 lab=vss}
-T {MEe: predriver, a third of the output stage} 60 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1400 0 0 {name=MEf
+C {devices/lab_pin.sym} 120 1670 0 1 {name=l81 lab=Eq}
+C {devices/lab_pin.sym} 80 1700 0 0 {name=l82 lab=Ex}
+C {devices/lab_pin.sym} 120 1730 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 120 1700 0 1 {name=l84 lab=vss}
+T {MEe: predriver, a third of the output stage} 60 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1700 0 0 {name=MEf
 W=2.1
 L=0.25
 nf=1
@@ -404,12 +405,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1370 0 1 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 600 1400 0 0 {name=l86 lab=Ex}
-C {devices/lab_pin.sym} 640 1430 0 1 {name=l87 lab=Eq}
-C {devices/lab_pin.sym} 640 1400 0 1 {name=l88 lab=vdd}
-T {MEf: predriver, a third of the output stage} 580 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1400 0 0 {name=MEg
+C {devices/lab_pin.sym} 640 1670 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 600 1700 0 0 {name=l86 lab=Ex}
+C {devices/lab_pin.sym} 640 1730 0 1 {name=l87 lab=Eq}
+C {devices/lab_pin.sym} 640 1700 0 1 {name=l88 lab=vdd}
+T {MEf: predriver, a third of the output stage} 580 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1700 0 0 {name=MEg
 W=0.7
 L=0.15
 nf=1
@@ -423,12 +424,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1370 0 1 {name=l89 lab=Ex}
-C {devices/lab_pin.sym} 1120 1400 0 0 {name=l90 lab=vdd}
-C {devices/lab_pin.sym} 1160 1430 0 1 {name=l91 lab=Er}
-C {devices/lab_pin.sym} 1160 1400 0 1 {name=l92 lab=vss}
-T {MEg: always-on gate matches the predriver delay} 1100 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1400 0 0 {name=MEh
+C {devices/lab_pin.sym} 1160 1670 0 1 {name=l89 lab=Ex}
+C {devices/lab_pin.sym} 1120 1700 0 0 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 1160 1730 0 1 {name=l91 lab=Er}
+C {devices/lab_pin.sym} 1160 1700 0 1 {name=l92 lab=vss}
+T {MEg: always-on gate matches the predriver delay} 1100 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1700 0 0 {name=MEh
 W=1.4
 L=0.15
 nf=1
@@ -442,12 +443,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1370 0 1 {name=l93 lab=Ex}
-C {devices/lab_pin.sym} 1640 1400 0 0 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 1680 1430 0 1 {name=l95 lab=Er}
-C {devices/lab_pin.sym} 1680 1400 0 1 {name=l96 lab=vdd}
-T {MEh: always-on gate matches the predriver delay} 1620 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1700 0 0 {name=MEi
+C {devices/lab_pin.sym} 1680 1670 0 1 {name=l93 lab=Ex}
+C {devices/lab_pin.sym} 1640 1700 0 0 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 1680 1730 0 1 {name=l95 lab=Er}
+C {devices/lab_pin.sym} 1680 1700 0 1 {name=l96 lab=vdd}
+T {MEh: always-on gate matches the predriver delay} 1620 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2000 0 0 {name=MEi
 W=2
 L=0.15
 nf=1
@@ -461,12 +462,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1670 0 1 {name=l97 lab=e_b}
-C {devices/lab_pin.sym} 80 1700 0 0 {name=l98 lab=Eq}
-C {devices/lab_pin.sym} 120 1730 0 1 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 120 1700 0 1 {name=l100 lab=vss}
-T {MEi: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 60 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1700 0 0 {name=MEj
+C {devices/lab_pin.sym} 120 1970 0 1 {name=l97 lab=e_b}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l98 lab=Eq}
+C {devices/lab_pin.sym} 120 2030 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 120 2000 0 1 {name=l100 lab=vss}
+T {MEi: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 60 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2000 0 0 {name=MEj
 W=6
 L=0.25
 nf=1
@@ -480,12 +481,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1670 0 1 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 600 1700 0 0 {name=l102 lab=Eq}
-C {devices/lab_pin.sym} 640 1730 0 1 {name=l103 lab=e_b}
-C {devices/lab_pin.sym} 640 1700 0 1 {name=l104 lab=vdd}
-T {MEj: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 580 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1700 0 0 {name=MEk
+C {devices/lab_pin.sym} 640 1970 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 600 2000 0 0 {name=l102 lab=Eq}
+C {devices/lab_pin.sym} 640 2030 0 1 {name=l103 lab=e_b}
+C {devices/lab_pin.sym} 640 2000 0 1 {name=l104 lab=vdd}
+T {MEj: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 580 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2000 0 0 {name=MEk
 W=2
 L=0.15
 nf=1
@@ -499,12 +500,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1670 0 1 {name=l105 lab=e}
-C {devices/lab_pin.sym} 1120 1700 0 0 {name=l106 lab=Er}
-C {devices/lab_pin.sym} 1160 1730 0 1 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 1160 1700 0 1 {name=l108 lab=vss}
-T {MEk: same as the complement output} 1100 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1700 0 0 {name=MEl
+C {devices/lab_pin.sym} 1160 1970 0 1 {name=l105 lab=e}
+C {devices/lab_pin.sym} 1120 2000 0 0 {name=l106 lab=Er}
+C {devices/lab_pin.sym} 1160 2030 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 1160 2000 0 1 {name=l108 lab=vss}
+T {MEk: same as the complement output} 1100 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 2000 0 0 {name=MEl
 W=6
 L=0.25
 nf=1
@@ -518,12 +519,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1670 0 1 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 1640 1700 0 0 {name=l110 lab=Er}
-C {devices/lab_pin.sym} 1680 1730 0 1 {name=l111 lab=e}
-C {devices/lab_pin.sym} 1680 1700 0 1 {name=l112 lab=vdd}
-T {MEl: same as the complement output} 1620 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2000 0 0 {name=MLa
+C {devices/lab_pin.sym} 1680 1970 0 1 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 1640 2000 0 0 {name=l110 lab=Er}
+C {devices/lab_pin.sym} 1680 2030 0 1 {name=l111 lab=e}
+C {devices/lab_pin.sym} 1680 2000 0 1 {name=l112 lab=vdd}
+T {MEl: same as the complement output} 1620 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2300 0 0 {name=MLa
 W=0.84
 L=0.15
 nf=1
@@ -537,12 +538,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1970 0 1 {name=l113 lab=Lx}
-C {devices/lab_pin.sym} 80 2000 0 0 {name=l114 lab=d1}
-C {devices/lab_pin.sym} 120 2030 0 1 {name=l115 lab=Lm}
-C {devices/lab_pin.sym} 120 2000 0 1 {name=l116 lab=vss}
-T {MLa: series pair twice the inverter nfet} 60 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2000 0 0 {name=MLb
+C {devices/lab_pin.sym} 120 2270 0 1 {name=l113 lab=Lx}
+C {devices/lab_pin.sym} 80 2300 0 0 {name=l114 lab=d1}
+C {devices/lab_pin.sym} 120 2330 0 1 {name=l115 lab=Lm}
+C {devices/lab_pin.sym} 120 2300 0 1 {name=l116 lab=vss}
+T {MLa: series pair twice the inverter nfet} 60 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2300 0 0 {name=MLb
 W=0.84
 L=0.15
 nf=1
@@ -556,12 +557,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1970 0 1 {name=l117 lab=Lm}
-C {devices/lab_pin.sym} 600 2000 0 0 {name=l118 lab=d3}
-C {devices/lab_pin.sym} 640 2030 0 1 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 640 2000 0 1 {name=l120 lab=vss}
-T {MLb: series pair twice the inverter nfet} 580 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2000 0 0 {name=MLc
+C {devices/lab_pin.sym} 640 2270 0 1 {name=l117 lab=Lm}
+C {devices/lab_pin.sym} 600 2300 0 0 {name=l118 lab=d3}
+C {devices/lab_pin.sym} 640 2330 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 640 2300 0 1 {name=l120 lab=vss}
+T {MLb: series pair twice the inverter nfet} 580 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 2300 0 0 {name=MLc
 W=2
 L=0.25
 nf=1
@@ -575,12 +576,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1970 0 1 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 1120 2000 0 0 {name=l122 lab=d1}
-C {devices/lab_pin.sym} 1160 2030 0 1 {name=l123 lab=Lx}
-C {devices/lab_pin.sym} 1160 2000 0 1 {name=l124 lab=vdd}
-T {MLc: parallel pullups} 1100 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2000 0 0 {name=MLd
+C {devices/lab_pin.sym} 1160 2270 0 1 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 1120 2300 0 0 {name=l122 lab=d1}
+C {devices/lab_pin.sym} 1160 2330 0 1 {name=l123 lab=Lx}
+C {devices/lab_pin.sym} 1160 2300 0 1 {name=l124 lab=vdd}
+T {MLc: parallel pullups} 1100 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 2300 0 0 {name=MLd
 W=2
 L=0.25
 nf=1
@@ -594,12 +595,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1970 0 1 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 1640 2000 0 0 {name=l126 lab=d3}
-C {devices/lab_pin.sym} 1680 2030 0 1 {name=l127 lab=Lx}
-C {devices/lab_pin.sym} 1680 2000 0 1 {name=l128 lab=vdd}
-T {MLd: parallel pullups} 1620 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2300 0 0 {name=MLe
+C {devices/lab_pin.sym} 1680 2270 0 1 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 1640 2300 0 0 {name=l126 lab=d3}
+C {devices/lab_pin.sym} 1680 2330 0 1 {name=l127 lab=Lx}
+C {devices/lab_pin.sym} 1680 2300 0 1 {name=l128 lab=vdd}
+T {MLd: parallel pullups} 1620 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2600 0 0 {name=MLe
 W=0.7
 L=0.15
 nf=1
@@ -613,12 +614,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 2270 0 1 {name=l129 lab=Lq}
-C {devices/lab_pin.sym} 80 2300 0 0 {name=l130 lab=Lx}
-C {devices/lab_pin.sym} 120 2330 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 120 2300 0 1 {name=l132 lab=vss}
-T {MLe: predriver, a third of the output stage} 60 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2300 0 0 {name=MLf
+C {devices/lab_pin.sym} 120 2570 0 1 {name=l129 lab=Lq}
+C {devices/lab_pin.sym} 80 2600 0 0 {name=l130 lab=Lx}
+C {devices/lab_pin.sym} 120 2630 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 120 2600 0 1 {name=l132 lab=vss}
+T {MLe: predriver, a third of the output stage} 60 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2600 0 0 {name=MLf
 W=2.1
 L=0.25
 nf=1
@@ -632,12 +633,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2270 0 1 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 600 2300 0 0 {name=l134 lab=Lx}
-C {devices/lab_pin.sym} 640 2330 0 1 {name=l135 lab=Lq}
-C {devices/lab_pin.sym} 640 2300 0 1 {name=l136 lab=vdd}
-T {MLf: predriver, a third of the output stage} 580 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2300 0 0 {name=MLg
+C {devices/lab_pin.sym} 640 2570 0 1 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 600 2600 0 0 {name=l134 lab=Lx}
+C {devices/lab_pin.sym} 640 2630 0 1 {name=l135 lab=Lq}
+C {devices/lab_pin.sym} 640 2600 0 1 {name=l136 lab=vdd}
+T {MLf: predriver, a third of the output stage} 580 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2600 0 0 {name=MLg
 W=0.7
 L=0.15
 nf=1
@@ -651,12 +652,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2270 0 1 {name=l137 lab=Lx}
-C {devices/lab_pin.sym} 1120 2300 0 0 {name=l138 lab=vdd}
-C {devices/lab_pin.sym} 1160 2330 0 1 {name=l139 lab=Lr}
-C {devices/lab_pin.sym} 1160 2300 0 1 {name=l140 lab=vss}
-T {MLg: always-on gate matches the predriver delay} 1100 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2300 0 0 {name=MLh
+C {devices/lab_pin.sym} 1160 2570 0 1 {name=l137 lab=Lx}
+C {devices/lab_pin.sym} 1120 2600 0 0 {name=l138 lab=vdd}
+C {devices/lab_pin.sym} 1160 2630 0 1 {name=l139 lab=Lr}
+C {devices/lab_pin.sym} 1160 2600 0 1 {name=l140 lab=vss}
+T {MLg: always-on gate matches the predriver delay} 1100 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 2600 0 0 {name=MLh
 W=1.4
 L=0.15
 nf=1
@@ -670,12 +671,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 2270 0 1 {name=l141 lab=Lx}
-C {devices/lab_pin.sym} 1640 2300 0 0 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 1680 2330 0 1 {name=l143 lab=Lr}
-C {devices/lab_pin.sym} 1680 2300 0 1 {name=l144 lab=vdd}
-T {MLh: always-on gate matches the predriver delay} 1620 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2600 0 0 {name=MLi
+C {devices/lab_pin.sym} 1680 2570 0 1 {name=l141 lab=Lx}
+C {devices/lab_pin.sym} 1640 2600 0 0 {name=l142 lab=vss}
+C {devices/lab_pin.sym} 1680 2630 0 1 {name=l143 lab=Lr}
+C {devices/lab_pin.sym} 1680 2600 0 1 {name=l144 lab=vdd}
+T {MLh: always-on gate matches the predriver delay} 1620 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=MLi
 W=2
 L=0.15
 nf=1
@@ -689,12 +690,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 2570 0 1 {name=l145 lab=l_b}
-C {devices/lab_pin.sym} 80 2600 0 0 {name=l146 lab=Lq}
-C {devices/lab_pin.sym} 120 2630 0 1 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 120 2600 0 1 {name=l148 lab=vss}
-T {MLi: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 60 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2600 0 0 {name=MLj
+C {devices/lab_pin.sym} 120 2870 0 1 {name=l145 lab=l_b}
+C {devices/lab_pin.sym} 80 2900 0 0 {name=l146 lab=Lq}
+C {devices/lab_pin.sym} 120 2930 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 120 2900 0 1 {name=l148 lab=vss}
+T {MLi: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 60 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2900 0 0 {name=MLj
 W=6
 L=0.25
 nf=1
@@ -708,12 +709,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2570 0 1 {name=l149 lab=vdd}
-C {devices/lab_pin.sym} 600 2600 0 0 {name=l150 lab=Lq}
-C {devices/lab_pin.sym} 640 2630 0 1 {name=l151 lab=l_b}
-C {devices/lab_pin.sym} 640 2600 0 1 {name=l152 lab=vdd}
-T {MLj: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 580 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2600 0 0 {name=MLk
+C {devices/lab_pin.sym} 640 2870 0 1 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 600 2900 0 0 {name=l150 lab=Lq}
+C {devices/lab_pin.sym} 640 2930 0 1 {name=l151 lab=l_b}
+C {devices/lab_pin.sym} 640 2900 0 1 {name=l152 lab=vdd}
+T {MLj: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 580 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2900 0 0 {name=MLk
 W=2
 L=0.15
 nf=1
@@ -727,12 +728,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2570 0 1 {name=l153 lab=l}
-C {devices/lab_pin.sym} 1120 2600 0 0 {name=l154 lab=Lr}
-C {devices/lab_pin.sym} 1160 2630 0 1 {name=l155 lab=vss}
-C {devices/lab_pin.sym} 1160 2600 0 1 {name=l156 lab=vss}
-T {MLk: same as the complement output} 1100 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2600 0 0 {name=MLl
+C {devices/lab_pin.sym} 1160 2870 0 1 {name=l153 lab=l}
+C {devices/lab_pin.sym} 1120 2900 0 0 {name=l154 lab=Lr}
+C {devices/lab_pin.sym} 1160 2930 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 1160 2900 0 1 {name=l156 lab=vss}
+T {MLk: same as the complement output} 1100 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 2900 0 0 {name=MLl
 W=6
 L=0.25
 nf=1
@@ -746,8 +747,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 2570 0 1 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} 1640 2600 0 0 {name=l158 lab=Lr}
-C {devices/lab_pin.sym} 1680 2630 0 1 {name=l159 lab=l}
-C {devices/lab_pin.sym} 1680 2600 0 1 {name=l160 lab=vdd}
-T {MLl: same as the complement output} 1620 2650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1680 2870 0 1 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 1640 2900 0 0 {name=l158 lab=Lr}
+C {devices/lab_pin.sym} 1680 2930 0 1 {name=l159 lab=l}
+C {devices/lab_pin.sym} 1680 2900 0 1 {name=l160 lab=vdd}
+T {MLl: same as the complement output} 1620 2950 0 0 0.2 0.2 {}

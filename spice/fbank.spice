@@ -4,8 +4,15 @@
 + clk pd slot0 slot1 valid ready
 
 * sequencer, its RTL or its kit cells, whichever seq_logic the deck includes
-xseq vccd vssd clk pd sel0 sel1 sel2 sel3 ph1_0 ph1_1 ph1_2 ph1_3 ph2_0 ph2_1 ph2_2 ph2_3
-+ rst cmfb_a cmfb_b bias_en slot0 slot1 valid ready seq_logic
+xseq vccd vssd clk pd sel0 sel1 sel2 sel3 ph1_0 ph1_1 ph1_2 ph1_3 ph2_0 ph2_1 ph2_2 ph2_3 rst cmfb_a cmfb_b bias_en
++ slot0 slot1 valid ready seq_logic
+xcore vdda vssa in1p in1n in2p in2n in3p in3n in4p in4n outp outn
++ sel0 sel1 sel2 sel3 ph1_0 ph1_1 ph1_2 ph1_3 ph2_0 ph2_1 ph2_2 ph2_3 rst cmfb_a cmfb_b bias_en fbank_core
+.ends fbank
+
+* Analog part, driven by the sequencer's outputs
+.subckt fbank_core vdda vssa in1p in1n in2p in2n in3p in3n in4p in4n outp outn
++ sel0 sel1 sel2 sel3 ph1_0 ph1_1 ph1_2 ph1_3 ph2_0 ph2_1 ph2_2 ph2_3 rst cmfb_a cmfb_b bias_en
 
 * bias and common mode
 xbias vdda vssa bias_en ib1 ib2 vcm pda pda_b bias
@@ -59,4 +66,4 @@ xch4 vdda vssa vcm in4p in4n s1p s1n outp outn s2p s2n o2p o2n
 + ph1_4_e ph1_4_e_b ph1_4_l ph1_4_l_b ph2_4_e ph2_4_e_b ph2_4_l ph2_4_l_b
 + chan cint1=283 cint2=283 k25=55 k34=10.9
 
-.ends fbank
+.ends fbank_core

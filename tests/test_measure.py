@@ -145,3 +145,51 @@ def test_read_table_fails_on_a_short_row(tmp_path):
 def test_command_fails_clearly_without_its_files(tmp_path, capsys):
     assert main(["carryover", str(tmp_path)]) == 1
     assert "no such waveform file" in capsys.readouterr().err
+
+
+# Wake
+
+def wake_table(path, dm_tail=0.0):
+    """Two wakes: samples settle 3 us after the first pd release and 5 us after the second."""
+    time = np.arange(0, 40e-6, 25e-9)
+    pd = np.where((time < 2e-6) | ((time >= 20e-6) & (time < 22e-6)), 1.8, 0.0)
+    valid = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
+    zeros = np.zeros_like(time)
+    error = np.where((time > 2e-6) & (time < 5e-6), 5e-3, 0.0) + np.where((time > 22e-6) & (time < 27e-6), 20e-3, 0.0)
+    error = error + np.where(time > 35e-6, dm_tail, 0.0)
+    vcm = np.full_like(time, 0.54)
+    columns = [time, pd, valid, zeros, zeros, vcm + error, vcm, vcm, vcm, vcm]
+    names = ["time", "pd", "valid", "slot0", "slot1", "a1p", "a1n", "a2p", "a2n", "vcm"]
+    return write_table(path / "wake.txt", names, columns)
+
+
+def figures(text):
+    return [(line.split(" = ")[0], float(line.split(" = ")[1])) for line in text.splitlines() if " = " in line]
+
+
+def test_wake_times_from_each_release(tmp_path, capsys):
+    wake_table(tmp_path)
+    assert main(["wake", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    # The first sample after each excursion is at the next falling edge of valid.
+    expected = [("dm_us", 3.5), ("cm_us", 0.5), ("wake_us", 3.5), ("dm_us", 5.5), ("cm_us", 5.5), ("wake_us", 5.5)]
+    assert [name for name, _ in found] == [name for name, _ in expected]
+    assert [value for _, value in found] == pytest.approx([value for _, value in expected], abs=0.05)
+
+
+def test_wake_reports_the_window_when_never_settled(tmp_path, capsys):
+    wake_table(tmp_path, dm_tail=2e-3)
+    assert main(["wake", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "not settled" in output
+    name, value = figures(output)[3]
+    assert name == "dm_us" and value == pytest.approx(18.0, abs=0.05)
+
+
+def test_wake_fails_without_a_release(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 5)
+    high = np.full_like(time, 1.8)
+    write_table(tmp_path / "wake.txt", ["time", "pd", "valid", "slot0", "slot1", "a1p", "a1n", "a2p", "a2n", "vcm"],
+                [time, high, high, high, high, high, high, high, high, high])
+    assert main(["wake", str(tmp_path)]) == 1
+    assert "pd never falls" in capsys.readouterr().err

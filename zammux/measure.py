@@ -83,42 +83,43 @@ def run_step(folder):
 
 
 def run_carryover(folder):
-    runs = []
-    for name in ("carry_step.txt", "carry_quiet.txt"):
-        table = read_table(Path(folder) / name)
-        edges, channels, values = strobe(table, ["outp", "outn"], _level(table))
-        runs.append((edges, channels, differential(values, "outp", "outn")))
-    (edges_a, channels_a, output_a), (edges_b, channels_b, output_b) = runs
-    if len(edges_a) != len(edges_b) or np.max(np.abs(edges_a - edges_b)) > 1e-9 or np.any(channels_a != channels_b):
-        raise MeasureError("the two carryover runs are not sampled at the same instants")
-    ratio = carryover(output_a[channels_a == 4], output_b[channels_b == 4], output_a[channels_a == 3], output_b[channels_b == 3])
-    print(f"channel 4 over channel 3 across {np.sum(channels_a == 4)} frames: {ratio:.3e}")
+    table = read_table(Path(folder) / "carryover.txt")
+    _, channels, values = strobe(table, ["stepp", "stepn", "quietp", "quietn"], _level(table))
+    stepped, quiet = differential(values, "stepp", "stepn"), differential(values, "quietp", "quietn")
+    victim, source = channels == 4, channels == 3
+    ratio = carryover(stepped[victim], quiet[victim], stepped[source], quiet[source])
+    print(f"channel 4 over channel 3 across {victim.sum()} frames: {ratio:.3e}")
     print(f"carryover_pct = {100 * ratio:.6g}")
 
 
-def run_wake(folder, files=("wake_full.txt", "wake_long.txt")):
-    for name in files:
-        table = read_table(Path(folder) / name)
-        time, level = column(table, "time"), _level(table)
-        released = falling_edges(time, column(table, "pd"), level)
-        if len(released) != 1:
-            raise MeasureError(f"{name}: pd falls {len(released)} times, once expected")
-        edges, _, values = strobe(table, ["a1p", "a1n", "a2p", "a2n", "vcm"], level)
-        keep = edges > released[0]
-        values = {key: array[keep] for key, array in values.items()}
+def run_wake(folder):
+    table = read_table(Path(folder) / "wake.txt")
+    time, level = column(table, "time"), _level(table)
+    pd = column(table, "pd")
+    releases = falling_edges(time, pd, level)
+    entries = falling_edges(time, -pd, -level)
+    if len(releases) == 0:
+        raise MeasureError("pd never falls")
+    edges, _, values = strobe(table, ["a1p", "a1n", "a2p", "a2n", "vcm"], level)
+    for released in releases:
+        following = entries[entries > released]
+        until = following[0] if len(following) else time[-1]
+        keep = (edges > released) & (edges < until)
         if not keep.any():
-            raise MeasureError(f"{name}: no valid sample after pd falls")
-        dm = np.maximum(np.abs(values["a1p"] - values["a1n"]), np.abs(values["a2p"] - values["a2n"]))
-        cm = np.maximum(np.abs(0.5 * (values["a1p"] + values["a1n"]) - values["vcm"]), np.abs(0.5 * (values["a2p"] + values["a2n"]) - values["vcm"]))
+            raise MeasureError(f"no valid sample after pd falls at {released * 1e6:.3f} us")
+        kept = {key: array[keep] for key, array in values.items()}
+        dm = np.maximum(np.abs(kept["a1p"] - kept["a1n"]), np.abs(kept["a2p"] - kept["a2n"]))
+        cm = np.maximum(np.abs(0.5 * (kept["a1p"] + kept["a1n"]) - kept["vcm"]),
+                        np.abs(0.5 * (kept["a2p"] + kept["a2n"]) - kept["vcm"]))
         marks = {"dm_us": dm <= 1e-3, "cm_us": cm <= 10e-3}
         marks["wake_us"] = marks["dm_us"] & marks["cm_us"]
-        print(f"{name}: {keep.sum()} samples after pd, last dm {dm[-1] * 1e3:.3f} mV, last cm {cm[-1] * 1e3:.3f} mV")
+        print(f"wake at {released * 1e6:.3f} us: {keep.sum()} samples, last dm {dm[-1] * 1e3:.3f} mV, last cm {cm[-1] * 1e3:.3f} mV")
         for figure, inside in marks.items():
             settled = settle_time(edges[keep], inside)
             if settled is None:
-                print(f"{figure}: not settled by the end of the run, so the run's length stands as a lower bound")
-                settled = time[-1]
-            print(f"{figure} = {(settled - released[0]) * 1e6:.6g}")
+                print(f"{figure}: not settled before the window ends, so the window's length stands as a lower bound")
+                settled = until
+            print(f"{figure} = {(settled - released) * 1e6:.6g}")
 
 
 def main(argv=None):
