@@ -7,7 +7,7 @@ Carryover from channel 3 into channel 4
 * without, so that both runs share their start, their clock and their time points.
 * The carryover into channel 4 peaks near frame 32 after the step, so 37 frames are run after it.
 .param tclk={1/4.096meg} thalf={tclk/2} tframe={32*thalf} tclkon=0
-.param tpd=1u tlong=1 twake=2 tstart={53*tclk} tstep={tstart+tframe+2.5*thalf}
+.param clocks=1e9 tclkon2=1 tpd=1u tlong=1 twake=2 tstart={53*tclk} tstep={tstart+tframe+2.5*thalf}
 .param tstop={tstart+38*tframe}
 .include bank_fixture.spice
 

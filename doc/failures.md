@@ -18,3 +18,89 @@ With 286 units on both integrating capacitors, 7 units in K2 and K5 and 1.4 unit
 the equations peak at 998.47 Hz, outside the 0.15% that the unit counts may take of the
 centre-frequency budget. One whole unit either way moves the peak by 0.35%. The low-pass
 integrating capacitor of channel 1 was made 285 units, which puts the peak at 1000.22 Hz with Q 5.003.
+
+## CMFB loop of positive polarity
+
+A passive switched-capacitor CMFB on the first-stage loads closes positive feedback through the
+inverting second stage. The control node now drives the second-stage PMOS sources, and the first
+stage holds its own common mode through a sense pair and a mirror that bias its loads.
+
+## Output common mode 26 mV low
+
+The one-finger sense devices and the 6 um fingers of the second stage did not ratio, because of the
+narrow-width effect. Ratioed pairs now use equal finger widths (1 um for the sense pair against the
+second stage, 4 um for the reference against the sources).
+
+## OTA gain 65.6 dB at tt, then 74.1 dB at ff_hot
+
+The LVT input pair at L 1 and the second stage at L 0.5 gave too little output resistance. The pair
+went to L 2, the loads to L 4, the second stage to L 2 and its sources to L 1 (75.9 dB). At ff_hot
+the input pair then had 0.36 V across it with its body on its source, so its body went to vdd,
+which gives 78.5 dB at the worst corner.
+
+## OTA bias pin at 0.43 V at ss_cold
+
+A regular-Vt diode at the ibias pin left the bias sink no headroom. The diode and the tail are LVT,
+which puts the pin at 0.86 V at ss_cold.
+
+## Clear-state phase margin of 46 degrees
+
+A 2.8 kOhm nulling resistor put the zero far above the second pole. It is now about 9.5 kOhm, with
+8% more second-stage current, for 58.6 degrees at the worst corner. 12 kOhm reached 60 degrees but
+made a pole-zero doublet that raised the bus residue at ss_cold to 1e-4, so it was not taken.
+
+## CMFB offset of 7 to 10 mV
+
+The charge of the control-side switches, divided by a refresh capacitor of 3 units, shifted the
+common mode. The refresh capacitors are now equal to the sense capacitors (8 units), and the
+reference device is 3% wide to take up the rest.
+
+## Bias start-up latch released too early
+
+The latch sensed the mirror gate that the kick itself pulls down, so it let go within nanoseconds
+and left the core regrowing from nA. It now senses the NMOS gate through a copy of the unit device
+against a weak keeper, and its node is tied to vdd by a MIM unit so that a supply ramp starts in
+the kick state.
+
+## vcm never settled to 1 mV in the instantaneous value
+
+The switched plates leave 2.4 to 2.9 mV of periodic ripple on vcm. The bias bench judges vcm on
+samples taken at the end of each load cycle, the instant at which the plates sample it. A larger
+decoupling capacitor would lower the ripple but slow the settling.
+
+## Power-down current of 253 nA at ff_hot
+
+Short PMOS devices (L 0.15) leak 44 nA/um at ff_hot. Every PMOS that is off in power-down is now
+L 0.5 in the bias and L 0.25 in the drivers, which gives 0.26 nA for the bias.
+
+## Sequencer counted the clock twice in d_cosim
+
+An input bridge with in_low 0.7 V and in_high 1.1 V gave an unknown level at every clock edge, and
+Icarus took 0 to X and X to 1 as two rising edges. Both thresholds are now vdd/2.
+
+## Sequencer never reset in d_cosim
+
+d_cosim sets the inputs before the Verilog processes wait on them, so a pd that is high from time
+zero gave no edge. The cosimulation wrapper passes pd through a gate that opens 1 ps after start.
+
+## Second transient of a deck lost the sequencer
+
+After `reset`, the d_cosim instance reports mismatched input and output counts and the sequencer
+stops, so a deck can run only one transient. The carryover deck now drives two copies of the
+analog part from one sequencer in a single run, and the wake deck runs both power-downs in one
+transient.
+
+## Whole-circuit decks took 12 s per simulated microsecond
+
+SPARSE as the solver, a 2 ns maximum step and the trtol of 1 that XSPICE forces gave 255 s for
+21 us at tt. KLU, a 50 ns maximum step and `set xtrtol=7` (the default trtol) give 61 s for the
+same run.
+
+## Output common mode 21 mV off with mismatch
+
+The wake bench with 8 mismatch samples settles the output common mode up to 20.9 mV from vcm at
+ss_cold and 16.3 mV at ff_hot, against 10 mV. A passive switched-capacitor CMFB makes the output
+common mode equal to vcm plus the difference between the control voltage the second stage needs
+and the reference from the replica branch, so the replica's mismatch appears one to one at the
+output. Not fixed yet: the reference must come from larger replica devices or from the sense
+branch itself. The wake_cm_mismatch row stays open.

@@ -1,0 +1,76 @@
+# zammuxbank datasheet
+
+zammuxbank filters one audio input, or four, into four band-pass channels at 1, 2, 4 and 8 kHz with
+a Q of 5 and unity gain at the centre. The channels share one differential output, which carries
+the band-pass output of each channel in turn. You read a channel by sampling outp and outn at the
+falling edge of valid while slot names that channel. Each channel is sampled every 3.9 us
+(256 kHz).
+
+The internal common mode vcm is about 0.3 vdd (0.51 V at 1.71 V, 0.57 V at 1.89 V), not vdd/2.
+At vdd/2 a thin-oxide transmission gate is off in the slow corner at -40 C, so the summing buses,
+the outputs and the reference plates sit low, where the NMOS switches are strong. The inputs keep
+the usual vdd/2 common mode. Output swing is vcm +-0.25 V per side for 1 Vpp differential.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | Analog supply, 1.71 to 1.89 V |
+| vccd, vssd | supply | Sequencer supply, the same voltage as vdda |
+| inNp, inNn (N = 1 to 4) | input | Channel N input, differential, common mode vdd/2, 1 Vpp full scale |
+| outp, outn | output | Band-pass output of the channel in the current slot. Drives 1 pF per side. Common mode is vcm, about 0.3 vdd |
+| clk | input | 4.096 MHz. It may stop while pd is high |
+| pd | input | Power-down, asynchronous, active high. It also resets the sequencer |
+| slot0, slot1 | output | Current slot, 0 to 3 for channels 1 to 4 (slot1 is the high bit) |
+| valid | output | High in h4 and h5 of each slot. Sample the outputs at its falling edge |
+| ready | output | High from the first frame after the wake |
+
+## Frame timing
+
+A slot is eight half-clocks of 122 ns, h0 to h7. rst shorts each OTA's outputs to its inputs, sel
+connects the slot's integrating capacitors, and ph1 and ph2 are the slot's two phases. A1
+integrates in phase 1 and holds in phase 2 while A2 integrates, so the band-pass output is valid
+in h4 and h5.
+
+| Half-clock | h0 | h1, h2 | h3 | h4, h5 | h6 | h7 |
+|---|---|---|---|---|---|---|
+| rst | high | low | low | low | low | high |
+| sel[k] | low | high | high | high | high | low |
+| ph1[k] | low | high | high | low | low | low |
+| ph2[k] | low | low | low | high | high | low |
+| valid | low | low | low | high | low | low |
+| cmfb_a | low | high | low | low | low | low |
+| cmfb_b | low | low | low | low | low | high |
+
+Each sequencer output passes a driver that opens the summing-side switches at its falling edge,
+the output-side switches 1.5 ns later, and closes every switch 3 ns after its rising edge.
+
+## Power-down and wake
+
+While pd is high the bias, the OTAs and the vcm divider are off, every integrating capacitor is
+shorted, and the OTA signal nodes are pulled low. The clock may stop. After pd falls the clock
+must run: the sequencer keeps the clear state for 48 clocks (11.7 us) while the bias starts and
+the CMFB refreshes, then starts frames at slot 0 and raises ready. The first valid sample comes
+about 0.7 us later.
+
+The outputs settle at the OTA offsets, which are not stored. With mismatch the differential part
+of the wake does not always reach 1 mV, and the differential output carries the offset of A1.
+
+## Characteristics
+
+All figures are from the schematic with estimated wire and plate loads, and each names its run.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff,
+1.89 V, 85 C, low R and C).
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Step error against the equations, worst channel | 0.59 % | 1.34 % | 0.50 % | `signoff sim signoff/filterbank.toml step --corner C` |
+
+The step error is the largest distance, over the 32 frames after a 1 V differential step into
+every channel, between the sampled band-pass output and the equations driven by the sampled input,
+as a share of that channel's peak. The equations use the unit counts of the design without
+predistortion.
+
+![Step response at tt](step_tt.png)
+
+![Band-pass response of the equations](response.png)
