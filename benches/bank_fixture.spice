@@ -1,16 +1,14 @@
 * Filter bank sources
 
-* Give tclk, thalf, tclkon, clocks, tclkon2, tpd, tlong, twake, tstep and vstep1 to vstep4 before
-* this file.
+* Give tclk, thalf, tclkon, tpd, tlong, twake, tstep and vstep1 to vstep4 before this file.
 
 * supplies
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
 
-* a burst of clocks from tclkon and a second clock from tclkon2, and power-down until tpd and
-* again from tlong to twake, through 100 ohm with 1 ns edges
-vclk clk_source clk_burst pulse(0 {vdd} {tclkon} 1n 1n {thalf-1n} {tclk} {clocks})
-vclk2 clk_burst 0 pulse(0 {vdd} {tclkon2} 1n 1n {thalf-1n} {tclk})
+* clock from tclkon, and power-down until tpd and again from tlong to twake, through 100 ohm
+* with 1 ns edges
+vclk clk_source 0 pulse(0 {vdd} {tclkon} 1n 1n {thalf-1n} {tclk})
 rclk clk_source clk 100
 vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0 {tlong} 0 {tlong+1n} {vdd} {twake} {vdd} {twake+1n} 0)
 rpd pd_source pd 100

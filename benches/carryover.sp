@@ -1,14 +1,16 @@
 Carryover from channel 3 into channel 4
 .include ../spice/seq_rtl.spice
 .include ../spice/macro.spice
-.options klu reltol=1e-5
+.options klu reltol=1e-4
 
 * One sequencer drives two copies of the analog part, one with a step into channel 3 and one
 * without, so that both runs share their start, their clock and their time points.
-* The carryover into channel 4 peaks near frame 32 after the step, so 37 frames are run after it.
+* The carryover into channel 4 peaks near frame 32 after the step, so 36 frames are run after it.
+* reltol is 1e-4 because 1e-5 takes about 40 s per simulated us with both copies; at 1e-3 the
+* difference of channel 4 was 3 uV off by the fifth frame after the step.
 .param tclk={1/4.096meg} thalf={tclk/2} tframe={32*thalf} tclkon=0
-.param clocks=1e9 tclkon2=1 tpd=1u tlong=1 twake=2 tstart={53*tclk} tstep={tstart+tframe+2.5*thalf}
-.param tstop={tstart+38*tframe}
+.param tpd=1u tlong=1 twake=2 tstart={53*tclk} tstep={tstart+tframe+2.5*thalf}
+.param tstop={tstart+37*tframe+31*thalf}
 .include bank_fixture.spice
 
 * sequencer

@@ -6,11 +6,10 @@ Wake from power-down
 * The run starts in power-down with full-scale outputs on both buses and every integrating
 * capacitor, and wakes after 2 us. It then powers down again for 50 us, long enough for the held
 * CMFB control nodes to leak, and wakes once more. The clock is stopped through the first
-* power-down and from two clocks into the second, and starts a little over two clocks before each
-* pd release.
+* power-down and starts a little over two clocks before pd falls. It runs on through the second,
+* as the sequencer holds every output there.
 .param tclk={1/4.096meg} thalf={tclk/2} tstep=1
 .param tpd=2u tlong=24u twake=74u tclkon={tpd-2.25*tclk}
-.param clocks={floor((tlong-tclkon)/tclk)+2} tclkon2={twake-2.25*tclk}
 .param vstep1=0 vstep2=0 vstep3=0 vstep4=0
 .param swing=0.25 level={0.3*vdd}
 .include bank_fixture.spice

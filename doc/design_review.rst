@@ -32,8 +32,10 @@ status column says whether that test or run exists now.
    * - 3
      - Channel 4's own offset, start-up and reltol error counted as carryover.
      - False failure of carryover
-     - Carryover is the difference of channel 4 between runs with and without the channel 3
-       step, from the same start, with reltol 1e-5 in that deck only.
+     - Carryover is the difference of channel 4 between copies with and without the channel 3
+       step, driven by one sequencer from the same start in one run, so that both share their
+       time points. The deck runs at reltol 1e-4, not 1e-5, which would take about 110 minutes a
+       corner (open row carryover_reltol).
      - tests/test_measure.py carryover tests (exist, pass). carryover row (exists).
    * - 4
      - The finite-gain term of the Q budget was taken as 84/A.
@@ -59,7 +61,8 @@ status column says whether that test or run exists now.
      - Costs the CI aim
      - RTL through d_cosim in the whole-circuit decks, the kit-cell sequencer only in idd,
        tight tolerance only in the carryover deck.
-     - CPU minutes of each bench, recorded in the README from the CI run.
+     - Minutes of each bench, printed by every CI run and recorded in the README. The whole CI
+       is over the 30-minute aim (open row ci_time).
    * - 8
      - Pulling the outputs low in power-down moved the CMFB sense charge, and with one refresh a
        slot the common mode took about 27 us.

@@ -1,5 +1,5 @@
 // Frame sequencer
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module seq (
     input  logic       clk,

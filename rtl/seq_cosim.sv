@@ -1,5 +1,7 @@
 // Sequencer with one-bit ports for d_cosim
-`timescale 1ns / 1ps
+// A precision of 1 ns keeps the shim quiet when SPICE rejects a step and retreats by less than a
+// nanosecond after the RTL has already advanced; finer ticks report that as time reversal.
+`timescale 1ns / 1ns
 
 module seq_cosim (
     input  logic clk,
@@ -31,8 +33,8 @@ module seq_cosim (
 
     // Replay pd after time zero
     // d_cosim sets the inputs before any process waits on them, so a pd that is high from the
-    // start would give the core no edge; pd reaches the core through a gate opened 1 ps later.
-    initial #0.001 started = 1'b1;
+    // start would give the core no edge; pd reaches the core through a gate opened 1 ns later.
+    initial #1 started = 1'b1;
     assign pd_core = pd & started;
 
     seq core (

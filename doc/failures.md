@@ -104,3 +104,18 @@ common mode equal to vcm plus the difference between the control voltage the sec
 and the reference from the replica branch, so the replica's mismatch appears one to one at the
 output. Not fixed yet: the reference must come from larger replica devices or from the sense
 branch itself. The wake_cm_mismatch row stays open.
+
+## Time reversal in the Icarus shim
+
+The wake bench at tt stopped with "time reversal in Icarus Shim VPI" at 11 to 39 points, each
+0.54 to 0.82 ns, just after a clock edge: SPICE rejected a step after the RTL had already run to
+its end. With a precision of 1 ps the shim takes any retreat of more than one tick as an error. The
+sequencer files now use a timescale of 1 ns / 1 ns, and the cosimulation wrapper opens its pd gate
+after 1 ns instead of 1 ps.
+
+## Carryover at reltol 1e-5 did not fit
+
+With both copies of the analog part in one run, reltol 1e-5 took about 40 s per simulated
+microsecond at tt, about 110 minutes a corner, and signoff's 30-minute limit stopped it. At 1e-3
+the difference of channel 4 was 3.3 uV off by the fifth frame after the step, against 0.2 uV at
+1e-4, so the deck runs at 1e-4 with a limit of 100 minutes.
