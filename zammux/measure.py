@@ -17,8 +17,12 @@ def differential(values, plus, minus):
     return values[plus] - values[minus]
 
 
-def by_channel(channels, samples, channel):
-    return samples[channels == channel]
+def step_start(channel, inputs):
+    """Frame at which the input first passes half its largest value."""
+    height = np.max(np.abs(inputs))
+    if height == 0:
+        raise MeasureError(f"channel {channel.number}: the input never steps")
+    return int(np.flatnonzero(np.abs(inputs) > height / 2)[0])
 
 
 def step_error(channel, outputs, inputs, frames=FRAMES):
@@ -26,10 +30,7 @@ def step_error(channel, outputs, inputs, frames=FRAMES):
     outputs, inputs = np.asarray(outputs, float), np.asarray(inputs, float)
     if len(outputs) != len(inputs):
         raise MeasureError(f"channel {channel.number}: {len(outputs)} output samples against {len(inputs)} input samples")
-    height = np.max(np.abs(inputs))
-    if height == 0:
-        raise MeasureError(f"channel {channel.number}: the input never steps")
-    start = int(np.flatnonzero(np.abs(inputs) > height / 2)[0])
+    start = step_start(channel, inputs)
     if len(outputs) < start + frames + 1:
         raise MeasureError(f"channel {channel.number}: {len(outputs) - start - 1} frames after the step, {frames} needed")
     window = slice(start, start + frames + 1)
@@ -66,19 +67,24 @@ def _level(table):
     return 0.5 * np.max(column(table, "valid"))
 
 
-def run_step(folder):
-    table = read_table(Path(folder) / "step.txt")
-    names = ["outp", "outn", *(f"in{number}{side}" for number in range(1, 5) for side in "pn")]
-    level = _level(table)
-    edges, channels, values = strobe(table, names[:2], level)
+def step_samples(table):
+    """Band-pass output at each valid sample, and the input that K4 takes half a clock later, by channel."""
+    names = [f"in{number}{side}" for number in range(1, 5) for side in "pn"]
+    edges, channels, values = strobe(table, ["outp", "outn"], _level(table))
     time = column(table, "time")
-    later = {name: np.interp(edges + HALF_CLOCK, time, column(table, name)) for name in names[2:]}
+    later = {name: np.interp(edges + HALF_CLOCK, time, column(table, name)) for name in names}
     output = differential(values, "outp", "outn")
+    return {channel.number: (output[channels == channel.number],
+                             differential(later, f"in{channel.number}p", f"in{channel.number}n")[channels == channel.number])
+            for channel in CHANNELS}
+
+
+def run_step(folder):
+    samples = step_samples(read_table(Path(folder) / "step.txt"))
     for channel in CHANNELS:
-        mine = channels == channel.number
-        entry = differential(later, f"in{channel.number}p", f"in{channel.number}n")[mine]
-        error = step_error(channel, output[mine], entry)
-        print(f"channel {channel.number}: {mine.sum()} frames, error {error:.3f} % of peak")
+        outputs, inputs = samples[channel.number]
+        error = step_error(channel, outputs, inputs)
+        print(f"channel {channel.number}: {len(outputs)} frames, error {error:.3f} % of peak")
         print(f"error_pct = {error:.6g}")
 
 

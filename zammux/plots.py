@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from .biquad import CHANNELS, response, step
-from .measure import HALF_CLOCK, differential
-from .waves import MeasureError, column, read_table, strobe
+from .measure import step_samples, step_start
+from .waves import MeasureError, read_table
 
 
 def _pyplot():
@@ -21,20 +21,15 @@ def _pyplot():
 
 def plot_step(table_path, image, title):
     pyplot = _pyplot()
-    table = read_table(table_path)
-    names = [f"in{number}{side}" for number in range(1, 5) for side in "pn"]
-    edges, channels, values = strobe(table, ["outp", "outn"], 0.5 * np.max(column(table, "valid")))
-    later = {name: np.interp(edges + HALF_CLOCK, column(table, "time"), column(table, name)) for name in names}
-    output = differential(values, "outp", "outn")
+    samples = step_samples(read_table(table_path))
     figure, axes = pyplot.subplots(2, 2, figsize=(8, 5.5), sharex=True)
     for channel, axis in zip(CHANNELS, axes.flat):
-        mine = channels == channel.number
-        entry = differential(later, f"in{channel.number}p", f"in{channel.number}n")[mine]
-        start = int(np.flatnonzero(np.abs(entry) > 0.5 * np.max(np.abs(entry)))[0])
-        ideal, _ = step(channel, entry[start:])
+        outputs, inputs = samples[channel.number]
+        start = step_start(channel, inputs)
+        ideal, _ = step(channel, inputs[start:])
         frames = np.arange(len(ideal))
         axis.plot(frames, 1e3 * ideal, color="0.6", linewidth=3, label="equations")
-        axis.plot(frames, 1e3 * (output[mine][start:] - output[mine][start]), "k.", markersize=4, label="transistors")
+        axis.plot(frames, 1e3 * (outputs[start:] - outputs[start]), "k.", markersize=4, label="transistors")
         axis.set_title(f"channel {channel.number}, {channel.f0 / 1e3:g} kHz", fontsize=10)
         axis.grid(alpha=0.3)
     for axis in axes[1]:
