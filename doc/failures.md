@@ -117,5 +117,6 @@ after 1 ns instead of 1 ps.
 
 With both copies of the analog part in one run, reltol 1e-5 took about 40 s per simulated
 microsecond at tt, about 110 minutes a corner, and signoff's 30-minute limit stopped it. At 1e-3
-the difference of channel 4 was 3.3 uV off by the fifth frame after the step, against 0.2 uV at
-1e-4, so the deck runs at 1e-4 with a limit of 100 minutes.
+channel 4's difference reached 3.6 uV by the fifth frame after the step, 0.8 uV at 1e-4 and 0.03 uV
+at 1e-5 (short runs at tt), so the deck runs at 1e-4 with a limit of 100 minutes, and its figure
+carries numerical error of about a microvolt.
