@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reading and hand calculation, and again in a second pass
 over the plan and the specification. Each line below gives the failing case, its severity, the
 fix that the design carries (or the reason for none), and the test or run that covers it. The
-status column says whether that test or run exists now.
+last column also says whether that test or run exists now.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,9 @@ status column says whether that test or run exists now.
      - Blocks carryover
      - rst spans h7 and h0 (244 ns) and sel spans h1 to h6. The inp-to-inn switch of this fix was
        later removed (case R2), so the bus discharges through the OTA in unity feedback.
-     - carryover row at every corner (exists). Bus residue at ss_cold from the ota_core residue
-       bench (exists, outside CI, figure below).
+     - carryover row at every corner (exists, met). The bus_residue row of this configuration
+       reads the residue when rst falls at every corner (exists): 3.9e-5 at ss_cold against the
+       3e-4 budget.
    * - 2
      - The centre-frequency formula ignored K3 and put channel 4 at +1.0%.
      - Blocks centre_frequency
@@ -55,7 +56,9 @@ status column says whether that test or run exists now.
      - Sixteen select switches, one on each plate, the summing side opening first. Only the
        summing-side plate holds the charge that returns, so that switch is regular-Vt and
        sits with almost no voltage across it.
-     - carryover row at ff_hot (exists). ota_core leakage bench at ff_hot (exists, outside CI).
+     - carryover row at ff_hot (exists, met). The idle_leakage rows drive the output bus to
+       +-0.25 V past an idle channel for one frame at every corner (exist): 0.0014 uV
+       differential and 0.098 uV on one side at ff_hot, against 2 uV.
    * - 7
      - CI time was underestimated at 2,000 to 4,500 time points a frame.
      - Costs the CI aim
@@ -70,7 +73,9 @@ status column says whether that test or run exists now.
      - The CMFB control node is held in power-down, cmfb_a and cmfb_b alternate every clock
        through the 48-clock clear, and the refresh capacitors are at least a third of the sense
        capacitors.
-     - wake row at every corner, from full-scale outputs and from a long power-down (exists).
+     - wake row at every corner, from full-scale outputs and from a 50 us power-down (exists,
+       met at 12.7 us). With mismatch the common mode settles up to 21 mV off in some samples,
+       so wake_cm_mismatch is open.
    * - 9
      - Stability was judged on the lighter load.
      - Costs margin on ota_stability and cmfb_stability
@@ -81,7 +86,8 @@ status column says whether that test or run exists now.
      - Costs wake_dm_mismatch (stretch)
      - None in this design: the differential part is met on nominal devices and the stretch row
        stays printed. Offset storage during rst is a later mode.
-     - wake_dm_mismatch with 8 seeds (exists).
+     - wake_dm_mismatch with 8 seeds at every corner (exists): 6 of the 8 samples stay outside
+       1 mV, as expected.
    * - R1
      - The carryover bench stopped at 16 frames, while channel 4's difference peaks near frame 32
        (17.7 times the per-frame share, against 2.4 times at frame 16).
@@ -94,7 +100,7 @@ status column says whether that test or run exists now.
      - Blocks carryover
      - The inp-to-inn switch is removed. The two output-to-input switches reset each OTA in
        unity feedback.
-     - ota_core residue bench at ss_cold (exists, outside CI) and the carryover row.
+     - bus_residue row at every corner and the carryover row (exist, met).
    * - R3
      - cmfb_a and cmfb_b were missing from the frame table, so the CMFB control node could float
        while frames run.
@@ -109,3 +115,51 @@ status column says whether that test or run exists now.
      - valid is high in h4 and h5 and falls at the start of h6, which is the sampling instant,
        a half-clock before the reset.
      - logic_bench row (exists). The frame measurements sample at valid's falling edge.
+
+Crossings outside CI
+--------------------
+
+The block benches were run once, outside CI, at the crossings that the specification's ranges
+allow beyond the three signoff corners: ff at 1.71 V and 85 C (ff_hot_low), ss at 1.71 V and
+-40 C with low passives (ss_cold_passive_low), and ff at 1.89 V and 85 C with high passives
+(ff_hot_passive_high). Each ran with `signoff sim` at the corner temperature only, from a scratch
+configuration with these corners, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_passive_low
+     - ff_hot_passive_high
+   * - OTA gain (dB)
+     - 76.6
+     - 82.1
+     - 78.5
+   * - Phase margin, worst load (deg)
+     - 58.9
+     - 56.6
+     - 67.1
+   * - CM phase margin, worst load (deg)
+     - 104.4
+     - 104.0
+     - 108.0
+   * - Bus residue when rst falls
+     - 1.5e-6
+     - 1.5e-7
+     - 1.3e-4
+   * - Idle Cint loss a frame, one side (uV)
+     - 0.079
+     - 0.193
+     - 0.099
+   * - Bias start-up, worst case (us)
+     - 2.28
+     - 2.22
+     - 3.56
+   * - Step error, worst channel (whole circuit)
+     - 0.57 %
+     - 0.44 %
+     - 1.34 %
+
+Every block holds its rows at these crossings, and so does the whole circuit's step response. The bus residue is largest with high passives at
+ff_hot, at 45% of its budget, and the phase margin is lowest with low passives at ss_cold.

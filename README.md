@@ -25,24 +25,27 @@ to 287 units (about 14 pF).
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
-Model rows are not built yet and stay open. The full list of open rows is signoff/pending.
+Every figure below is from the schematic, since no block is drawn yet. The figures are the worst
+of each corner in the CI run of `bash .ci/run` on a clean clone ({ci_run}); the corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C), and rows marked "temp"
+also run at -40, 27 and 85 C at each corner. Rows that are not met or not built stay open in
+signoff/pending, which CI prints, so the run ends in SIGNOFF OPEN and nothing is signed off.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| function_tt, step error at tt | at most 3 % | 0.59 % (channel 1) | `signoff sim signoff/filterbank.toml step --corner tt` | schematic |
-| function, step error, every corner | at most 15 % | see the CI run | `signoff run signoff/filterbank.toml` | schematic |
-| ota_gain | at least 72 dB | 78.6 dB (tt, 85 C) | `signoff sim ... ota_ac --corner tt` | schematic |
-| ota_stability | at least 45 deg | 62.0 deg (tt, clear-state load) | `signoff sim ... ota_ac --corner tt` | schematic |
-| cmfb_stability | at least 45 deg | 105.8 deg (tt) | `signoff sim ... ota_ac --corner tt` | schematic |
-| bias_startup | at most 5 us | 3.48 us (ss_cold, 85 C, supply ramp) | `signoff sim ... bias_start --corner ss_cold` | schematic |
-| supply_current | at most 600 uA | 350 uA (tt) | `signoff sim ... idd --corner tt` | schematic, kit-cell sequencer |
-| wake | at most 20 us | 12.67 us (tt) | `signoff sim ... wake --corner tt` | schematic |
-| pd_current (stretch) | at most 1 uA at 85 C | 0.043 uA (ff_hot) | `signoff sim ... pd --corner ff_hot` | schematic |
-| carryover | at most 0.01 % | see the CI run | `signoff run signoff/filterbank.toml` | schematic |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | `make seq_sim` | RTL |
-| centre_frequency, q, thd, dynamic_range, model_agreement | | not built | | model |
-| logic_routed, logic_slack | | not built | | flow |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+{table}
+
+The step error is the largest distance, over the 32 frames after a 1 V differential step into
+every channel, between the sampled band-pass output and the equations driven by the sampled input,
+as a share of that channel's peak. The carryover deck runs at reltol 1e-4, not 1e-5 (open row
+carryover_reltol). With mismatch the output common mode settles up to 21 mV from vcm in some
+samples, so wake_cm_mismatch is open, and the differential part settles at the OTA offsets, as
+the design review expects for wake_dm_mismatch.
+
+The CI run took {ci_minutes} minutes on 8 cores, over the 30 minutes aimed at (open row ci_time).
+These are the minutes of each bench, from the times of each run's files, one run per core:
+
+{minutes}
 
 ## Getting started
 
@@ -72,9 +75,11 @@ self-checking bench), `make schematics` (rewrites the leaf schematics from tools
 | spice | hand-written SPICE above the leaves: ota_core, chan, fbank, and the two sequencer wrappers |
 | rtl, tb, synth | sequencer RTL, its self-checking bench, synthesis script |
 | benches | ngspice decks, one per bench |
-| zammux | measurements and the reference equations, in Python |
+| zammux | measurements, reference equations and plots, in Python |
+| tools | schematic generators, the kit-cell netlist writer and the bench-minutes report |
+| tests | unit tests; tests/faults holds the planted faults |
 | signoff | the sign-off configuration, the locked limits and the open rows |
 | doc | datasheet, design review, design failures |
 
-The datasheet, doc/datasheet.md, gives the ports, the frame timing and the figures per corner. The design review table is doc/design_review.rst, and each
-design failure met so far is in doc/failures.md.
+The datasheet, doc/datasheet.md, gives the ports, the frame timing and the main curves. The design
+review table is doc/design_review.rst, and each design failure met so far is in doc/failures.md.

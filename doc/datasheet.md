@@ -58,19 +58,18 @@ of the wake does not always reach 1 mV, and the differential output carries the 
 
 ## Characteristics
 
-All figures are from the schematic with estimated wire and plate loads, and each names its run.
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff,
-1.89 V, 85 C, low R and C).
+The figures of every row at each corner are in the results table of the README, from the CI run,
+all from the schematic with estimated wire and plate loads. The curves below come from the step
+bench at tt (`signoff sim signoff/filterbank.toml step --corner tt`, schematic) and from the
+equations with the chosen unit counts.
 
-| Figure | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|
-| Step error against the equations, worst channel | 0.59 % | 1.34 % | 0.50 % | `signoff sim signoff/filterbank.toml step --corner C` |
-
-The step error is the largest distance, over the 32 frames after a 1 V differential step into
-every channel, between the sampled band-pass output and the equations driven by the sampled input,
-as a share of that channel's peak. The equations use the unit counts of the design without
-predistortion.
-
-![Step response at tt](step_tt.png)
+![Step response at tt, schematic](step_tt.png)
 
 ![Band-pass response of the equations](response.png)
+
+| Item | Value |
+|---|---|
+| Supply current | 350 uA at tt, of which the kit-cell sequencer takes 2.5 uA (idd bench) |
+| Output common mode | vcm, about 0.3 vdd, within 10 mV on nominal devices |
+| Integrating capacitors | 283 to 287 cap_mim_m3_1 units a side, about 14 pF |
+| MIM in the channels | about 5,100 units of 24.5 um2 (about 250 pF) |
