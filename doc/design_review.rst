@@ -86,7 +86,7 @@ last column also says whether that test or run exists now.
      - Costs wake_dm_mismatch (stretch)
      - None in this design: the differential part is met on nominal devices and the stretch row
        stays printed. Offset storage during rst is a later mode.
-     - wake_dm_mismatch with 8 seeds at every corner (exists): 6 of the 8 samples stay outside
+     - wake_dm_mismatch with 8 seeds at tt (exists): 6 of the 8 samples stay outside
        1 mV, as expected.
    * - R1
      - The carryover bench stopped at 16 frames, while channel 4's difference peaks near frame 32
