@@ -1,6 +1,7 @@
 * Filter bank under test
 
-* Give the parameters of bank_fixture.spice, and include it, before this file.
+* Give vstep1 to vstep4 and the parameters of bank_fixture.spice, and include it, before this
+* file.
 
 xs1 in1p in1n stepper tstep={tstep} vstep={vstep1}
 xs2 in2p in2n stepper tstep={tstep} vstep={vstep2}

@@ -1,6 +1,6 @@
 * Filter bank sources
 
-* Give tclk, thalf, tclkon, tpd, tlong, twake, tstep and vstep1 to vstep4 before this file.
+* Give tclk, thalf, tclkon, tpd, tlong, twake and tstep before this file.
 
 * supplies
 vdda vdda 0 {vdd}
