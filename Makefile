@@ -19,14 +19,6 @@ build/xschem/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sym)
 	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -i 'IS MISSING' $@ || { echo "$@: a symbol is missing"; rm -f $@; exit 1; }
 
-# Regenerate the leaf schematics; the .sch files stay committed, so the build never runs this.
-.PHONY: schematics
-schematics:
-	python3 tools/schematics/ota.py
-	python3 tools/schematics/cmfb.py
-	python3 tools/schematics/bias.py
-	python3 tools/schematics/driver.py
-
 # Redraw the datasheet curves from a step run at tt (needs matplotlib)
 STEP_TABLE ?= build/signoff/filterbank.sim.step/spec/step/tt/step.txt
 .PHONY: plots

@@ -4,37 +4,344 @@ K {}
 V {}
 S {}
 E {}
-T {Bias: beta multiplier, vcm divider, power-down} 0 -260 0 0 0.4 0.4 {}
-T {Written by tools/schematics/bias.py; change it there, not here} 0 -220 0 0 0.25 0.25 {}
-T {The start-up latch holds no current once z is low; pd sets it again} 0 -195 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -200 -160 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -200 -130 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -200 -100 0 0 {name=p3 lab=en}
-C {devices/iopin.sym} -200 -70 0 0 {name=p4 lab=ib1}
-C {devices/iopin.sym} -200 -40 0 0 {name=p5 lab=ib2}
-C {devices/opin.sym} -200 -10 0 0 {name=p6 lab=vcm}
-C {devices/opin.sym} -200 20 0 0 {name=p7 lab=pd}
-C {devices/opin.sym} -200 50 0 0 {name=p8 lab=pd_b}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MA1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+T {Bias: beta multiplier, vcm divider, power-down} 0 -360 0 0 0.4 0.4 {}
+T {The start-up latch holds no current once z is low; pd sets it again} 0 -310 0 0 0.25 0.25 {}
+T {Power-down logic} 0 -220 0 0 0.3 0.3 {}
+T {Beta multiplier and outputs} 100 220 0 0 0.3 0.3 {}
+T {Start-up latch} 0 820 0 0 0.3 0.3 {}
+T {vcm divider} 1160 220 0 0 0.3 0.3 {}
+T {MA1 W 0.42, MA2 W 0.84: local pd
+MB1 W 0.42: local pd_b; MB2 L 0.5: off in pd, where a short pfet leaks 37 nA/um at ff_hot} 60 160 0 0 0.15 0.15 {}
+T {MC1 W 1, MC2 W 2: pd buffer for the OTA switch gates
+MD1 W 1, MD2 W 2 L 0.5: pd_b buffer, off in pd} 440 160 0 0 0.15 0.15 {}
+T {MP1, MP2: W 2 L 2, long mirror, 2.5 uA per branch
+MN1: W 2 L 4 unit device, square law and output match
+MN2: four units of MN1 (K = 4)
+RS: L 108, 35 kOhm: 2.49 uA per branch at tt} 360 660 0 0 0.15 0.15 {}
+T {MQ1: W 0.42 L 0.5, holds the mirror off in pd; L 0.5 keeps its run-mode leak off pg} 20 250 0 0 0.15 0.15 {}
+T {MQ2: holds the sinks off in pd} 640 520 0 0 0.15 0.15 {}
+T {MO1, MO2: four units of MN1, 9.94 uA at tt} 780 360 0 0 0.15 0.15 {}
+T {MS3: W 0.42 L 20, weak keeper, releases at about a fifth of the core current
+MS4: W 0.42 L 0.5, sets z high in pd
+MS2: copy of MN1, z falls only once the core carries current
+CS: z follows a supply ramp up, so power-up starts in the kick state; bottom plate on vdd} 0 1340 0 0 0.15 0.15 {}
+T {MS5 to MS8: W 0.42, NAND of z and pd_b} 480 1340 0 0 0.15 0.15 {}
+T {MS9, MS10: kick gate, MS10 L 0.5 against leakage in pd
+MS1: W 0.42 L 1, kick current into the mirror while x is high} 800 1340 0 0 0.15 0.15 {}
+T {MV: W 16 L 0.5, pA leakage in pd, small drop
+RV0 to RV9: W 1 L 45, 15 kOhm units of the 3/10 ratio, 12 uA in all
+CV: 102 units, 5 pF: 1.90 us to 1 mV at tt with 5 pF outside} 1340 360 0 0 0.15 0.15 {}
+N 0 0 100 0 {lab=en}
+N 100 -60 100 0 {lab=en}
+N 100 0 100 60 {lab=en}
+N 140 -30 140 0 {lab=pdi}
+N 140 0 140 30 {lab=pdi}
+N 140 0 200 0 {lab=pdi}
+N 200 0 260 0 {lab=pdi}
+N 260 -60 260 0 {lab=pdi}
+N 260 0 260 60 {lab=pdi}
+N 300 -30 300 0 {lab=pdbi}
+N 300 0 300 30 {lab=pdbi}
+N 300 0 360 0 {lab=pdbi}
+N 360 0 420 0 {lab=pdbi}
+N 420 -60 420 0 {lab=pdbi}
+N 420 0 420 60 {lab=pdbi}
+N 460 -30 460 0 {lab=pd}
+N 460 0 460 30 {lab=pd}
+N 460 0 540 0 {lab=pd}
+N 620 0 660 0 {lab=pdi}
+N 660 -60 660 0 {lab=pdi}
+N 660 0 660 60 {lab=pdi}
+N 700 -30 700 0 {lab=pd_b}
+N 700 0 700 30 {lab=pd_b}
+N 700 0 780 0 {lab=pd_b}
+N 140 -90 140 -120 {lab=vdd}
+N 300 -90 300 -120 {lab=vdd}
+N 460 -90 460 -120 {lab=vdd}
+N 700 -90 700 -120 {lab=vdd}
+N 60 -120 140 -120 {lab=vdd}
+N 140 -120 300 -120 {lab=vdd}
+N 300 -120 460 -120 {lab=vdd}
+N 460 -120 700 -120 {lab=vdd}
+N 140 90 140 120 {lab=vss}
+N 300 90 300 120 {lab=vss}
+N 460 90 460 120 {lab=vss}
+N 700 90 700 120 {lab=vss}
+N 60 120 140 120 {lab=vss}
+N 140 120 300 120 {lab=vss}
+N 300 120 460 120 {lab=vss}
+N 460 120 700 120 {lab=vss}
+N 340 360 400 360 {lab=pg}
+N 400 360 460 360 {lab=pg}
+N 400 360 400 400 {lab=pg}
+N 300 390 300 400 {lab=pg}
+N 300 400 400 400 {lab=pg}
+N 300 400 300 450 {lab=pg}
+N 180 390 180 400 {lab=pg}
+N 180 400 300 400 {lab=pg}
+N 340 480 400 480 {lab=ng}
+N 400 480 460 480 {lab=ng}
+N 500 390 500 440 {lab=ng}
+N 500 440 500 450 {lab=ng}
+N 400 440 500 440 {lab=ng}
+N 400 440 400 480 {lab=ng}
+N 500 440 660 440 {lab=ng}
+N 660 440 660 450 {lab=ng}
+N 660 440 740 440 {lab=ng}
+N 300 510 300 525 {lab=ns}
+N 300 525 300 540 {lab=ns}
+N 300 600 300 640 {lab=vss}
+N 500 510 500 640 {lab=vss}
+N 660 510 660 640 {lab=vss}
+N 820 450 820 400 {lab=ib1}
+N 980 450 980 400 {lab=ib2}
+N 820 510 820 640 {lab=vss}
+N 980 510 980 640 {lab=vss}
+N 180 330 180 300 {lab=vdd}
+N 300 330 300 300 {lab=vdd}
+N 500 330 500 300 {lab=vdd}
+N 100 300 180 300 {lab=vdd}
+N 180 300 300 300 {lab=vdd}
+N 300 300 500 300 {lab=vdd}
+N 100 640 300 640 {lab=vss}
+N 300 640 500 640 {lab=vss}
+N 500 640 660 640 {lab=vss}
+N 660 640 820 640 {lab=vss}
+N 820 640 980 640 {lab=vss}
+N 180 990 180 1040 {lab=z}
+N 340 990 340 1040 {lab=z}
+N 180 1040 340 1040 {lab=z}
+N 180 1040 180 1070 {lab=z}
+N 60 1020 60 1040 {lab=z}
+N 60 1040 180 1040 {lab=z}
+N 60 960 60 900 {lab=vdd}
+N 180 1130 180 1300 {lab=vss}
+N 340 1040 420 1040 {lab=z}
+N 420 1040 500 1040 {lab=z}
+N 500 960 500 1040 {lab=z}
+N 500 1040 500 1100 {lab=z}
+N 540 990 540 1040 {lab=xb}
+N 700 990 700 1040 {lab=xb}
+N 540 1040 700 1040 {lab=xb}
+N 540 1040 540 1070 {lab=xb}
+N 540 1130 540 1150 {lab=xm}
+N 540 1150 540 1170 {lab=xm}
+N 540 1230 540 1300 {lab=vss}
+N 700 1040 760 1040 {lab=xb}
+N 760 1040 820 1040 {lab=xb}
+N 820 980 820 1040 {lab=xb}
+N 820 1040 820 1100 {lab=xb}
+N 860 1010 860 1040 {lab=x}
+N 860 1040 860 1070 {lab=x}
+N 860 1040 940 1040 {lab=x}
+N 860 950 860 900 {lab=vdd}
+N 860 1130 860 1300 {lab=vss}
+N 960 1100 980 1100 {lab=x}
+N 1020 1070 1020 1000 {lab=pg}
+N 1020 1130 1020 1300 {lab=vss}
+N 180 930 180 900 {lab=vdd}
+N 340 930 340 900 {lab=vdd}
+N 540 930 540 900 {lab=vdd}
+N 700 930 700 900 {lab=vdd}
+N 20 900 60 900 {lab=vdd}
+N 60 900 180 900 {lab=vdd}
+N 180 900 340 900 {lab=vdd}
+N 340 900 540 900 {lab=vdd}
+N 540 900 700 900 {lab=vdd}
+N 700 900 860 900 {lab=vdd}
+N 20 1300 180 1300 {lab=vss}
+N 180 1300 540 1300 {lab=vss}
+N 540 1300 860 1300 {lab=vss}
+N 860 1300 1020 1300 {lab=vss}
+N 1220 330 1220 300 {lab=vdd}
+N 1220 960 1220 970 {lab=vcm}
+N 1220 970 1220 980 {lab=vcm}
+N 1220 970 1320 970 {lab=vcm}
+N 1320 970 1400 970 {lab=vcm}
+N 1320 1030 1320 1060 {lab=vss}
+N 1220 1200 1220 1240 {lab=vss}
+C {devices/iopin.sym} 60 -120 2 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 60 120 2 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 0 0 0 0 {name=p3 lab=en}
+C {devices/iopin.sym} 820 400 3 0 {name=p4 lab=ib1}
+C {devices/iopin.sym} 980 400 3 0 {name=p5 lab=ib2}
+C {devices/opin.sym} 1400 970 0 0 {name=p6 lab=vcm}
+C {devices/opin.sym} 540 0 0 0 {name=p7 lab=pd}
+C {devices/opin.sym} 780 0 0 0 {name=p8 lab=pd_b}
+C {devices/lab_pin.sym} 200 0 3 0 {name=l1 lab=pdi}
+C {devices/lab_pin.sym} 360 0 3 0 {name=l2 lab=pdbi}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l3 lab=pdi}
+C {devices/lab_pin.sym} 140 -60 0 1 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 300 -60 0 1 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 460 -60 0 1 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 700 -60 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 140 60 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} 300 60 0 1 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 460 60 0 1 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 700 60 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 100 300 0 0 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 100 640 0 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 400 400 0 1 {name=l14 lab=pg}
+C {devices/lab_pin.sym} 740 440 0 1 {name=l15 lab=ng}
+C {devices/lab_pin.sym} 300 525 0 1 {name=l16 lab=ns}
+C {devices/lab_pin.sym} 140 360 0 0 {name=l17 lab=pdbi}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l18 lab=pdi}
+C {devices/lab_pin.sym} 780 480 0 0 {name=l19 lab=ng}
+C {devices/lab_pin.sym} 940 480 0 0 {name=l20 lab=ng}
+C {devices/lab_pin.sym} 280 570 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 180 360 0 1 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 300 360 0 0 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 500 360 0 1 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 300 480 0 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 500 480 0 1 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 660 480 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 820 480 0 1 {name=l28 lab=vss}
+C {devices/lab_pin.sym} 980 480 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l30 lab=vdd}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 140 960 0 0 {name=l32 lab=xb}
+C {devices/lab_pin.sym} 300 960 0 0 {name=l33 lab=pdbi}
+C {devices/lab_pin.sym} 140 1100 0 0 {name=l34 lab=ng}
+C {devices/lab_pin.sym} 420 1040 3 0 {name=l35 lab=z}
+C {devices/lab_pin.sym} 660 960 0 0 {name=l36 lab=pdbi}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l37 lab=pdbi}
+C {devices/lab_pin.sym} 540 1150 0 1 {name=l38 lab=xm}
+C {devices/lab_pin.sym} 760 1040 3 0 {name=l39 lab=xb}
+C {devices/lab_pin.sym} 940 1040 0 1 {name=l40 lab=x}
+C {devices/lab_pin.sym} 960 1100 0 0 {name=l41 lab=x}
+C {devices/lab_pin.sym} 1020 1000 3 0 {name=l42 lab=pg}
+C {devices/lab_pin.sym} 180 960 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 340 960 0 1 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 180 1100 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 540 960 0 1 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 700 960 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 540 1100 0 1 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 860 980 0 1 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} 860 1100 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1020 1100 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 1220 300 3 0 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 1180 360 0 0 {name=l54 lab=pdi}
+C {devices/lab_pin.sym} 1220 360 0 1 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 1220 405 0 1 {name=l56 lab=vt}
+C {devices/lab_pin.sym} 1220 490 0 1 {name=l57 lab=v1}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l58 lab=v2}
+C {devices/lab_pin.sym} 1220 650 0 1 {name=l59 lab=v3}
+C {devices/lab_pin.sym} 1220 730 0 1 {name=l60 lab=v4}
+C {devices/lab_pin.sym} 1220 810 0 1 {name=l61 lab=v5}
+C {devices/lab_pin.sym} 1220 890 0 1 {name=l62 lab=v6}
+C {devices/lab_pin.sym} 1220 1050 0 1 {name=l63 lab=v8}
+C {devices/lab_pin.sym} 1220 1130 0 1 {name=l64 lab=v9}
+C {devices/lab_pin.sym} 1220 1240 1 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1320 1060 1 0 {name=l66 lab=vss}
+N 1220 390 1220 405 {lab=vt}
+N 1220 405 1220 420 {lab=vt}
+N 1220 480 1220 490 {lab=v1}
+N 1220 490 1220 500 {lab=v1}
+N 1220 560 1220 570 {lab=v2}
+N 1220 570 1220 580 {lab=v2}
+N 1220 640 1220 650 {lab=v3}
+N 1220 650 1220 660 {lab=v3}
+N 1220 720 1220 730 {lab=v4}
+N 1220 730 1220 740 {lab=v4}
+N 1220 800 1220 810 {lab=v5}
+N 1220 810 1220 820 {lab=v5}
+N 1220 880 1220 890 {lab=v6}
+N 1220 890 1220 900 {lab=v6}
+N 1220 1040 1220 1050 {lab=v8}
+N 1220 1050 1220 1060 {lab=v8}
+N 1220 1120 1220 1130 {lab=v9}
+N 1220 1130 1220 1140 {lab=v9}
+C {devices/lab_pin.sym} 1200 450 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 1200 610 0 0 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 1200 690 0 0 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 1200 770 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1200 850 0 0 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 1200 930 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 1200 1010 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 1200 1090 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l76 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 570 0 0 {name=RS
+W=1
+L=108
+model=res_high_po
 spiceprefix=X
+mult=1
 }
-C {devices/lab_pin.sym} 120 170 0 1 {name=l1 lab=pdi}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l2 lab=en}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 120 200 0 1 {name=l4 lab=vss}
-T {MA1: local pd} 60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 200 0 0 {name=MA2
+C {sky130_fd_pr/res_high_po.sym} 1220 450 0 0 {name=RV0
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1220 530 0 0 {name=RV1
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1220 610 0 0 {name=RV2
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1220 690 0 0 {name=RV3
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1220 770 0 0 {name=RV4
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1220 850 0 0 {name=RV5
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1220 930 0 0 {name=RV6
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1220 1010 0 0 {name=RV7
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1220 1090 0 0 {name=RV8
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1220 1170 0 0 {name=RV9
+W=1
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 990 2 0 {name=CS model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1000 0 0 {name=CV model=cap_mim_m3_1 W=4.95 L=4.95 MF=102 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -60 0 0 {name=MA2
 W=0.84
 L=0.15
 nf=1
@@ -48,12 +355,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 170 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 600 200 0 0 {name=l6 lab=en}
-C {devices/lab_pin.sym} 640 230 0 1 {name=l7 lab=pdi}
-C {devices/lab_pin.sym} 640 200 0 1 {name=l8 lab=vdd}
-T {MA2: twice MA1} 580 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 200 0 0 {name=MB1
+C {sky130_fd_pr/nfet_01v8.sym} 120 60 0 0 {name=MA1
 W=0.42
 L=0.15
 nf=1
@@ -67,12 +369,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 170 0 1 {name=l9 lab=pdbi}
-C {devices/lab_pin.sym} 1120 200 0 0 {name=l10 lab=pdi}
-C {devices/lab_pin.sym} 1160 230 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 1160 200 0 1 {name=l12 lab=vss}
-T {MB1: local pd_b} 1100 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 200 0 0 {name=MB2
+C {sky130_fd_pr/pfet_01v8.sym} 280 -60 0 0 {name=MB2
 W=0.84
 L=0.5
 nf=1
@@ -86,13 +383,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 170 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1640 200 0 0 {name=l14 lab=pdi}
-C {devices/lab_pin.sym} 1680 230 0 1 {name=l15 lab=pdbi}
-C {devices/lab_pin.sym} 1680 200 0 1 {name=l16 lab=vdd}
-T {MB2: L 0.5: off in pd, where a short pfet leaks 37 nA/um at ff_hot} 1620 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MC1
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 280 60 0 0 {name=MB1
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -105,12 +397,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 470 0 1 {name=l17 lab=pd}
-C {devices/lab_pin.sym} 80 500 0 0 {name=l18 lab=pdbi}
-C {devices/lab_pin.sym} 120 530 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 120 500 0 1 {name=l20 lab=vss}
-T {MC1: pd buffer for the OTA switch gates} 60 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 500 0 0 {name=MC2
+C {sky130_fd_pr/pfet_01v8.sym} 440 -60 0 0 {name=MC2
 W=2
 L=0.15
 nf=1
@@ -124,12 +411,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 470 0 1 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 600 500 0 0 {name=l22 lab=pdbi}
-C {devices/lab_pin.sym} 640 530 0 1 {name=l23 lab=pd}
-C {devices/lab_pin.sym} 640 500 0 1 {name=l24 lab=vdd}
-T {MC2: twice MC1} 580 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 500 0 0 {name=MD1
+C {sky130_fd_pr/nfet_01v8.sym} 440 60 0 0 {name=MC1
 W=1
 L=0.15
 nf=1
@@ -143,12 +425,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 470 0 1 {name=l25 lab=pd_b}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=l26 lab=pdi}
-C {devices/lab_pin.sym} 1160 530 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 1160 500 0 1 {name=l28 lab=vss}
-T {MD1: pd_b buffer for the OTA switch gates} 1100 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 500 0 0 {name=MD2
+C {sky130_fd_pr/pfet_01v8.sym} 680 -60 0 0 {name=MD2
 W=2
 L=0.5
 nf=1
@@ -162,52 +439,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 470 0 1 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 1640 500 0 0 {name=l30 lab=pdi}
-C {devices/lab_pin.sym} 1680 530 0 1 {name=l31 lab=pd_b}
-C {devices/lab_pin.sym} 1680 500 0 1 {name=l32 lab=vdd}
-T {MD2: L 0.5: off in pd, where a short pfet leaks} 1620 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 800 0 0 {name=MP1
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 770 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l34 lab=pg}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l35 lab=ng}
-C {devices/lab_pin.sym} 120 800 0 1 {name=l36 lab=vdd}
-T {MP1: long mirror, 2.5 uA per branch} 60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=MP2
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 770 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 600 800 0 0 {name=l38 lab=pg}
-C {devices/lab_pin.sym} 640 830 0 1 {name=l39 lab=pg}
-C {devices/lab_pin.sym} 640 800 0 1 {name=l40 lab=vdd}
-T {MP2: diode matched to MP1} 580 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 800 0 0 {name=MN1
-W=2
-L=4
+C {sky130_fd_pr/nfet_01v8.sym} 680 60 0 0 {name=MD1
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -219,12 +453,35 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 770 0 1 {name=l41 lab=ng}
-C {devices/lab_pin.sym} 1120 800 0 0 {name=l42 lab=ng}
-C {devices/lab_pin.sym} 1160 830 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 1160 800 0 1 {name=l44 lab=vss}
-T {MN1: unit device, L 4 for square law and output match} 1100 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 800 0 0 {name=MN2
+C {sky130_fd_pr/pfet_01v8.sym} 320 360 0 1 {name=MP2
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 480 360 0 0 {name=MP1
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 320 480 0 1 {name=MN2
 W=8
 L=4
 nf=4
@@ -238,80 +495,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 770 0 1 {name=l45 lab=pg}
-C {devices/lab_pin.sym} 1640 800 0 0 {name=l46 lab=ng}
-C {devices/lab_pin.sym} 1680 830 0 1 {name=l47 lab=ns}
-C {devices/lab_pin.sym} 1680 800 0 1 {name=l48 lab=vss}
-T {MN2: four units of MN1 (K = 4)} 1620 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2180 800 0 0 {name=RS
-W=1
-L=108
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 2180 770 0 1 {name=l49 lab=ns}
-C {devices/lab_pin.sym} 2180 830 0 1 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 2160 800 0 0 {name=l51 lab=vss}
-T {RS: L 108, 35 kOhm: 2.49 uA per branch at tt} 2140 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MQ1
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l52 lab=vdd}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l53 lab=pdbi}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l54 lab=pg}
-C {devices/lab_pin.sym} 120 1100 0 1 {name=l55 lab=vdd}
-T {MQ1: holds the mirror off in pd; L 0.5 keeps its run-mode leak off pg} 60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1100 0 0 {name=MQ2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 1070 0 1 {name=l56 lab=ng}
-C {devices/lab_pin.sym} 600 1100 0 0 {name=l57 lab=pdi}
-C {devices/lab_pin.sym} 640 1130 0 1 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 640 1100 0 1 {name=l59 lab=vss}
-T {MQ2: holds the sinks off in pd} 580 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MS1
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 1370 0 1 {name=l60 lab=pg}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l61 lab=x}
-C {devices/lab_pin.sym} 120 1430 0 1 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 120 1400 0 1 {name=l63 lab=vss}
-T {MS1: kick current into the mirror while x is high} 60 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1400 0 0 {name=MS2
+C {sky130_fd_pr/nfet_01v8.sym} 480 480 0 0 {name=MN1
 W=2
 L=4
 nf=1
@@ -325,12 +509,63 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1370 0 1 {name=l64 lab=z}
-C {devices/lab_pin.sym} 600 1400 0 0 {name=l65 lab=ng}
-C {devices/lab_pin.sym} 640 1430 0 1 {name=l66 lab=vss}
-C {devices/lab_pin.sym} 640 1400 0 1 {name=l67 lab=vss}
-T {MS2: copy of MN1: z falls only once the core carries current} 580 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1400 0 0 {name=MS3
+C {sky130_fd_pr/pfet_01v8.sym} 160 360 0 0 {name=MQ1
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 640 480 0 0 {name=MQ2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MO1
+W=8
+L=4
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 960 480 0 0 {name=MO2
+W=8
+L=4
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 160 960 0 0 {name=MS3
 W=0.42
 L=20
 nf=1
@@ -344,12 +579,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1370 0 1 {name=l68 lab=vdd}
-C {devices/lab_pin.sym} 1120 1400 0 0 {name=l69 lab=xb}
-C {devices/lab_pin.sym} 1160 1430 0 1 {name=l70 lab=z}
-C {devices/lab_pin.sym} 1160 1400 0 1 {name=l71 lab=vdd}
-T {MS3: weak keeper, releases at about a fifth of the core current} 1100 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1400 0 0 {name=MS4
+C {sky130_fd_pr/pfet_01v8.sym} 320 960 0 0 {name=MS4
 W=0.42
 L=0.5
 nf=1
@@ -363,16 +593,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1370 0 1 {name=l72 lab=vdd}
-C {devices/lab_pin.sym} 1640 1400 0 0 {name=l73 lab=pdbi}
-C {devices/lab_pin.sym} 1680 1430 0 1 {name=l74 lab=z}
-C {devices/lab_pin.sym} 1680 1400 0 1 {name=l75 lab=vdd}
-T {MS4: sets z high in pd; L 0.5 against leakage} 1620 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 1400 0 0 {name=CS model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 1370 0 1 {name=l76 lab=z}
-C {devices/lab_pin.sym} 2180 1430 0 1 {name=l77 lab=vdd}
-T {CS: z follows a supply ramp up, so power-up starts in the kick state; bottom plate on vdd} 2140 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MS5
+C {sky130_fd_pr/nfet_01v8.sym} 160 1100 0 0 {name=MS2
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 520 960 0 0 {name=MS5
 W=0.42
 L=0.15
 nf=1
@@ -386,12 +621,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1670 0 1 {name=l78 lab=vdd}
-C {devices/lab_pin.sym} 80 1700 0 0 {name=l79 lab=z}
-C {devices/lab_pin.sym} 120 1730 0 1 {name=l80 lab=xb}
-C {devices/lab_pin.sym} 120 1700 0 1 {name=l81 lab=vdd}
-T {MS5: NAND of z and pd_b} 60 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1700 0 0 {name=MS6
+C {sky130_fd_pr/pfet_01v8.sym} 680 960 0 0 {name=MS6
 W=0.42
 L=0.15
 nf=1
@@ -405,12 +635,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1670 0 1 {name=l82 lab=vdd}
-C {devices/lab_pin.sym} 600 1700 0 0 {name=l83 lab=pdbi}
-C {devices/lab_pin.sym} 640 1730 0 1 {name=l84 lab=xb}
-C {devices/lab_pin.sym} 640 1700 0 1 {name=l85 lab=vdd}
-T {MS6: NAND of z and pd_b} 580 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1700 0 0 {name=MS7
+C {sky130_fd_pr/nfet_01v8.sym} 520 1100 0 0 {name=MS7
 W=0.42
 L=0.15
 nf=1
@@ -424,12 +649,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1670 0 1 {name=l86 lab=xb}
-C {devices/lab_pin.sym} 1120 1700 0 0 {name=l87 lab=z}
-C {devices/lab_pin.sym} 1160 1730 0 1 {name=l88 lab=xm}
-C {devices/lab_pin.sym} 1160 1700 0 1 {name=l89 lab=vss}
-T {MS7: NAND of z and pd_b} 1100 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1700 0 0 {name=MS8
+C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MS8
 W=0.42
 L=0.15
 nf=1
@@ -443,31 +663,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1670 0 1 {name=l90 lab=xm}
-C {devices/lab_pin.sym} 1640 1700 0 0 {name=l91 lab=pdbi}
-C {devices/lab_pin.sym} 1680 1730 0 1 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 1680 1700 0 1 {name=l93 lab=vss}
-T {MS8: NAND of z and pd_b} 1620 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 1700 0 0 {name=MS9
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2200 1670 0 1 {name=l94 lab=x}
-C {devices/lab_pin.sym} 2160 1700 0 0 {name=l95 lab=xb}
-C {devices/lab_pin.sym} 2200 1730 0 1 {name=l96 lab=vss}
-C {devices/lab_pin.sym} 2200 1700 0 1 {name=l97 lab=vss}
-T {MS9: kick gate} 2140 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1700 0 0 {name=MS10
+C {sky130_fd_pr/pfet_01v8.sym} 840 980 0 0 {name=MS10
 W=0.84
 L=0.5
 nf=1
@@ -481,15 +677,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 1670 0 1 {name=l98 lab=vdd}
-C {devices/lab_pin.sym} 2680 1700 0 0 {name=l99 lab=xb}
-C {devices/lab_pin.sym} 2720 1730 0 1 {name=l100 lab=x}
-C {devices/lab_pin.sym} 2720 1700 0 1 {name=l101 lab=vdd}
-T {MS10: kick gate, L 0.5 against leakage in pd} 2660 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2000 0 0 {name=MO1
-W=8
-L=4
-nf=4
+C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=MS9
+W=0.42
+L=0.15
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -500,15 +691,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1970 0 1 {name=l102 lab=ib1}
-C {devices/lab_pin.sym} 80 2000 0 0 {name=l103 lab=ng}
-C {devices/lab_pin.sym} 120 2030 0 1 {name=l104 lab=vss}
-C {devices/lab_pin.sym} 120 2000 0 1 {name=l105 lab=vss}
-T {MO1: four units of MN1: 9.94 uA at tt} 60 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2000 0 0 {name=MO2
-W=8
-L=4
-nf=4
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=MS1
+W=0.42
+L=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -519,12 +705,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1970 0 1 {name=l106 lab=ib2}
-C {devices/lab_pin.sym} 600 2000 0 0 {name=l107 lab=ng}
-C {devices/lab_pin.sym} 640 2030 0 1 {name=l108 lab=vss}
-C {devices/lab_pin.sym} 640 2000 0 1 {name=l109 lab=vss}
-T {MO2: four units of MN1: 9.94 uA at tt} 580 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2300 0 0 {name=MV
+C {sky130_fd_pr/pfet_01v8.sym} 1200 360 0 0 {name=MV
 W=16
 L=0.5
 nf=1
@@ -538,122 +719,3 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 2270 0 1 {name=l110 lab=vdd}
-C {devices/lab_pin.sym} 80 2300 0 0 {name=l111 lab=pdi}
-C {devices/lab_pin.sym} 120 2330 0 1 {name=l112 lab=vt}
-C {devices/lab_pin.sym} 120 2300 0 1 {name=l113 lab=vdd}
-T {MV: L 0.5 for pA leakage in pd, W 16 for a small drop} 60 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 2300 0 0 {name=RV0
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 620 2270 0 1 {name=l114 lab=vt}
-C {devices/lab_pin.sym} 620 2330 0 1 {name=l115 lab=v1}
-C {devices/lab_pin.sym} 600 2300 0 0 {name=l116 lab=vss}
-T {RV0: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 580 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 2300 0 0 {name=RV1
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 1140 2270 0 1 {name=l117 lab=v1}
-C {devices/lab_pin.sym} 1140 2330 0 1 {name=l118 lab=v2}
-C {devices/lab_pin.sym} 1120 2300 0 0 {name=l119 lab=vss}
-T {RV1: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 1100 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1660 2300 0 0 {name=RV2
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 1660 2270 0 1 {name=l120 lab=v2}
-C {devices/lab_pin.sym} 1660 2330 0 1 {name=l121 lab=v3}
-C {devices/lab_pin.sym} 1640 2300 0 0 {name=l122 lab=vss}
-T {RV2: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 1620 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2180 2300 0 0 {name=RV3
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 2180 2270 0 1 {name=l123 lab=v3}
-C {devices/lab_pin.sym} 2180 2330 0 1 {name=l124 lab=v4}
-C {devices/lab_pin.sym} 2160 2300 0 0 {name=l125 lab=vss}
-T {RV3: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 2140 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 2300 0 0 {name=RV4
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 2700 2270 0 1 {name=l126 lab=v4}
-C {devices/lab_pin.sym} 2700 2330 0 1 {name=l127 lab=v5}
-C {devices/lab_pin.sym} 2680 2300 0 0 {name=l128 lab=vss}
-T {RV4: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 2660 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2600 0 0 {name=RV5
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 100 2570 0 1 {name=l129 lab=v5}
-C {devices/lab_pin.sym} 100 2630 0 1 {name=l130 lab=v6}
-C {devices/lab_pin.sym} 80 2600 0 0 {name=l131 lab=vss}
-T {RV5: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 60 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 2600 0 0 {name=RV6
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 620 2570 0 1 {name=l132 lab=v6}
-C {devices/lab_pin.sym} 620 2630 0 1 {name=l133 lab=vcm}
-C {devices/lab_pin.sym} 600 2600 0 0 {name=l134 lab=vss}
-T {RV6: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 580 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 2600 0 0 {name=RV7
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 1140 2570 0 1 {name=l135 lab=vcm}
-C {devices/lab_pin.sym} 1140 2630 0 1 {name=l136 lab=v8}
-C {devices/lab_pin.sym} 1120 2600 0 0 {name=l137 lab=vss}
-T {RV7: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 1100 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1660 2600 0 0 {name=RV8
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 1660 2570 0 1 {name=l138 lab=v8}
-C {devices/lab_pin.sym} 1660 2630 0 1 {name=l139 lab=v9}
-C {devices/lab_pin.sym} 1640 2600 0 0 {name=l140 lab=vss}
-T {RV8: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 1620 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2180 2600 0 0 {name=RV9
-W=1
-L=45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 2180 2570 0 1 {name=l141 lab=v9}
-C {devices/lab_pin.sym} 2180 2630 0 1 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 2160 2600 0 0 {name=l143 lab=vss}
-T {RV9: 15 kOhm unit of the 3/10 ratio, 12 uA in all} 2140 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2900 0 0 {name=CV model=cap_mim_m3_1 W=4.95 L=4.95 MF=102 spiceprefix=X}
-C {devices/lab_pin.sym} 100 2870 0 1 {name=l144 lab=vcm}
-C {devices/lab_pin.sym} 100 2930 0 1 {name=l145 lab=vss}
-T {CV: 102 units, 5 pF: 1.90 us to 1 mV at tt with 5 pF outside} 60 2950 0 0 0.2 0.2 {}

@@ -4,36 +4,296 @@ K {}
 V {}
 S {}
 E {}
-T {Switch driver} 0 -260 0 0 0.4 0.4 {}
-T {Written by tools/schematics/driver.py; change it there, not here} 0 -220 0 0 0.25 0.25 {}
-T {Early pair off at the input fall; both pairs on after the 3 ns tap} 0 -195 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -200 -160 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -200 -130 0 0 {name=p2 lab=e}
-C {devices/opin.sym} -200 -100 0 0 {name=p3 lab=e_b}
-C {devices/opin.sym} -200 -70 0 0 {name=p4 lab=l}
-C {devices/opin.sym} -200 -40 0 0 {name=p5 lab=l_b}
-C {devices/iopin.sym} -200 -10 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -200 20 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 170 0 1 {name=l1 lab=inb}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l2 lab=in}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 120 200 0 1 {name=l4 lab=vss}
-T {M1: small load on the sequencer output} 60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 200 0 0 {name=M2
+T {Switch driver} 0 -360 0 0 0.4 0.4 {}
+T {Early pair off at the input fall; both pairs on after the 3 ns tap} 0 -310 0 0 0.25 0.25 {}
+T {Delay line} 0 -220 0 0 0.3 0.3 {}
+T {Early pair} 0 200 0 0 0.3 0.3 {}
+T {Late pair} 0 1200 0 0 0.3 0.3 {}
+T {M1: W 0.42, small load on the sequencer output
+M2: L 0.25 on every off-state pfet, 44 nA/um leak at L 0.15, ff_hot} 60 160 0 0 0.15 0.15 {}
+T {MW1, MW2: W 0.9 n, 2.7 p with a 49 fF MIM each: l falls 1.52 ns after in at tt} 260 -180 0 0 0.15 0.15 {}
+T {MW3, MW4: W 0.42 n, 1.26 p with a 49 fF MIM each: both pairs rise 2.91 ns after in at tt} 580 -200 0 0 0.15 0.15 {}
+T {MT3, MT1: restore the 3 ns and 1.5 ns taps, p three times n at L 0.25} 900 -180 0 0 0.15 0.15 {}
+T {MEa, MEb: series pair W 0.84, twice the inverter nfet
+MEc, MEd: parallel pullups W 2} 40 660 0 0 0.15 0.15 {}
+T {MEe, MEf: predriver, a third of the output stage} 420 220 0 0 0.15 0.15 {}
+T {MEi, MEj: W 2 n, 6 p: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 560 520 0 0 0.15 0.15 {}
+T {MEg, MEh: always-on gate, matches the predriver delay} 380 760 0 0 0.15 0.15 {}
+T {MEk, MEl: same as the complement output} 760 1020 0 0 0.15 0.15 {}
+T {MLa, MLb: series pair W 0.84, twice the inverter nfet
+MLc, MLd: parallel pullups W 2} 40 1660 0 0 0.15 0.15 {}
+T {MLe, MLf: predriver, a third of the output stage} 420 1220 0 0 0.15 0.15 {}
+T {MLi, MLj: W 2 n, 6 p: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 560 1520 0 0 0.15 0.15 {}
+T {MLg, MLh: always-on gate, matches the predriver delay} 380 1760 0 0 0.15 0.15 {}
+T {MLk, MLl: same as the complement output} 760 2020 0 0 0.15 0.15 {}
+N 0 0 100 0 {lab=in}
+N 100 -60 100 0 {lab=in}
+N 100 0 100 60 {lab=in}
+N 140 -30 140 0 {lab=inb}
+N 140 0 140 30 {lab=inb}
+N 140 0 200 0 {lab=inb}
+N 200 0 260 0 {lab=inb}
+N 260 -60 260 0 {lab=inb}
+N 260 0 260 60 {lab=inb}
+N 300 -30 300 0 {lab=w1}
+N 300 0 300 30 {lab=w1}
+N 300 0 340 0 {lab=w1}
+N 340 0 340 30 {lab=w1}
+N 340 0 420 0 {lab=w1}
+N 420 -60 420 0 {lab=w1}
+N 420 0 420 60 {lab=w1}
+N 460 -30 460 0 {lab=w2}
+N 460 0 460 30 {lab=w2}
+N 460 0 500 0 {lab=w2}
+N 500 0 500 30 {lab=w2}
+N 500 0 580 0 {lab=w2}
+N 580 -60 580 0 {lab=w2}
+N 580 0 580 60 {lab=w2}
+N 620 -30 620 0 {lab=w3}
+N 620 0 620 30 {lab=w3}
+N 620 0 660 0 {lab=w3}
+N 660 0 660 30 {lab=w3}
+N 660 0 740 0 {lab=w3}
+N 740 -60 740 0 {lab=w3}
+N 740 0 740 60 {lab=w3}
+N 780 -30 780 0 {lab=w4}
+N 780 0 780 30 {lab=w4}
+N 780 0 820 0 {lab=w4}
+N 820 0 820 30 {lab=w4}
+N 820 0 900 0 {lab=w4}
+N 900 -60 900 0 {lab=w4}
+N 900 0 900 60 {lab=w4}
+N 940 -30 940 0 {lab=d3}
+N 940 0 940 30 {lab=d3}
+N 940 0 1000 0 {lab=d3}
+N 1080 0 1140 0 {lab=w2}
+N 1140 -60 1140 0 {lab=w2}
+N 1140 0 1140 60 {lab=w2}
+N 1180 -30 1180 0 {lab=d1}
+N 1180 0 1180 30 {lab=d1}
+N 1180 0 1240 0 {lab=d1}
+N 140 -90 140 -120 {lab=vdd}
+N 300 -90 300 -120 {lab=vdd}
+N 460 -90 460 -120 {lab=vdd}
+N 620 -90 620 -120 {lab=vdd}
+N 780 -90 780 -120 {lab=vdd}
+N 940 -90 940 -120 {lab=vdd}
+N 1180 -90 1180 -120 {lab=vdd}
+N 60 -120 140 -120 {lab=vdd}
+N 140 -120 300 -120 {lab=vdd}
+N 300 -120 460 -120 {lab=vdd}
+N 460 -120 620 -120 {lab=vdd}
+N 620 -120 780 -120 {lab=vdd}
+N 780 -120 940 -120 {lab=vdd}
+N 940 -120 1180 -120 {lab=vdd}
+N 140 90 140 120 {lab=vss}
+N 300 90 300 120 {lab=vss}
+N 340 90 340 120 {lab=vss}
+N 460 90 460 120 {lab=vss}
+N 500 90 500 120 {lab=vss}
+N 620 90 620 120 {lab=vss}
+N 660 90 660 120 {lab=vss}
+N 780 90 780 120 {lab=vss}
+N 820 90 820 120 {lab=vss}
+N 940 90 940 120 {lab=vss}
+N 1180 90 1180 120 {lab=vss}
+N 60 120 140 120 {lab=vss}
+N 140 120 300 120 {lab=vss}
+N 300 120 340 120 {lab=vss}
+N 340 120 460 120 {lab=vss}
+N 460 120 500 120 {lab=vss}
+N 500 120 620 120 {lab=vss}
+N 620 120 660 120 {lab=vss}
+N 660 120 780 120 {lab=vss}
+N 780 120 820 120 {lab=vss}
+N 820 120 940 120 {lab=vss}
+N 940 120 1180 120 {lab=vss}
+N 140 370 140 400 {lab=Ex}
+N 300 370 300 400 {lab=Ex}
+N 140 400 300 400 {lab=Ex}
+N 140 400 140 430 {lab=Ex}
+N 140 490 140 510 {lab=Em}
+N 140 510 140 530 {lab=Em}
+N 140 590 140 620 {lab=vss}
+N 140 310 140 280 {lab=vdd}
+N 300 310 300 280 {lab=vdd}
+N 100 340 100 400 {lab=in}
+N 100 400 100 460 {lab=in}
+N 40 400 100 400 {lab=in}
+N 220 340 260 340 {lab=d3}
+N 40 560 100 560 {lab=d3}
+N 300 400 360 400 {lab=Ex}
+N 360 400 420 400 {lab=Ex}
+N 420 340 420 400 {lab=Ex}
+N 420 400 420 460 {lab=Ex}
+N 460 370 460 400 {lab=Eq}
+N 460 400 460 430 {lab=Eq}
+N 460 310 460 280 {lab=vdd}
+N 460 490 460 620 {lab=vss}
+N 460 400 520 400 {lab=Eq}
+N 520 400 580 400 {lab=Eq}
+N 580 340 580 400 {lab=Eq}
+N 580 400 580 460 {lab=Eq}
+N 620 370 620 400 {lab=e_b}
+N 620 400 620 430 {lab=e_b}
+N 620 310 620 280 {lab=vdd}
+N 620 490 620 620 {lab=vss}
+N 620 400 720 400 {lab=e_b}
+N 40 280 140 280 {lab=vdd}
+N 140 280 300 280 {lab=vdd}
+N 300 280 460 280 {lab=vdd}
+N 460 280 620 280 {lab=vdd}
+N 40 620 140 620 {lab=vss}
+N 140 620 460 620 {lab=vss}
+N 460 620 620 620 {lab=vss}
+N 360 820 460 820 {lab=Ex}
+N 460 820 460 850 {lab=Ex}
+N 460 850 580 850 {lab=Ex}
+N 460 910 580 910 {lab=Er}
+N 580 910 580 960 {lab=Er}
+N 580 960 620 960 {lab=Er}
+N 620 960 680 960 {lab=Er}
+N 680 900 680 960 {lab=Er}
+N 680 960 680 1020 {lab=Er}
+N 720 930 720 960 {lab=e}
+N 720 960 720 990 {lab=e}
+N 720 870 720 840 {lab=vdd}
+N 720 1050 720 1080 {lab=vss}
+N 720 960 800 960 {lab=e}
+N 140 1370 140 1400 {lab=Lx}
+N 300 1370 300 1400 {lab=Lx}
+N 140 1400 300 1400 {lab=Lx}
+N 140 1400 140 1430 {lab=Lx}
+N 140 1490 140 1510 {lab=Lm}
+N 140 1510 140 1530 {lab=Lm}
+N 140 1590 140 1620 {lab=vss}
+N 140 1310 140 1280 {lab=vdd}
+N 300 1310 300 1280 {lab=vdd}
+N 100 1340 100 1400 {lab=d1}
+N 100 1400 100 1460 {lab=d1}
+N 40 1400 100 1400 {lab=d1}
+N 220 1340 260 1340 {lab=d3}
+N 40 1560 100 1560 {lab=d3}
+N 300 1400 360 1400 {lab=Lx}
+N 360 1400 420 1400 {lab=Lx}
+N 420 1340 420 1400 {lab=Lx}
+N 420 1400 420 1460 {lab=Lx}
+N 460 1370 460 1400 {lab=Lq}
+N 460 1400 460 1430 {lab=Lq}
+N 460 1310 460 1280 {lab=vdd}
+N 460 1490 460 1620 {lab=vss}
+N 460 1400 520 1400 {lab=Lq}
+N 520 1400 580 1400 {lab=Lq}
+N 580 1340 580 1400 {lab=Lq}
+N 580 1400 580 1460 {lab=Lq}
+N 620 1370 620 1400 {lab=l_b}
+N 620 1400 620 1430 {lab=l_b}
+N 620 1310 620 1280 {lab=vdd}
+N 620 1490 620 1620 {lab=vss}
+N 620 1400 720 1400 {lab=l_b}
+N 40 1280 140 1280 {lab=vdd}
+N 140 1280 300 1280 {lab=vdd}
+N 300 1280 460 1280 {lab=vdd}
+N 460 1280 620 1280 {lab=vdd}
+N 40 1620 140 1620 {lab=vss}
+N 140 1620 460 1620 {lab=vss}
+N 460 1620 620 1620 {lab=vss}
+N 360 1820 460 1820 {lab=Lx}
+N 460 1820 460 1850 {lab=Lx}
+N 460 1850 580 1850 {lab=Lx}
+N 460 1910 580 1910 {lab=Lr}
+N 580 1910 580 1960 {lab=Lr}
+N 580 1960 620 1960 {lab=Lr}
+N 620 1960 680 1960 {lab=Lr}
+N 680 1900 680 1960 {lab=Lr}
+N 680 1960 680 2020 {lab=Lr}
+N 720 1930 720 1960 {lab=l}
+N 720 1960 720 1990 {lab=l}
+N 720 1870 720 1840 {lab=vdd}
+N 720 2050 720 2080 {lab=vss}
+N 720 1960 800 1960 {lab=l}
+C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 800 960 0 0 {name=p2 lab=e}
+C {devices/opin.sym} 720 400 0 0 {name=p3 lab=e_b}
+C {devices/opin.sym} 800 1960 0 0 {name=p4 lab=l}
+C {devices/opin.sym} 720 1400 0 0 {name=p5 lab=l_b}
+C {devices/iopin.sym} 60 -120 2 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} 60 120 2 0 {name=p7 lab=vss}
+C {devices/lab_pin.sym} 200 0 3 0 {name=l1 lab=inb}
+C {devices/lab_pin.sym} 340 0 3 0 {name=l2 lab=w1}
+C {devices/lab_pin.sym} 500 0 3 0 {name=l3 lab=w2}
+C {devices/lab_pin.sym} 660 0 3 0 {name=l4 lab=w3}
+C {devices/lab_pin.sym} 820 0 3 0 {name=l5 lab=w4}
+C {devices/lab_pin.sym} 1000 0 0 1 {name=l6 lab=d3}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l7 lab=w2}
+C {devices/lab_pin.sym} 1240 0 0 1 {name=l8 lab=d1}
+C {devices/lab_pin.sym} 140 -60 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 300 -60 0 1 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 460 -60 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 620 -60 0 1 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 780 -60 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 940 -60 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 1180 -60 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 140 60 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 300 60 0 1 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 460 60 0 1 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 620 60 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 780 60 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 940 60 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 1180 60 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 40 400 0 0 {name=l23 lab=in}
+C {devices/lab_pin.sym} 220 340 0 0 {name=l24 lab=d3}
+C {devices/lab_pin.sym} 40 560 0 0 {name=l25 lab=d3}
+C {devices/lab_pin.sym} 140 510 0 1 {name=l26 lab=Em}
+C {devices/lab_pin.sym} 360 400 3 0 {name=l27 lab=Ex}
+C {devices/lab_pin.sym} 520 400 3 0 {name=l28 lab=Eq}
+C {devices/lab_pin.sym} 40 280 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 40 620 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 140 340 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 300 340 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 140 460 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 140 560 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 460 340 0 1 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 460 460 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 620 340 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 620 460 0 1 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 360 820 0 0 {name=l39 lab=Ex}
+C {devices/lab_pin.sym} 420 880 0 0 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 620 880 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 460 880 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 580 880 0 0 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 620 960 3 0 {name=l44 lab=Er}
+C {devices/lab_pin.sym} 720 840 3 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 720 1080 1 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 720 900 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 720 1020 0 1 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 40 1400 0 0 {name=l49 lab=d1}
+C {devices/lab_pin.sym} 220 1340 0 0 {name=l50 lab=d3}
+C {devices/lab_pin.sym} 40 1560 0 0 {name=l51 lab=d3}
+C {devices/lab_pin.sym} 140 1510 0 1 {name=l52 lab=Lm}
+C {devices/lab_pin.sym} 360 1400 3 0 {name=l53 lab=Lx}
+C {devices/lab_pin.sym} 520 1400 3 0 {name=l54 lab=Lq}
+C {devices/lab_pin.sym} 40 1280 0 0 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 40 1620 0 0 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 140 1340 0 1 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 300 1340 0 1 {name=l58 lab=vdd}
+C {devices/lab_pin.sym} 140 1460 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 140 1560 0 1 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 460 1340 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 460 1460 0 1 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 620 1340 0 1 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 620 1460 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 360 1820 0 0 {name=l65 lab=Lx}
+C {devices/lab_pin.sym} 420 1880 0 0 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} 620 1880 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 460 1880 0 1 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 580 1880 0 0 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 620 1960 3 0 {name=l70 lab=Lr}
+C {devices/lab_pin.sym} 720 1840 3 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 720 2080 1 0 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 720 1900 0 1 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 720 2020 0 1 {name=l74 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -60 0 0 {name=M2
 W=1.26
 L=0.25
 nf=1
@@ -47,14 +307,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 170 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 600 200 0 0 {name=l6 lab=in}
-C {devices/lab_pin.sym} 640 230 0 1 {name=l7 lab=inb}
-C {devices/lab_pin.sym} 640 200 0 1 {name=l8 lab=vdd}
-T {M2: L 0.25 on every off-state pfet: 44 nA/um leak at L 0.15, ff_hot} 580 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MW1n
-W=0.9
-L=0.25
+C {sky130_fd_pr/nfet_01v8.sym} 120 60 0 0 {name=M1
+W=0.42
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,12 +321,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 470 0 1 {name=l9 lab=w1}
-C {devices/lab_pin.sym} 80 500 0 0 {name=l10 lab=inb}
-C {devices/lab_pin.sym} 120 530 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 120 500 0 1 {name=l12 lab=vss}
-T {MW1n: W 0.9 with its MIM: l falls 1.52 ns after in at tt} 60 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 500 0 0 {name=MW1p
+C {sky130_fd_pr/pfet_01v8.sym} 280 -60 0 0 {name=MW1p
 W=2.7
 L=0.25
 nf=1
@@ -85,16 +335,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 470 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 600 500 0 0 {name=l14 lab=inb}
-C {devices/lab_pin.sym} 640 530 0 1 {name=l15 lab=w1}
-C {devices/lab_pin.sym} 640 500 0 1 {name=l16 lab=vdd}
-T {MW1p: three times the nfet for equal edges} 580 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 500 0 0 {name=CW1 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 470 0 1 {name=l17 lab=w1}
-C {devices/lab_pin.sym} 1140 530 0 1 {name=l18 lab=vss}
-T {CW1: one 49 fF unit per stage} 1100 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 500 0 0 {name=MW2n
+C {sky130_fd_pr/nfet_01v8.sym} 280 60 0 0 {name=MW1n
 W=0.9
 L=0.25
 nf=1
@@ -108,12 +349,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 470 0 1 {name=l19 lab=w2}
-C {devices/lab_pin.sym} 1640 500 0 0 {name=l20 lab=w1}
-C {devices/lab_pin.sym} 1680 530 0 1 {name=l21 lab=vss}
-C {devices/lab_pin.sym} 1680 500 0 1 {name=l22 lab=vss}
-T {MW2n: W 0.9 with its MIM: l falls 1.52 ns after in at tt} 1620 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 500 0 0 {name=MW2p
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 60 0 0 {name=CW1 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -60 0 0 {name=MW2p
 W=2.7
 L=0.25
 nf=1
@@ -127,17 +364,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 470 0 1 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 2160 500 0 0 {name=l24 lab=w1}
-C {devices/lab_pin.sym} 2200 530 0 1 {name=l25 lab=w2}
-C {devices/lab_pin.sym} 2200 500 0 1 {name=l26 lab=vdd}
-T {MW2p: three times the nfet for equal edges} 2140 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 500 0 0 {name=CW2 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 470 0 1 {name=l27 lab=w2}
-C {devices/lab_pin.sym} 2700 530 0 1 {name=l28 lab=vss}
-T {CW2: one 49 fF unit per stage} 2660 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MW3n
-W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 440 60 0 0 {name=MW2n
+W=0.9
 L=0.25
 nf=1
 mult=1
@@ -150,12 +378,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 770 0 1 {name=l29 lab=w3}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l30 lab=w2}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 120 800 0 1 {name=l32 lab=vss}
-T {MW3n: W 0.42 with its MIM: both pairs rise 2.91 ns after in at tt} 60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=MW3p
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 60 0 0 {name=CW2 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=MW3p
 W=1.26
 L=0.25
 nf=1
@@ -169,16 +393,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 770 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 600 800 0 0 {name=l34 lab=w2}
-C {devices/lab_pin.sym} 640 830 0 1 {name=l35 lab=w3}
-C {devices/lab_pin.sym} 640 800 0 1 {name=l36 lab=vdd}
-T {MW3p: three times the nfet for equal edges} 580 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 800 0 0 {name=CW3 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 770 0 1 {name=l37 lab=w3}
-C {devices/lab_pin.sym} 1140 830 0 1 {name=l38 lab=vss}
-T {CW3: one 49 fF unit per stage} 1100 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 800 0 0 {name=MW4n
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MW3n
 W=0.42
 L=0.25
 nf=1
@@ -192,12 +407,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 770 0 1 {name=l39 lab=w4}
-C {devices/lab_pin.sym} 1640 800 0 0 {name=l40 lab=w3}
-C {devices/lab_pin.sym} 1680 830 0 1 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 1680 800 0 1 {name=l42 lab=vss}
-T {MW4n: W 0.42 with its MIM: both pairs rise 2.91 ns after in at tt} 1620 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 800 0 0 {name=MW4p
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 60 0 0 {name=CW3 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -60 0 0 {name=MW4p
 W=1.26
 L=0.25
 nf=1
@@ -211,16 +422,36 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 770 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 2160 800 0 0 {name=l44 lab=w3}
-C {devices/lab_pin.sym} 2200 830 0 1 {name=l45 lab=w4}
-C {devices/lab_pin.sym} 2200 800 0 1 {name=l46 lab=vdd}
-T {MW4p: three times the nfet for equal edges} 2140 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 800 0 0 {name=CW4 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 770 0 1 {name=l47 lab=w4}
-C {devices/lab_pin.sym} 2700 830 0 1 {name=l48 lab=vss}
-T {CW4: one 49 fF unit per stage} 2660 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=MT1n
+C {sky130_fd_pr/nfet_01v8.sym} 760 60 0 0 {name=MW4n
+W=0.42
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 60 0 0 {name=CW4 model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -60 0 0 {name=MT3p
+W=1.26
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 920 60 0 0 {name=MT3n
 W=0.42
 L=0.15
 nf=1
@@ -234,12 +465,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l49 lab=d1}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l50 lab=w2}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 120 1100 0 1 {name=l52 lab=vss}
-T {MT1n: restores the 1.5 ns tap} 60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1100 0 0 {name=MT1p
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -60 0 0 {name=MT1p
 W=1.26
 L=0.25
 nf=1
@@ -253,12 +479,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1070 0 1 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 600 1100 0 0 {name=l54 lab=w2}
-C {devices/lab_pin.sym} 640 1130 0 1 {name=l55 lab=d1}
-C {devices/lab_pin.sym} 640 1100 0 1 {name=l56 lab=vdd}
-T {MT1p: three times MT1n at L 0.25} 580 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1100 0 0 {name=MT3n
+C {sky130_fd_pr/nfet_01v8.sym} 1160 60 0 0 {name=MT1n
 W=0.42
 L=0.15
 nf=1
@@ -272,69 +493,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1070 0 1 {name=l57 lab=d3}
-C {devices/lab_pin.sym} 1120 1100 0 0 {name=l58 lab=w4}
-C {devices/lab_pin.sym} 1160 1130 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 1160 1100 0 1 {name=l60 lab=vss}
-T {MT3n: restores the 3 ns tap} 1100 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1100 0 0 {name=MT3p
-W=1.26
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1680 1070 0 1 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 1640 1100 0 0 {name=l62 lab=w4}
-C {devices/lab_pin.sym} 1680 1130 0 1 {name=l63 lab=d3}
-C {devices/lab_pin.sym} 1680 1100 0 1 {name=l64 lab=vdd}
-T {MT3p: three times MT3n at L 0.25} 1620 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MEa
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 1370 0 1 {name=l65 lab=Ex}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l66 lab=in}
-C {devices/lab_pin.sym} 120 1430 0 1 {name=l67 lab=Em}
-C {devices/lab_pin.sym} 120 1400 0 1 {name=l68 lab=vss}
-T {MEa: series pair twice the inverter nfet} 60 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1400 0 0 {name=MEb
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 1370 0 1 {name=l69 lab=Em}
-C {devices/lab_pin.sym} 600 1400 0 0 {name=l70 lab=d3}
-C {devices/lab_pin.sym} 640 1430 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 640 1400 0 1 {name=l72 lab=vss}
-T {MEb: series pair twice the inverter nfet} 580 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1400 0 0 {name=MEc
+C {sky130_fd_pr/pfet_01v8.sym} 120 340 0 0 {name=MEc
 W=2
 L=0.25
 nf=1
@@ -348,12 +507,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1370 0 1 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 1120 1400 0 0 {name=l74 lab=in}
-C {devices/lab_pin.sym} 1160 1430 0 1 {name=l75 lab=Ex}
-C {devices/lab_pin.sym} 1160 1400 0 1 {name=l76 lab=vdd}
-T {MEc: parallel pullups} 1100 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1400 0 0 {name=MEd
+C {sky130_fd_pr/pfet_01v8.sym} 280 340 0 0 {name=MEd
 W=2
 L=0.25
 nf=1
@@ -367,13 +521,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1370 0 1 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} 1640 1400 0 0 {name=l78 lab=d3}
-C {devices/lab_pin.sym} 1680 1430 0 1 {name=l79 lab=Ex}
-C {devices/lab_pin.sym} 1680 1400 0 1 {name=l80 lab=vdd}
-T {MEd: parallel pullups} 1620 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1700 0 0 {name=MEe
-W=0.7
+C {sky130_fd_pr/nfet_01v8.sym} 120 460 0 0 {name=MEa
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -386,12 +535,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1670 0 1 {name=l81 lab=Eq}
-C {devices/lab_pin.sym} 80 1700 0 0 {name=l82 lab=Ex}
-C {devices/lab_pin.sym} 120 1730 0 1 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 120 1700 0 1 {name=l84 lab=vss}
-T {MEe: predriver, a third of the output stage} 60 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1700 0 0 {name=MEf
+C {sky130_fd_pr/nfet_01v8.sym} 120 560 0 0 {name=MEb
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 440 340 0 0 {name=MEf
 W=2.1
 L=0.25
 nf=1
@@ -405,12 +563,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1670 0 1 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 600 1700 0 0 {name=l86 lab=Ex}
-C {devices/lab_pin.sym} 640 1730 0 1 {name=l87 lab=Eq}
-C {devices/lab_pin.sym} 640 1700 0 1 {name=l88 lab=vdd}
-T {MEf: predriver, a third of the output stage} 580 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1700 0 0 {name=MEg
+C {sky130_fd_pr/nfet_01v8.sym} 440 460 0 0 {name=MEe
 W=0.7
 L=0.15
 nf=1
@@ -424,12 +577,49 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1670 0 1 {name=l89 lab=Ex}
-C {devices/lab_pin.sym} 1120 1700 0 0 {name=l90 lab=vdd}
-C {devices/lab_pin.sym} 1160 1730 0 1 {name=l91 lab=Er}
-C {devices/lab_pin.sym} 1160 1700 0 1 {name=l92 lab=vss}
-T {MEg: always-on gate matches the predriver delay} 1100 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1700 0 0 {name=MEh
+C {sky130_fd_pr/pfet_01v8.sym} 600 340 0 0 {name=MEj
+W=6
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 600 460 0 0 {name=MEi
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 440 880 0 0 {name=MEg
+W=0.7
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 600 880 0 1 {name=MEh
 W=1.4
 L=0.15
 nf=1
@@ -443,31 +633,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1670 0 1 {name=l93 lab=Ex}
-C {devices/lab_pin.sym} 1640 1700 0 0 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 1680 1730 0 1 {name=l95 lab=Er}
-C {devices/lab_pin.sym} 1680 1700 0 1 {name=l96 lab=vdd}
-T {MEh: always-on gate matches the predriver delay} 1620 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2000 0 0 {name=MEi
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 1970 0 1 {name=l97 lab=e_b}
-C {devices/lab_pin.sym} 80 2000 0 0 {name=l98 lab=Eq}
-C {devices/lab_pin.sym} 120 2030 0 1 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 120 2000 0 1 {name=l100 lab=vss}
-T {MEi: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 60 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2000 0 0 {name=MEj
+C {sky130_fd_pr/pfet_01v8.sym} 700 900 0 0 {name=MEl
 W=6
 L=0.25
 nf=1
@@ -481,12 +647,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1970 0 1 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 600 2000 0 0 {name=l102 lab=Eq}
-C {devices/lab_pin.sym} 640 2030 0 1 {name=l103 lab=e_b}
-C {devices/lab_pin.sym} 640 2000 0 1 {name=l104 lab=vdd}
-T {MEj: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 580 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2000 0 0 {name=MEk
+C {sky130_fd_pr/nfet_01v8.sym} 700 1020 0 0 {name=MEk
 W=2
 L=0.15
 nf=1
@@ -500,13 +661,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1970 0 1 {name=l105 lab=e}
-C {devices/lab_pin.sym} 1120 2000 0 0 {name=l106 lab=Er}
-C {devices/lab_pin.sym} 1160 2030 0 1 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 1160 2000 0 1 {name=l108 lab=vss}
-T {MEk: same as the complement output} 1100 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2000 0 0 {name=MEl
-W=6
+C {sky130_fd_pr/pfet_01v8.sym} 120 1340 0 0 {name=MLc
+W=2
 L=0.25
 nf=1
 mult=1
@@ -519,12 +675,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1970 0 1 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 1640 2000 0 0 {name=l110 lab=Er}
-C {devices/lab_pin.sym} 1680 2030 0 1 {name=l111 lab=e}
-C {devices/lab_pin.sym} 1680 2000 0 1 {name=l112 lab=vdd}
-T {MEl: same as the complement output} 1620 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2300 0 0 {name=MLa
+C {sky130_fd_pr/pfet_01v8.sym} 280 1340 0 0 {name=MLd
+W=2
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1460 0 0 {name=MLa
 W=0.84
 L=0.15
 nf=1
@@ -538,12 +703,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 2270 0 1 {name=l113 lab=Lx}
-C {devices/lab_pin.sym} 80 2300 0 0 {name=l114 lab=d1}
-C {devices/lab_pin.sym} 120 2330 0 1 {name=l115 lab=Lm}
-C {devices/lab_pin.sym} 120 2300 0 1 {name=l116 lab=vss}
-T {MLa: series pair twice the inverter nfet} 60 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2300 0 0 {name=MLb
+C {sky130_fd_pr/nfet_01v8.sym} 120 1560 0 0 {name=MLb
 W=0.84
 L=0.15
 nf=1
@@ -557,69 +717,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2270 0 1 {name=l117 lab=Lm}
-C {devices/lab_pin.sym} 600 2300 0 0 {name=l118 lab=d3}
-C {devices/lab_pin.sym} 640 2330 0 1 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 640 2300 0 1 {name=l120 lab=vss}
-T {MLb: series pair twice the inverter nfet} 580 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2300 0 0 {name=MLc
-W=2
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1160 2270 0 1 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 1120 2300 0 0 {name=l122 lab=d1}
-C {devices/lab_pin.sym} 1160 2330 0 1 {name=l123 lab=Lx}
-C {devices/lab_pin.sym} 1160 2300 0 1 {name=l124 lab=vdd}
-T {MLc: parallel pullups} 1100 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2300 0 0 {name=MLd
-W=2
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1680 2270 0 1 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 1640 2300 0 0 {name=l126 lab=d3}
-C {devices/lab_pin.sym} 1680 2330 0 1 {name=l127 lab=Lx}
-C {devices/lab_pin.sym} 1680 2300 0 1 {name=l128 lab=vdd}
-T {MLd: parallel pullups} 1620 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2600 0 0 {name=MLe
-W=0.7
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 2570 0 1 {name=l129 lab=Lq}
-C {devices/lab_pin.sym} 80 2600 0 0 {name=l130 lab=Lx}
-C {devices/lab_pin.sym} 120 2630 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 120 2600 0 1 {name=l132 lab=vss}
-T {MLe: predriver, a third of the output stage} 60 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2600 0 0 {name=MLf
+C {sky130_fd_pr/pfet_01v8.sym} 440 1340 0 0 {name=MLf
 W=2.1
 L=0.25
 nf=1
@@ -633,12 +731,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2570 0 1 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 600 2600 0 0 {name=l134 lab=Lx}
-C {devices/lab_pin.sym} 640 2630 0 1 {name=l135 lab=Lq}
-C {devices/lab_pin.sym} 640 2600 0 1 {name=l136 lab=vdd}
-T {MLf: predriver, a third of the output stage} 580 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2600 0 0 {name=MLg
+C {sky130_fd_pr/nfet_01v8.sym} 440 1460 0 0 {name=MLe
 W=0.7
 L=0.15
 nf=1
@@ -652,12 +745,49 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2570 0 1 {name=l137 lab=Lx}
-C {devices/lab_pin.sym} 1120 2600 0 0 {name=l138 lab=vdd}
-C {devices/lab_pin.sym} 1160 2630 0 1 {name=l139 lab=Lr}
-C {devices/lab_pin.sym} 1160 2600 0 1 {name=l140 lab=vss}
-T {MLg: always-on gate matches the predriver delay} 1100 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2600 0 0 {name=MLh
+C {sky130_fd_pr/pfet_01v8.sym} 600 1340 0 0 {name=MLj
+W=6
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1460 0 0 {name=MLi
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1880 0 0 {name=MLg
+W=0.7
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1880 0 1 {name=MLh
 W=1.4
 L=0.15
 nf=1
@@ -671,31 +801,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 2570 0 1 {name=l141 lab=Lx}
-C {devices/lab_pin.sym} 1640 2600 0 0 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 1680 2630 0 1 {name=l143 lab=Lr}
-C {devices/lab_pin.sym} 1680 2600 0 1 {name=l144 lab=vdd}
-T {MLh: always-on gate matches the predriver delay} 1620 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=MLi
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 2870 0 1 {name=l145 lab=l_b}
-C {devices/lab_pin.sym} 80 2900 0 0 {name=l146 lab=Lq}
-C {devices/lab_pin.sym} 120 2930 0 1 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 120 2900 0 1 {name=l148 lab=vss}
-T {MLi: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 60 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2900 0 0 {name=MLj
+C {sky130_fd_pr/pfet_01v8.sym} 700 1900 0 0 {name=MLl
 W=6
 L=0.25
 nf=1
@@ -709,12 +815,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2870 0 1 {name=l149 lab=vdd}
-C {devices/lab_pin.sym} 600 2900 0 0 {name=l150 lab=Lq}
-C {devices/lab_pin.sym} 640 2930 0 1 {name=l151 lab=l_b}
-C {devices/lab_pin.sym} 640 2900 0 1 {name=l152 lab=vdd}
-T {MLj: 0.47 ns edges into 10 gates and 50 fF at ss_cold} 580 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2900 0 0 {name=MLk
+C {sky130_fd_pr/nfet_01v8.sym} 700 2020 0 0 {name=MLk
 W=2
 L=0.15
 nf=1
@@ -728,27 +829,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2870 0 1 {name=l153 lab=l}
-C {devices/lab_pin.sym} 1120 2900 0 0 {name=l154 lab=Lr}
-C {devices/lab_pin.sym} 1160 2930 0 1 {name=l155 lab=vss}
-C {devices/lab_pin.sym} 1160 2900 0 1 {name=l156 lab=vss}
-T {MLk: same as the complement output} 1100 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2900 0 0 {name=MLl
-W=6
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1680 2870 0 1 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} 1640 2900 0 0 {name=l158 lab=Lr}
-C {devices/lab_pin.sym} 1680 2930 0 1 {name=l159 lab=l}
-C {devices/lab_pin.sym} 1680 2900 0 1 {name=l160 lab=vdd}
-T {MLl: same as the complement output} 1620 2950 0 0 0.2 0.2 {}

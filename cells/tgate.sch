@@ -6,15 +6,27 @@ S {}
 E {}
 T {Transmission gate} 0 -260 0 0 0.4 0.4 {}
 T {Regular-Vt devices only, so an open switch holds its charge} 0 -220 0 0 0.25 0.25 {}
-T {W 3: 856 Ohm at ss_cold over vcm to vcm+0.05} 60 60 0 0 0.2 0.2 {}
-T {W 3: overlap matches M1 so the gate feedthrough cancels} 260 60 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -200 -160 0 0 {name=p1 lab=a}
-C {devices/iopin.sym} -200 -130 0 0 {name=p2 lab=b}
-C {devices/ipin.sym} -200 -100 0 0 {name=p3 lab=on}
-C {devices/ipin.sym} -200 -70 0 0 {name=p4 lab=on_b}
-C {devices/iopin.sym} -200 -40 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -200 -10 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M1
+T {M2: W 3 L 0.18, overlap matches M1 so the gate feedthrough cancels} 240 -170 0 0 0.2 0.2 {}
+T {M1: W 3 L 0.18, 856 Ohm at ss_cold over vcm to vcm+0.05} 240 130 0 0 0.2 0.2 {}
+N 40 0 220 0 {lab=a}
+N 220 -50 220 0 {lab=a}
+N 220 0 220 50 {lab=a}
+N 220 110 320 110 {lab=b}
+N 320 0 320 110 {lab=b}
+N 220 -110 320 -110 {lab=b}
+N 320 -110 320 0 {lab=b}
+N 320 0 440 0 {lab=b}
+N 40 80 180 80 {lab=on}
+N 40 -80 180 -80 {lab=on_b}
+N 220 80 260 80 {lab=vss}
+N 220 -80 260 -80 {lab=vdd}
+C {devices/iopin.sym} 40 0 2 0 {name=p1 lab=a}
+C {devices/iopin.sym} 440 0 0 0 {name=p2 lab=b}
+C {devices/ipin.sym} 40 80 0 0 {name=p3 lab=on}
+C {devices/ipin.sym} 40 -80 0 0 {name=p4 lab=on_b}
+C {devices/iopin.sym} 260 -80 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} 260 80 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 80 0 0 {name=M1
 W=3
 L=0.18
 nf=1
@@ -28,11 +40,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=a}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=on}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l3 lab=b}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 200 -80 0 0 {name=M2
 W=3
 L=0.18
 nf=1
@@ -46,7 +54,3 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=b}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=on_b}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=a}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
