@@ -49,7 +49,7 @@ xc a b sky130_fd_pr__cap_mim_m3_1 W=4.95 L=4.95 MF={units} m={units}
 
 * channel 4 in phase 1: only slot 4 selected, reset open, cmfb_a refreshing
 ib1 ib1 0 10u
-xota1 vdd 0 sp1 sn1 ap1 an1 ib1 lo hi vc1 vref1 ota
+xota1 vdd 0 sp1 sn1 ap1 an1 ib1 lo hi vc1 vref1 vcm ota
 vtp1 op1 ap1 dc 0 ac 0
 vtn1 on1 an1 dc 0 ac 0
 itp1 0 op1 dc 0 ac 0
@@ -75,7 +75,7 @@ cx1n on1 0 1p
 
 * clear state: every slot selected, reset closed, cmfb_b across outputs and vc
 ib2 ib2 0 10u
-xota2 vdd 0 sp2 sn2 ap2 an2 ib2 lo hi vc2 vref2 ota
+xota2 vdd 0 sp2 sn2 ap2 an2 ib2 lo hi vc2 vref2 vcm ota
 vtp2 op2 ap2 dc 0 ac 0
 vtn2 on2 an2 dc 0 ac 0
 itp2 0 op2 dc 0 ac 0

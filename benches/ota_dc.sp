@@ -27,7 +27,7 @@ rpd pds pd 200
 rpdb pdbs pd_b 200
 
 * OTA, CMFB and reset switches at unity feedback
-xota vdd 0 inp inn outp outn ibias pd pd_b vc vref ota
+xota vdd 0 inp inn outp outn ibias pd pd_b vc vref vcm ota
 xcmfb vdd 0 outp outn vc vcm vref pd pd_b cma_e cma_e_b cma_l cma_l_b cmb_e cmb_e_b cmb_l cmb_l_b cmfb
 xrp outp inn rst_l rst_l_b vdd 0 tgate
 xrn outn inp rst_l rst_l_b vdd 0 tgate

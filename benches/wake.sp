@@ -27,7 +27,7 @@ Wake from power-down
 + v(xdut.xcore.c23sn)={level} v(xdut.xcore.c23op)={level+swing} v(xdut.xcore.c23sp)={level} v(xdut.xcore.c23on)={level-swing}
 + v(xdut.xcore.c24sn)={level} v(xdut.xcore.c24op)={level+swing} v(xdut.xcore.c24sp)={level} v(xdut.xcore.c24on)={level-swing}
 
-.save v(pd) v(valid) v(slot0) v(slot1) v(outp) v(outn) v(xdut.xcore.o2p) v(xdut.xcore.o2n) v(xdut.xcore.vcm)
+.save v(pd) v(valid) v(ready) v(slot0) v(slot1) v(outp) v(outn) v(xdut.xcore.o2p) v(xdut.xcore.o2n) v(xdut.xcore.vcm)
 .tran 50n 96u
 .control
 set wr_singlescale
@@ -38,6 +38,6 @@ let a1n = v(outn)
 let a2p = v(xdut.xcore.o2p)
 let a2n = v(xdut.xcore.o2n)
 let vcm = v(xdut.xcore.vcm)
-wrdata wake.txt pd valid slot0 slot1 a1p a1n a2p a2n vcm
+wrdata wake.txt pd valid ready slot0 slot1 a1p a1n a2p a2n vcm
 .endc
 .end

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from zammux.biquad import CHANNELS, step
-from zammux.measure import carryover, main, settle_time, step_error
+from zammux.measure import carryover, main, ready_error, settle_time, step_error
 from zammux.waves import MeasureError, falling_edges, read_table, strobe
 
 
@@ -149,18 +149,25 @@ def test_command_fails_clearly_without_its_files(tmp_path, capsys):
 
 # Wake
 
-def wake_table(path, dm_tail=0.0):
-    """Two wakes: samples settle 3 us after the first pd release and 5 us after the second."""
+WAKE_NAMES = ["time", "pd", "valid", "ready", "slot0", "slot1", "a1p", "a1n", "a2p", "a2n", "vcm"]
+
+
+def wake_table(path, dm_tail=0.0, a2_cm=0.0):
+    """Two wakes: samples settle 3 us after the first pd release and 5 us after the second.
+
+    ready rises at 6.2 us and 27.2 us, so its first samples are at 6.5 us and 27.5 us, where a1 has
+    settled and a2 has a2_cm of common-mode error, as it has throughout.
+    """
     time = np.arange(0, 40e-6, 25e-9)
     pd = np.where((time < 2e-6) | ((time >= 20e-6) & (time < 22e-6)), 1.8, 0.0)
     valid = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
+    ready = np.where(((time > 6.2e-6) & (time < 20e-6)) | (time > 27.2e-6), 1.8, 0.0)
     zeros = np.zeros_like(time)
     error = np.where((time > 2e-6) & (time < 5e-6), 5e-3, 0.0) + np.where((time > 22e-6) & (time < 27e-6), 20e-3, 0.0)
     error = error + np.where(time > 35e-6, dm_tail, 0.0)
     vcm = np.full_like(time, 0.54)
-    columns = [time, pd, valid, zeros, zeros, vcm + error, vcm, vcm, vcm, vcm]
-    names = ["time", "pd", "valid", "slot0", "slot1", "a1p", "a1n", "a2p", "a2n", "vcm"]
-    return write_table(path / "wake.txt", names, columns)
+    columns = [time, pd, valid, ready, zeros, zeros, vcm + error, vcm, vcm + a2_cm, vcm + a2_cm, vcm]
+    return write_table(path / "wake.txt", WAKE_NAMES, columns)
 
 
 def figures(text):
@@ -172,7 +179,8 @@ def test_wake_times_from_each_release(tmp_path, capsys):
     assert main(["wake", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
     # The first sample after each excursion is at the next falling edge of valid.
-    expected = [("dm_us", 3.5), ("cm_us", 0.5), ("wake_us", 3.5), ("dm_us", 5.5), ("cm_us", 5.5), ("wake_us", 5.5)]
+    expected = [("cm_err_mv", 0), ("dm_us", 3.5), ("cm_us", 0.5), ("wake_us", 3.5),
+                ("cm_err_mv", 0), ("dm_us", 5.5), ("cm_us", 5.5), ("wake_us", 5.5)]
     assert [name for name, _ in found] == [name for name, _ in expected]
     assert [value for _, value in found] == pytest.approx([value for _, value in expected], abs=0.05)
 
@@ -182,14 +190,54 @@ def test_wake_reports_the_window_when_never_settled(tmp_path, capsys):
     assert main(["wake", str(tmp_path)]) == 0
     output = capsys.readouterr().out
     assert "not settled" in output
-    name, value = figures(output)[3]
+    name, value = figures(output)[5]
     assert name == "dm_us" and value == pytest.approx(18.0, abs=0.05)
 
 
 def test_wake_fails_without_a_release(tmp_path, capsys):
     time = np.linspace(0, 1e-6, 5)
     high = np.full_like(time, 1.8)
-    write_table(tmp_path / "wake.txt", ["time", "pd", "valid", "slot0", "slot1", "a1p", "a1n", "a2p", "a2n", "vcm"],
-                [time, high, high, high, high, high, high, high, high, high])
+    write_table(tmp_path / "wake.txt", WAKE_NAMES, [time] + [high] * (len(WAKE_NAMES) - 1))
     assert main(["wake", str(tmp_path)]) == 1
     assert "pd never falls" in capsys.readouterr().err
+
+
+def test_wake_common_mode_error_at_ready(tmp_path, capsys):
+    wake_table(tmp_path, a2_cm=-3e-3)
+    assert main(["wake", str(tmp_path)]) == 0
+    errors = [value for name, value in figures(capsys.readouterr().out) if name == "cm_err_mv"]
+    assert errors == pytest.approx([3.0, 3.0], abs=1e-6)
+
+
+def test_wake_common_mode_error_doubles_with_the_error(tmp_path, capsys):
+    found = []
+    for offset in (4e-3, 8e-3):
+        wake_table(tmp_path, a2_cm=offset)
+        assert main(["wake", str(tmp_path)]) == 0
+        found.append([value for name, value in figures(capsys.readouterr().out) if name == "cm_err_mv"])
+    assert found == [pytest.approx([4.0, 4.0], abs=1e-6), pytest.approx([8.0, 8.0], abs=1e-6)]
+
+
+def test_ready_error_takes_the_first_sample_after_ready():
+    times = np.array([1.0, 2.0, 3.0, 4.0])
+    errors = np.array([9.0, 7.0, 5.0, 3.0])
+    assert ready_error(times, errors, np.array([2.5]), 0.0, 10.0) == 5.0
+    assert ready_error(times, errors, np.array([0.5, 3.5]), 1.0, 10.0) == 3.0
+
+
+def test_wake_fails_when_ready_never_rises(tmp_path, capsys):
+    wake_table(tmp_path)
+    table = read_table(tmp_path / "wake.txt")
+    table["ready"] = np.zeros_like(table["time"])
+    write_table(tmp_path / "wake.txt", WAKE_NAMES, [table[name] for name in WAKE_NAMES])
+    assert main(["wake", str(tmp_path)]) == 1
+    assert "ready never rises" in capsys.readouterr().err
+
+
+def test_wake_fails_without_the_ready_column(tmp_path, capsys):
+    wake_table(tmp_path)
+    table = read_table(tmp_path / "wake.txt")
+    names = [name for name in WAKE_NAMES if name != "ready"]
+    write_table(tmp_path / "wake.txt", names, [table[name] for name in names])
+    assert main(["wake", str(tmp_path)]) == 1
+    assert "no column ready" in capsys.readouterr().err

@@ -61,6 +61,17 @@ def settle_time(times, inside):
     return times[0 if len(outside) == 0 else outside[-1] + 1]
 
 
+def ready_error(times, errors, readies, released, until):
+    """Error at the first sample at or after ready rises within the window from released to until."""
+    rises = readies[(readies > released) & (readies < until)]
+    if len(rises) == 0:
+        raise MeasureError(f"ready never rises after pd falls at {released * 1e6:.3f} us")
+    after = np.flatnonzero(times >= rises[0])
+    if len(after) == 0:
+        raise MeasureError(f"no valid sample after ready rises at {rises[0] * 1e6:.3f} us")
+    return errors[after[0]]
+
+
 # Benches
 
 def _level(table):
@@ -107,6 +118,7 @@ def run_wake(folder):
     if len(releases) == 0:
         raise MeasureError("pd never falls")
     edges, _, values = strobe(table, ["a1p", "a1n", "a2p", "a2n", "vcm"], level)
+    readies = falling_edges(time, -column(table, "ready"), -level)
     for released in releases:
         following = entries[entries > released]
         until = following[0] if len(following) else time[-1]
@@ -117,6 +129,7 @@ def run_wake(folder):
         dm = np.maximum(np.abs(kept["a1p"] - kept["a1n"]), np.abs(kept["a2p"] - kept["a2n"]))
         cm = np.maximum(np.abs(0.5 * (kept["a1p"] + kept["a1n"]) - kept["vcm"]),
                         np.abs(0.5 * (kept["a2p"] + kept["a2n"]) - kept["vcm"]))
+        print(f"cm_err_mv = {1e3 * ready_error(edges[keep], cm, readies, released, until):.6g}")
         marks = {"dm_us": dm <= 1e-3, "cm_us": cm <= 10e-3}
         marks["wake_us"] = marks["dm_us"] & marks["cm_us"]
         print(f"wake at {released * 1e6:.3f} us: {keep.sum()} samples, last dm {dm[-1] * 1e3:.3f} mV, last cm {cm[-1] * 1e3:.3f} mV")

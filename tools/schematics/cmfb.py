@@ -27,6 +27,9 @@ for side in ("p", "n"):
 # vc load and power-down clamp
 s.next_row()
 s.capa("Cv", "vc", "vss", "10f", "vc wiring")
+for side in ("p", "n"):
+    s.nfet("Md" + side, "vc", "cmb_e_b", "vc", "vss", 2, 0.18,
+           "W 2 L 0.18: dummy, takes the channel charge that the vc-side switch leaves on vc")
 s.pfet("Mx1", "vc", "pd_b", "vdd", "vdd", 0.42, 0.5, "W 0.42 L 0.5: pd holds vc at vdd, second stage off")
 
 s.write()

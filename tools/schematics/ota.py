@@ -6,10 +6,10 @@ LVT = "pfet_01v8_lvt"
 s = Sheet("ota", "Two-stage fully differential OTA",
           ["Second-stage sources take the CMFB control vc; the first stage keeps its own "
            "common mode through the sense pair Ms1, Ms2",
-           "vref is the gate voltage vc needs at nominal current, for the CMFB refresh"])
+           "vref is the gate voltage that M7 needs with its drain at vcm, from the servoed copy M6rp, M6rn, M7r"])
 s.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"),
          ("opin", "outn"), ("iopin", "ibias"), ("ipin", "pd"), ("ipin", "pd_b"), ("ipin", "vc"),
-         ("opin", "vref")])
+         ("opin", "vref"), ("ipin", "vcm")])
 
 # bias diode, tail and input pair
 s.pfet("Mb", "ibias", "ibias", "vdd", "vdd", 8, 1,
@@ -31,12 +31,17 @@ s.pfet("Mpd", "cs", "cs", "vdd", "vdd", 4, 1, "W 4 L 1: sense diode")
 s.pfet("Mpm", "vb3", "cs", "vdd", "vdd", 4, 1, "W 4 L 1: mirrors the sense current into M3d")
 s.nfet("M3d", "vb3", "vb3", "vss", "vss", 1, 4, "W 1 L 4: half of M3, load gate bias")
 
-# vref replica
+# vref branch: a copy of the output branch with its drain servoed to vcm
 s.next_row()
-s.nfet("Mr", "vref", "vb3", "vss", "vss", 1, 4, "W 1 L 4: copy of M3d")
-s.pfet("Mpr", "vref", "vref", "vdd", "vdd", 4.12, 1,
-       "W 4.12 L 1: M7 at 1/13, gives vref; 3% wide, so vref sits 3 mV high "
-       "against the CMFB switch injection")
+s.nfet("M6rp", "dr", "d1p", "vss", "vss", 8, 2, "W 8 L 2: half of M6 at 4/13 in 1 um fingers, gate on d1p", nf=8)
+s.nfet("M6rn", "dr", "d1n", "vss", "vss", 8, 2, "W 8 L 2: other half, gate on d1n", nf=8)
+s.pfet("M7r", "dr", "vref", "vdd", "vdd", 16, 1, "W 16 L 1: M7 at 4/13 in 4 um fingers, 18 uA; its gate is vref", nf=4)
+s.pfet("Mvt", "vt", "ibias", "vdd", "vdd", 1, 1, "W 1 L 1, LVT: servo tail 1.25 uA", model=LVT)
+s.pfet("Mv1", "vm", "dr", "vt", "vdd", 2, 1, "W 2 L 1, LVT: servo pair, LVT for headroom at ss_cold", model=LVT)
+s.pfet("Mv2", "vref", "vcm", "vt", "vdd", 2, 1, "W 2 L 1, LVT: matched to Mv1", model=LVT)
+s.nfet("Mv3", "vm", "vm", "vss", "vss", 1, 2, "W 1 L 2: servo mirror")
+s.nfet("Mv4", "vref", "vm", "vss", "vss", 1, 2, "W 1 L 2: matched to Mv3")
+s.mim("Ccr", "vref", "dr", 1, "W=L 16: 0.5 pF Miller across M7r, servo loop 3 MHz and 80 deg", size=16)
 
 # second stage
 s.next_row()
