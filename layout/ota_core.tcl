@@ -56,10 +56,11 @@ proc device {name x y model args} {
     return [lindex $D($name,ab) 2]
 }
 
-# Place a transistor; w is the finger width, rings tie on the bottom side
-proc fet {name x y model w l nf} {
+# Place a transistor; w is the finger width. A lone device ties its ring on the bottom side;
+# abutted devices must not, since their contact rows clash at the shared corner.
+proc fet {name x y model w l nf {ringvia 100}} {
     global D
-    set right [device $name $x $y $model w $w l $l nf $nf guard 1 viagb 100]
+    set right [device $name $x $y $model w $w l $l nf $nf guard 1 viagb $ringvia]
     set D($name,w) $w
     set D($name,l) $l
     set D($name,nf) $nf
@@ -112,8 +113,8 @@ proc strapy {name level} {
     global D
     set hw [expr {$D($name,w) / 2.0}]
     if {$D($name,nf) == 1} {return [cy $name]}
-    if {$level eq "upper"} {return [expr {[cy $name] + $hw - 0.1}]}
-    return [expr {[cy $name] - $hw + 0.1}]
+    if {$level eq "upper"} {return [expr {[cy $name] + $hw - 0.16}]}
+    return [expr {[cy $name] - $hw + 0.16}]
 }
 proc strap {name parity level {x1 ""} {x2 ""}} {
     global D
@@ -130,6 +131,12 @@ proc strap {name parity level {x1 ""} {x2 ""}} {
     set x2 [expr {max($x2, [lindex $xs end]) + 0.16}]
     rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
     return $y
+}
+
+# Contact the bottom ring of a row of abutted devices along its length
+proc ringline {x1 x2 y} {
+    rect viali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
 }
 
 # Tie a strap to the ring's first metal on the bottom side at x
@@ -318,3 +325,48 @@ riser vss $x {C0 C1}
 foreach g {g1 g2 g3 g4} {riser vss $x [list C1]; vias $x $TRK(C1,$g) 3 4; lappend SPAN(C1,$g) $x}
 vwire metal3 $x $TRK(C1,vss) $TRK(C1,g4)
 riser vdd 1.8 {C0 C1}
+
+# Width of a transistor's abutment box
+proc fetwidth {l nf} {expr {$nf * ($l + 0.29) + 1.14}}
+
+# Single-finger device: drain out on the left, source to the ring, gate up
+proc single {name ch drain gate} {
+    set xd [expr {min([col $name 0], [cx $name] - 0.8)}]
+    set y [strap $name 0 upper $xd]
+    drop $ch $drain $xd $y
+    strap $name 1 lower
+    tiedown $name [col $name 1] lower
+    drop $ch $gate [gate $name 0] [gatey $name] 3
+}
+
+# Output stage: M6p and M6n as 13-finger quarters, ABBA by row and by column
+set ym [expr {$top1 + 0.8}]
+set xc [expr {$xright / 2.0}]
+set wq [fetwidth 2 13]
+set x0 [expr {$xc - $wq - 0.6}]
+set rows {{p n} {n p} {n p} {p n}}
+set dcol {2 4 8 10}
+set gfin {3 5 7 9}
+set y $ym
+for {set r 0} {$r < 4} {incr r} {
+    set x $x0
+    foreach s [lindex $rows $r] {
+        set m m6${s}_$r[expr {$x == $x0 ? "l" : "r"}]
+        set x [fet $m $x $y sky130_fd_pr__nfet_01v8 1 2 13 0]
+        set h [expr {[ab $m 3] - [ab $m 1]}]
+        set yd [strap $m 0 upper]
+        drop C1 o$s [col $m [lindex $dcol $r]] $yd
+        strap $m 1 lower
+        foreach i {1 7 13} {tiedown $m [col $m $i] lower}
+        set G($m) [list [gate $m [lindex $gfin $r]] [gatey $m] d1$s]
+    }
+    ringline [expr {$x0 + 0.3}] [expr {$x - 0.3}] $y
+    set y [expr {$y + $h}]
+}
+vias [expr {$x0 + 1.0}] $ym 1 2
+drop C1 vss [expr {$x0 + 1.0}] $ym
+set top2 [channel C2 [expr {$y + 0.2}] {d1p d1n vss}]
+foreach m [array names G] {
+    lassign $G($m) x yg net
+    drop C2 $net $x $yg 3
+}
