@@ -370,3 +370,86 @@ foreach m [array names G] {
     lassign $G($m) x yg net
     drop C2 $net $x $yg 3
 }
+
+# Place a row of transistors 0.6 um apart, bottoms aligned, rings joined on first metal;
+# devices of unequal height cannot share a ring, since their tap contacts would overlap in part.
+set gap 0.6
+proc row {x y model list} {
+    global gap
+    set x1 $x
+    foreach {name w l nf} $list {
+        set right [fet $name $x $y $model $w $l $nf 0]
+        ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $y
+        set x [expr {$right + $gap}]
+    }
+    rect metal1 $x1 [expr {$y - 0.115}] [expr {$x - $gap}] [expr {$y + 0.115}]
+    return [expr {$x - $gap}]
+}
+
+# First stage, NMOS: loads and mirror interdigitated, sense pair outside them, pd clamps outermost
+set yn [expr {$top2 + 0.6}]
+set nrow {mx5 0.42 0.5 1  mx4 0.42 0.5 1  mx7 0.42 0.5 1  mx9 0.42 0.5 1  ms1 1 2 2
+          m3 2 4 1  m3d 1 4 1  mr 1 4 1  m4 2 4 1
+          ms2 1 2 2  mx10 0.42 0.5 1  mx8 0.42 0.5 1  mx6 0.42 0.5 1}
+set wn 0
+foreach {name w l nf} $nrow {set wn [expr {$wn + [fetwidth $l $nf] + $gap}]}
+set xn0 [expr {$xc - $wn / 2.0}]
+set xn1 [row $xn0 $yn sky130_fd_pr__nfet_01v8 $nrow]
+set hn 0
+foreach {name w l nf} $nrow {set hn [expr {max($hn, [ab $name 3] - $yn)}]}
+
+# Channels of the first stage: C3 takes the NMOS row from below, C4 the PMOS row from above
+set top3 [channel C3 [expr {$yn + $hn + 0.4}] {vss d1p d1n cs vb3 vref pd sp sn op on}]
+set top4 [channel C4 $top3 {vdd d1p d1n cs vb3 vref tail ibias pd_b sp sn vc}]
+foreach {name d g} {mx5 d1p pd  mx4 vb3 pd  mx7 sp pd  mx9 op pd  m3 d1p vb3  m3d vb3 vb3  mr vref vb3
+                    m4 d1n vb3  mx10 on pd  mx8 sn pd  mx6 d1n pd} {
+    single $name C3 $d $g
+}
+foreach {name g} {ms1 d1p ms2 d1n} {
+    set y [strap $name 1 upper]
+    drop C3 cs [col $name 1] $y
+    strap $name 0 lower
+    foreach i {0 2} {tiedown $name [col $name $i] lower}
+    drop C3 $g [gate $name 0] [gatey $name] 3
+}
+rect metal1 $xn1 [expr {$yn - 0.115}] [expr {$xn1 + 0.6}] [expr {$yn + 0.115}]
+vias [expr {$xn1 + 0.4}] $yn 1 2
+drop C3 vss [expr {$xn1 + 0.4}] $yn
+
+# First stage, PMOS: tail and bias mirror interleaved, input pair ABBA, pd clamps and CMFB mirror
+set yp [expr {$top4 + 0.6}]
+set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1
+          mpd 4 1 1  mpm 4 1 1  mpr 4.12 1 1
+          mta 8 1 1  mb 8 1 1  mtb 8 1 1
+          m1a 8 2 2  m2a 8 2 2  m2b 8 2 2  m1b 8 2 2}
+set wp 2.0
+foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
+set xp0 [expr {$xc - $wp / 2.0}]
+set xp1 [row $xp0 $yp sky130_fd_pr__pfet_01v8 [lrange $prow 0 27]]
+set xr1 $xp1
+set xl0 [expr {$xp1 + 2.0}]
+set xp1 [row $xl0 $yp sky130_fd_pr__pfet_01v8_lvt [lrange $prow 28 end]]
+set hp 0
+foreach {name w l nf} $prow {set hp [expr {max($hp, [ab $name 3] - $yp)}]}
+
+# Merge the wells of the PMOS row across its gaps
+rect nwell [expr {$xp0 - 0.265}] [expr {$yp - 0.265}] [expr {$xp1 + 0.265}] [expr {$yp + $hp + 0.265}]
+
+# Pull every PMOS terminal down into the main channel; the pd clamp of vc goes to the CMFB channel
+foreach {name d g} {mx1 ibias pd_b  mx2 cs pd_b  mx3 vref pd_b  mxc vc pd_b  mpd cs cs  mpm vb3 cs  mpr vref vref
+                    mta tail ibias  mb ibias ibias  mtb tail ibias} {
+    single $name C4 $d $g
+}
+foreach {name d g} {m1a d1p sp  m2a d1n sn  m2b d1n sn  m1b d1p sp} {
+    set y [strap $name 1 upper]
+    drop C4 $d [col $name 1] $y
+    set y [strap $name 0 lower]
+    drop C4 tail [col $name 0] $y
+    drop C4 $g [gate $name 0] [gatey $name] 3
+}
+foreach x [list $xr1 $xp1] {
+    rect metal1 $x [expr {$yp - 0.115}] [expr {$x + 0.6}] [expr {$yp + 0.115}]
+    set x [expr {$x + 0.4}]
+    vias $x $yp 1 2
+    drop C4 vdd $x $yp
+}
