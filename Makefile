@@ -56,3 +56,21 @@ pending:
 
 clean:
 	rm -rf build
+
+# Layout of ota_core (Magic), its LVS schematic and picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout_png
+layout: build/layout/ota_core.gds build/layout/ota_core.spice
+
+build/layout/ota_core.gds: layout/ota_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && LAYOUT_DIR=. magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota_core.tcl
+
+# The drawn block replaces the estimated wire and plate loads, so the LVS schematic leaves them out.
+LOADS := '/^[Cc](w[a-z]+|x[a-z]+|bp|bn|qp|qn|v) /d'
+build/layout/ota_core.spice: spice/ota_core.spice $(addprefix build/xschem/,ota.spice cmfb.spice tgate.spice tgate_lvt.spice)
+	@mkdir -p build/layout
+	sed -E $(LOADS) $^ | grep -v '^\.end$$' > $@
+
+layout_png: build/layout/ota_core.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/ota_core.gds doc/ota_core_layout.png

@@ -453,3 +453,61 @@ foreach x [list $xr1 $xp1] {
     vias $x $yp 1 2
     drop C4 vdd $x $yp
 }
+
+# Second-stage sources M7p and M7n, with room between them for the vref branch
+set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vdd vc op on}]
+set y7 [expr {$top5 + 0.6}]
+set w7 [fetwidth 1 13]
+foreach {m x net} [list m7p [expr {$xc - 6.0 - $w7}] op m7n [expr {$xc + 6.0}] on] {
+    fet $m $x $y7 sky130_fd_pr__pfet_01v8 4 1 13
+    set y [strap $m 1 upper]
+    drop C5 $net [col $m 7] $y
+    strap $m 0 lower
+    foreach i {0 6 12} {tiedown $m [col $m $i] lower}
+    foreach j {2 10} {drop C5 vc [gate $m $j] [gatey $m] 3}
+    vias [col $m 0] [ab $m 1] 1 2
+    drop C5 vdd [col $m 0] [ab $m 1]
+}
+
+# Find the next x, stepping from x by dx, where a third-metal run from y1 to y2 touches nothing
+proc freex {x dx y1 y2} {
+    global RUNS
+    while 1 {
+        set ok 1
+        foreach r $RUNS {
+            lassign $r net xr r1 r2
+            if {abs($xr - $x) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
+        }
+        if {$ok} {return $x}
+        set x [expr {$x + $dx}]
+    }
+}
+
+# Join the channels at both sides of the amplifier
+set x 6.0
+foreach {net chs} {vss {C1 C2 C3} vdd {C1 C4 C5} sn {C1 C3 C4} op {C1 C3 C5}
+                   d1p {C2 C3 C4} cs {C3 C4} vb3 {C3 C4} vref {C3 C4}} {
+    set x [freex $x 0.2 $TRK(C1,vdd) $TRK(C5,on)]
+    riser $net $x $chs
+}
+set x [expr {$xright - 6.0}]
+foreach {net chs} {vdd {C4 C5} sp {C1 C3 C4} on {C1 C3 C5} d1n {C2 C3 C4} vc {C4 C5}} {
+    set x [freex $x -0.2 $TRK(C1,vdd) $TRK(C5,on)]
+    riser $net $x $chs
+}
+
+# Tracks, then ports on their tracks
+tracks
+foreach {ch net} {C1 vdd C1 vss C1 sp C1 sn C1 op C1 on C3 pd C4 ibias C4 pd_b C0 rst_l C0 rst_l_b
+                  C0 sel1_e C0 sel1_e_b C0 sel1_l C0 sel1_l_b C0 sel2_e C0 sel2_e_b C0 sel2_l C0 sel2_l_b
+                  C0 sel3_e C0 sel3_e_b C0 sel3_l C0 sel3_l_b C0 sel4_e C0 sel4_e_b C0 sel4_l C0 sel4_l_b} {
+    pin $net metal4 [expr {[lindex [lsort -real $SPAN($ch,$net)] 0] - 0.4}] $TRK($ch,$net)
+}
+
+# Check the third-metal runs, then write the GDS
+set clashes [check_runs]
+puts "ota_core: $clashes third-metal clashes"
+select top cell
+gds write $out/ota_core.gds
+puts "ota_core: wrote $out/ota_core.gds"
+quit -noprompt
