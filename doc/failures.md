@@ -120,3 +120,33 @@ microsecond at tt, about 110 minutes a corner, and signoff's 30-minute limit sto
 channel 4's difference reached 3.6 uV by the fifth frame after the step, 0.8 uV at 1e-4 and 0.03 uV
 at 1e-5 (short runs at tt), so the deck runs at 1e-4 with a limit of 100 minutes, and its figure
 carries numerical error of about a microvolt.
+
+## Gate contacts of short devices below the first-metal area
+
+The kit's transistor generator leaves each gate contact as its own small first-metal pad, and
+for L of 0.15 to 0.18 um these pads are under the 0.083 um² minimum area of met1.6. The layout
+script now joins the gate pads above and below the channel with a first-metal bar 0.26 um high,
+0.14 um clear of the diffusion columns.
+
+## Vias on diffusion columns failed via.5a and met2.5
+
+A 0.26 um via on a 0.23 um diffusion column has no first metal beyond it on any pair of opposite
+sides, and a second-metal strap that ends at the via edge has none either. Each column via now
+gets a first-metal pad of 0.26 by 0.32 um that stays inside the column's height, and straps run
+0.16 um past their last via.
+
+## Abutted rings clashed at their corners
+
+Rings contacted on first metal by the generator (viagb) clash in mcon spacing where two devices
+abut, and devices of unequal height cannot share a ring at all, because their tap contacts
+overlap in part across the two subcells. Rows of equal devices (the output stage quarters) abut
+with the generator's contacts off and one contact line painted along the row. Rows of unequal
+devices keep 0.6 um between rings, each ring with its own contact line, joined on first metal,
+with one n-well painted over the PMOS row so that the wells do not break nwell.2a.
+
+## Third-metal runs of two nets on one x
+
+Vertical drops from a row into a channel and risers between channels are on third metal, and
+two of them on the same x with overlapping spans short two nets without any DRC error. The
+layout script keeps every run and reports each pair of nets closer than 0.75 um, and risers take
+the next free x.
