@@ -400,7 +400,7 @@ foreach {name w l nf} $nrow {set hn [expr {max($hn, [ab $name 3] - $yn)}]}
 
 # Channels of the first stage: C3 takes the NMOS row from below, C4 the PMOS row from above
 set top3 [channel C3 [expr {$yn + $hn + 0.4}] {vss d1p d1n cs vb3 vref pd sp sn op on}]
-set top4 [channel C4 $top3 {vdd d1p d1n cs vb3 vref tail ibias pd_b sp sn vc}]
+set top4 [channel C4 $top3 {vss vdd d1p d1n cs vb3 vref tail ibias pd_b sp sn vc}]
 foreach {name d g} {mx5 d1p pd  mx4 vb3 pd  mx7 sp pd  mx9 op pd  m3 d1p vb3  m3d vb3 vb3  mr vref vb3
                     m4 d1n vb3  mx10 on pd  mx8 sn pd  mx6 d1n pd} {
     single $name C3 $d $g
@@ -455,7 +455,7 @@ foreach x [list $xr1 $xp1] {
 }
 
 # Second-stage sources M7p and M7n, with room between them for the vref branch
-set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vdd vc op on}]
+set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vss vdd vc op on}]
 set y7 [expr {$top5 + 0.6}]
 set w7 [fetwidth 1 13]
 foreach {m x net} [list m7p [expr {$xc - 6.0 - $w7}] op m7n [expr {$xc + 6.0}] on] {
@@ -483,15 +483,15 @@ proc freex {x dx y1 y2} {
     }
 }
 
-# Join the channels at both sides of the amplifier
+# Join the channels at both sides of the amplifier, a supply riser between summing and output risers
 set x 6.0
-foreach {net chs} {vss {C1 C2 C3} vdd {C1 C4 C5} sn {C1 C3 C4} op {C1 C3 C5}
+foreach {net chs} {sn {C1 C3 C4} vss {C1 C2 C3 C4 C5} op {C1 C3 C5} vdd {C1 C4 C5}
                    d1p {C2 C3 C4} cs {C3 C4} vb3 {C3 C4} vref {C3 C4}} {
     set x [freex $x 0.2 $TRK(C1,vdd) $TRK(C5,on)]
     riser $net $x $chs
 }
 set x [expr {$xright - 6.0}]
-foreach {net chs} {vdd {C4 C5} sp {C1 C3 C4} on {C1 C3 C5} d1n {C2 C3 C4} vc {C4 C5}} {
+foreach {net chs} {sp {C1 C3 C4} vdd {C1 C4 C5} on {C1 C3 C5} d1n {C2 C3 C4} vc {C4 C5}} {
     set x [freex $x -0.2 $TRK(C1,vdd) $TRK(C5,on)]
     riser $net $x $chs
 }
