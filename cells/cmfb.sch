@@ -129,7 +129,45 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 100 1370 0 1 {name=l61 lab=vc}
 C {devices/lab_pin.sym} 100 1430 0 1 {name=l62 lab=vss}
 T {Cv: vc wiring} 60 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1400 0 0 {name=Mx1
+C {sky130_fd_pr/nfet_01v8.sym} 620 1400 0 0 {name=Mdp
+W=2
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 1370 0 1 {name=l63 lab=vc}
+C {devices/lab_pin.sym} 600 1400 0 0 {name=l64 lab=cmb_e_b}
+C {devices/lab_pin.sym} 640 1430 0 1 {name=l65 lab=vc}
+C {devices/lab_pin.sym} 640 1400 0 1 {name=l66 lab=vss}
+T {Mdp: W 2 L 0.18: dummy, takes the channel charge that the vc-side switch leaves on vc} 580 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1400 0 0 {name=Mdn
+W=2
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 1370 0 1 {name=l67 lab=vc}
+C {devices/lab_pin.sym} 1120 1400 0 0 {name=l68 lab=cmb_e_b}
+C {devices/lab_pin.sym} 1160 1430 0 1 {name=l69 lab=vc}
+C {devices/lab_pin.sym} 1160 1400 0 1 {name=l70 lab=vss}
+T {Mdn: W 2 L 0.18: dummy, takes the channel charge that the vc-side switch leaves on vc} 1100 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1400 0 0 {name=Mx1
 W=0.42
 L=0.5
 nf=1
@@ -143,8 +181,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1370 0 1 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 600 1400 0 0 {name=l64 lab=pd_b}
-C {devices/lab_pin.sym} 640 1430 0 1 {name=l65 lab=vc}
-C {devices/lab_pin.sym} 640 1400 0 1 {name=l66 lab=vdd}
-T {Mx1: W 0.42 L 0.5: pd holds vc at vdd, second stage off} 580 1450 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1680 1370 0 1 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 1640 1400 0 0 {name=l72 lab=pd_b}
+C {devices/lab_pin.sym} 1680 1430 0 1 {name=l73 lab=vc}
+C {devices/lab_pin.sym} 1680 1400 0 1 {name=l74 lab=vdd}
+T {Mx1: W 0.42 L 0.5: pd holds vc at vdd, second stage off} 1620 1450 0 0 0.2 0.2 {}

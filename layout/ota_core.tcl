@@ -330,28 +330,71 @@ riser vdd 1.8 {C0 C1}
 proc fetwidth {l nf} {expr {$nf * ($l + 0.29) + 1.14}}
 
 # Single-finger device: drain out on the left, source to the ring, gate up
-proc single {name ch drain gate} {
+proc single {name ch drain gate {source ""}} {
     set xd [expr {min([col $name 0], [cx $name] - 0.8)}]
     set y [strap $name 0 upper $xd]
     drop $ch $drain $xd $y
-    strap $name 1 lower
-    tiedown $name [col $name 1] lower
+    if {$source eq ""} {
+        strap $name 1 lower
+        tiedown $name [col $name 1] lower
+    } else {
+        set xs [expr {max([col $name 1], [cx $name] + 0.8)}]
+        set y [strap $name 1 lower "" $xs]
+        drop $ch $source $xs $y
+    }
     drop $ch $gate [gate $name 0] [gatey $name] 3
 }
 
-# Output stage: M6p and M6n as 13-finger quarters, ABBA by row and by column
+# Find the next x, stepping from x by dx, where a third-metal run from y1 to y2 touches nothing
+proc freex {x dx y1 y2} {
+    global RUNS
+    while 1 {
+        set ok 1
+        foreach r $RUNS {
+            lassign $r net xr r1 r2
+            if {abs($xr - $x) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
+        }
+        if {$ok} {return $x}
+        set x [expr {$x + $dx}]
+    }
+}
+
+# Output stage: M6p and M6n as 13-finger quarters, ABBA by row and by column, with the
+# vref branch's copies M6rp and M6rn as 4-finger pieces in the middle column
 set ym [expr {$top1 + 0.8}]
 set xc [expr {$xright / 2.0}]
 set wq [fetwidth 2 13]
-set x0 [expr {$xc - $wq - 0.6}]
-set rows {{p n} {n p} {n p} {p n}}
+set rows {{p rp n} {n rn p} {n rn p} {p rp n}}
 set dcol {2 4 8 10}
+
+# Shift the block until its drains drop into the bus channel clear of the switches' runs
+set x0 [expr {$xc - $wq - [fetwidth 2 4] / 2.0 - 1.0}]
+while 1 {
+    set xs {}
+    foreach i $dcol {
+        foreach base [list $x0 [expr {$x0 + $wq + [fetwidth 2 4]}]] {lappend xs [expr {$base + 0.57 + $i * 2.29}]}
+    }
+    set ok 1
+    foreach x $xs {if {[freex $x 0.1 $TRK(C1,sn) $ym] != $x} {set ok 0}}
+    if {$ok} break
+    set x0 [expr {$x0 + 0.1}]
+}
 set gfin {3 5 7 9}
+set rcol {1 3 0 4}
 set y $ym
 for {set r 0} {$r < 4} {incr r} {
     set x $x0
-    foreach s [lindex $rows $r] {
-        set m m6${s}_$r[expr {$x == $x0 ? "l" : "r"}]
+    foreach s [lindex $rows $r] side {l c r} {
+        set m m6${s}_$r$side
+        if {$s in {rp rn}} {
+            set x [fet $m $x $y sky130_fd_pr__nfet_01v8 1 2 4 0]
+            set yd [strap $m 1 upper [col $m 0] [col $m 4]]
+            set G($m,d) [list [col $m [lindex $rcol $r]] $yd dr]
+            strap $m 0 lower
+            foreach i {0 2 4} {tiedown $m [col $m $i] lower}
+            set G($m) [list [gate $m $r] [gatey $m] d1[string index $s 1]]
+            continue
+        }
         set x [fet $m $x $y sky130_fd_pr__nfet_01v8 1 2 13 0]
         set h [expr {[ab $m 3] - [ab $m 1]}]
         set yd [strap $m 0 upper]
@@ -365,10 +408,10 @@ for {set r 0} {$r < 4} {incr r} {
 }
 vias [expr {$x0 + 1.0}] $ym 1 2
 drop C1 vss [expr {$x0 + 1.0}] $ym
-set top2 [channel C2 [expr {$y + 0.2}] {d1p d1n vss}]
+set top2 [channel C2 [expr {$y + 0.2}] {d1p d1n dr vss}]
 foreach m [array names G] {
     lassign $G($m) x yg net
-    drop C2 $net $x $yg 3
+    drop C2 $net $x $yg [expr {[string match *,d $m] ? 2 : 3}]
 }
 
 # Place a row of transistors 0.6 um apart, bottoms aligned, rings joined on first metal;
@@ -386,10 +429,11 @@ proc row {x y model list} {
     return [expr {$x - $gap}]
 }
 
-# First stage, NMOS: loads and mirror interdigitated, sense pair outside them, pd clamps outermost
+# First stage, NMOS: loads about their mirror, sense pair outside them, pd clamps outermost,
+# the servo amplifier's mirror at the left end
 set yn [expr {$top2 + 0.6}]
-set nrow {mx5 0.42 0.5 1  mx4 0.42 0.5 1  mx7 0.42 0.5 1  mx9 0.42 0.5 1  ms1 1 2 2
-          m3 2 4 1  m3d 1 4 1  mr 1 4 1  m4 2 4 1
+set nrow {mv3 1 2 1  mv4 1 2 1  mx5 0.42 0.5 1  mx4 0.42 0.5 1  mx7 0.42 0.5 1  mx9 0.42 0.5 1
+          ms1 1 2 2  m3 2 4 1  m3d 1 4 1  m4 2 4 1
           ms2 1 2 2  mx10 0.42 0.5 1  mx8 0.42 0.5 1  mx6 0.42 0.5 1}
 set wn 0
 foreach {name w l nf} $nrow {set wn [expr {$wn + [fetwidth $l $nf] + $gap}]}
@@ -399,9 +443,9 @@ set hn 0
 foreach {name w l nf} $nrow {set hn [expr {max($hn, [ab $name 3] - $yn)}]}
 
 # Channels of the first stage: C3 takes the NMOS row from below, C4 the PMOS row from above
-set top3 [channel C3 [expr {$yn + $hn + 0.4}] {vss d1p d1n cs vb3 vref pd sp sn op on}]
-set top4 [channel C4 $top3 {vss vdd d1p d1n cs vb3 vref tail ibias pd_b sp sn vc}]
-foreach {name d g} {mx5 d1p pd  mx4 vb3 pd  mx7 sp pd  mx9 op pd  m3 d1p vb3  m3d vb3 vb3  mr vref vb3
+set top3 [channel C3 [expr {$yn + $hn + 0.4}] {vss d1p d1n cs vb3 vref vm pd sp sn op on}]
+set top4 [channel C4 $top3 {vss vdd d1p d1n cs vb3 vref vm vt dr vcm tail ibias pd_b sp sn vc}]
+foreach {name d g} {mv3 vm vm  mv4 vref vm  mx5 d1p pd  mx4 vb3 pd  mx7 sp pd  mx9 op pd  m3 d1p vb3  m3d vb3 vb3
                     m4 d1n vb3  mx10 on pd  mx8 sn pd  mx6 d1n pd} {
     single $name C3 $d $g
 }
@@ -416,19 +460,20 @@ rect metal1 $xn1 [expr {$yn - 0.115}] [expr {$xn1 + 0.6}] [expr {$yn + 0.115}]
 vias [expr {$xn1 + 0.4}] $yn 1 2
 drop C3 vss [expr {$xn1 + 0.4}] $yn
 
-# First stage, PMOS: tail and bias mirror interleaved, input pair ABBA, pd clamps and CMFB mirror
+# First stage, PMOS: pd clamps, sense mirror, tail and bias mirror interleaved, input pair ABBA,
+# then the servo amplifier's pair and tail
 set yp [expr {$top4 + 0.6}]
 set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1
-          mpd 4 1 1  mpm 4 1 1  mpr 4.12 1 1
+          mpd 4 1 1  mpm 4 1 1
           mta 8 1 1  mb 8 1 1  mtb 8 1 1
-          m1a 8 2 2  m2a 8 2 2  m2b 8 2 2  m1b 8 2 2}
+          m1a 8 2 2  m2a 8 2 2  m2b 8 2 2  m1b 8 2 2  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
 set wp 2.0
 foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
 set xp0 [expr {$xc - $wp / 2.0}]
-set xp1 [row $xp0 $yp sky130_fd_pr__pfet_01v8 [lrange $prow 0 27]]
+set xp1 [row $xp0 $yp sky130_fd_pr__pfet_01v8 [lrange $prow 0 23]]
 set xr1 $xp1
 set xl0 [expr {$xp1 + 2.0}]
-set xp1 [row $xl0 $yp sky130_fd_pr__pfet_01v8_lvt [lrange $prow 28 end]]
+set xp1 [row $xl0 $yp sky130_fd_pr__pfet_01v8_lvt [lrange $prow 24 end]]
 set hp 0
 foreach {name w l nf} $prow {set hp [expr {max($hp, [ab $name 3] - $yp)}]}
 
@@ -436,9 +481,9 @@ foreach {name w l nf} $prow {set hp [expr {max($hp, [ab $name 3] - $yp)}]}
 rect nwell [expr {$xp0 - 0.265}] [expr {$yp - 0.265}] [expr {$xp1 + 0.265}] [expr {$yp + $hp + 0.265}]
 
 # Pull every PMOS terminal down into the main channel; the pd clamp of vc goes to the CMFB channel
-foreach {name d g} {mx1 ibias pd_b  mx2 cs pd_b  mx3 vref pd_b  mxc vc pd_b  mpd cs cs  mpm vb3 cs  mpr vref vref
-                    mta tail ibias  mb ibias ibias  mtb tail ibias} {
-    single $name C4 $d $g
+foreach {name d g s} {mx1 ibias pd_b ""  mx2 cs pd_b ""  mx3 vref pd_b ""  mxc vc pd_b ""  mpd cs cs ""  mpm vb3 cs ""
+                      mta tail ibias ""  mb ibias ibias ""  mtb tail ibias ""  mv1 vm dr vt  mvt vt ibias ""  mv2 vref vcm vt} {
+    single $name C4 $d $g $s
 }
 foreach {name d g} {m1a d1p sp  m2a d1n sn  m2b d1n sn  m1b d1p sp} {
     set y [strap $name 1 upper]
@@ -454,39 +499,28 @@ foreach x [list $xr1 $xp1] {
     drop C4 vdd $x $yp
 }
 
-# Second-stage sources M7p and M7n, with room between them for the vref branch
-set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vss vdd vc op on}]
+# Second-stage sources M7p and M7n, the vref branch's copy M7r between them
+set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vss vdd vc vref dr op on}]
 set y7 [expr {$top5 + 0.6}]
 set w7 [fetwidth 1 13]
-foreach {m x net} [list m7p [expr {$xc - 6.0 - $w7}] op m7n [expr {$xc + 6.0}] on] {
-    fet $m $x $y7 sky130_fd_pr__pfet_01v8 4 1 13
+set wr [fetwidth 1 4]
+set x [expr {$xc - $w7 - $wr / 2.0 - 1.0}]
+foreach {m nf net g} {m7p 13 op vc  m7r 4 dr vref  m7n 13 on vc} {
+    set x [expr {[fet $m $x $y7 sky130_fd_pr__pfet_01v8 4 1 $nf] + 1.0}]
     set y [strap $m 1 upper]
-    drop C5 $net [col $m 7] $y
+    drop C5 $net [col $m [expr {$nf == 4 ? 1 : 7}]] $y
     strap $m 0 lower
-    foreach i {0 6 12} {tiedown $m [col $m $i] lower}
-    foreach j {2 10} {drop C5 vc [gate $m $j] [gatey $m] 3}
+    foreach i [expr {$nf == 4 ? {0 4} : {0 6 12}}] {tiedown $m [col $m $i] lower}
+    foreach j [expr {$nf == 4 ? {2} : {2 10}}] {drop C5 $g [gate $m $j] [gatey $m] 3}
     vias [col $m 0] [ab $m 1] 1 2
     drop C5 vdd [col $m 0] [ab $m 1]
 }
-
-# Find the next x, stepping from x by dx, where a third-metal run from y1 to y2 touches nothing
-proc freex {x dx y1 y2} {
-    global RUNS
-    while 1 {
-        set ok 1
-        foreach r $RUNS {
-            lassign $r net xr r1 r2
-            if {abs($xr - $x) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
-        }
-        if {$ok} {return $x}
-        set x [expr {$x + $dx}]
-    }
-}
+rect nwell [expr {[ab m7p 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n 2] + 0.265}] [expr {[ab m7n 3] + 0.265}]
 
 # Join the channels at both sides of the amplifier, a supply riser between summing and output risers
 set x 6.0
 foreach {net chs} {sn {C1 C3 C4} vss {C1 C2 C3 C4 C5} op {C1 C3 C5} vdd {C1 C4 C5}
-                   d1p {C2 C3 C4} cs {C3 C4} vb3 {C3 C4} vref {C3 C4}} {
+                   d1p {C2 C3 C4} cs {C3 C4} vb3 {C3 C4} vref {C3 C4 C5} vm {C3 C4} dr {C2 C4 C5}} {
     set x [freex $x 0.2 $TRK(C1,vdd) $TRK(C5,on)]
     riser $net $x $chs
 }

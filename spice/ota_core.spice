@@ -7,7 +7,7 @@
 + c1sn c1op c1sp c1on c2sn c2op c2sp c2on c3sn c3op c3sp c3on c4sn c4op c4sp c4on
 
 * amplifier and common-mode loop
-xota vdd vss sp sn op on ibias pd pd_b vc vref ota
+xota vdd vss sp sn op on ibias pd pd_b vc vref vcm ota
 xcmfb vdd vss op on vc vcm vref pd pd_b cma_e cma_e_b cma_l cma_l_b cmb_e cmb_e_b cmb_l cmb_l_b cmfb
 
 * reset to unity feedback; rst_e is not needed with two switches
