@@ -517,22 +517,169 @@ foreach {m nf net g} {m7p 13 op vc  m7r 4 dr vref  m7n 13 on vc} {
 }
 rect nwell [expr {[ab m7p 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n 2] + 0.265}] [expr {[ab m7n 3] + 0.265}]
 
-# Join the channels at both sides of the amplifier, a supply riser between summing and output risers
-set x 6.0
-foreach {net chs} {sn {C1 C3 C4} vss {C1 C2 C3 C4 C5} op {C1 C3 C5} vdd {C1 C4 C5}
-                   d1p {C2 C3 C4} cs {C3 C4} vb3 {C3 C4} vref {C3 C4 C5} vm {C3 C4} dr {C2 C4 C5}} {
-    set x [freex $x 0.2 $TRK(C1,vdd) $TRK(C5,on)]
+# Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
+set top6 [channel C6 [expr {[ab m7p 3] + 0.4}] {vss op on dr d1p d1n}]
+set yc [expr {$top6 + 0.8}]
+set caps {rzp res 0  ccp cap 27  ccr cap 16  ccn cap 27  rzn res 0}
+set wc 0
+foreach {name kind w} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : $w + 0.4) + 3.5}]}
+set x [expr {$xc - $wc / 2.0}]
+foreach {name kind w} $caps {
+    if {$kind eq "res"} {
+        set x [expr {[device $name $x $yc sky130_fd_pr__res_high_po_0p69 l 18 viagb 100] + 3.5}]
+    } else {
+        # A plate reaches 1.46 um past the right side of its abutment box
+        set x [expr {[device $name $x $yc sky130_fd_pr__cap_mim_m3_1 w $w l $w] + 3.5}]
+    }
+}
+set ytop 0
+foreach {name kind w} $caps {set ytop [expr {max($ytop, [ab $name 3])}]}
+set top7 [channel C7 [expr {$ytop + 2.2}] {zp zn vref vss vdd vcm vc op on rtp rbp rtn rbn
+                                           cma_e cma_e_b cma_l cma_l_b cmb_e cmb_e_b cmb_l cmb_l_b}]
+
+# Take each capacitor's bottom plate down into C6 and its top plate up into C7; the via off the
+# top plate keeps 1.34 um from the MIM layer (capm.11)
+proc capdrops {name w bottom top} {
+    global D
+    set x [cx $name]
+    set y [cy $name]
+    set h [expr {$w / 2.0}]
+    drop C6 $bottom [expr {$x + $h * 0.5}] [expr {$y - $h}] 3
+    drop C6 $bottom [expr {$x - $h * 0.5}] [expr {$y - $h}] 3
+    set xt [expr {$x - 0.73}]
+    set ye [expr {$y + $h + 1.6}]
+    rect metal4 [expr {$xt - 0.5}] [expr {$y + $h - 1.0}] [expr {$xt + 0.5}] [expr {$ye + 0.2}]
+    drop C7 $top $xt $ye 4
+}
+capdrops ccp 27 op zp
+capdrops ccn 27 on zn
+capdrops ccr 16 dr vref
+
+# Resistor ends: d1p or d1n down, zp or zn up, guard ring to vss
+foreach {name low high} {rzp d1p zp  rzn d1n zn} {
+    set x [cx $name]
+    set y [cy $name]
+    vias $x [expr {$y - 10.0}] 1 3
+    drop C6 $low $x [expr {$y - 10.0}] 3
+    vias $x [expr {$y + 10.0}] 1 3
+    drop C7 $high $x [expr {$y + 10.0}] 3
+    set xr [expr {$x + 0.8}]
+    vias $xr [ab $name 1] 1 2
+    drop C6 vss $xr [ab $name 1]
+}
+
+# CMFB switches, mirrored about the two dummies on vc
+set ys [expr {$top7 + 0.6}]
+set cmsw {bpb rbp op cmb_l  apb rbp vcm cma_l  bpt rtp vc cmb_e  apt rtp vref cma_e  dummies - - -
+          ant rtn vref cma_e  bnt rtn vc cmb_e  anb rbn vcm cma_l  bnb rbn on cmb_l}
+set wsw [expr {8 * 5.6 + 2 * 3.6}]
+set x [expr {$xc - $wsw / 2.0}]
+foreach {name a b ctl} $cmsw {
+    if {$name eq "dummies"} {
+        foreach m {mdp mdn} {
+            set x [expr {[fet $m $x $ys sky130_fd_pr__nfet_01v8 2 0.18 1] + 2.0}]
+            set y [strap $m 0 upper [expr {[cx $m] - 0.8}] [col $m 1]]
+            colvia [col $m 1] $y
+            drop C7 vc [expr {[cx $m] - 0.8}] $y
+            drop C7 cmb_e_b [gate $m 0] [gatey $m] 3
+            vias [expr {[cx $m] + 0.8}] [ab $m 1] 1 2
+            drop C7 vss [expr {[cx $m] + 0.8}] [ab $m 1]
+        }
+        continue
+    }
+    set x [expr {[tgate $name $x $ys 0] + 1.2}]
+    tdrop C7 $a $name a
+    tdrop C7 $b $name b
+    tdrop C7 $ctl $name on
+    tdrop C7 ${ctl}_b $name on_b
+    tdrop C7 vss $name vss
+    tdrop C7 vdd $name vdd
+}
+set ytg 0
+foreach name {bpb apb bpt apt ant bnt anb bnb} {set ytg [expr {max($ytg, [ab ${name}_p 3])}]}
+set top8 [channel C8 [expr {$ytg + 0.4}] {vc op on rtp rbp rtn rbn}]
+
+# CMFB capacitor array: rows AB and CD of 4.95 um units, common centroid, a ring of dummies.
+# Each gap between columns carries four wires on fourth metal: the bottom plates of the column on
+# its left (Cs, then Cr) and the top plates of the column on its right (vc, then Cr).
+# A is Csp (vc over op), B Csn (vc over on), C Crp (rtp over rbp), D Crn (rtn over rbn).
+set pattern {{A B B A A B B A} {C D D C C D D C} {C D D C C D D C} {A B B A A B B A}}
+array set unitnets {A {vc op} B {vc on} C {rtp rbp} D {rtn rbn}}
+set pitchx [expr {6.81 + 5.2}]
+set pitchy 6.55
+set xa0 [expr {$xc - 5 * $pitchx}]
+set ya0 [expr {$top8 + 2.0}]
+for {set r 0} {$r < 6} {incr r} {
+    for {set c 0} {$c < 10} {incr c} {
+        set u u${r}_$c
+        device $u [expr {$xa0 + $c * $pitchx}] [expr {$ya0 + $r * $pitchy}] sky130_fd_pr__cap_mim_m3_1 w 4.95 l 4.95
+        set type [expr {$r in {0 5} || $c in {0 9} ? "dummy" : [lindex $pattern [expr {$r - 1}] [expr {$c - 1}]]}]
+        set UNIT($r,$c) $type
+        set x [cx $u]
+        set y [cy $u]
+
+        # Short a dummy's plates together
+        if {$type eq "dummy"} {
+            rect metal4 [expr {$x + 1.0}] [expr {$y - 0.5}] [expr {$x + 3.0}] [expr {$y + 0.5}]
+            continue
+        }
+        lassign $unitnets($type) top bottom
+        set xe [expr {$x + 3.405}]
+
+        # Bottom plate right on third metal to its wire in the gap: v1 for Cs, v2 for Cr
+        set v [expr {$xe + ($type in {A B} ? 0.6 : 1.4)}]
+        hwire metal3 [expr {$y + 1.2}] [expr {$xe - 0.2}] $v 0.4
+        vias $v [expr {$y + 1.2}] 3 4
+        lappend WIRE($v) $bottom $y
+
+        # Top plate left on fourth metal, then under the gap's wires on third: v3 for vc, v4 for Cr.
+        # Third metal keeps 1.2 um from other plates and 1.34 um from the MIM layer (capm.2b, capm.11).
+        set xl [expr {$x - 3.405 - 1.4}]
+        set v [expr {$x - 3.405 - 5.2 + ($type in {A B} ? 2.2 : 3.0)}]
+        hwire metal4 [expr {$y - 1.2}] [expr {$x - 2.6}] [expr {$xl - 0.2}] 0.4
+        vias $xl [expr {$y - 1.2}] 3 4
+        hwire metal3 [expr {$y - 1.2}] [expr {$xl + 0.2}] [expr {$v - 0.2}] 0.4
+        vias $v [expr {$y - 1.2}] 3 4
+        lappend WIRE($v) $top $y
+    }
+}
+
+# Run each gap wire down on fourth metal past the dummy row, then drop into C8
+foreach v [lsort -real [array names WIRE]] {
+    set ys [lsort -real [lmap {net y} $WIRE($v) {set y}]]
+    set net [lindex $WIRE($v) 0]
+    set yb [expr {$ya0 - 1.0}]
+    vwire metal4 $v $yb [expr {[lindex $ys end] + 1.2}] 0.4
+    drop C8 $net $v $yb 4
+}
+
+# Join the channels at both sides, a supply riser between each summing riser and its output riser
+set ylo $TRK(C1,vdd)
+set yhi $TRK(C8,rbn)
+set x -12.0
+foreach {net chs} {sn {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7}  op {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
+                   d1p {C2 C3 C4 C6}  cs {C3 C4}  vb3 {C3 C4}  vm {C3 C4}  vref {C3 C4 C5 C7}
+                   dr {C2 C4 C5 C6}  vcm {C4 C7}  rtp {C7 C8}  rbp {C7 C8}} {
+    set x [freex $x 0.2 $ylo $yhi]
     riser $net $x $chs
 }
-set x [expr {$xright - 6.0}]
-foreach {net chs} {sp {C1 C3 C4} vdd {C1 C4 C5} on {C1 C3 C5} d1n {C2 C3 C4} vc {C4 C5}} {
-    set x [freex $x -0.2 $TRK(C1,vdd) $TRK(C5,on)]
+set x [expr {$xright + 10.0}]
+foreach {net chs} {sp {C1 C3 C4}  vdd {C1 C4 C5 C7}  on {C1 C3 C5 C6 C7 C8}  d1n {C2 C3 C4 C6}
+                   vc {C4 C5 C7 C8}  rtn {C7 C8}  rbn {C7 C8}} {
+    set x [freex $x -0.2 $ylo $yhi]
     riser $net $x $chs
+}
+
+# The early reset pair has no device here; its ports stand on pads of their own
+foreach {net ref} {rst_e sel1_l rst_e_b sel1_l_b} {
+    hwire metal4 $TRK(C0,$ref) -16.0 -14.5
+    pin $net metal4 -15.2 $TRK(C0,$ref)
 }
 
 # Tracks, then ports on their tracks
 tracks
 foreach {ch net} {C1 vdd C1 vss C1 sp C1 sn C1 op C1 on C3 pd C4 ibias C4 pd_b C0 rst_l C0 rst_l_b
+                  C7 vcm C7 cma_e C7 cma_e_b C7 cma_l C7 cma_l_b C7 cmb_e C7 cmb_e_b C7 cmb_l C7 cmb_l_b
                   C0 sel1_e C0 sel1_e_b C0 sel1_l C0 sel1_l_b C0 sel2_e C0 sel2_e_b C0 sel2_l C0 sel2_l_b
                   C0 sel3_e C0 sel3_e_b C0 sel3_l C0 sel3_l_b C0 sel4_e C0 sel4_e_b C0 sel4_l C0 sel4_l_b} {
     pin $net metal4 [expr {[lindex [lsort -real $SPAN($ch,$net)] 0] - 0.4}] $TRK($ch,$net)
