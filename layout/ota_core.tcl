@@ -274,7 +274,7 @@ proc tdrop {ch net name term} {
 # Channel controls under the select row
 set y 0.0
 foreach k {1 2 3 4} {channel C0 $y [list sel${k}_e sel${k}_e_b sel${k}_l sel${k}_l_b]}
-set top0 [channel C0 $y {rst_l rst_l_b - - vss vdd}]
+set top0 [channel C0 $y {- - - - vss vdd rst_l rst_l_b}]
 
 # Select switches in channel order, reset switches at both ends
 set yrow [expr {$top0 + 0.6}]
