@@ -602,8 +602,16 @@ set top8 [channel C8 [expr {$ytg + 0.4}] {vc op on rtp rbp rtn rbn}]
 # CMFB capacitor array: rows AB and CD of 4.95 um units, common centroid, a ring of dummies.
 # Each gap between columns carries four wires on fourth metal: the bottom plates of the column on
 # its left (Cs, then Cr) and the top plates of the column on its right (vc, then Cr).
-# A is Csp (vc over op), B Csn (vc over on), C Crp (rtp over rbp), D Crn (rtn over rbn).
-set pattern {{A B B A A B B A} {C D D C C D D C} {C D D C C D D C} {A B B A A B B A}}
+# A is Csp (vc over op), B Csn (vc over on), C Crp (rtp over rbp), D Crn (rtn over rbn),
+# x a dummy with its plates shorted; the table reads as the array does, top row first.
+set pattern {
+    {x x x x x x x x x x}
+    {x A B B A A B B A x}
+    {x C D D C C D D C x}
+    {x C D D C C D D C x}
+    {x A B B A A B B A x}
+    {x x x x x x x x x x}
+}
 array set unitnets {A {vc op} B {vc on} C {rtp rbp} D {rtn rbn}}
 set pitchx [expr {6.81 + 5.2}]
 set pitchy 6.55
@@ -613,13 +621,12 @@ for {set r 0} {$r < 6} {incr r} {
     for {set c 0} {$c < 10} {incr c} {
         set u u${r}_$c
         device $u [expr {$xa0 + $c * $pitchx}] [expr {$ya0 + $r * $pitchy}] sky130_fd_pr__cap_mim_m3_1 w 4.95 l 4.95
-        set type [expr {$r in {0 5} || $c in {0 9} ? "dummy" : [lindex $pattern [expr {$r - 1}] [expr {$c - 1}]]}]
-        set UNIT($r,$c) $type
+        set type [lindex $pattern [expr {5 - $r}] $c]
         set x [cx $u]
         set y [cy $u]
 
         # Short a dummy's plates together
-        if {$type eq "dummy"} {
+        if {$type eq "x"} {
             rect metal4 [expr {$x + 1.0}] [expr {$y - 0.5}] [expr {$x + 3.0}] [expr {$y + 0.5}]
             continue
         }
