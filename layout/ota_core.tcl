@@ -171,6 +171,14 @@ proc drop {ch net x y {from 2}} {
 }
 proc tracks {} {
     global TRK SPAN
+    # Run each grounded wire along the whole of its channel
+    foreach key [array names TRK] {
+        lassign [split $key ,] ch net
+        if {![string match g* $net]} continue
+        set xs {}
+        foreach k [array names SPAN $ch,*] {lappend xs {*}$SPAN($k)}
+        lappend SPAN($key) {*}$xs
+    }
     foreach key [array names SPAN] {
         set xs [lsort -real $SPAN($key)]
         hwire metal4 $TRK($key) [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
@@ -186,7 +194,8 @@ proc pin {net layer x y} {
 
 # Connect a net's tracks in several channels with a third-metal riser at x
 proc riser {net x chs} {
-    global TRK SPAN
+    global TRK SPAN RX
+    lappend RX($net) $x
     set ys {}
     foreach ch $chs {
         lappend ys $TRK($ch,$net)
@@ -443,7 +452,7 @@ set hn 0
 foreach {name w l nf} $nrow {set hn [expr {max($hn, [ab $name 3] - $yn)}]}
 
 # Channels of the first stage: C3 takes the NMOS row from below, C4 the PMOS row from above
-set top3 [channel C3 [expr {$yn + $hn + 0.4}] {vss d1p d1n cs vb3 vref vm pd sp sn op on}]
+set top3 [channel C3 [expr {$yn + $hn + 0.4}] {vss sn g1 op d1p d1n cs vb3 vref vm pd on g2 sp}]
 set top4 [channel C4 $top3 {vss vdd d1p d1n cs vb3 vref vm vt dr vcm tail ibias pd_b sp sn vc}]
 foreach {name d g} {mv3 vm vm  mv4 vref vm  mx5 d1p pd  mx4 vb3 pd  mx7 sp pd  mx9 op pd  m3 d1p vb3  m3d vb3 vb3
                     m4 d1n vb3  mx10 on pd  mx8 sn pd  mx6 d1n pd} {
@@ -675,6 +684,13 @@ foreach {net chs} {sp {C1 C3 C4}  vdd {C1 C4 C5 C7}  on {C1 C3 C5 C6 C7 C8}  d1n
                    vc {C4 C5 C7 C8}  rtn {C7 C8}  rbn {C7 C8}} {
     set x [freex $x -0.2 $ylo $yhi]
     riser $net $x $chs
+}
+
+# Tie the grounded wires of the first-stage channel to the vss riser
+foreach g {g1 g2} {
+    set x [lindex $RX(vss) end]
+    vias $x $TRK(C3,$g) 3 4
+    lappend SPAN(C3,$g) $x
 }
 
 # The early reset pair has no device here; its ports stand on pads of their own
