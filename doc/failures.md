@@ -150,3 +150,33 @@ Vertical drops from a row into a channel and risers between channels are on thir
 two of them on the same x with overlapping spans short two nets without any DRC error. The
 layout script keeps every run and reports each pair of nets closer than 0.75 um, and risers take
 the next free x.
+
+## Reset controls shorted to the select controls
+
+The first LVS run found rst_l shorted to sel1_e, sel2_e and sel3_e, and rst_l_b to the early
+complements. The channel under the switch row reuses four track heights for the controls of each
+channel, and the reset controls took two of them, but they run from the reset switch at the left
+end to the one at the right end, across every channel. They now have tracks of their own.
+
+## MIM plates too close to each other and to other third metal
+
+KLayout's deck asks 1.2 um between bottom plates (capm.2b, capm.2b_a) and Magic 1.34 um from the
+MIM layer to unrelated third metal (capm.11). A plate also reaches 1.46 um past the right side of
+the generator's abutment box, so the Miller capacitors placed 2 um apart were 0.54 um apart. The
+capacitors now stand 3.5 um apart, the unit array has a row pitch of 6.55 um and 5.2 um gaps,
+and every via that leaves a top plate lands 1.4 um clear of the MIM layer.
+
+## Cs of 10.6 fF and 8.1 fF
+
+The first extraction with every device drawn gave 10.6 fF from sn to op and 8.1 fF from sp to
+on, against 3 fF a side. The bus channel was shielded, but the first-stage channel, into which the
+pd clamps and the input pair connect, carried sp, sn, op and on on neighbouring tracks. That
+channel now orders them sn, grounded wire, op, the other nets, on, grounded wire, sp, and the
+extraction gives 1.6 fF and 2.0 fF.
+
+## The control node of the CMFB has no DC path in an AC bench
+
+Inside ota_core, vc meets only capacitors and the gates of the second stage, so the operating
+point of an AC deck is singular, and a bench cannot hold the charge from outside as the OTA
+bench does. The core_ac bench closes both top-plate switches of the refresh capacitors and the
+bottom-plate switch to vcm, which ties vc to vref. The differential gain does not depend on it.
