@@ -2,7 +2,7 @@
 
 # Start an empty top cell
 drc off
-snap internal
+units internal
 cellname rename (UNNAMED) ota_core
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 puts "ota_core: drawing into $out"
@@ -27,13 +27,25 @@ proc square {layer x y s} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Stack vias from one metal to another at a point
+# Stack vias from one metal to another at a point, with pads that are long along x
 proc vias {x y from to} {
     for {set m $from} {$m < $to} {incr m} {
         switch $m {
-            1 { rect metal1 [expr {$x-0.2}] [expr {$y-0.13}] [expr {$x+0.2}] [expr {$y+0.13}]; square via1 $x $y 0.26; rect metal2 [expr {$x-0.2}] [expr {$y-0.145}] [expr {$x+0.2}] [expr {$y+0.145}] }
-            2 { rect metal2 [expr {$x-0.2}] [expr {$y-0.145}] [expr {$x+0.2}] [expr {$y+0.145}]; square via2 $x $y 0.28; square metal3 $x $y 0.4 }
-            3 { square metal3 $x $y 0.4; square via3 $x $y 0.32; square metal4 $x $y 0.4 }
+            1 {
+                hwire metal1 $y [expr {$x - 0.2}] [expr {$x + 0.2}] 0.26
+                square via1 $x $y 0.26
+                hwire metal2 $y [expr {$x - 0.2}] [expr {$x + 0.2}] 0.29
+            }
+            2 {
+                hwire metal2 $y [expr {$x - 0.2}] [expr {$x + 0.2}] 0.29
+                square via2 $x $y 0.28
+                square metal3 $x $y 0.4
+            }
+            3 {
+                square metal3 $x $y 0.4
+                square via3 $x $y 0.32
+                square metal4 $x $y 0.4
+            }
         }
     }
 }
@@ -52,7 +64,6 @@ proc device {name x y model args} {
     set D($name,ab) [lmap v $ab {expr {$v * $unit}}]
     set D($name,ox) [expr {([lindex $ab 0] - [lindex $fb 0]) * $unit}]
     set D($name,oy) [expr {([lindex $ab 1] - [lindex $fb 1]) * $unit}]
-    set D($name,args) $args
     return [lindex $D($name,ab) 2]
 }
 
@@ -331,8 +342,12 @@ foreach {s a b} {rstp op sn rstn on sp} {
 # Tie the grounded wires to vss at the left edge, and the supplies between the channels
 set x 1.0
 riser vss $x {C0 C1}
-foreach g {g1 g2 g3 g4} {riser vss $x [list C1]; vias $x $TRK(C1,$g) 3 4; lappend SPAN(C1,$g) $x}
+foreach g {g1 g2 g3 g4} {
+    vias $x $TRK(C1,$g) 3 4
+    lappend SPAN(C1,$g) $x
+}
 vwire metal3 $x $TRK(C1,vss) $TRK(C1,g4)
+record vss $x $TRK(C1,vss) $TRK(C1,g4)
 riser vdd 1.8 {C0 C1}
 
 # Width of a transistor's abutment box
