@@ -1,0 +1,732 @@
+# ota_core layout
+
+# Start an empty top cell
+drc off
+units internal
+cellname rename (UNNAMED) ota_core
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+puts "ota_core: drawing into $out"
+
+# Draw a rectangle, in microns
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc hwire {layer y x1 x2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+proc square {layer x y s} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Stack vias from one metal to another at a point, with pads that are long along x
+proc vias {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        switch $m {
+            1 {
+                hwire metal1 $y [expr {$x - 0.2}] [expr {$x + 0.2}] 0.26
+                square via1 $x $y 0.26
+                hwire metal2 $y [expr {$x - 0.2}] [expr {$x + 0.2}] 0.29
+            }
+            2 {
+                hwire metal2 $y [expr {$x - 0.2}] [expr {$x + 0.2}] 0.29
+                square via2 $x $y 0.28
+                square metal3 $x $y 0.4
+            }
+            3 {
+                square metal3 $x $y 0.4
+                square via3 $x $y 0.32
+                square metal4 $x $y 0.4
+            }
+        }
+    }
+}
+
+# Place a kit device with its abutment box's lower left at x, y
+set unit 0.005
+proc device {name x y model args} {
+    global D unit
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$model $name {*}$args
+    select top cell
+    edit
+    set ab [instance list abutment $name]
+    set def [instance list celldef $name]
+    set fb [cellname property $def FIXED_BBOX]
+    set D($name,ab) [lmap v $ab {expr {$v * $unit}}]
+    set D($name,ox) [expr {([lindex $ab 0] - [lindex $fb 0]) * $unit}]
+    set D($name,oy) [expr {([lindex $ab 1] - [lindex $fb 1]) * $unit}]
+    return [lindex $D($name,ab) 2]
+}
+
+# Place a transistor; w is the finger width. A lone device ties its ring on the bottom side;
+# abutted devices must not, since their contact rows clash at the shared corner.
+proc fet {name x y model w l nf {ringvia 100}} {
+    global D
+    set right [device $name $x $y $model w $w l $l nf $nf guard 1 viagb $ringvia]
+    set D($name,w) $w
+    set D($name,l) $l
+    set D($name,nf) $nf
+    set D($name,p) [expr {$l + 0.29}]
+    gatebars $name
+    return $right
+}
+proc ab {name i} {global D; lindex $D($name,ab) $i}
+proc cx {name} {global D; return $D($name,ox)}
+proc cy {name} {global D; return $D($name,oy)}
+
+# Diffusion column i and finger j of a transistor
+proc col {name i} {
+    global D
+    expr {$D($name,ox) + ($i - $D($name,nf) / 2.0) * $D($name,p)}
+}
+proc finger {name j} {
+    global D
+    expr {$D($name,ox) + ($j - ($D($name,nf) - 1) / 2.0) * $D($name,p)}
+}
+
+# Join the gate contacts above and below the channel with first metal
+proc gatebars {name} {
+    global D
+    set h [expr {max($D($name,l) / 2.0 - 0.02, 0.16)}]
+    set x1 [expr {[finger $name 0] - $h}]
+    set x2 [expr {[finger $name [expr {$D($name,nf) - 1}]] + $h}]
+    set hw [expr {$D($name,w) / 2.0}]
+    set y [cy $name]
+    rect metal1 $x1 [expr {$y + $hw + 0.2}] $x2 [expr {$y + $hw + 0.46}]
+    rect metal1 $x1 [expr {$y - $hw - 0.46}] $x2 [expr {$y - $hw - 0.2}]
+}
+proc gatey {name} {global D; expr {[cy $name] + $D($name,w) / 2.0 + 0.33}}
+
+# Gate exit: vias from the upper gate bar to third metal at finger j
+proc gate {name j} {
+    set x [finger $name $j]
+    vias $x [gatey $name] 1 3
+    return $x
+}
+
+# Land a first via on a diffusion column, widening the column to cover it
+proc colvia {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.26
+}
+
+# Strap every other diffusion column (parity 0 or 1) on second metal, upper or lower
+proc strapy {name level} {
+    global D
+    set hw [expr {$D($name,w) / 2.0}]
+    if {$D($name,nf) == 1} {return [cy $name]}
+    if {$level eq "upper"} {return [expr {[cy $name] + $hw - 0.16}]}
+    return [expr {[cy $name] - $hw + 0.16}]
+}
+proc strap {name parity level {x1 ""} {x2 ""}} {
+    global D
+    set y [strapy $name $level]
+    set xs {}
+    for {set i $parity} {$i <= $D($name,nf)} {incr i 2} {
+        set x [col $name $i]
+        colvia $x $y
+        lappend xs $x
+    }
+    if {$x1 eq ""} {set x1 [lindex $xs 0]}
+    if {$x2 eq ""} {set x2 [lindex $xs end]}
+    set x1 [expr {min($x1, [lindex $xs 0]) - 0.16}]
+    set x2 [expr {max($x2, [lindex $xs end]) + 0.16}]
+    rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    return $y
+}
+
+# Contact the bottom ring of a row of abutted devices along its length
+proc ringline {x1 x2 y} {
+    rect viali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
+}
+
+# Tie a strap to the ring's first metal on the bottom side at x
+proc tiedown {name x level} {
+    set y [strapy $name $level]
+    set yr [expr {[ab $name 1]}]
+    vwire metal2 $x $yr $y 0.26
+    vias $x $yr 1 2
+}
+
+# Channels of fourth-metal tracks; each net has a track, drawn over the span of its drops
+proc channel {ch y0 nets} {
+    global TRK
+    set i 0
+    foreach n $nets {
+        if {$n ne "-"} {set TRK($ch,$n) [expr {$y0 + 0.5 + 0.8 * $i}]}
+        incr i
+    }
+    return [expr {$y0 + 0.5 + 0.8 * $i + 0.2}]
+}
+
+# Drop from a second-metal point (or third, or fourth) to a net's track on third metal
+proc drop {ch net x y {from 2}} {
+    global TRK SPAN
+    set yt $TRK($ch,$net)
+    if {$from < 3} {vias $x $y $from 3}
+    if {$from == 4} {vias $x $y 3 4}
+    vwire metal3 $x $y $yt
+    vias $x $yt 3 4
+    lappend SPAN($ch,$net) $x
+    record $net $x $y $yt
+}
+proc tracks {} {
+    global TRK SPAN
+    # Run each grounded wire along the whole of its channel
+    foreach key [array names TRK] {
+        lassign [split $key ,] ch net
+        if {![string match g* $net]} continue
+        set xs {}
+        foreach k [array names SPAN $ch,*] {lappend xs {*}$SPAN($k)}
+        lappend SPAN($key) {*}$xs
+    }
+    foreach key [array names SPAN] {
+        set xs [lsort -real $SPAN($key)]
+        hwire metal4 $TRK($key) [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
+    }
+}
+
+# Label a port on a metal at a point
+proc pin {net layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+    port make
+}
+
+# Connect a net's tracks in several channels with a third-metal riser at x
+proc riser {net x chs} {
+    global TRK SPAN RX
+    lappend RX($net) $x
+    set ys {}
+    foreach ch $chs {
+        lappend ys $TRK($ch,$net)
+        vias $x $TRK($ch,$net) 3 4
+        lappend SPAN($ch,$net) $x
+    }
+    set ys [lsort -real $ys]
+    vwire metal3 $x [lindex $ys 0] [lindex $ys end]
+    record $net $x [lindex $ys 0] [lindex $ys end]
+}
+
+# Keep every third-metal run so that two nets that touch are reported
+set RUNS {}
+proc record {net x y1 y2} {
+    global RUNS
+    lappend RUNS [list $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+}
+proc check_runs {} {
+    global RUNS
+    set n [llength $RUNS]
+    set bad 0
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $RUNS $i] na xa a1 a2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $RUNS $j] nb xb b1 b2
+            if {$na eq $nb} continue
+            if {abs($xa - $xb) < 0.75 && $a1 < $b2 + 0.5 && $b1 < $a2 + 0.5} {
+                puts "ota_core: third-metal clash of $na and $nb at x $xa, $xb"
+                incr bad
+            }
+        }
+    }
+    return $bad
+}
+
+# Transmission gate: nfet, then pfet 1 um to its right; returns the points of its terminals
+proc tgate {name x y lvt} {
+    global D T
+    if {$lvt} {
+        set right [fet ${name}_n $x $y sky130_fd_pr__nfet_01v8_lvt 4 0.15 1]
+        fet ${name}_p [expr {$right + 1.0}] $y sky130_fd_pr__pfet_01v8_lvt 4 0.35 1
+        set w 4
+    } else {
+        set right [fet ${name}_n $x $y sky130_fd_pr__nfet_01v8 3 0.18 1]
+        fet ${name}_p [expr {$right + 1.0}] $y sky130_fd_pr__pfet_01v8 3 0.18 1
+        set w 3
+    }
+    set n ${name}_n
+    set p ${name}_p
+    set xn [cx $n]
+    set xp [cx $p]
+    set ya [expr {[cy $n] + $w / 2.0 - 0.2}]
+    set yb [expr {[cy $n] - $w / 2.0 + 0.2}]
+
+    # Join side a over both devices, out to the left
+    foreach d [list $n $p] {colvia [col $d 0] $ya}
+    rect metal2 [expr {$xn - 0.8 - 0.2}] [expr {$ya - 0.13}] [expr {[col $p 0] + 0.16}] [expr {$ya + 0.13}]
+    set T($name,a) [list [expr {$xn - 0.8}] $ya]
+
+    # Join side b, out to the right
+    foreach d [list $n $p] {colvia [col $d 1] $yb}
+    rect metal2 [expr {[col $n 1] - 0.16}] [expr {$yb - 0.13}] [expr {$xp + 0.8 + 0.2}] [expr {$yb + 0.13}]
+    set T($name,b) [list [expr {$xp + 0.8}] $yb]
+
+    set T($name,on) [list [gate $n 0] [gatey $n]]
+    set T($name,on_b) [list [gate $p 0] [gatey $p]]
+
+    # Tie the rings
+    set yr [ab $n 1]
+    vias [expr {$xn + 0.8}] $yr 1 2
+    set T($name,vss) [list [expr {$xn + 0.8}] $yr]
+    set yr [ab $p 1]
+    vias [expr {$xp - 0.8}] $yr 1 2
+    set T($name,vdd) [list [expr {$xp - 0.8}] $yr]
+    return [expr {[ab $p 2]}]
+}
+
+# Drop a tgate terminal to a channel
+proc tdrop {ch net name term} {
+    global T
+    lassign $T($name,$term) x y
+    drop $ch $net $x $y [expr {$term in {on on_b} ? 3 : 2}]
+}
+
+# Channel controls under the select row
+set y 0.0
+foreach k {1 2 3 4} {channel C0 $y [list sel${k}_e sel${k}_e_b sel${k}_l sel${k}_l_b]}
+set top0 [channel C0 $y {- - - - vss vdd rst_l rst_l_b}]
+
+# Select switches in channel order, reset switches at both ends
+set yrow [expr {$top0 + 0.6}]
+set x 3.0
+set x [expr {[tgate rstp $x $yrow 0] + 1.2}]
+foreach k {1 2 3 4} {
+    foreach side {sn sp op on} {
+        set lvt [expr {$side in {op on}}]
+        set x [expr {[tgate s$k$side $x $yrow $lvt] + 1.2}]
+    }
+    set x [expr {$x + 0.6}]
+}
+set x [expr {[tgate rstn [expr {$x - 0.6}] $yrow 0] + 1.0}]
+set xright [expr {$x + 3.0}]
+set top [expr {$yrow + 6.0}]
+
+# Bus channel: each summing bus faces its output bus across a grounded wire
+set ybus [expr {$top + 0.4}]
+set top1 [channel C1 $ybus {vdd vss sn g1 op g2 on g3 sp g4}]
+foreach k {1 2 3 4} {
+    foreach side {sn sp op on} {
+        set s s$k$side
+        set e [expr {$side in {sn sp} ? "e" : "l"}]
+        tdrop C1 $side $s a
+        tdrop C0 sel${k}_$e $s on
+        tdrop C0 sel${k}_${e}_b $s on_b
+        tdrop C0 vss $s vss
+        tdrop C0 vdd $s vdd
+        lassign $T($s,b) xb yb
+        vias $xb $yb 2 3
+        vwire metal3 $xb 0 $yb
+        record c$k$side $xb 0 $yb
+        pin c$k$side metal3 $xb 0.2
+    }
+}
+foreach {s a b} {rstp op sn rstn on sp} {
+    tdrop C1 $a $s a
+    tdrop C1 $b $s b
+    tdrop C0 rst_l $s on
+    tdrop C0 rst_l_b $s on_b
+    tdrop C0 vss $s vss
+    tdrop C0 vdd $s vdd
+}
+
+# Tie the grounded wires to vss at the left edge, and the supplies between the channels
+set x 1.0
+riser vss $x {C0 C1}
+foreach g {g1 g2 g3 g4} {
+    vias $x $TRK(C1,$g) 3 4
+    lappend SPAN(C1,$g) $x
+}
+vwire metal3 $x $TRK(C1,vss) $TRK(C1,g4)
+record vss $x $TRK(C1,vss) $TRK(C1,g4)
+riser vdd 1.8 {C0 C1}
+
+# Width of a transistor's abutment box
+proc fetwidth {l nf} {expr {$nf * ($l + 0.29) + 1.14}}
+
+# Single-finger device: drain out on the left, source to the ring, gate up
+proc single {name ch drain gate {source ""}} {
+    set xd [expr {min([col $name 0], [cx $name] - 0.8)}]
+    set y [strap $name 0 upper $xd]
+    drop $ch $drain $xd $y
+    if {$source eq ""} {
+        strap $name 1 lower
+        tiedown $name [col $name 1] lower
+    } else {
+        set xs [expr {max([col $name 1], [cx $name] + 0.8)}]
+        set y [strap $name 1 lower "" $xs]
+        drop $ch $source $xs $y
+    }
+    drop $ch $gate [gate $name 0] [gatey $name] 3
+}
+
+# Find the next x, stepping from x by dx, where a third-metal run from y1 to y2 touches nothing
+proc freex {x dx y1 y2} {
+    global RUNS
+    while 1 {
+        set ok 1
+        foreach r $RUNS {
+            lassign $r net xr r1 r2
+            if {abs($xr - $x) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
+        }
+        if {$ok} {return $x}
+        set x [expr {$x + $dx}]
+    }
+}
+
+# Output stage: M6p and M6n as 13-finger quarters, ABBA by row and by column, with the
+# vref branch's copies M6rp and M6rn as 4-finger pieces in the middle column
+set ym [expr {$top1 + 0.8}]
+set xc [expr {$xright / 2.0}]
+set wq [fetwidth 2 13]
+set rows {{p rp n} {n rn p} {n rn p} {p rp n}}
+set dcol {2 4 8 10}
+
+# Shift the block until its drains drop into the bus channel clear of the switches' runs
+set x0 [expr {$xc - $wq - [fetwidth 2 4] / 2.0 - 1.0}]
+while 1 {
+    set xs {}
+    foreach i $dcol {
+        foreach base [list $x0 [expr {$x0 + $wq + [fetwidth 2 4]}]] {lappend xs [expr {$base + 0.57 + $i * 2.29}]}
+    }
+    set ok 1
+    foreach x $xs {if {[freex $x 0.1 $TRK(C1,sn) $ym] != $x} {set ok 0}}
+    if {$ok} break
+    set x0 [expr {$x0 + 0.1}]
+}
+set gfin {3 5 7 9}
+set rcol {1 3 0 4}
+set y $ym
+for {set r 0} {$r < 4} {incr r} {
+    set x $x0
+    foreach s [lindex $rows $r] side {l c r} {
+        set m m6${s}_$r$side
+        if {$s in {rp rn}} {
+            set x [fet $m $x $y sky130_fd_pr__nfet_01v8 1 2 4 0]
+            set yd [strap $m 1 upper [col $m 0] [col $m 4]]
+            set G($m,d) [list [col $m [lindex $rcol $r]] $yd dr]
+            strap $m 0 lower
+            foreach i {0 2 4} {tiedown $m [col $m $i] lower}
+            set G($m) [list [gate $m $r] [gatey $m] d1[string index $s 1]]
+            continue
+        }
+        set x [fet $m $x $y sky130_fd_pr__nfet_01v8 1 2 13 0]
+        set h [expr {[ab $m 3] - [ab $m 1]}]
+        set yd [strap $m 0 upper]
+        drop C1 o$s [col $m [lindex $dcol $r]] $yd
+        strap $m 1 lower
+        foreach i {1 7 13} {tiedown $m [col $m $i] lower}
+        set G($m) [list [gate $m [lindex $gfin $r]] [gatey $m] d1$s]
+    }
+    ringline [expr {$x0 + 0.3}] [expr {$x - 0.3}] $y
+    set y [expr {$y + $h}]
+}
+vias [expr {$x0 + 1.0}] $ym 1 2
+drop C1 vss [expr {$x0 + 1.0}] $ym
+set top2 [channel C2 [expr {$y + 0.2}] {d1p d1n dr vss}]
+foreach m [array names G] {
+    lassign $G($m) x yg net
+    drop C2 $net $x $yg [expr {[string match *,d $m] ? 2 : 3}]
+}
+
+# Place a row of transistors 0.6 um apart, bottoms aligned, rings joined on first metal;
+# devices of unequal height cannot share a ring, since their tap contacts would overlap in part.
+set gap 0.6
+proc row {x y model list} {
+    global gap
+    set x1 $x
+    foreach {name w l nf} $list {
+        set right [fet $name $x $y $model $w $l $nf 0]
+        ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $y
+        set x [expr {$right + $gap}]
+    }
+    rect metal1 $x1 [expr {$y - 0.115}] [expr {$x - $gap}] [expr {$y + 0.115}]
+    return [expr {$x - $gap}]
+}
+
+# First stage, NMOS: loads about their mirror, sense pair outside them, pd clamps outermost,
+# the servo amplifier's mirror at the left end
+set yn [expr {$top2 + 0.6}]
+set nrow {mv3 1 2 1  mv4 1 2 1  mx5 0.42 0.5 1  mx4 0.42 0.5 1  mx7 0.42 0.5 1  mx9 0.42 0.5 1
+          ms1 1 2 2  m3 2 4 1  m3d 1 4 1  m4 2 4 1
+          ms2 1 2 2  mx10 0.42 0.5 1  mx8 0.42 0.5 1  mx6 0.42 0.5 1}
+set wn 0
+foreach {name w l nf} $nrow {set wn [expr {$wn + [fetwidth $l $nf] + $gap}]}
+set xn0 [expr {$xc - $wn / 2.0}]
+set xn1 [row $xn0 $yn sky130_fd_pr__nfet_01v8 $nrow]
+set hn 0
+foreach {name w l nf} $nrow {set hn [expr {max($hn, [ab $name 3] - $yn)}]}
+
+# Channels of the first stage: C3 takes the NMOS row from below, C4 the PMOS row from above
+set top3 [channel C3 [expr {$yn + $hn + 0.4}] {vss sn g1 op d1p d1n cs vb3 vref vm pd on g2 sp}]
+set top4 [channel C4 $top3 {vss vdd d1p d1n cs vb3 vref vm vt dr vcm tail ibias pd_b sp sn vc}]
+foreach {name d g} {mv3 vm vm  mv4 vref vm  mx5 d1p pd  mx4 vb3 pd  mx7 sp pd  mx9 op pd  m3 d1p vb3  m3d vb3 vb3
+                    m4 d1n vb3  mx10 on pd  mx8 sn pd  mx6 d1n pd} {
+    single $name C3 $d $g
+}
+foreach {name g} {ms1 d1p ms2 d1n} {
+    set y [strap $name 1 upper]
+    drop C3 cs [col $name 1] $y
+    strap $name 0 lower
+    foreach i {0 2} {tiedown $name [col $name $i] lower}
+    drop C3 $g [gate $name 0] [gatey $name] 3
+}
+rect metal1 $xn1 [expr {$yn - 0.115}] [expr {$xn1 + 0.6}] [expr {$yn + 0.115}]
+vias [expr {$xn1 + 0.4}] $yn 1 2
+drop C3 vss [expr {$xn1 + 0.4}] $yn
+
+# First stage, PMOS: pd clamps, sense mirror, tail and bias mirror interleaved, input pair ABBA,
+# then the servo amplifier's pair and tail
+set yp [expr {$top4 + 0.6}]
+set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1
+          mpd 4 1 1  mpm 4 1 1
+          mta 8 1 1  mb 8 1 1  mtb 8 1 1
+          m1a 8 2 2  m2a 8 2 2  m2b 8 2 2  m1b 8 2 2  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
+set wp 2.0
+foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
+set xp0 [expr {$xc - $wp / 2.0}]
+set xp1 [row $xp0 $yp sky130_fd_pr__pfet_01v8 [lrange $prow 0 23]]
+set xr1 $xp1
+set xl0 [expr {$xp1 + 2.0}]
+set xp1 [row $xl0 $yp sky130_fd_pr__pfet_01v8_lvt [lrange $prow 24 end]]
+set hp 0
+foreach {name w l nf} $prow {set hp [expr {max($hp, [ab $name 3] - $yp)}]}
+
+# Merge the wells of the PMOS row across its gaps
+rect nwell [expr {$xp0 - 0.265}] [expr {$yp - 0.265}] [expr {$xp1 + 0.265}] [expr {$yp + $hp + 0.265}]
+
+# Pull every PMOS terminal down into the main channel; the pd clamp of vc goes to the CMFB channel
+foreach {name d g s} {mx1 ibias pd_b ""  mx2 cs pd_b ""  mx3 vref pd_b ""  mxc vc pd_b ""  mpd cs cs ""  mpm vb3 cs ""
+                      mta tail ibias ""  mb ibias ibias ""  mtb tail ibias ""  mv1 vm dr vt  mvt vt ibias ""  mv2 vref vcm vt} {
+    single $name C4 $d $g $s
+}
+foreach {name d g} {m1a d1p sp  m2a d1n sn  m2b d1n sn  m1b d1p sp} {
+    set y [strap $name 1 upper]
+    drop C4 $d [col $name 1] $y
+    set y [strap $name 0 lower]
+    drop C4 tail [col $name 0] $y
+    drop C4 $g [gate $name 0] [gatey $name] 3
+}
+foreach x [list $xr1 $xp1] {
+    rect metal1 $x [expr {$yp - 0.115}] [expr {$x + 0.6}] [expr {$yp + 0.115}]
+    set x [expr {$x + 0.4}]
+    vias $x $yp 1 2
+    drop C4 vdd $x $yp
+}
+
+# Second-stage sources M7p and M7n, the vref branch's copy M7r between them
+set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vss vdd vc vref dr op on}]
+set y7 [expr {$top5 + 0.6}]
+set w7 [fetwidth 1 13]
+set wr [fetwidth 1 4]
+set x [expr {$xc - $w7 - $wr / 2.0 - 1.0}]
+foreach {m nf net g} {m7p 13 op vc  m7r 4 dr vref  m7n 13 on vc} {
+    set x [expr {[fet $m $x $y7 sky130_fd_pr__pfet_01v8 4 1 $nf] + 1.0}]
+    set y [strap $m 1 upper]
+    drop C5 $net [col $m [expr {$nf == 4 ? 1 : 7}]] $y
+    strap $m 0 lower
+    foreach i [expr {$nf == 4 ? {0 4} : {0 6 12}}] {tiedown $m [col $m $i] lower}
+    foreach j [expr {$nf == 4 ? {2} : {2 10}}] {drop C5 $g [gate $m $j] [gatey $m] 3}
+    vias [col $m 0] [ab $m 1] 1 2
+    drop C5 vdd [col $m 0] [ab $m 1]
+}
+rect nwell [expr {[ab m7p 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n 2] + 0.265}] [expr {[ab m7n 3] + 0.265}]
+
+# Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
+set top6 [channel C6 [expr {[ab m7p 3] + 0.4}] {vss op on dr d1p d1n}]
+set yc [expr {$top6 + 0.8}]
+set caps {rzp res 0  ccp cap 27  ccr cap 16  ccn cap 27  rzn res 0}
+set wc 0
+foreach {name kind w} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : $w + 0.4) + 3.5}]}
+set x [expr {$xc - $wc / 2.0}]
+foreach {name kind w} $caps {
+    if {$kind eq "res"} {
+        set x [expr {[device $name $x $yc sky130_fd_pr__res_high_po_0p69 l 18 viagb 100] + 3.5}]
+    } else {
+        # A plate reaches 1.46 um past the right side of its abutment box
+        set x [expr {[device $name $x $yc sky130_fd_pr__cap_mim_m3_1 w $w l $w] + 3.5}]
+    }
+}
+set ytop 0
+foreach {name kind w} $caps {set ytop [expr {max($ytop, [ab $name 3])}]}
+set top7 [channel C7 [expr {$ytop + 2.2}] {zp zn vref vss vdd vcm vc op on rtp rbp rtn rbn
+                                           cma_e cma_e_b cma_l cma_l_b cmb_e cmb_e_b cmb_l cmb_l_b}]
+
+# Take each capacitor's bottom plate down into C6 and its top plate up into C7; the via off the
+# top plate keeps 1.34 um from the MIM layer (capm.11)
+proc capdrops {name w bottom top} {
+    global D
+    set x [cx $name]
+    set y [cy $name]
+    set h [expr {$w / 2.0}]
+    drop C6 $bottom [expr {$x + $h * 0.5}] [expr {$y - $h}] 3
+    drop C6 $bottom [expr {$x - $h * 0.5}] [expr {$y - $h}] 3
+    set xt [expr {$x - 0.73}]
+    set ye [expr {$y + $h + 1.6}]
+    rect metal4 [expr {$xt - 0.5}] [expr {$y + $h - 1.0}] [expr {$xt + 0.5}] [expr {$ye + 0.2}]
+    drop C7 $top $xt $ye 4
+}
+capdrops ccp 27 op zp
+capdrops ccn 27 on zn
+capdrops ccr 16 dr vref
+
+# Resistor ends: d1p or d1n down, zp or zn up, guard ring to vss
+foreach {name low high} {rzp d1p zp  rzn d1n zn} {
+    set x [cx $name]
+    set y [cy $name]
+    vias $x [expr {$y - 10.0}] 1 3
+    drop C6 $low $x [expr {$y - 10.0}] 3
+    vias $x [expr {$y + 10.0}] 1 3
+    drop C7 $high $x [expr {$y + 10.0}] 3
+    set xr [expr {$x + 0.8}]
+    vias $xr [ab $name 1] 1 2
+    drop C6 vss $xr [ab $name 1]
+}
+
+# CMFB switches, mirrored about the two dummies on vc
+set ys [expr {$top7 + 0.6}]
+set cmsw {bpb rbp op cmb_l  apb rbp vcm cma_l  bpt rtp vc cmb_e  apt rtp vref cma_e  dummies - - -
+          ant rtn vref cma_e  bnt rtn vc cmb_e  anb rbn vcm cma_l  bnb rbn on cmb_l}
+set wsw [expr {8 * 5.6 + 2 * 3.6}]
+set x [expr {$xc - $wsw / 2.0}]
+foreach {name a b ctl} $cmsw {
+    if {$name eq "dummies"} {
+        foreach m {mdp mdn} {
+            set x [expr {[fet $m $x $ys sky130_fd_pr__nfet_01v8 2 0.18 1] + 2.0}]
+            set y [strap $m 0 upper [expr {[cx $m] - 0.8}] [col $m 1]]
+            colvia [col $m 1] $y
+            drop C7 vc [expr {[cx $m] - 0.8}] $y
+            drop C7 cmb_e_b [gate $m 0] [gatey $m] 3
+            vias [expr {[cx $m] + 0.8}] [ab $m 1] 1 2
+            drop C7 vss [expr {[cx $m] + 0.8}] [ab $m 1]
+        }
+        continue
+    }
+    set x [expr {[tgate $name $x $ys 0] + 1.2}]
+    tdrop C7 $a $name a
+    tdrop C7 $b $name b
+    tdrop C7 $ctl $name on
+    tdrop C7 ${ctl}_b $name on_b
+    tdrop C7 vss $name vss
+    tdrop C7 vdd $name vdd
+}
+set ytg 0
+foreach name {bpb apb bpt apt ant bnt anb bnb} {set ytg [expr {max($ytg, [ab ${name}_p 3])}]}
+set top8 [channel C8 [expr {$ytg + 0.4}] {vc op on rtp rbp rtn rbn}]
+
+# CMFB capacitor array: rows AB and CD of 4.95 um units, common centroid, a ring of dummies.
+# Each gap between columns carries four wires on fourth metal: the bottom plates of the column on
+# its left (Cs, then Cr) and the top plates of the column on its right (vc, then Cr).
+# A is Csp (vc over op), B Csn (vc over on), C Crp (rtp over rbp), D Crn (rtn over rbn),
+# x a dummy with its plates shorted; the table reads as the array does, top row first.
+set pattern {
+    {x x x x x x x x x x}
+    {x A B B A A B B A x}
+    {x C D D C C D D C x}
+    {x C D D C C D D C x}
+    {x A B B A A B B A x}
+    {x x x x x x x x x x}
+}
+array set unitnets {A {vc op} B {vc on} C {rtp rbp} D {rtn rbn}}
+set pitchx [expr {6.81 + 5.2}]
+set pitchy 6.55
+set xa0 [expr {$xc - 5 * $pitchx}]
+set ya0 [expr {$top8 + 2.0}]
+for {set r 0} {$r < 6} {incr r} {
+    for {set c 0} {$c < 10} {incr c} {
+        set u u${r}_$c
+        device $u [expr {$xa0 + $c * $pitchx}] [expr {$ya0 + $r * $pitchy}] sky130_fd_pr__cap_mim_m3_1 w 4.95 l 4.95
+        set type [lindex $pattern [expr {5 - $r}] $c]
+        set x [cx $u]
+        set y [cy $u]
+
+        # Short a dummy's plates together
+        if {$type eq "x"} {
+            rect metal4 [expr {$x + 1.0}] [expr {$y - 0.5}] [expr {$x + 3.0}] [expr {$y + 0.5}]
+            continue
+        }
+        lassign $unitnets($type) top bottom
+        set xe [expr {$x + 3.405}]
+
+        # Bottom plate right on third metal to its wire in the gap: v1 for Cs, v2 for Cr
+        set v [expr {$xe + ($type in {A B} ? 0.6 : 1.4)}]
+        hwire metal3 [expr {$y + 1.2}] [expr {$xe - 0.2}] $v 0.4
+        vias $v [expr {$y + 1.2}] 3 4
+        lappend WIRE($v) $bottom $y
+
+        # Top plate left on fourth metal, then under the gap's wires on third: v3 for vc, v4 for Cr.
+        # Third metal keeps 1.2 um from other plates and 1.34 um from the MIM layer (capm.2b, capm.11).
+        set xl [expr {$x - 3.405 - 1.4}]
+        set v [expr {$x - 3.405 - 5.2 + ($type in {A B} ? 2.2 : 3.0)}]
+        hwire metal4 [expr {$y - 1.2}] [expr {$x - 2.6}] [expr {$xl - 0.2}] 0.4
+        vias $xl [expr {$y - 1.2}] 3 4
+        hwire metal3 [expr {$y - 1.2}] [expr {$xl + 0.2}] [expr {$v - 0.2}] 0.4
+        vias $v [expr {$y - 1.2}] 3 4
+        lappend WIRE($v) $top $y
+    }
+}
+
+# Run each gap wire down on fourth metal past the dummy row, then drop into C8
+foreach v [lsort -real [array names WIRE]] {
+    set ys [lsort -real [lmap {net y} $WIRE($v) {set y}]]
+    set net [lindex $WIRE($v) 0]
+    set yb [expr {$ya0 - 1.0}]
+    vwire metal4 $v $yb [expr {[lindex $ys end] + 1.2}] 0.4
+    drop C8 $net $v $yb 4
+}
+
+# Join the channels at both sides, a supply riser between each summing riser and its output riser
+set ylo $TRK(C1,vdd)
+set yhi $TRK(C8,rbn)
+set x -12.0
+foreach {net chs} {sn {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7}  op {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
+                   d1p {C2 C3 C4 C6}  cs {C3 C4}  vb3 {C3 C4}  vm {C3 C4}  vref {C3 C4 C5 C7}
+                   dr {C2 C4 C5 C6}  vcm {C4 C7}  rtp {C7 C8}  rbp {C7 C8}} {
+    set x [freex $x 0.2 $ylo $yhi]
+    riser $net $x $chs
+}
+set x [expr {$xright + 10.0}]
+foreach {net chs} {sp {C1 C3 C4}  vdd {C1 C4 C5 C7}  on {C1 C3 C5 C6 C7 C8}  d1n {C2 C3 C4 C6}
+                   vc {C4 C5 C7 C8}  rtn {C7 C8}  rbn {C7 C8}} {
+    set x [freex $x -0.2 $ylo $yhi]
+    riser $net $x $chs
+}
+
+# Tie the grounded wires of the first-stage channel to the vss riser
+foreach g {g1 g2} {
+    set x [lindex $RX(vss) end]
+    vias $x $TRK(C3,$g) 3 4
+    lappend SPAN(C3,$g) $x
+}
+
+# The early reset pair has no device here; its ports stand on pads of their own
+foreach {net ref} {rst_e sel1_l rst_e_b sel1_l_b} {
+    hwire metal4 $TRK(C0,$ref) -16.0 -14.5
+    pin $net metal4 -15.2 $TRK(C0,$ref)
+}
+
+# Tracks, then ports on their tracks
+tracks
+foreach {ch net} {C1 vdd C1 vss C1 sp C1 sn C1 op C1 on C3 pd C4 ibias C4 pd_b C0 rst_l C0 rst_l_b
+                  C7 vcm C7 cma_e C7 cma_e_b C7 cma_l C7 cma_l_b C7 cmb_e C7 cmb_e_b C7 cmb_l C7 cmb_l_b
+                  C0 sel1_e C0 sel1_e_b C0 sel1_l C0 sel1_l_b C0 sel2_e C0 sel2_e_b C0 sel2_l C0 sel2_l_b
+                  C0 sel3_e C0 sel3_e_b C0 sel3_l C0 sel3_l_b C0 sel4_e C0 sel4_e_b C0 sel4_l C0 sel4_l_b} {
+    pin $net metal4 [expr {[lindex [lsort -real $SPAN($ch,$net)] 0] - 0.4}] $TRK($ch,$net)
+}
+
+# Check the third-metal runs, then write the GDS
+set clashes [check_runs]
+puts "ota_core: $clashes third-metal clashes"
+select top cell
+gds write $out/ota_core.gds
+puts "ota_core: wrote $out/ota_core.gds"
+quit -noprompt
