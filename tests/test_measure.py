@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from zammux.biquad import CHANNELS, step
-from zammux.measure import carryover, main, ready_error, settle_time, step_error
+from zammux.measure import carryover, clear_offset, main, ready_error, settle_time, step_error
 from zammux.waves import MeasureError, falling_edges, read_table, strobe
 
 
@@ -179,8 +179,8 @@ def test_wake_times_from_each_release(tmp_path, capsys):
     assert main(["wake", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
     # The first sample after each excursion is at the next falling edge of valid.
-    expected = [("cm_err_mv", 0), ("dm_us", 3.5), ("cm_us", 0.5), ("wake_us", 3.5),
-                ("cm_err_mv", 0), ("dm_us", 5.5), ("cm_us", 5.5), ("wake_us", 5.5)]
+    expected = [("cm_err_mv", 0), ("a1_offset_mv", 0), ("a2_offset_mv", 0), ("dm_us", 3.5), ("cm_us", 0.5), ("wake_us", 3.5),
+                ("cm_err_mv", 0), ("a1_offset_mv", 20), ("a2_offset_mv", 0), ("dm_us", 5.5), ("cm_us", 5.5), ("wake_us", 5.5)]
     assert [name for name, _ in found] == [name for name, _ in expected]
     assert [value for _, value in found] == pytest.approx([value for _, value in expected], abs=0.05)
 
@@ -190,7 +190,7 @@ def test_wake_reports_the_window_when_never_settled(tmp_path, capsys):
     assert main(["wake", str(tmp_path)]) == 0
     output = capsys.readouterr().out
     assert "not settled" in output
-    name, value = figures(output)[5]
+    name, value = figures(output)[9]
     assert name == "dm_us" and value == pytest.approx(18.0, abs=0.05)
 
 
@@ -241,3 +241,18 @@ def test_wake_fails_without_the_ready_column(tmp_path, capsys):
     write_table(tmp_path / "wake.txt", names, [table[name] for name in names])
     assert main(["wake", str(tmp_path)]) == 1
     assert "no column ready" in capsys.readouterr().err
+
+
+def test_clear_offset_reads_one_microsecond_before_ready():
+    time = np.linspace(0, 10e-6, 101)
+    differential = 1e-3 * time / 1e-6
+    assert clear_offset(time, differential, np.array([6e-6]), 1e-6, 10e-6) == pytest.approx(5e-3)
+    assert clear_offset(time, 2 * differential, np.array([6e-6]), 1e-6, 10e-6) == pytest.approx(10e-3)
+
+
+def test_clear_offset_fails_when_ready_comes_too_soon():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError, match="too early"):
+        clear_offset(time, np.zeros_like(time), np.array([1.5e-6]), 1e-6, 10e-6)
+    with pytest.raises(MeasureError, match="never rises"):
+        clear_offset(time, np.zeros_like(time), np.array([]), 1e-6, 10e-6)

@@ -12,6 +12,9 @@ from .waves import MeasureError, column, falling_edges, read_table, strobe
 HALF_CLOCK = 0.5 / 4.096e6
 FRAMES = 32
 
+# The offset is read 1 us before ready, inside the 48-clock clear, after the bias has started.
+CLEAR_MARGIN = 1e-6
+
 
 def differential(values, plus, minus):
     return values[plus] - values[minus]
@@ -72,6 +75,17 @@ def ready_error(times, errors, readies, released, until):
     return errors[after[0]]
 
 
+def clear_offset(time, differential, readies, released, until):
+    """Differential output a little before ready rises, while the clear holds the OTA in unity feedback."""
+    rises = readies[(readies > released) & (readies < until)]
+    if len(rises) == 0:
+        raise MeasureError(f"ready never rises after pd falls at {released * 1e6:.3f} us")
+    instant = rises[0] - CLEAR_MARGIN
+    if instant <= released:
+        raise MeasureError(f"ready rises {(rises[0] - released) * 1e6:.3f} us after pd falls, too early for an offset")
+    return np.interp(instant, time, differential)
+
+
 # Benches
 
 def _level(table):
@@ -130,6 +144,9 @@ def run_wake(folder):
         cm = np.maximum(np.abs(0.5 * (kept["a1p"] + kept["a1n"]) - kept["vcm"]),
                         np.abs(0.5 * (kept["a2p"] + kept["a2n"]) - kept["vcm"]))
         print(f"cm_err_mv = {1e3 * ready_error(edges[keep], cm, readies, released, until):.6g}")
+        for ota in ("a1", "a2"):
+            offset = clear_offset(time, column(table, ota + "p") - column(table, ota + "n"), readies, released, until)
+            print(f"{ota}_offset_mv = {1e3 * offset:.6g}")
         marks = {"dm_us": dm <= 1e-3, "cm_us": cm <= 10e-3}
         marks["wake_us"] = marks["dm_us"] & marks["cm_us"]
         print(f"wake at {released * 1e6:.3f} us: {keep.sum()} samples, last dm {dm[-1] * 1e3:.3f} mV, last cm {cm[-1] * 1e3:.3f} mV")
