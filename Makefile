@@ -27,6 +27,12 @@ schematics:
 	python3 tools/schematics/bias.py
 	python3 tools/schematics/driver.py
 
+# Export the OTA schematic for the datasheet; xschem writes SVG without a display.
+doc/ota_schematic.png: cells/ota.sch cells/xschemrc
+	@mkdir -p $(HOME)/.xschem build
+	xschem -q -x --rcfile cells/xschemrc --tcl 'set dark_colorscheme 0' --svg --plotfile build/ota_schematic.svg cells/ota.sch
+	rsvg-convert -b white -w 2000 build/ota_schematic.svg -o $@
+
 # Redraw the datasheet curves from a step run at tt (needs matplotlib)
 STEP_TABLE ?= build/signoff/filterbank.sim.step/spec/step/tt/step.txt
 .PHONY: plots
