@@ -621,13 +621,13 @@ foreach {name a b ctl} $cmsw {
 }
 set ytg 0
 foreach name {bpb apb bpt apt ant bnt anb bnb} {set ytg [expr {max($ytg, [ab ${name}_p 3])}]}
-set top8 [channel C8 [expr {$ytg + 0.4}] {vc op on rtp rbp rtn rbn}]
+set top8 [channel C8 [expr {$ytg + 0.4}] {vss vc op on rtp rbp rtn rbn}]
 
 # CMFB capacitor array: rows AB and CD of 4.95 um units, common centroid, a ring of dummies.
 # Each gap between columns carries four wires on fourth metal: the bottom plates of the column on
 # its left (Cs, then Cr) and the top plates of the column on its right (vc, then Cr).
 # A is Csp (vc over op), B Csn (vc over on), C Crp (rtp over rbp), D Crn (rtn over rbn),
-# x a dummy with its plates shorted; the table reads as the array does, top row first.
+# x a dummy with its plates shorted and tied to vss; the table reads as the array does, top row first.
 set pattern {
     {x x x x x x x x x x}
     {x A B B A A B B A x}
@@ -675,6 +675,26 @@ for {set r 0} {$r < 6} {incr r} {
     }
 }
 
+# Tie the dummy ring to vss: the top row on fourth metal, the bottom row on third metal across
+# the gaps under the gap wires, the side columns to a fourth-metal strap outside the array.
+# A floating dummy is a node with only capacitors, which leaves a bench's operating point singular.
+set xl [expr {[cx u0_0] - 3.405 - 1.5}]
+set xr [expr {[cx u0_9] + 3.405 + 1.2}]
+set yd0 [cy u0_0]
+set yd5 [cy u5_0]
+hwire metal4 $yd5 $xl $xr 1.0
+hwire metal3 $yd0 $xl $xr 1.0
+foreach x [list $xl $xr] {
+    vwire metal4 $x $yd0 $yd5 1.0
+    vias $x $yd0 3 4
+}
+for {set r 1} {$r < 5} {incr r} {
+    hwire metal4 [cy u${r}_0] $xl [expr {[cx u${r}_0] - 2.6}] 1.0
+    hwire metal4 [cy u${r}_9] [expr {[cx u${r}_9] + 3.0}] $xr 1.0
+}
+drop C8 vss $xl $yd0 3
+drop C8 vss $xr $yd0 3
+
 # Run each gap wire down on fourth metal past the dummy row, then drop into C8
 foreach v [lsort -real [array names WIRE]] {
     set ys [lsort -real [lmap {net y} $WIRE($v) {set y}]]
@@ -688,7 +708,7 @@ foreach v [lsort -real [array names WIRE]] {
 set ylo $TRK(C1,vdd)
 set yhi $TRK(C8,rbn)
 set x -12.0
-foreach {net chs} {sn {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7}  op {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
+foreach {net chs} {sn {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7 C8}  op {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
                    d1p {C2 C3 C4 C6}  cs {C3 C4}  vb3 {C3 C4}  vm {C3 C4}  vref {C3 C4 C5 C7}
                    dr {C2 C4 C5 C6}  vcm {C4 C7}  rtp {C7 C8}  rbp {C7 C8}} {
     set x [freex $x 0.2 $ylo $yhi]

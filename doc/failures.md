@@ -180,3 +180,13 @@ Inside ota_core, vc meets only capacitors and the gates of the second stage, so 
 point of an AC deck is singular, and a bench cannot hold the charge from outside as the OTA
 bench does. The core_ac bench closes both top-plate switches of the refresh capacitors and the
 bottom-plate switch to vcm, which ties vc to vref. The differential gain does not depend on it.
+
+## Floating dummies of the CMFB array
+
+With the extracted core in the filter bank's benches, the operating point failed with a singular
+matrix at one of the dummy units, and gmin and source stepping failed too. Each dummy had its
+plates joined and nothing else, so it was a node that met only capacitors. The dummy ring is now
+tied to vss: the top row on fourth metal, the bottom row on third metal across the gaps, and the
+side columns to a strap outside the array, which drops into a vss track under the array. The
+strap on the left keeps 1.5 um from the array's edge, since at 1.2 um its drop came 1.25 um from
+the nearest MIM plate (capm.11).
