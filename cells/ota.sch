@@ -4,23 +4,45 @@ K {}
 V {}
 S {}
 E {}
-T {Two-stage fully differential OTA} 0 -260 0 0 0.4 0.4 {}
-T {Written by tools/schematics/ota.py; change it there, not here} 0 -220 0 0 0.25 0.25 {}
-T {Second-stage sources take the CMFB control vc; the first stage keeps its own common mode through the sense pair Ms1, Ms2} 0 -195 0 0 0.25 0.25 {}
-T {vref is the gate voltage that M7 needs with its drain at vcm, from the servoed copy M6rp, M6rn, M7r} 0 -170 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -200 -160 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -200 -130 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -200 -100 0 0 {name=p3 lab=inp}
-C {devices/ipin.sym} -200 -70 0 0 {name=p4 lab=inn}
-C {devices/opin.sym} -200 -40 0 0 {name=p5 lab=outp}
-C {devices/opin.sym} -200 -10 0 0 {name=p6 lab=outn}
-C {devices/iopin.sym} -200 20 0 0 {name=p7 lab=ibias}
-C {devices/ipin.sym} -200 50 0 0 {name=p8 lab=pd}
-C {devices/ipin.sym} -200 80 0 0 {name=p9 lab=pd_b}
-C {devices/ipin.sym} -200 110 0 0 {name=p10 lab=vc}
-C {devices/opin.sym} -200 140 0 0 {name=p11 lab=vref}
-C {devices/ipin.sym} -200 170 0 0 {name=p12 lab=vcm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=Mb
+T {Two-stage fully differential OTA} -100 -700 0 0 0.5 0.5 {}
+T {The first stage holds its own common mode through Ms1, Ms2 and the mirror to its loads. The CMFB drives the second-stage sources through vc.} -100 -640 0 0 0.25 0.25 {}
+T {vref is the gate voltage that M7 needs with its drain at vcm, from the servoed copy M6rp, M6rn, M7r of the output branch.} -100 -610 0 0 0.25 0.25 {}
+T {Bias} -100 -560 0 0 0.3 0.3 {}
+T {First stage and its common-mode loop} 240 -560 0 0 0.3 0.3 {}
+T {Second stage and compensation} 1020 -560 0 0 0.3 0.3 {}
+T {vref branch and its servo} 1780 -560 0 0 0.3 0.3 {}
+T {Power-down} -100 660 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -100 -520 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -100 520 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 200 -300 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} 640 -300 0 1 {name=p4 lab=inn}
+C {devices/opin.sym} 1290 -100 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} 1350 -20 0 1 {name=p6 lab=outn}
+C {devices/iopin.sym} 20 -340 1 0 {name=p7 lab=ibias}
+C {devices/ipin.sym} 680 800 0 0 {name=p8 lab=pd}
+C {devices/ipin.sym} -20 800 0 0 {name=p9 lab=pd_b}
+C {devices/ipin.sym} 1160 -440 0 0 {name=p10 lab=vc}
+C {devices/opin.sym} 2500 -200 0 0 {name=p11 lab=vref}
+C {devices/ipin.sym} 2520 -300 0 1 {name=p12 lab=vcm}
+N -100 -520 20 -520 {lab=vdd}
+N 20 -520 420 -520 {lab=vdd}
+N 420 -520 720 -520 {lab=vdd}
+N 720 -520 880 -520 {lab=vdd}
+N 880 -520 1200 -520 {lab=vdd}
+N 1200 -520 1440 -520 {lab=vdd}
+N 1440 -520 1920 -520 {lab=vdd}
+N 1920 -520 2300 -520 {lab=vdd}
+N -100 520 300 520 {lab=vss}
+N 300 520 420 520 {lab=vss}
+N 420 520 540 520 {lab=vss}
+N 540 520 880 520 {lab=vss}
+N 880 520 1200 520 {lab=vss}
+N 1200 520 1440 520 {lab=vss}
+N 1440 520 1920 520 {lab=vss}
+N 1920 520 2000 520 {lab=vss}
+N 2000 520 2180 520 {lab=vss}
+N 2180 520 2420 520 {lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=Mb
 W=8
 L=1
 nf=1
@@ -34,12 +56,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 170 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l2 lab=ibias}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l3 lab=ibias}
-C {devices/lab_pin.sym} 120 200 0 1 {name=l4 lab=vdd}
-T {Mb: W 8 L 1, LVT: 10 uA diode, pin 1.1 V at tt for the bias sink} 60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 200 0 0 {name=Mt
+C {devices/lab_pin.sym} 20 -440 0 1 {name=l1 lab=vdd}
+N 20 -470 20 -520 {lab=vdd}
+N 20 -410 20 -380 {lab=ibias}
+N 20 -380 20 -340 {lab=ibias}
+N 20 -380 -40 -380 {lab=ibias}
+N -40 -380 -40 -440 {lab=ibias}
+N -40 -440 -20 -440 {lab=ibias}
+T {Mb: W 8 L 1, LVT: 10 uA diode,
+the pin sits at 1.1 V at tt,
+which leaves the bias sink headroom} -100 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -440 0 0 {name=Mt
 W=16
 L=1
 nf=2
@@ -53,12 +80,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 170 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 600 200 0 0 {name=l6 lab=ibias}
-C {devices/lab_pin.sym} 640 230 0 1 {name=l7 lab=tail}
-C {devices/lab_pin.sym} 640 200 0 1 {name=l8 lab=vdd}
-T {Mt: W 16 L 1, LVT: tail 20 uA, twice the diode} 580 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 200 0 0 {name=M1
+C {devices/lab_pin.sym} 380 -440 0 0 {name=l2 lab=ibias}
+C {devices/lab_pin.sym} 420 -440 0 1 {name=l3 lab=vdd}
+N 420 -470 420 -520 {lab=vdd}
+N 420 -410 420 -360 {lab=tail}
+N 300 -360 420 -360 {lab=tail}
+N 420 -360 540 -360 {lab=tail}
+T {Mt: W 16 L 1, LVT:
+tail 20 uA, twice Mb} 440 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -300 0 0 {name=M1
 W=32
 L=2
 nf=4
@@ -72,12 +102,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 170 0 1 {name=l9 lab=tail}
-C {devices/lab_pin.sym} 1120 200 0 0 {name=l10 lab=inp}
-C {devices/lab_pin.sym} 1160 230 0 1 {name=l11 lab=d1p}
-C {devices/lab_pin.sym} 1160 200 0 1 {name=l12 lab=vdd}
-T {M1: W 32 L 2: gm 0.12 mS for 10 MHz; L 2 and body on vdd for gain at ff_hot} 1100 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 200 0 0 {name=M2
+C {devices/lab_pin.sym} 300 -300 0 1 {name=l4 lab=vdd}
+N 200 -300 260 -300 {lab=inp}
+N 300 -330 300 -360 {lab=tail}
+T {M1: W 32 L 2, LVT: gm 0.12 mS
+for 10 MHz; L 2 and body
+on vdd for gain at ff_hot} 130 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -300 0 1 {name=M2
 W=32
 L=2
 nf=4
@@ -91,12 +122,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 170 0 1 {name=l13 lab=tail}
-C {devices/lab_pin.sym} 1640 200 0 0 {name=l14 lab=inn}
-C {devices/lab_pin.sym} 1680 230 0 1 {name=l15 lab=d1n}
-C {devices/lab_pin.sym} 1680 200 0 1 {name=l16 lab=vdd}
-T {M2: W 32 L 2: matched to M1} 1620 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=M3
+C {devices/lab_pin.sym} 540 -300 0 0 {name=l5 lab=vdd}
+N 580 -300 640 -300 {lab=inn}
+N 540 -330 540 -360 {lab=tail}
+T {M2: matched to M1} 580 -260 0 0 0.2 0.2 {}
+N 300 -270 300 30 {lab=d1p}
+N 300 30 300 100 {lab=d1p}
+N 540 -270 540 30 {lab=d1n}
+N 540 30 540 100 {lab=d1n}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=d1p}
+C {devices/lab_pin.sym} 540 30 0 1 {name=l7 lab=d1n}
+C {sky130_fd_pr/nfet_01v8.sym} 280 130 0 0 {name=M3
 W=2
 L=4
 nf=1
@@ -110,12 +146,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 470 0 1 {name=l17 lab=d1p}
-C {devices/lab_pin.sym} 80 500 0 0 {name=l18 lab=vb3}
-C {devices/lab_pin.sym} 120 530 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 120 500 0 1 {name=l20 lab=vss}
-T {M3: W 2 L 4: long load, gds 0.4 of M1} 60 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 500 0 0 {name=M4
+C {devices/lab_pin.sym} 260 130 0 0 {name=l8 lab=vb3}
+C {devices/lab_pin.sym} 300 130 0 1 {name=l9 lab=vss}
+N 300 160 300 520 {lab=vss}
+T {M3: W 2 L 4: long load,
+gds 0.4 of M1} 130 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 130 0 1 {name=M4
 W=2
 L=4
 nf=1
@@ -129,12 +165,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 470 0 1 {name=l21 lab=d1n}
-C {devices/lab_pin.sym} 600 500 0 0 {name=l22 lab=vb3}
-C {devices/lab_pin.sym} 640 530 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 640 500 0 1 {name=l24 lab=vss}
-T {M4: W 2 L 4: matched to M3} 580 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 500 0 0 {name=Ms1
+C {devices/lab_pin.sym} 580 130 0 1 {name=l10 lab=vb3}
+C {devices/lab_pin.sym} 540 130 0 0 {name=l11 lab=vss}
+N 540 160 540 520 {lab=vss}
+T {M4: matched to M3} 580 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 30 0 0 {name=Ms1
 W=2
 L=2
 nf=2
@@ -148,12 +183,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 470 0 1 {name=l25 lab=cs}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=l26 lab=d1p}
-C {devices/lab_pin.sym} 1160 530 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 1160 500 0 1 {name=l28 lab=vss}
-T {Ms1: W 2 L 2: M6 at 1/26 in 1 um fingers, senses the first-stage common mode} 1100 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 500 0 0 {name=Ms2
+C {devices/lab_pin.sym} 360 30 0 1 {name=l12 lab=vss}
+N 300 30 320 30 {lab=d1p}
+C {sky130_fd_pr/nfet_01v8.sym} 500 30 0 1 {name=Ms2
 W=2
 L=2
 nf=2
@@ -167,12 +199,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 470 0 1 {name=l29 lab=cs}
-C {devices/lab_pin.sym} 1640 500 0 0 {name=l30 lab=d1n}
-C {devices/lab_pin.sym} 1680 530 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 1680 500 0 1 {name=l32 lab=vss}
-T {Ms2: W 2 L 2: matched to Ms1} 1620 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 500 0 0 {name=Mpd
+C {devices/lab_pin.sym} 480 30 0 0 {name=l13 lab=vss}
+N 520 30 540 30 {lab=d1n}
+N 360 0 360 -20 {lab=cs}
+N 480 0 480 -20 {lab=cs}
+N 360 -20 480 -20 {lab=cs}
+N 480 -20 720 -20 {lab=cs}
+N 360 60 360 80 {lab=vss}
+N 480 60 480 80 {lab=vss}
+N 360 80 420 80 {lab=vss}
+N 420 80 480 80 {lab=vss}
+N 420 80 420 520 {lab=vss}
+T {Ms1, Ms2: W 2 L 2 nf 2:
+M6 at 1/26 in 1 um fingers,
+sense the first-stage
+common mode} 330 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -440 0 0 {name=Mpd
 W=4
 L=1
 nf=1
@@ -186,12 +228,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 470 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 2160 500 0 0 {name=l34 lab=cs}
-C {devices/lab_pin.sym} 2200 530 0 1 {name=l35 lab=cs}
-C {devices/lab_pin.sym} 2200 500 0 1 {name=l36 lab=vdd}
-T {Mpd: W 4 L 1: sense diode} 2140 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 500 0 0 {name=Mpm
+C {devices/lab_pin.sym} 720 -440 0 1 {name=l14 lab=vdd}
+N 720 -470 720 -520 {lab=vdd}
+N 720 -410 720 -380 {lab=cs}
+N 720 -380 660 -380 {lab=cs}
+N 660 -380 660 -440 {lab=cs}
+N 660 -440 680 -440 {lab=cs}
+N 720 -380 720 -20 {lab=cs}
+C {devices/lab_pin.sym} 720 -20 0 1 {name=l15 lab=cs}
+T {Mpd: W 4 L 1: sense diode} 600 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -440 0 0 {name=Mpm
 W=4
 L=1
 nf=1
@@ -205,12 +251,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 470 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 2680 500 0 0 {name=l38 lab=cs}
-C {devices/lab_pin.sym} 2720 530 0 1 {name=l39 lab=vb3}
-C {devices/lab_pin.sym} 2720 500 0 1 {name=l40 lab=vdd}
-T {Mpm: W 4 L 1: mirrors the sense current into M3d} 2660 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=M3d
+C {devices/lab_pin.sym} 880 -440 0 1 {name=l16 lab=vdd}
+N 880 -470 880 -520 {lab=vdd}
+N 720 -380 800 -380 {lab=cs}
+N 800 -380 800 -440 {lab=cs}
+N 800 -440 840 -440 {lab=cs}
+N 880 -410 880 70 {lab=vb3}
+N 880 70 880 100 {lab=vb3}
+T {Mpm: W 4 L 1: mirrors
+the sense current into M3d} 900 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 130 0 0 {name=M3d
 W=1
 L=4
 nf=1
@@ -224,15 +274,40 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 770 0 1 {name=l41 lab=vb3}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l42 lab=vb3}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 120 800 0 1 {name=l44 lab=vss}
-T {M3d: W 1 L 4: half of M3, load gate bias} 60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=M6rp
-W=8
+C {devices/lab_pin.sym} 880 130 0 1 {name=l17 lab=vss}
+N 840 130 820 130 {lab=vb3}
+N 820 130 820 70 {lab=vb3}
+N 820 70 880 70 {lab=vb3}
+N 880 160 880 520 {lab=vss}
+C {devices/lab_pin.sym} 880 70 0 1 {name=l18 lab=vb3}
+T {M3d: W 1 L 4: half of M3,
+the loads' gate bias} 900 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -440 0 0 {name=M7p
+W=52
+L=1
+nf=13
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1200 -440 0 1 {name=l19 lab=vdd}
+N 1200 -470 1200 -520 {lab=vdd}
+N 1200 -410 1200 -100 {lab=outp}
+N 1200 -100 1200 100 {lab=outp}
+N 1200 -100 1290 -100 {lab=outp}
+T {M7p: W 52 L 1 nf 13: 58 uA
+source in 4 um fingers,
+vc from the CMFB} 1220 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 130 0 0 {name=M6p
+W=52
 L=2
-nf=8
+nf=52
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -243,15 +318,57 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l45 lab=dr}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l46 lab=d1p}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 120 1100 0 1 {name=l48 lab=vss}
-T {M6rp: W 8 L 2: half of M6 at 4/13 in 1 um fingers, gate on d1p} 60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1100 0 0 {name=M6rn
-W=8
+C {devices/lab_pin.sym} 1160 130 0 0 {name=l20 lab=d1p}
+C {devices/lab_pin.sym} 1200 130 0 1 {name=l21 lab=vss}
+N 1200 160 1200 520 {lab=vss}
+T {M6p: W 52 L 2 nf 52: 58 uA,
+gm 0.74 mS for the 7 pF
+clear load; L 2 for gain} 1220 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1060 -250 0 0 {name=Rzp
+L=18.0
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1040 -250 0 0 {name=l22 lab=vss}
+N 1060 -280 1060 -320 {lab=d1p}
+C {devices/lab_pin.sym} 1060 -320 0 0 {name=l23 lab=d1p}
+N 1060 -220 1060 -180 {lab=zp}
+T {Rzp: L 18: about 9.5 kOhm,
+LHP zero near the
+second pole} 900 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -150 0 0 {name=Ccp model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+N 1060 -120 1060 -100 {lab=outp}
+N 1060 -100 1200 -100 {lab=outp}
+T {Ccp: W=L 27: Cc about
+1.5 pF for 10 MHz, bottom
+plate on the output} 900 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -440 0 1 {name=M7n
+W=52
+L=1
+nf=13
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 -440 0 1 {name=l24 lab=vc}
+C {devices/lab_pin.sym} 1440 -440 0 0 {name=l25 lab=vdd}
+N 1440 -470 1440 -520 {lab=vdd}
+N 1440 -410 1440 -100 {lab=outn}
+N 1440 -100 1440 -20 {lab=outn}
+N 1440 -20 1440 100 {lab=outn}
+N 1350 -20 1440 -20 {lab=outn}
+T {M7n: matched to M7p} 1480 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 130 0 1 {name=M6n
+W=52
 L=2
-nf=8
+nf=52
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -262,12 +379,26 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1070 0 1 {name=l49 lab=dr}
-C {devices/lab_pin.sym} 600 1100 0 0 {name=l50 lab=d1n}
-C {devices/lab_pin.sym} 640 1130 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 640 1100 0 1 {name=l52 lab=vss}
-T {M6rn: W 8 L 2: other half, gate on d1n} 580 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1100 0 0 {name=M7r
+C {devices/lab_pin.sym} 1480 130 0 1 {name=l26 lab=d1n}
+C {devices/lab_pin.sym} 1440 130 0 0 {name=l27 lab=vss}
+N 1440 160 1440 520 {lab=vss}
+T {M6n: matched to M6p} 1480 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1580 -250 0 1 {name=Rzn
+L=18.0
+model=res_high_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1600 -250 0 1 {name=l28 lab=vss}
+N 1580 -280 1580 -320 {lab=d1n}
+C {devices/lab_pin.sym} 1580 -320 0 1 {name=l29 lab=d1n}
+N 1580 -220 1580 -180 {lab=zn}
+T {Rzn: matched to Rzp} 1620 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -150 0 0 {name=Ccn model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+N 1580 -120 1580 -100 {lab=outn}
+N 1440 -100 1580 -100 {lab=outn}
+T {Ccn: matched to Ccp} 1620 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -440 0 0 {name=M7r
 W=16
 L=1
 nf=4
@@ -281,12 +412,64 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1070 0 1 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 1120 1100 0 0 {name=l54 lab=vref}
-C {devices/lab_pin.sym} 1160 1130 0 1 {name=l55 lab=dr}
-C {devices/lab_pin.sym} 1160 1100 0 1 {name=l56 lab=vdd}
-T {M7r: W 16 L 1: M7 at 4/13 in 4 um fingers, 18 uA; its gate is vref} 1100 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 1100 0 0 {name=Mvt
+C {devices/lab_pin.sym} 1920 -440 0 1 {name=l30 lab=vdd}
+N 1920 -470 1920 -520 {lab=vdd}
+N 1800 -440 1880 -440 {lab=vref}
+N 1800 -440 1800 -200 {lab=vref}
+N 1800 -200 1800 -180 {lab=vref}
+N 1920 -410 1920 -300 {lab=dr}
+N 1920 -300 1920 -100 {lab=dr}
+N 1920 -100 1920 70 {lab=dr}
+N 1920 70 1920 100 {lab=dr}
+T {M7r: W 16 L 1 nf 4: M7 at
+4/13 in 4 um fingers, 18 uA;
+its gate is vref} 1940 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -150 0 0 {name=Ccr model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 1800 -120 1800 -100 {lab=dr}
+N 1800 -100 1920 -100 {lab=dr}
+T {Ccr: W=L 16: 0.5 pF Miller
+across M7r, servo loop
+3 MHz and 80 deg} 1640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 130 0 0 {name=M6rp
+W=8
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 130 0 0 {name=l31 lab=d1p}
+C {devices/lab_pin.sym} 1920 130 0 1 {name=l32 lab=vss}
+N 1920 160 1920 520 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 130 0 1 {name=M6rn
+W=8
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2040 130 0 1 {name=l33 lab=d1n}
+C {devices/lab_pin.sym} 2000 130 0 0 {name=l34 lab=vss}
+N 2000 160 2000 520 {lab=vss}
+N 2000 100 2000 70 {lab=dr}
+N 1920 70 2000 70 {lab=dr}
+T {M6rp, M6rn: W 8 L 2 nf 8 each:
+M6 at 4/13 in 1 um fingers,
+one half on each side} 1840 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 -440 0 0 {name=Mvt
 W=1
 L=1
 nf=1
@@ -300,12 +483,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1070 0 1 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 1640 1100 0 0 {name=l58 lab=ibias}
-C {devices/lab_pin.sym} 1680 1130 0 1 {name=l59 lab=vt}
-C {devices/lab_pin.sym} 1680 1100 0 1 {name=l60 lab=vdd}
-T {Mvt: W 1 L 1, LVT: servo tail 1.25 uA} 1620 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 1100 0 0 {name=Mv1
+C {devices/lab_pin.sym} 2260 -440 0 0 {name=l35 lab=ibias}
+C {devices/lab_pin.sym} 2300 -440 0 1 {name=l36 lab=vdd}
+N 2300 -470 2300 -520 {lab=vdd}
+N 2300 -410 2300 -360 {lab=vt}
+N 2180 -360 2300 -360 {lab=vt}
+N 2300 -360 2420 -360 {lab=vt}
+T {Mvt: W 1 L 1, LVT:
+servo tail 1.25 uA} 2320 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -300 0 0 {name=Mv1
 W=2
 L=1
 nf=1
@@ -319,12 +505,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 1070 0 1 {name=l61 lab=vt}
-C {devices/lab_pin.sym} 2160 1100 0 0 {name=l62 lab=dr}
-C {devices/lab_pin.sym} 2200 1130 0 1 {name=l63 lab=vm}
-C {devices/lab_pin.sym} 2200 1100 0 1 {name=l64 lab=vdd}
-T {Mv1: W 2 L 1, LVT: servo pair, LVT for headroom at ss_cold} 2140 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 1100 0 0 {name=Mv2
+C {devices/lab_pin.sym} 2180 -300 0 1 {name=l37 lab=vdd}
+N 2180 -330 2180 -360 {lab=vt}
+N 1920 -300 2140 -300 {lab=dr}
+N 2180 -270 2180 70 {lab=vm}
+N 2180 70 2180 100 {lab=vm}
+T {Mv1, Mv2: W 2 L 1, LVT:
+servo pair, LVT for
+headroom at ss_cold} 2020 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 -300 0 1 {name=Mv2
 W=2
 L=1
 nf=1
@@ -338,12 +527,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 1070 0 1 {name=l65 lab=vt}
-C {devices/lab_pin.sym} 2680 1100 0 0 {name=l66 lab=vcm}
-C {devices/lab_pin.sym} 2720 1130 0 1 {name=l67 lab=vref}
-C {devices/lab_pin.sym} 2720 1100 0 1 {name=l68 lab=vdd}
-T {Mv2: W 2 L 1, LVT: matched to Mv1} 2660 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=Mv3
+C {devices/lab_pin.sym} 2420 -300 0 0 {name=l38 lab=vdd}
+N 2420 -330 2420 -360 {lab=vt}
+N 2460 -300 2520 -300 {lab=vcm}
+N 2420 -270 2420 -200 {lab=vref}
+N 2420 -200 2420 100 {lab=vref}
+N 1800 -200 2420 -200 {lab=vref}
+N 2420 -200 2500 -200 {lab=vref}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 130 0 1 {name=Mv3
 W=1
 L=2
 nf=1
@@ -357,12 +548,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1370 0 1 {name=l69 lab=vm}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l70 lab=vm}
-C {devices/lab_pin.sym} 120 1430 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 120 1400 0 1 {name=l72 lab=vss}
-T {Mv3: W 1 L 2: servo mirror} 60 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1400 0 0 {name=Mv4
+C {devices/lab_pin.sym} 2180 130 0 0 {name=l39 lab=vss}
+N 2180 160 2180 520 {lab=vss}
+N 2180 70 2240 70 {lab=vm}
+N 2240 70 2240 130 {lab=vm}
+N 2220 130 2240 130 {lab=vm}
+N 2240 130 2380 130 {lab=vm}
+T {Mv3, Mv4: W 1 L 2:
+servo mirror} 2240 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 130 0 0 {name=Mv4
 W=1
 L=2
 nf=1
@@ -376,136 +570,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1370 0 1 {name=l73 lab=vref}
-C {devices/lab_pin.sym} 600 1400 0 0 {name=l74 lab=vm}
-C {devices/lab_pin.sym} 640 1430 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 640 1400 0 1 {name=l76 lab=vss}
-T {Mv4: W 1 L 2: matched to Mv3} 580 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1400 0 0 {name=Ccr model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1370 0 1 {name=l77 lab=vref}
-C {devices/lab_pin.sym} 1140 1430 0 1 {name=l78 lab=dr}
-T {Ccr: W=L 16: 0.5 pF Miller across M7r, servo loop 3 MHz and 80 deg} 1100 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1700 0 0 {name=M6p
-W=52
-L=2
-nf=52
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 1670 0 1 {name=l79 lab=outp}
-C {devices/lab_pin.sym} 80 1700 0 0 {name=l80 lab=d1p}
-C {devices/lab_pin.sym} 120 1730 0 1 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 120 1700 0 1 {name=l82 lab=vss}
-T {M6p: W 52 L 2: 58 uA, gm 0.74 mS for the 7 pF clear load; L 2 for gain} 60 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1700 0 0 {name=M6n
-W=52
-L=2
-nf=52
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 1670 0 1 {name=l83 lab=outn}
-C {devices/lab_pin.sym} 600 1700 0 0 {name=l84 lab=d1n}
-C {devices/lab_pin.sym} 640 1730 0 1 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 640 1700 0 1 {name=l86 lab=vss}
-T {M6n: W 52 L 2: matched to M6p} 580 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1700 0 0 {name=M7p
-W=52
-L=1
-nf=13
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1160 1670 0 1 {name=l87 lab=vdd}
-C {devices/lab_pin.sym} 1120 1700 0 0 {name=l88 lab=vc}
-C {devices/lab_pin.sym} 1160 1730 0 1 {name=l89 lab=outp}
-C {devices/lab_pin.sym} 1160 1700 0 1 {name=l90 lab=vdd}
-T {M7p: W 52 L 1: 58 uA source in 4 um fingers, vc from the CMFB} 1100 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1700 0 0 {name=M7n
-W=52
-L=1
-nf=13
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1680 1670 0 1 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 1640 1700 0 0 {name=l92 lab=vc}
-C {devices/lab_pin.sym} 1680 1730 0 1 {name=l93 lab=outn}
-C {devices/lab_pin.sym} 1680 1700 0 1 {name=l94 lab=vdd}
-T {M7n: W 52 L 1: matched to M7p} 1620 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 100 2000 0 0 {name=Rzp
-L=18.0
-model=res_high_po_0p69
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 100 1970 0 1 {name=l95 lab=d1p}
-C {devices/lab_pin.sym} 100 2030 0 1 {name=l96 lab=zp}
-C {devices/lab_pin.sym} 80 2000 0 0 {name=l97 lab=vss}
-T {Rzp: L 18.0: about 9.5 kOhm, LHP zero near the second pole} 60 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 620 2000 0 0 {name=Rzn
-L=18.0
-model=res_high_po_0p69
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 620 1970 0 1 {name=l98 lab=d1n}
-C {devices/lab_pin.sym} 620 2030 0 1 {name=l99 lab=zn}
-C {devices/lab_pin.sym} 600 2000 0 0 {name=l100 lab=vss}
-T {Rzn: L 18.0: matched to Rzp} 580 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 2000 0 0 {name=Ccp model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1970 0 1 {name=l101 lab=zp}
-C {devices/lab_pin.sym} 1140 2030 0 1 {name=l102 lab=outp}
-T {Ccp: W=L 27: Cc about 1.5 pF for 10 MHz; bottom plate on the output} 1100 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 2000 0 0 {name=Ccn model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 1970 0 1 {name=l103 lab=zn}
-C {devices/lab_pin.sym} 1660 2030 0 1 {name=l104 lab=outn}
-T {Ccn: W=L 27: matched to Ccp} 1620 2050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2180 2000 0 0 {name=Cbp
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2180 1970 0 1 {name=l105 lab=outp}
-C {devices/lab_pin.sym} 2180 2030 0 1 {name=l106 lab=vss}
-T {Cbp: Cc bottom plate and output wiring} 2140 2050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 2000 0 0 {name=Cbn
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 1970 0 1 {name=l107 lab=outn}
-C {devices/lab_pin.sym} 2700 2030 0 1 {name=l108 lab=vss}
-T {Cbn: Cc bottom plate and output wiring} 2660 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2300 0 0 {name=Mx1
+C {devices/lab_pin.sym} 2420 130 0 1 {name=l40 lab=vss}
+N 2420 160 2420 520 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Mx1
 W=0.42
 L=0.5
 nf=1
@@ -519,12 +586,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 2270 0 1 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 80 2300 0 0 {name=l110 lab=pd_b}
-C {devices/lab_pin.sym} 120 2330 0 1 {name=l111 lab=ibias}
-C {devices/lab_pin.sym} 120 2300 0 1 {name=l112 lab=vdd}
-T {Mx1: W 0.42 L 0.5: pd pulls ibias to vdd} 60 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2300 0 0 {name=Mx2
+C {devices/lab_pin.sym} 20 770 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l43 lab=ibias}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=Mx2
 W=0.42
 L=0.5
 nf=1
@@ -538,12 +603,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2270 0 1 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 600 2300 0 0 {name=l114 lab=pd_b}
-C {devices/lab_pin.sym} 640 2330 0 1 {name=l115 lab=cs}
-C {devices/lab_pin.sym} 640 2300 0 1 {name=l116 lab=vdd}
-T {Mx2: W 0.42 L 0.5: pd pulls cs to vdd} 580 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2300 0 0 {name=Mx3
+C {devices/lab_pin.sym} 180 800 0 0 {name=l44 lab=pd_b}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l47 lab=cs}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=Mx3
 W=0.42
 L=0.5
 nf=1
@@ -557,12 +621,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2270 0 1 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} 1120 2300 0 0 {name=l118 lab=pd_b}
-C {devices/lab_pin.sym} 1160 2330 0 1 {name=l119 lab=vref}
-C {devices/lab_pin.sym} 1160 2300 0 1 {name=l120 lab=vdd}
-T {Mx3: W 0.42 L 0.5: pd pulls vref to vdd} 1100 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2600 0 0 {name=Mx4
+C {devices/lab_pin.sym} 380 800 0 0 {name=l48 lab=pd_b}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l51 lab=vref}
+T {Mx1 to Mx3: W 0.42 L 0.5:
+pd pulls ibias, cs and vref
+to vdd, L 0.5 for leakage} -60 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=Mx4
 W=0.42
 L=0.5
 nf=1
@@ -576,12 +642,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 2570 0 1 {name=l121 lab=vb3}
-C {devices/lab_pin.sym} 80 2600 0 0 {name=l122 lab=pd}
-C {devices/lab_pin.sym} 120 2630 0 1 {name=l123 lab=vss}
-C {devices/lab_pin.sym} 120 2600 0 1 {name=l124 lab=vss}
-T {Mx4: W 0.42 L 0.5: pd pulls vb3 low, small for leakage} 60 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2600 0 0 {name=Mx5
+C {devices/lab_pin.sym} 720 770 0 1 {name=l52 lab=vb3}
+C {devices/lab_pin.sym} 720 800 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 720 830 0 1 {name=l54 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=Mx5
 W=0.42
 L=0.5
 nf=1
@@ -595,12 +659,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 2570 0 1 {name=l125 lab=d1p}
-C {devices/lab_pin.sym} 600 2600 0 0 {name=l126 lab=pd}
-C {devices/lab_pin.sym} 640 2630 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 640 2600 0 1 {name=l128 lab=vss}
-T {Mx5: W 0.42 L 0.5: pd pulls d1p low, small for leakage} 580 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2600 0 0 {name=Mx6
+C {devices/lab_pin.sym} 880 800 0 0 {name=l55 lab=pd}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l56 lab=d1p}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l58 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=Mx6
 W=0.42
 L=0.5
 nf=1
@@ -614,12 +677,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 2570 0 1 {name=l129 lab=d1n}
-C {devices/lab_pin.sym} 1120 2600 0 0 {name=l130 lab=pd}
-C {devices/lab_pin.sym} 1160 2630 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 1160 2600 0 1 {name=l132 lab=vss}
-T {Mx6: W 0.42 L 0.5: pd pulls d1n low, small for leakage} 1100 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 2600 0 0 {name=Mx7
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l59 lab=pd}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l60 lab=d1n}
+C {devices/lab_pin.sym} 1120 800 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=l62 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=Mx7
 W=0.42
 L=0.5
 nf=1
@@ -633,12 +695,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 2570 0 1 {name=l133 lab=inp}
-C {devices/lab_pin.sym} 1640 2600 0 0 {name=l134 lab=pd}
-C {devices/lab_pin.sym} 1680 2630 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 1680 2600 0 1 {name=l136 lab=vss}
-T {Mx7: W 0.42 L 0.5: pd pulls inp low, small for leakage} 1620 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 2600 0 0 {name=Mx8
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l63 lab=pd}
+C {devices/lab_pin.sym} 1320 770 0 1 {name=l64 lab=inp}
+C {devices/lab_pin.sym} 1320 800 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l66 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=Mx8
 W=0.42
 L=0.5
 nf=1
@@ -652,12 +713,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 2570 0 1 {name=l137 lab=inn}
-C {devices/lab_pin.sym} 2160 2600 0 0 {name=l138 lab=pd}
-C {devices/lab_pin.sym} 2200 2630 0 1 {name=l139 lab=vss}
-C {devices/lab_pin.sym} 2200 2600 0 1 {name=l140 lab=vss}
-T {Mx8: W 0.42 L 0.5: pd pulls inn low, small for leakage} 2140 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2600 0 0 {name=Mx9
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l67 lab=pd}
+C {devices/lab_pin.sym} 1520 770 0 1 {name=l68 lab=inn}
+C {devices/lab_pin.sym} 1520 800 0 1 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l70 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 800 0 0 {name=Mx9
 W=0.42
 L=0.5
 nf=1
@@ -671,12 +731,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 2570 0 1 {name=l141 lab=outp}
-C {devices/lab_pin.sym} 2680 2600 0 0 {name=l142 lab=pd}
-C {devices/lab_pin.sym} 2720 2630 0 1 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 2720 2600 0 1 {name=l144 lab=vss}
-T {Mx9: W 0.42 L 0.5: pd pulls outp low, small for leakage} 2660 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=Mx10
+C {devices/lab_pin.sym} 1680 800 0 0 {name=l71 lab=pd}
+C {devices/lab_pin.sym} 1720 770 0 1 {name=l72 lab=outp}
+C {devices/lab_pin.sym} 1720 800 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 1720 830 0 1 {name=l74 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 800 0 0 {name=Mx10
 W=0.42
 L=0.5
 nf=1
@@ -690,8 +749,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 2870 0 1 {name=l145 lab=outn}
-C {devices/lab_pin.sym} 80 2900 0 0 {name=l146 lab=pd}
-C {devices/lab_pin.sym} 120 2930 0 1 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 120 2900 0 1 {name=l148 lab=vss}
-T {Mx10: W 0.42 L 0.5: pd pulls outn low, small for leakage} 60 2950 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1880 800 0 0 {name=l75 lab=pd}
+C {devices/lab_pin.sym} 1920 770 0 1 {name=l76 lab=outn}
+C {devices/lab_pin.sym} 1920 800 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1920 830 0 1 {name=l78 lab=vss}
+T {Mx4 to Mx10: W 0.42 L 0.5: pd pulls vb3, d1p, d1n, the inputs
+and the outputs low, small for leakage} 640 880 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 420 -360 0 0 {name=l79 lab=tail}
+C {devices/lab_wire.sym} 1060 -180 0 0 {name=l80 lab=zp}
+C {devices/lab_wire.sym} 1580 -180 0 0 {name=l81 lab=zn}
+C {devices/lab_wire.sym} 1920 -100 0 0 {name=l82 lab=dr}
+C {devices/lab_wire.sym} 2300 -360 0 0 {name=l83 lab=vt}
+C {devices/lab_wire.sym} 2240 70 0 0 {name=l84 lab=vm}

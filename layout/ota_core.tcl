@@ -523,26 +523,61 @@ foreach x [list $xr1 $xp1] {
     drop C4 vdd $x $yp
 }
 
-# Second-stage sources M7p and M7n, the vref branch's copy M7r between them
+# Second-stage sources: M7p and M7n interdigitated in pieces of two and three fingers, the sides
+# swapped in the mirror image about the vref branch's copy M7r, so that both have one centroid
 set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vss vdd vc vref dr op on}]
 set y7 [expr {$top5 + 0.6}]
-set w7 [fetwidth 1 13]
-set wr [fetwidth 1 4]
-set x [expr {$xc - $w7 - $wr / 2.0 - 1.0}]
-foreach {m nf net g} {m7p 13 op vc  m7r 4 dr vref  m7n 13 on vc} {
-    set x [expr {[fet $m $x $y7 sky130_fd_pr__pfet_01v8 4 1 $nf] + 1.0}]
-    set y [strap $m 1 upper]
-    drop C5 $net [col $m [expr {$nf == 4 ? 1 : 7}]] $y
-    strap $m 0 lower
-    foreach i [expr {$nf == 4 ? {0 4} : {0 6 12}}] {tiedown $m [col $m $i] lower}
-    foreach j [expr {$nf == 4 ? {2} : {2 10}}] {drop C5 $g [gate $m $j] [gatey $m] 3}
-    vias [col $m 0] [ab $m 1] 1 2
-    drop C5 vdd [col $m 0] [ab $m 1]
+set pieces {p 2  n 2  p 2  n 2  p 2  n 3  r 4  p 3  n 2  p 2  n 2  p 2  n 2}
+set w7 0
+foreach {s nf} $pieces {set w7 [expr {$w7 + [fetwidth 1 $nf]}]}
+set x [expr {$xc - $w7 / 2.0}]
+set i 0
+set m7 {}
+foreach {s nf} $pieces {
+    set m m7${s}_$i
+    set x [fet $m $x $y7 sky130_fd_pr__pfet_01v8 4 1 $nf 0]
+    lappend m7 $m $s
+    incr i
 }
-rect nwell [expr {[ab m7p 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n 2] + 0.265}] [expr {[ab m7n 3] + 0.265}]
+ringline [expr {[ab m7p_0 0] + 0.3}] [expr {$x - 0.3}] $y7
+
+# Strap the drains of each side at its own height over the whole row, the sources below
+array set dy {p 1.84 n 1.2 r 0.56}
+array set dnet {p op n on r dr}
+foreach {m s} $m7 {
+    for {set c 1} {$c <= $D($m,nf)} {incr c 2} {
+        lappend DX($s) [col $m $c]
+        colvia [col $m $c] [expr {[cy $m] + $dy($s)}]
+    }
+    strap $m 0 lower
+    tiedown $m [col $m 0] lower
+}
+foreach s {p n r} {
+    set xs [lsort -real $DX($s)]
+    hwire metal2 [expr {[cy m7p_0] + $dy($s)}] [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] 0.26
+}
+
+# Join the gate bars of each group of vc pieces
+foreach {a b} {m7p_0 m7n_5  m7p_7 m7n_12} {
+    set y [expr {[cy $a] + 2.0}]
+    rect metal1 [finger $a 0] [expr {$y + 0.2}] [finger $b [expr {$D($b,nf) - 1}]] [expr {$y + 0.46}]
+}
+
+# Take the drains, gates and ring down into C5 at mirrored places
+foreach {m s} {m7p_0 p  m7n_1 n  m7p_11 p  m7n_12 n  m7r_6 r} {
+    drop C5 $dnet($s) [col $m 1] [expr {[cy m7p_0] + $dy($s)}]
+}
+drop C5 vc [gate m7n_3 0] [gatey m7n_3] 3
+drop C5 vc [gate m7p_9 1] [gatey m7p_9] 3
+drop C5 vref [gate m7r_6 3] [gatey m7r_6] 3
+foreach {m c} {m7p_0 0  m7n_12 2} {
+    vias [col $m $c] [ab $m 1] 1 2
+    drop C5 vdd [col $m $c] [ab $m 1]
+}
+rect nwell [expr {[ab m7p_0 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n_12 2] + 0.265}] [expr {[ab m7n_12 3] + 0.265}]
 
 # Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
-set top6 [channel C6 [expr {[ab m7p 3] + 0.4}] {vss op on dr d1p d1n}]
+set top6 [channel C6 [expr {[ab m7p_0 3] + 0.4}] {vss op on dr d1p d1n}]
 set yc [expr {$top6 + 0.8}]
 set caps {rzp res 0  ccp cap 27  ccr cap 16  ccn cap 27  rzn res 0}
 set wc 0

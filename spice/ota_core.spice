@@ -47,4 +47,13 @@ cwop op vss 80f
 cwon on vss 80f
 cxsn sn op 2f
 cxsp sp on 2f
+
+* Miller capacitor bottom plates and output wiring inside the OTA, and the CMFB's refresh
+* bottom plates and control node, estimated until extraction. The refresh plates are inner
+* nets of xcmfb, named from here.
+cbp op vss 30f
+cbn on vss 30f
+cqp xcmfb.rbp vss 8f
+cqn xcmfb.rbn vss 8f
+cv vc vss 10f
 .ends
