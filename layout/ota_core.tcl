@@ -523,26 +523,61 @@ foreach x [list $xr1 $xp1] {
     drop C4 vdd $x $yp
 }
 
-# Second-stage sources M7p and M7n, the vref branch's copy M7r between them
+# Second-stage sources: M7p and M7n interdigitated in pieces of two and three fingers, the sides
+# swapped in the mirror image about the vref branch's copy M7r, so that both have one centroid
 set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vss vdd vc vref dr op on}]
 set y7 [expr {$top5 + 0.6}]
-set w7 [fetwidth 1 13]
-set wr [fetwidth 1 4]
-set x [expr {$xc - $w7 - $wr / 2.0 - 1.0}]
-foreach {m nf net g} {m7p 13 op vc  m7r 4 dr vref  m7n 13 on vc} {
-    set x [expr {[fet $m $x $y7 sky130_fd_pr__pfet_01v8 4 1 $nf] + 1.0}]
-    set y [strap $m 1 upper]
-    drop C5 $net [col $m [expr {$nf == 4 ? 1 : 7}]] $y
-    strap $m 0 lower
-    foreach i [expr {$nf == 4 ? {0 4} : {0 6 12}}] {tiedown $m [col $m $i] lower}
-    foreach j [expr {$nf == 4 ? {2} : {2 10}}] {drop C5 $g [gate $m $j] [gatey $m] 3}
-    vias [col $m 0] [ab $m 1] 1 2
-    drop C5 vdd [col $m 0] [ab $m 1]
+set pieces {p 2  n 2  p 2  n 2  p 2  n 3  r 4  p 3  n 2  p 2  n 2  p 2  n 2}
+set w7 0
+foreach {s nf} $pieces {set w7 [expr {$w7 + [fetwidth 1 $nf]}]}
+set x [expr {$xc - $w7 / 2.0}]
+set i 0
+set m7 {}
+foreach {s nf} $pieces {
+    set m m7${s}_$i
+    set x [fet $m $x $y7 sky130_fd_pr__pfet_01v8 4 1 $nf 0]
+    lappend m7 $m $s
+    incr i
 }
-rect nwell [expr {[ab m7p 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n 2] + 0.265}] [expr {[ab m7n 3] + 0.265}]
+ringline [expr {[ab m7p_0 0] + 0.3}] [expr {$x - 0.3}] $y7
+
+# Strap the drains of each side at its own height over the whole row, the sources below
+array set dy {p 1.84 n 1.2 r 0.56}
+array set dnet {p op n on r dr}
+foreach {m s} $m7 {
+    for {set c 1} {$c <= $D($m,nf)} {incr c 2} {
+        lappend DX($s) [col $m $c]
+        colvia [col $m $c] [expr {[cy $m] + $dy($s)}]
+    }
+    strap $m 0 lower
+    tiedown $m [col $m 0] lower
+}
+foreach s {p n r} {
+    set xs [lsort -real $DX($s)]
+    hwire metal2 [expr {[cy m7p_0] + $dy($s)}] [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] 0.26
+}
+
+# Join the gate bars of each group of vc pieces
+foreach {a b} {m7p_0 m7n_5  m7p_7 m7n_12} {
+    set y [expr {[cy $a] + 2.0}]
+    rect metal1 [finger $a 0] [expr {$y + 0.2}] [finger $b [expr {$D($b,nf) - 1}]] [expr {$y + 0.46}]
+}
+
+# Take the drains, gates and ring down into C5 at mirrored places
+foreach {m s} {m7p_0 p  m7n_1 n  m7p_11 p  m7n_12 n  m7r_6 r} {
+    drop C5 $dnet($s) [col $m 1] [expr {[cy m7p_0] + $dy($s)}]
+}
+drop C5 vc [gate m7n_3 0] [gatey m7n_3] 3
+drop C5 vc [gate m7p_9 1] [gatey m7p_9] 3
+drop C5 vref [gate m7r_6 3] [gatey m7r_6] 3
+foreach {m c} {m7p_0 0  m7n_12 2} {
+    vias [col $m $c] [ab $m 1] 1 2
+    drop C5 vdd [col $m $c] [ab $m 1]
+}
+rect nwell [expr {[ab m7p_0 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n_12 2] + 0.265}] [expr {[ab m7n_12 3] + 0.265}]
 
 # Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
-set top6 [channel C6 [expr {[ab m7p 3] + 0.4}] {vss op on dr d1p d1n}]
+set top6 [channel C6 [expr {[ab m7p_0 3] + 0.4}] {vss op on dr d1p d1n}]
 set yc [expr {$top6 + 0.8}]
 set caps {rzp res 0  ccp cap 27  ccr cap 16  ccn cap 27  rzn res 0}
 set wc 0
@@ -621,13 +656,13 @@ foreach {name a b ctl} $cmsw {
 }
 set ytg 0
 foreach name {bpb apb bpt apt ant bnt anb bnb} {set ytg [expr {max($ytg, [ab ${name}_p 3])}]}
-set top8 [channel C8 [expr {$ytg + 0.4}] {vc op on rtp rbp rtn rbn}]
+set top8 [channel C8 [expr {$ytg + 0.4}] {vss vc op on rtp rbp rtn rbn}]
 
 # CMFB capacitor array: rows AB and CD of 4.95 um units, common centroid, a ring of dummies.
 # Each gap between columns carries four wires on fourth metal: the bottom plates of the column on
 # its left (Cs, then Cr) and the top plates of the column on its right (vc, then Cr).
 # A is Csp (vc over op), B Csn (vc over on), C Crp (rtp over rbp), D Crn (rtn over rbn),
-# x a dummy with its plates shorted; the table reads as the array does, top row first.
+# x a dummy with its plates shorted and tied to vss; the table reads as the array does, top row first.
 set pattern {
     {x x x x x x x x x x}
     {x A B B A A B B A x}
@@ -675,6 +710,26 @@ for {set r 0} {$r < 6} {incr r} {
     }
 }
 
+# Tie the dummy ring to vss: the top row on fourth metal, the bottom row on third metal across
+# the gaps under the gap wires, the side columns to a fourth-metal strap outside the array.
+# A floating dummy is a node with only capacitors, which leaves a bench's operating point singular.
+set xl [expr {[cx u0_0] - 3.405 - 1.5}]
+set xr [expr {[cx u0_9] + 3.405 + 1.2}]
+set yd0 [cy u0_0]
+set yd5 [cy u5_0]
+hwire metal4 $yd5 $xl $xr 1.0
+hwire metal3 $yd0 $xl $xr 1.0
+foreach x [list $xl $xr] {
+    vwire metal4 $x $yd0 $yd5 1.0
+    vias $x $yd0 3 4
+}
+for {set r 1} {$r < 5} {incr r} {
+    hwire metal4 [cy u${r}_0] $xl [expr {[cx u${r}_0] - 2.6}] 1.0
+    hwire metal4 [cy u${r}_9] [expr {[cx u${r}_9] + 3.0}] $xr 1.0
+}
+drop C8 vss $xl $yd0 3
+drop C8 vss $xr $yd0 3
+
 # Run each gap wire down on fourth metal past the dummy row, then drop into C8
 foreach v [lsort -real [array names WIRE]] {
     set ys [lsort -real [lmap {net y} $WIRE($v) {set y}]]
@@ -688,7 +743,7 @@ foreach v [lsort -real [array names WIRE]] {
 set ylo $TRK(C1,vdd)
 set yhi $TRK(C8,rbn)
 set x -12.0
-foreach {net chs} {sn {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7}  op {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
+foreach {net chs} {sn {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7 C8}  op {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
                    d1p {C2 C3 C4 C6}  cs {C3 C4}  vb3 {C3 C4}  vm {C3 C4}  vref {C3 C4 C5 C7}
                    dr {C2 C4 C5 C6}  vcm {C4 C7}  rtp {C7 C8}  rbp {C7 C8}} {
     set x [freex $x 0.2 $ylo $yhi]
