@@ -113,6 +113,15 @@ proc gate {name j} {
     return $x
 }
 
+# Gate exit from the lower gate bar, for a control that must not run over the device
+proc lowgate {name} {
+    global D
+    set x [finger $name 0]
+    set y [expr {[cy $name] - $D($name,w) / 2.0 - 0.33}]
+    vias $x $y 1 3
+    return [list $x $y]
+}
+
 # Land a first via on a diffusion column, widening the column to cover it
 proc colvia {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -243,7 +252,7 @@ proc check_runs {} {
 }
 
 # Transmission gate: nfet, then pfet 1 um to its right; returns the points of its terminals
-proc tgate {name x y lvt} {
+proc tgate {name x y lvt {exit top}} {
     global D T
     if {$lvt} {
         set right [fet ${name}_n $x $y sky130_fd_pr__nfet_01v8_lvt 4 0.15 1]
@@ -271,8 +280,13 @@ proc tgate {name x y lvt} {
     rect metal2 [expr {[col $n 1] - 0.16}] [expr {$yb - 0.13}] [expr {$xp + 0.8 + 0.2}] [expr {$yb + 0.13}]
     set T($name,b) [list [expr {$xp + 0.8}] $yb]
 
-    set T($name,on) [list [gate $n 0] [gatey $n]]
-    set T($name,on_b) [list [gate $p 0] [gatey $p]]
+    if {$exit eq "low"} {
+        set T($name,on) [lowgate $n]
+        set T($name,on_b) [lowgate $p]
+    } else {
+        set T($name,on) [list [gate $n 0] [gatey $n]]
+        set T($name,on_b) [list [gate $p 0] [gatey $p]]
+    }
 
     # Tie the rings
     set yr [ab $n 1]
@@ -627,28 +641,38 @@ foreach {name low high} {rzp d1p zp  rzn d1n zn} {
     drop C6 vss $xr [ab $name 1]
 }
 
-# CMFB switches, mirrored about the two dummies on vc
+# CMFB switches, mirrored about the two dummies on vc. The controls of the switches on vc leave
+# from the lower gate bars into C7 and vc goes up into C8, so that no control runs over vc: a
+# control edge coupled onto vc shifts the output common mode (2.7 fF from cmb_e_b gave -4 mV).
 set ys [expr {$top7 + 0.6}]
 set cmsw {bpb rbp op cmb_l  apb rbp vcm cma_l  bpt rtp vc cmb_e  apt rtp vref cma_e  dummies - - -
           ant rtn vref cma_e  bnt rtn vc cmb_e  anb rbn vcm cma_l  bnb rbn on cmb_l}
 set wsw [expr {8 * 5.6 + 2 * 3.6}]
 set x [expr {$xc - $wsw / 2.0}]
+set up {}
 foreach {name a b ctl} $cmsw {
     if {$name eq "dummies"} {
         foreach m {mdp mdn} {
             set x [expr {[fet $m $x $ys sky130_fd_pr__nfet_01v8 2 0.18 1] + 2.0}]
             set y [strap $m 0 upper [expr {[cx $m] - 0.8}] [col $m 1]]
             colvia [col $m 1] $y
-            drop C7 vc [expr {[cx $m] - 0.8}] $y
-            drop C7 cmb_e_b [gate $m 0] [gatey $m] 3
+            vias [expr {[cx $m] - 0.8}] $y 2 3
+            lappend up [expr {[cx $m] - 0.8}] $y
+            drop C7 cmb_e_b {*}[lowgate $m] 3
             vias [expr {[cx $m] + 0.8}] [ab $m 1] 1 2
             drop C7 vss [expr {[cx $m] + 0.8}] [ab $m 1]
         }
         continue
     }
-    set x [expr {[tgate $name $x $ys 0] + 1.2}]
+    set x [expr {[tgate $name $x $ys 0 [expr {$b eq "vc" ? "low" : "top"}]] + 1.2}]
     tdrop C7 $a $name a
-    tdrop C7 $b $name b
+    if {$b eq "vc"} {
+        lassign $T($name,b) xb yb
+        vias $xb $yb 2 3
+        lappend up $xb $yb
+    } else {
+        tdrop C7 $b $name b
+    }
     tdrop C7 $ctl $name on
     tdrop C7 ${ctl}_b $name on_b
     tdrop C7 vss $name vss
@@ -657,6 +681,7 @@ foreach {name a b ctl} $cmsw {
 set ytg 0
 foreach name {bpb apb bpt apt ant bnt anb bnb} {set ytg [expr {max($ytg, [ab ${name}_p 3])}]}
 set top8 [channel C8 [expr {$ytg + 0.4}] {vss vc op on rtp rbp rtn rbn}]
+foreach {x y} $up {drop C8 vc $x $y 3}
 
 # CMFB capacitor array: rows AB and CD of 4.95 um units, common centroid, a ring of dummies.
 # Each gap between columns carries four wires on fourth metal: the bottom plates of the column on
