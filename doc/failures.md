@@ -190,3 +190,14 @@ tied to vss: the top row on fourth metal, the bottom row on third metal across t
 side columns to a strap outside the array, which drops into a vss track under the array. The
 strap on the left keeps 1.5 um from the array's edge, since at 1.2 um its drop came 1.25 um from
 the nearest MIM plate (capm.11).
+
+## Output common mode 3.3 mV low on the extracted core
+
+With the drawn core in the ota_residue bench at tt, the output common mode ended the slot 3.3 mV
+below vcm, against 1.0 mV on the schematic, and the plan allows 2 mV. Runs of the same deck with
+parts of the extracted capacitance removed found the cause: without any wiring capacitance the
+error was -0.96 mV, without the couplings of the CMFB controls to vc it was +1.1 mV. The gate
+exits of the two dummies and of the PMOS switches on vc took cmb_e_b straight down over the vc
+straps, 2.7 fF in all, and each edge of cmb_e_b left charge on vc that the dummies were not sized
+for. The switches on vc now take their controls from the lower gate bars into C7 and vc up into
+C8, which leaves 0.6 fF from cmb_e_b, and the same bench gives +0.54 mV (residue 7.9e-5).
