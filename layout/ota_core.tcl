@@ -498,13 +498,13 @@ rect metal1 $xn1 [expr {$yn - 0.115}] [expr {$xn1 + 0.6}] [expr {$yn + 0.115}]
 vias [expr {$xn1 + 0.4}] $yn 1 2
 drop C3 vss [expr {$xn1 + 0.4}] $yn
 
-# First stage, PMOS: pd clamps, sense mirror, tail and bias mirror interleaved, input pair ABBA,
-# then the servo amplifier's pair and tail
+# First stage, PMOS: pd clamps, sense mirror, tail and bias mirror interleaved, the lower row of
+# the input pair's quad, then the servo amplifier's pair and tail
 set yp [expr {$top4 + 0.6}]
 set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1
           mpd 4 1 1  mpm 4 1 1
           mta 8 1 1  mb 8 1 1  mtb 8 1 1
-          m1a 8 2 2  m2a 8 2 2  m2b 8 2 2  m1b 8 2 2  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
+          m1a 8 2 1  m2a 8 2 1  m2b 8 2 1  m1b 8 2 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
 set wp 2.0
 foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
 set xp0 [expr {$xc - $wp / 2.0}]
@@ -537,9 +537,33 @@ foreach x [list $xr1 $xp1] {
     drop C4 vdd $x $yp
 }
 
+# Input pair as a common-centroid quad: ABBA in the main row, BAAB in a row of its own above it,
+# whose terminals go up into C5 and join C4 through short links beside the quad
+set yq [expr {$yp + $hp + 0.6}]
+set xq0 [ab m1a 0]
+set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 8 2 1  m1c 8 2 1  m1d 8 2 1  m2d 8 2 1}]
+set hq [expr {[ab m2c 3] - $yq}]
+rect nwell [expr {$xq0 - 0.265}] [expr {$yp + $hp - 0.5}] [expr {$xq1 + 0.265}] [expr {$yq + $hq + 0.265}]
+set top5 [channel C5 [expr {$yq + $hq + 0.4}] {sn tail sp d1p d1n vss vdd vc vref dr op on}]
+foreach {name d g} {m2c d1n sn  m1c d1p sp  m1d d1p sp  m2d d1n sn} {
+    set y [strap $name 1 upper]
+    drop C5 $d [col $name 1] $y
+    set y [strap $name 0 lower]
+    drop C5 tail [col $name 0] $y
+    drop C5 $g [gate $name 0] [gatey $name] 3
+}
+rect metal1 $xq1 [expr {$yq - 0.115}] [expr {$xq1 + 0.6}] [expr {$yq + 0.115}]
+vias [expr {$xq1 + 0.4}] $yq 1 2
+drop C5 vdd [expr {$xq1 + 0.4}] $yq
+foreach {net x dx} [list d1p [expr {$xq0 - 1.0}] -0.2  sp [expr {$xq0 - 1.0}] -0.2  tail [expr {$xq0 - 1.0}] -0.2 \
+                         d1n [expr {$xq1 + 1.0}] 0.2  sn [expr {$xq1 + 1.0}] 0.2] {
+    set y1 [expr {min($TRK(C4,$net), $TRK(C5,$net))}]
+    set y2 [expr {max($TRK(C4,$net), $TRK(C5,$net))}]
+    riser $net [freex $x $dx $y1 $y2] {C4 C5}
+}
+
 # Second-stage sources: M7p and M7n interdigitated in pieces of two and three fingers, the sides
 # swapped in the mirror image about the vref branch's copy M7r, so that both have one centroid
-set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vss vdd vc vref dr op on}]
 set y7 [expr {$top5 + 0.6}]
 set pieces {p 2  n 2  p 2  n 2  p 2  n 3  r 4  p 3  n 2  p 2  n 2  p 2  n 2}
 set w7 0
