@@ -310,19 +310,21 @@ set y 0.0
 foreach k {1 2 3 4} {channel C0 $y [list sel${k}_e sel${k}_e_b sel${k}_l sel${k}_l_b]}
 set top0 [channel C0 $y {- - - - vss vdd rst_l rst_l_b}]
 
-# Select switches in channel order, reset switches at both ends
+# Select switches in channel order, the reset switches in the middle under the OTA
 set yrow [expr {$top0 + 0.6}]
 set x 3.0
-set x [expr {[tgate rstp $x $yrow 0] + 1.2}]
 foreach k {1 2 3 4} {
+    if {$k == 3} {
+        foreach name {rstp rstn} {set x [expr {[tgate $name $x $yrow 0] + 1.2}]}
+        set x [expr {$x + 0.6}]
+    }
     foreach side {sn sp op on} {
         set lvt [expr {$side in {op on}}]
         set x [expr {[tgate s$k$side $x $yrow $lvt] + 1.2}]
     }
     set x [expr {$x + 0.6}]
 }
-set x [expr {[tgate rstn [expr {$x - 0.6}] $yrow 0] + 1.0}]
-set xright [expr {$x + 3.0}]
+set xright [expr {$x + 2.2}]
 set top [expr {$yrow + 6.0}]
 
 # Bus channel: each summing bus faces its output bus across a grounded wire
