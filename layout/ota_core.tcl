@@ -310,13 +310,14 @@ set y 0.0
 foreach k {1 2 3 4} {channel C0 $y [list sel${k}_e sel${k}_e_b sel${k}_l sel${k}_l_b]}
 set top0 [channel C0 $y {- - - - vss vdd rst_l rst_l_b}]
 
-# Select switches in channel order, the reset switches in the middle under the OTA
+# Select switches in channel order, a reset switch before channels 2 and 4 under the OTA. The two
+# see the same neighbours, so that rst_l couples alike into sn and sp: 0.1 fF more on one side
+# gave a bus residue of 1e-3.
 set yrow [expr {$top0 + 0.6}]
 set x 3.0
 foreach k {1 2 3 4} {
-    if {$k == 3} {
-        foreach name {rstp rstn} {set x [expr {[tgate $name $x $yrow 0] + 1.2}]}
-        set x [expr {$x + 0.6}]
+    if {$k in {2 4}} {
+        set x [expr {[tgate [expr {$k == 2 ? "rstp" : "rstn"}] $x $yrow 0] + 1.8}]
     }
     foreach side {sn sp op on} {
         set lvt [expr {$side in {op on}}]
@@ -540,13 +541,13 @@ foreach x [list $xr1 $xp1] {
 }
 
 # Input pair as a common-centroid quad: ABBA in the main row, BAAB in a row of its own above it,
-# whose terminals go up into C5 and join C4 through short links beside the quad
+# whose terminals go up into C5 and join C4 through short links mirrored beside the quad
 set yq [expr {$yp + $hp + 0.6}]
 set xq0 [ab m1a 0]
 set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 8 2 1  m1c 8 2 1  m1d 8 2 1  m2d 8 2 1}]
 set hq [expr {[ab m2c 3] - $yq}]
 rect nwell [expr {$xq0 - 0.265}] [expr {$yp + $hp - 0.5}] [expr {$xq1 + 0.265}] [expr {$yq + $hq + 0.265}]
-set top5 [channel C5 [expr {$yq + $hq + 0.4}] {sn tail sp d1p d1n vss vdd vc vref dr op on}]
+set top5 [channel C5 [expr {$yq + $hq + 0.4}] {d1p sp tail sn d1n vss vdd vc vref dr op on}]
 foreach {name d g} {m2c d1n sn  m1c d1p sp  m1d d1p sp  m2d d1n sn} {
     set y [strap $name 1 upper]
     drop C5 $d [col $name 1] $y
@@ -558,7 +559,7 @@ rect metal1 $xq1 [expr {$yq - 0.115}] [expr {$xq1 + 0.6}] [expr {$yq + 0.115}]
 vias [expr {$xq1 + 0.4}] $yq 1 2
 drop C5 vdd [expr {$xq1 + 0.4}] $yq
 foreach {net x dx} [list d1p [expr {$xq0 - 1.0}] -0.2  sp [expr {$xq0 - 1.0}] -0.2  tail [expr {$xq0 - 1.0}] -0.2 \
-                         d1n [expr {$xq1 + 1.0}] 0.2  sn [expr {$xq1 + 1.0}] 0.2] {
+                         d1n [expr {$xq1 + 1.0}] 0.2  sn [expr {$xq1 + 1.0}] 0.2  tail [expr {$xq1 + 1.0}] 0.2] {
     set y1 [expr {min($TRK(C4,$net), $TRK(C5,$net))}]
     set y2 [expr {max($TRK(C4,$net), $TRK(C5,$net))}]
     riser $net [freex $x $dx $y1 $y2] {C4 C5}
