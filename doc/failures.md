@@ -201,3 +201,13 @@ exits of the two dummies and of the PMOS switches on vc took cmb_e_b straight do
 straps, 2.7 fF in all, and each edge of cmb_e_b left charge on vc that the dummies were not sized
 for. The switches on vc now take their controls from the lower gate bars into C7 and vc up into
 C8, which leaves 0.6 fF from cmb_e_b, and the same bench gives +0.54 mV (residue 7.9e-5).
+
+## Bus residue of 1e-3 with the reset switches side by side
+
+The reset switches moved from the ends of the select row to the middle, side by side, and the
+extracted core then gave a bus residue of 1.0e-3 at tt in the ota_residue bench, against 3e-4.
+The switch on the left had sn beside the reset controls of the other one, so rst_l coupled 0.23 fF
+into sn and 0.13 fF into sp, and the edge at the end of the reset left that difference on the
+summing buses. With those four couplings removed from the extracted netlist the residue fell to
+1.0e-4. The two reset switches now stand before channels 2 and 4, each between an output switch
+and a summing switch, so that both see the same neighbours, and rst_l couples 0.14 and 0.13 fF.
