@@ -830,6 +830,15 @@ foreach {ch net} {C1 vdd C1 vss C1 sp C1 sn C1 op C1 on C3 pd C4 ibias C4 pd_b C
     pin $net metal4 [expr {[lindex [lsort -real $SPAN($ch,$net)] 0] - 0.4}] $TRK($ch,$net)
 }
 
+# Name the inner nets that benches probe, on their tracks; a bench of a planted layout fault
+# finds only the nets named here
+foreach {ch net name} {C8 vc vc  C7 vref vref  C3 cs xota_cs  C3 vb3 xota_vb3  C3 vm xota_vm
+                       C2 dr xota_dr  C2 d1p xota_d1p  C2 d1n xota_d1n} {
+    set x [expr {[lindex [lsort -real $SPAN($ch,$net)] 0] - 0.3}]
+    box values ${x}um $TRK($ch,$net)um ${x}um $TRK($ch,$net)um
+    label $name c metal4
+}
+
 # Check the third-metal runs, then write the GDS
 set clashes [check_runs]
 puts "ota_core: $clashes third-metal clashes"
