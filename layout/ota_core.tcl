@@ -565,6 +565,10 @@ foreach {net x dx} [list d1p [expr {$xq0 - 1.0}] -0.2  sp [expr {$xq0 - 1.0}] -0
     riser $net [freex $x $dx $y1 $y2] {C4 C5}
 }
 
+# Give the quad's tracks in C5 one span, so that sp and sn couple alike to tail and to the drains
+set xs [lsort -real [concat $RX(d1p) $RX(sp) $RX(tail) $RX(sn) $RX(d1n)]]
+foreach net {d1p sp tail sn d1n} {lappend SPAN(C5,$net) [lindex $xs 0] [lindex $xs end]}
+
 # Second-stage sources: M7p and M7n interdigitated in pieces of two and three fingers, the sides
 # swapped in the mirror image about the vref branch's copy M7r, so that both have one centroid
 set y7 [expr {$top5 + 0.6}]
