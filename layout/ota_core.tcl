@@ -113,6 +113,15 @@ proc gate {name j} {
     return $x
 }
 
+# Gate exit from the lower gate bar, for a control that must not run over the device
+proc lowgate {name} {
+    global D
+    set x [finger $name 0]
+    set y [expr {[cy $name] - $D($name,w) / 2.0 - 0.33}]
+    vias $x $y 1 3
+    return [list $x $y]
+}
+
 # Land a first via on a diffusion column, widening the column to cover it
 proc colvia {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -243,7 +252,7 @@ proc check_runs {} {
 }
 
 # Transmission gate: nfet, then pfet 1 um to its right; returns the points of its terminals
-proc tgate {name x y lvt} {
+proc tgate {name x y lvt {exit top}} {
     global D T
     if {$lvt} {
         set right [fet ${name}_n $x $y sky130_fd_pr__nfet_01v8_lvt 4 0.15 1]
@@ -271,8 +280,13 @@ proc tgate {name x y lvt} {
     rect metal2 [expr {[col $n 1] - 0.16}] [expr {$yb - 0.13}] [expr {$xp + 0.8 + 0.2}] [expr {$yb + 0.13}]
     set T($name,b) [list [expr {$xp + 0.8}] $yb]
 
-    set T($name,on) [list [gate $n 0] [gatey $n]]
-    set T($name,on_b) [list [gate $p 0] [gatey $p]]
+    if {$exit eq "low"} {
+        set T($name,on) [lowgate $n]
+        set T($name,on_b) [lowgate $p]
+    } else {
+        set T($name,on) [list [gate $n 0] [gatey $n]]
+        set T($name,on_b) [list [gate $p 0] [gatey $p]]
+    }
 
     # Tie the rings
     set yr [ab $n 1]
@@ -296,19 +310,22 @@ set y 0.0
 foreach k {1 2 3 4} {channel C0 $y [list sel${k}_e sel${k}_e_b sel${k}_l sel${k}_l_b]}
 set top0 [channel C0 $y {- - - - vss vdd rst_l rst_l_b}]
 
-# Select switches in channel order, reset switches at both ends
+# Select switches in channel order, a reset switch before channels 2 and 4 under the OTA. The two
+# see the same neighbours, so that rst_l couples alike into sn and sp: 0.1 fF more on one side
+# gave a bus residue of 1e-3.
 set yrow [expr {$top0 + 0.6}]
 set x 3.0
-set x [expr {[tgate rstp $x $yrow 0] + 1.2}]
 foreach k {1 2 3 4} {
+    if {$k in {2 4}} {
+        set x [expr {[tgate [expr {$k == 2 ? "rstp" : "rstn"}] $x $yrow 0] + 1.8}]
+    }
     foreach side {sn sp op on} {
         set lvt [expr {$side in {op on}}]
         set x [expr {[tgate s$k$side $x $yrow $lvt] + 1.2}]
     }
     set x [expr {$x + 0.6}]
 }
-set x [expr {[tgate rstn [expr {$x - 0.6}] $yrow 0] + 1.0}]
-set xright [expr {$x + 3.0}]
+set xright [expr {$x + 2.2}]
 set top [expr {$yrow + 6.0}]
 
 # Bus channel: each summing bus faces its output bus across a grounded wire
@@ -484,13 +501,13 @@ rect metal1 $xn1 [expr {$yn - 0.115}] [expr {$xn1 + 0.6}] [expr {$yn + 0.115}]
 vias [expr {$xn1 + 0.4}] $yn 1 2
 drop C3 vss [expr {$xn1 + 0.4}] $yn
 
-# First stage, PMOS: pd clamps, sense mirror, tail and bias mirror interleaved, input pair ABBA,
-# then the servo amplifier's pair and tail
+# First stage, PMOS: pd clamps, sense mirror, tail and bias mirror interleaved, the lower row of
+# the input pair's quad, then the servo amplifier's pair and tail
 set yp [expr {$top4 + 0.6}]
 set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1
           mpd 4 1 1  mpm 4 1 1
           mta 8 1 1  mb 8 1 1  mtb 8 1 1
-          m1a 8 2 2  m2a 8 2 2  m2b 8 2 2  m1b 8 2 2  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
+          m1a 8 2 1  m2a 8 2 1  m2b 8 2 1  m1b 8 2 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
 set wp 2.0
 foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
 set xp0 [expr {$xc - $wp / 2.0}]
@@ -523,9 +540,37 @@ foreach x [list $xr1 $xp1] {
     drop C4 vdd $x $yp
 }
 
+# Input pair as a common-centroid quad: ABBA in the main row, BAAB in a row of its own above it,
+# whose terminals go up into C5 and join C4 through short links mirrored beside the quad
+set yq [expr {$yp + $hp + 0.6}]
+set xq0 [ab m1a 0]
+set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 8 2 1  m1c 8 2 1  m1d 8 2 1  m2d 8 2 1}]
+set hq [expr {[ab m2c 3] - $yq}]
+rect nwell [expr {$xq0 - 0.265}] [expr {$yp + $hp - 0.5}] [expr {$xq1 + 0.265}] [expr {$yq + $hq + 0.265}]
+set top5 [channel C5 [expr {$yq + $hq + 0.4}] {d1p sp tail sn d1n vss vdd vc vref dr op on}]
+foreach {name d g} {m2c d1n sn  m1c d1p sp  m1d d1p sp  m2d d1n sn} {
+    set y [strap $name 1 upper]
+    drop C5 $d [col $name 1] $y
+    set y [strap $name 0 lower]
+    drop C5 tail [col $name 0] $y
+    drop C5 $g [gate $name 0] [gatey $name] 3
+}
+rect metal1 $xq1 [expr {$yq - 0.115}] [expr {$xq1 + 0.6}] [expr {$yq + 0.115}]
+vias [expr {$xq1 + 0.4}] $yq 1 2
+drop C5 vdd [expr {$xq1 + 0.4}] $yq
+foreach {net x dx} [list d1p [expr {$xq0 - 1.0}] -0.2  sp [expr {$xq0 - 1.0}] -0.2  tail [expr {$xq0 - 1.0}] -0.2 \
+                         d1n [expr {$xq1 + 1.0}] 0.2  sn [expr {$xq1 + 1.0}] 0.2  tail [expr {$xq1 + 1.0}] 0.2] {
+    set y1 [expr {min($TRK(C4,$net), $TRK(C5,$net))}]
+    set y2 [expr {max($TRK(C4,$net), $TRK(C5,$net))}]
+    riser $net [freex $x $dx $y1 $y2] {C4 C5}
+}
+
+# Give the quad's tracks in C5 one span, so that sp and sn couple alike to tail and to the drains
+set xs [lsort -real [concat $RX(d1p) $RX(sp) $RX(tail) $RX(sn) $RX(d1n)]]
+foreach net {d1p sp tail sn d1n} {lappend SPAN(C5,$net) [lindex $xs 0] [lindex $xs end]}
+
 # Second-stage sources: M7p and M7n interdigitated in pieces of two and three fingers, the sides
 # swapped in the mirror image about the vref branch's copy M7r, so that both have one centroid
-set top5 [channel C5 [expr {$yp + $hp + 0.4}] {vss vdd vc vref dr op on}]
 set y7 [expr {$top5 + 0.6}]
 set pieces {p 2  n 2  p 2  n 2  p 2  n 3  r 4  p 3  n 2  p 2  n 2  p 2  n 2}
 set w7 0
@@ -627,28 +672,38 @@ foreach {name low high} {rzp d1p zp  rzn d1n zn} {
     drop C6 vss $xr [ab $name 1]
 }
 
-# CMFB switches, mirrored about the two dummies on vc
+# CMFB switches, mirrored about the two dummies on vc. The controls of the switches on vc leave
+# from the lower gate bars into C7 and vc goes up into C8, so that no control runs over vc: a
+# control edge coupled onto vc shifts the output common mode (2.7 fF from cmb_e_b gave -4 mV).
 set ys [expr {$top7 + 0.6}]
 set cmsw {bpb rbp op cmb_l  apb rbp vcm cma_l  bpt rtp vc cmb_e  apt rtp vref cma_e  dummies - - -
           ant rtn vref cma_e  bnt rtn vc cmb_e  anb rbn vcm cma_l  bnb rbn on cmb_l}
 set wsw [expr {8 * 5.6 + 2 * 3.6}]
 set x [expr {$xc - $wsw / 2.0}]
+set up {}
 foreach {name a b ctl} $cmsw {
     if {$name eq "dummies"} {
         foreach m {mdp mdn} {
             set x [expr {[fet $m $x $ys sky130_fd_pr__nfet_01v8 2 0.18 1] + 2.0}]
             set y [strap $m 0 upper [expr {[cx $m] - 0.8}] [col $m 1]]
             colvia [col $m 1] $y
-            drop C7 vc [expr {[cx $m] - 0.8}] $y
-            drop C7 cmb_e_b [gate $m 0] [gatey $m] 3
+            vias [expr {[cx $m] - 0.8}] $y 2 3
+            lappend up [expr {[cx $m] - 0.8}] $y
+            drop C7 cmb_e_b {*}[lowgate $m] 3
             vias [expr {[cx $m] + 0.8}] [ab $m 1] 1 2
             drop C7 vss [expr {[cx $m] + 0.8}] [ab $m 1]
         }
         continue
     }
-    set x [expr {[tgate $name $x $ys 0] + 1.2}]
+    set x [expr {[tgate $name $x $ys 0 [expr {$b eq "vc" ? "low" : "top"}]] + 1.2}]
     tdrop C7 $a $name a
-    tdrop C7 $b $name b
+    if {$b eq "vc"} {
+        lassign $T($name,b) xb yb
+        vias $xb $yb 2 3
+        lappend up $xb $yb
+    } else {
+        tdrop C7 $b $name b
+    }
     tdrop C7 $ctl $name on
     tdrop C7 ${ctl}_b $name on_b
     tdrop C7 vss $name vss
@@ -657,6 +712,7 @@ foreach {name a b ctl} $cmsw {
 set ytg 0
 foreach name {bpb apb bpt apt ant bnt anb bnb} {set ytg [expr {max($ytg, [ab ${name}_p 3])}]}
 set top8 [channel C8 [expr {$ytg + 0.4}] {vss vc op on rtp rbp rtn rbn}]
+foreach {x y} $up {drop C8 vc $x $y 3}
 
 # CMFB capacitor array: rows AB and CD of 4.95 um units, common centroid, a ring of dummies.
 # Each gap between columns carries four wires on fourth metal: the bottom plates of the column on
@@ -776,6 +832,15 @@ foreach {ch net} {C1 vdd C1 vss C1 sp C1 sn C1 op C1 on C3 pd C4 ibias C4 pd_b C
                   C0 sel1_e C0 sel1_e_b C0 sel1_l C0 sel1_l_b C0 sel2_e C0 sel2_e_b C0 sel2_l C0 sel2_l_b
                   C0 sel3_e C0 sel3_e_b C0 sel3_l C0 sel3_l_b C0 sel4_e C0 sel4_e_b C0 sel4_l C0 sel4_l_b} {
     pin $net metal4 [expr {[lindex [lsort -real $SPAN($ch,$net)] 0] - 0.4}] $TRK($ch,$net)
+}
+
+# Name the inner nets that benches probe, on their tracks; a bench of a planted layout fault
+# finds only the nets named here
+foreach {ch net name} {C8 vc vc  C7 vref vref  C3 cs xota_cs  C3 vb3 xota_vb3  C3 vm xota_vm
+                       C2 dr xota_dr  C2 d1p xota_d1p  C2 d1n xota_d1n} {
+    set x [expr {[lindex [lsort -real $SPAN($ch,$net)] 0] - 0.3}]
+    box values ${x}um $TRK($ch,$net)um ${x}um $TRK($ch,$net)um
+    label $name c metal4
 }
 
 # Check the third-metal runs, then write the GDS
