@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -64,11 +64,9 @@ build/layout/ota_core.gds: layout/ota_core.tcl
 	@mkdir -p build/layout
 	cd build/layout && LAYOUT_DIR=. magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota_core.tcl
 
-# The drawn block replaces the estimated wire and plate loads, so the LVS schematic leaves them out.
-LOADS := '/^[Cc](w[a-z]+|x[a-z]+|bp|bn|qp|qn|v) /d'
 build/layout/ota_core.spice: spice/ota_core.spice $(addprefix build/xschem/,ota.spice cmfb.spice tgate.spice tgate_lvt.spice)
 	@mkdir -p build/layout
-	sed -E $(LOADS) $^ | grep -v '^\.end$$' > $@
+	cat $^ | grep -v '^\.end$$' > $@
 
 layout_png: build/layout/ota_core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/ota_core.gds doc/ota_core_layout.png

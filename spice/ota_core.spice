@@ -37,23 +37,4 @@ xs4sn sn c4sn sel4_e sel4_e_b vdd vss tgate
 xs4sp sp c4sp sel4_e sel4_e_b vdd vss tgate
 xs4op op c4op sel4_l sel4_l_b vdd vss tgate_lvt
 xs4on on c4on sel4_l sel4_l_b vdd vss tgate_lvt
-
-* Bus wiring, estimated until extraction: about 400 um of metal per bus past 16 switches
-* and the amplifier, 60 fF on each summing bus and 80 fF on each output bus, and 2 fF of
-* coupling from each summing bus to the output bus it faces in the reset.
-cwsp sp vss 60f
-cwsn sn vss 60f
-cwop op vss 80f
-cwon on vss 80f
-cxsn sn op 2f
-cxsp sp on 2f
-
-* Miller capacitor bottom plates and output wiring inside the OTA, and the CMFB's refresh
-* bottom plates and control node, estimated until extraction. The refresh plates are inner
-* nets of xcmfb, named from here.
-cbp op vss 30f
-cbn on vss 30f
-cqp xcmfb.rbp vss 8f
-cqn xcmfb.rbn vss 8f
-cv vc vss 10f
 .ends
