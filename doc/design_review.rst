@@ -116,6 +116,16 @@ last column also says whether that test or run exists now.
        a half-clock before the reset.
      - logic_bench row (exists). The frame measurements sample at valid's falling edge.
 
+   * - 11
+     - A diode replica gives vref at a drain near vdd - Vsg, not at vcm, which moves the output
+       common mode by up to 22 mV at ff_hot, and up to 21 mV with mismatch.
+     - Blocks wake_cm_mismatch
+     - vref comes from a 4/13 copy of the output branch (M6rp, M6rn, M7r) whose drain a servo
+       holds at vcm, and two dummies on vc take up the charge of the vc-side CMFB switches.
+     - wake_cm_error row at every corner (exists, met): 1.04 mV at tt, 1.59 mV at ss_cold and
+       2.36 mV at ff_hot on the schematic. wake_cm_mismatch with 8 samples at tt (exists, not run
+       on the new branch yet, open).
+
 Crossings outside CI
 --------------------
 
@@ -163,3 +173,44 @@ configuration with these corners, on the schematic.
 
 Every block holds its rows at these crossings, and so does the whole circuit's step response. The bus residue is largest with high passives at
 ff_hot, at 45% of its budget, and the phase margin is lowest with low passives at ss_cold.
+
+
+Mismatch of the output common mode
+----------------------------------
+
+The whole-circuit wake bench was not run with mismatch on the new vref branch. As a block-level
+estimate, benches/ota_dc.sp (one OTA and its CMFB at unity feedback, the CMFB refreshed every
+clock) was run outside CI with 8 mismatch samples at each corner, on the schematic with the
+estimated loads of ota_core. The table gives the output common-mode error, averaged over one
+refresh period 13.5 us after pd falls, and the differential output in unity feedback, which is
+the OTA's input offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode, mean (mV)
+     - Common mode, sigma (mV)
+     - Common mode, largest (mV)
+     - Offset, mean (mV)
+     - Offset, sigma (mV)
+   * - tt
+     - -0.22
+     - 2.13
+     - 2.97
+     - -0.99
+     - 1.53
+   * - ss_cold
+     - -0.22
+     - 2.14
+     - 2.99
+     - -1.00
+     - 1.56
+   * - ff_hot
+     - -0.84
+     - 2.13
+     - 2.84
+     - -0.97
+     - 1.50
+
+Every sample holds 10 mV at every corner. The sigma of 2.1 mV is slightly over the 2 mV budget.

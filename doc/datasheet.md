@@ -54,7 +54,7 @@ the CMFB refreshes, then starts frames at slot 0 and raises ready. The first val
 about 0.7 us later.
 
 The outputs settle at the OTA offsets, which are not stored. With mismatch the differential part
-of the wake does not always reach 1 mV, and the differential output carries the offset of A1.
+of the wake does not always reach 1 mV, and the differential output carries the offset of A1. In a block bench (benches/ota_dc.sp, schematic, 8 mismatch samples) the input offset has a sigma of 1.5 mV at tt, ss_cold and ff_hot.
 
 ## Characteristics
 

@@ -120,3 +120,31 @@ microsecond at tt, about 110 minutes a corner, and signoff's 30-minute limit sto
 channel 4's difference reached 3.6 uV by the fifth frame after the step, 0.8 uV at 1e-4 and 0.03 uV
 at 1e-5 (short runs at tt), so the deck runs at 1e-4 with a limit of 100 minutes, and its figure
 carries numerical error of about a microvolt.
+
+## Output common mode 10 to 30 mV from vcm with the diode replica
+
+The first vref came from a diode replica (Mr, Mpr) that copied the first-stage load current into
+a PMOS diode at 1/13 of M7. Its drain sat near vdd - Vsg rather than at vcm, and its current did
+not follow the output branch, so vref missed the gate voltage that M7 needs by 12 to 33 mV. In an
+OTA bench with the switched-capacitor CMFB refreshed every clock (block bench outside CI, before
+any trim), the output common mode settled 21 mV low at tt, 30 mV low at ss_cold and 11 mV low at
+ff_hot. vref now comes from a copy of the output branch at 4/13 scale (M6rp and M6rn with their
+gates on d1p and d1n, M7r), whose drain a servo amplifier holds at vcm by driving M7r's gate.
+
+## CMFB switch charge moved the common mode by 3.5 mV
+
+With the new vref branch, the output common mode still sat 2.8 to 3.5 mV above vcm at the three
+corners, and ideal switches in the CMFB brought it to 0.02 mV. The channel charge that the vc-side
+switches (Xbpt, Xbnt) leave on vc as they open caused it; their PMOS halves are off at vc, so
+nothing cancels it. Two shorted NMOS dummies on vc, W 2 L 0.18, switched by cmb_e_b, take up
+that charge and leave 0.2 to 0.4 mV.
+
+## Blackman's formula read the reset switch as part of the loop
+
+A first version of the ota_ac deck killed the differential loop for AC with large capacitors on
+the summing buses. The reset switches and select switches join the buses to the outputs directly,
+so the killed impedance took them as loads and the clear-state margin read 18 degrees against 60.
+The differential loop is now broken by series sources in every feedback branch at the channel
+ports, with the clear state's reset closed through an identical pair outside ota_core. Only the
+CMFB loop and the first stage's loop use Blackman's formula, with the kill on vc and cs, nodes
+that only drive gates besides their own loop elements.
