@@ -54,5 +54,11 @@ check: test
 pending:
 	@cat signoff/pending
 
+# Run the 37-frame whole-circuit carryover deck at one corner, outside CI (about 70 minutes)
+CORNER ?= tt
+.PHONY: carryover_full
+carryover_full: all
+	signoff sim mk/carryover_full.toml carryover_full --corner $(CORNER)
+
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from zammux.biquad import CHANNELS, step
-from zammux.measure import carryover, main, settle_time, step_error
+from zammux.biquad import Channel
+from zammux.measure import carryover, coupling_fit, main, propagate, settle_time, step_error, transition
 from zammux.waves import MeasureError, falling_edges, read_table, strobe
 
 
@@ -90,6 +91,115 @@ def test_carryover_fails_when_the_source_never_moves():
         carryover(victim_a, victim_b, source_a, source_a)
 
 
+# Preset coupling
+
+COUPLING = np.array([[3e-6, -1.5e-6], [0.8e-6, 2e-6]])
+
+
+def preset_pair(preset, coupling=COUPLING, frames=3, offset=1e-3):
+    """Channel 3 released from +preset and -preset, channel 4 fed by the coupling on top of a shared offset."""
+    source_step, victim_step = transition(CHANNELS[2]), transition(CHANNELS[3])
+    copies = []
+    for sign in (1, -1):
+        source, victim = [sign * np.asarray(preset, float)], [np.array([offset, -offset / 2])]
+        for _ in range(frames):
+            source.append(source_step @ source[-1])
+            victim.append(victim_step @ victim[-1] + coupling @ source[-1] + np.array([2e-5, 1e-5]))
+        copies.append((np.array(source), np.array(victim)))
+    (source_a, victim_a), (source_b, victim_b) = copies
+    return source_a, source_b, victim_a, victim_b
+
+
+def preset_pairs(coupling=COUPLING):
+    return [preset_pair([1.0, 0.0], coupling), preset_pair([0.0, 1.0], coupling)]
+
+
+def write_preset_table(path, pairs, samples_per_frame=50):
+    frames = len(pairs[0][0])
+    time = np.arange(frames * samples_per_frame) / samples_per_frame
+    strobe = np.where(time % 1 < 0.5, 1.8, 0.0)
+    names, columns = ["time", "strobe"], [time, strobe]
+    for (source_a, source_b, victim_a, victim_b), copies in zip(pairs, (("bpp", "bpn"), ("lpp", "lpn"))):
+        for source, victim, copy in ((source_a, victim_a, copies[0]), (source_b, victim_b, copies[1])):
+            for index, name in enumerate(("bp3", "lp3")):
+                names.append(f"{name}_{copy}")
+                columns.append(np.repeat(source[:, index], samples_per_frame))
+            for index, name in enumerate(("bp4", "lp4")):
+                names.append(f"{name}_{copy}")
+                columns.append(np.repeat(victim[:, index], samples_per_frame))
+    return write_table(path / "carryover.txt", names, columns)
+
+
+def test_coupling_fit_returns_the_planted_coupling():
+    coupling, residual = coupling_fit(preset_pairs())
+    assert coupling == pytest.approx(COUPLING, abs=1e-12)
+    assert residual < 1e-12
+
+
+def test_coupling_fit_is_the_same_with_copies_and_pairs_in_either_order():
+    swapped = [(source_b, source_a, victim_b, victim_a) for source_a, source_b, victim_a, victim_b in preset_pairs()]
+    coupling, _ = coupling_fit(swapped[::-1])
+    assert coupling == pytest.approx(COUPLING, abs=1e-12)
+
+
+def test_coupling_fit_keeps_the_sign():
+    coupling, _ = coupling_fit(preset_pairs(-COUPLING))
+    assert coupling == pytest.approx(-COUPLING, abs=1e-12)
+
+
+def test_coupling_fit_needs_both_states_to_move():
+    pair = preset_pair([1.0, 0.0])
+    with pytest.raises(MeasureError, match="too alike"):
+        coupling_fit([pair, pair])
+
+
+def test_coupling_fit_fails_on_a_short_run():
+    source_a, source_b, victim_a, victim_b = preset_pair([1.0, 0.0], frames=1)
+    with pytest.raises(MeasureError, match="frames"):
+        coupling_fit([(source_a, source_b, victim_a, victim_b), preset_pair([0.0, 1.0])])
+
+
+def test_propagation_sums_a_coupling_into_a_victim_without_dynamics():
+    still = Channel(4, 8000.0, 283, 283, 0, 0)
+    bp3, _ = step(CHANNELS[2], np.ones(64))
+    expected = 2e-6 * np.max(np.abs(np.cumsum(bp3))) / np.max(np.abs(bp3))
+    assert propagate([[2e-6, 0], [0, 0]], victim=still) == pytest.approx(expected, rel=1e-9)
+    assert propagate([[4e-6, 0], [0, 0]], victim=still) == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_propagation_is_the_same_for_an_opposite_coupling():
+    assert propagate(-COUPLING) == pytest.approx(propagate(COUPLING), rel=1e-12)
+    assert propagate(COUPLING) > 0
+
+
+def test_carryover_command_prints_signed_coupling_and_figure(tmp_path, capsys):
+    write_preset_table(tmp_path, preset_pairs(-COUPLING))
+    assert main(["carryover", str(tmp_path)]) == 0
+    found = dict(figures(capsys.readouterr().out))
+    assert found["bp3_to_bp4_ppm"] == pytest.approx(-3, abs=1e-6)
+    assert found["lp3_to_bp4_ppm"] == pytest.approx(1.5, abs=1e-6)
+    assert found["bp3_to_lp4_ppm"] == pytest.approx(-0.8, abs=1e-6)
+    assert found["lp3_to_lp4_ppm"] == pytest.approx(-2, abs=1e-6)
+    assert found["carryover_pct"] == pytest.approx(100 * propagate(COUPLING), rel=1e-6)
+
+
+def test_carryover_command_fails_on_a_short_run(tmp_path, capsys):
+    pairs = [preset_pair([1.0, 0.0], frames=2), preset_pair([0.0, 1.0], frames=2)]
+    write_preset_table(tmp_path, pairs)
+    assert main(["carryover", str(tmp_path)]) == 1
+    assert "4 needed" in capsys.readouterr().err
+
+
+def test_carryover_command_fails_without_a_copy(tmp_path, capsys):
+    path = write_preset_table(tmp_path, preset_pairs())
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if not name.endswith("_lpn")]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    assert main(["carryover", str(tmp_path)]) == 1
+    assert "no column" in capsys.readouterr().err
+
+
 # Settling
 
 def test_settle_time_takes_the_sample_after_the_last_excursion():
@@ -144,6 +254,8 @@ def test_read_table_fails_on_a_short_row(tmp_path):
 
 def test_command_fails_clearly_without_its_files(tmp_path, capsys):
     assert main(["carryover", str(tmp_path)]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
+    assert main(["carryover_full", str(tmp_path)]) == 1
     assert "no such waveform file" in capsys.readouterr().err
 
 

@@ -11,6 +11,11 @@ from .waves import MeasureError, column, falling_edges, read_table, strobe
 
 HALF_CLOCK = 0.5 / 4.096e6
 FRAMES = 32
+PROPAGATED_FRAMES = 64
+PRESET_PAIRS = (("bpp", "bpn"), ("lpp", "lpn"))
+
+# A band-pass preset alone gives about 12, one pair of each about 1.
+MAX_CONDITION = 4
 
 
 def differential(values, plus, minus):
@@ -48,6 +53,53 @@ def carryover(victim_a, victim_b, source_a, source_b):
     if source == 0:
         raise MeasureError("the source channel is the same in both runs")
     return np.max(np.abs(arrays[0] - arrays[1])) / source
+
+
+def transition(channel):
+    """Matrix that takes a channel's band-pass and low-pass states one frame on, with no input."""
+    return np.array([[1 - channel.k3, -channel.k2],
+                     [channel.k5 * (1 - channel.k3), 1 - channel.k2 * channel.k5]])
+
+
+def coupling_fit(pairs, victim=CHANNELS[3]):
+    """Coupling per frame from the source's states into the victim's, fitted over preset copy pairs.
+
+    Each pair holds the source's and the victim's (band-pass, low-pass) states of two copies at
+    the start and after each frame. The victim's difference between the copies, less what its
+    own equations carry from the frame before, is fitted to the source's difference in that frame.
+    """
+    step_matrix = transition(victim)
+    regressors, targets = [], []
+    for number, (source_a, source_b, victim_a, victim_b) in enumerate(pairs, 1):
+        arrays = [np.asarray(values, float) for values in (source_a, source_b, victim_a, victim_b)]
+        if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 2 or arrays[0].shape[1] != 2:
+            raise MeasureError(f"pair {number}: the copies hold different or malformed state records {[values.shape for values in arrays]}")
+        if len(arrays[0]) < 3:
+            raise MeasureError(f"pair {number}: {len(arrays[0]) - 1} frames, at least 2 needed")
+        source = arrays[0] - arrays[1]
+        victim_difference = arrays[2] - arrays[3]
+        regressors.append(source[1:])
+        targets.append(victim_difference[1:] - victim_difference[:-1] @ step_matrix.T)
+    regressors, targets = np.vstack(regressors), np.vstack(targets)
+    condition = np.linalg.cond(regressors)
+    if not condition < MAX_CONDITION:
+        raise MeasureError(f"the source's band-pass and low-pass differences are too alike to separate (condition {condition:.3g})")
+    solution, _, _, _ = np.linalg.lstsq(regressors, targets, rcond=None)
+    coupling = solution.T
+    residual = targets - regressors @ solution
+    return coupling, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def propagate(coupling, source=CHANNELS[2], victim=CHANNELS[3], frames=PROPAGATED_FRAMES, height=1.0):
+    """Victim's band-pass change over the source's largest band-pass output after a step into the source."""
+    source_bp, source_lp = step(source, np.full(frames, height))
+    step_matrix = transition(victim)
+    state = np.zeros(2)
+    victim_bp = []
+    for bp, lp in zip(source_bp, source_lp):
+        state = step_matrix @ state + np.asarray(coupling) @ np.array([bp, lp])
+        victim_bp.append(state[0])
+    return np.max(np.abs(victim_bp)) / np.max(np.abs(source_bp))
 
 
 def settle_time(times, inside):
@@ -88,8 +140,37 @@ def run_step(folder):
         print(f"error_pct = {error:.6g}")
 
 
-def run_carryover(folder):
+def preset_states(table, copy):
+    """States of channels 3 and 4 of one copy at each falling edge of the strobe."""
+    time = column(table, "time")
+    edges = falling_edges(time, column(table, "strobe"), 0.5 * np.max(column(table, "strobe")))
+    states = {name: np.interp(edges, time, column(table, f"{name}_{copy}")) for name in ("bp3", "lp3", "bp4", "lp4")}
+    return (np.column_stack([states["bp3"], states["lp3"]]), np.column_stack([states["bp4"], states["lp4"]]))
+
+
+def run_carryover(folder, frames=3):
     table = read_table(Path(folder) / "carryover.txt")
+    pairs = []
+    for plus, minus in PRESET_PAIRS:
+        source_a, victim_a = preset_states(table, plus)
+        source_b, victim_b = preset_states(table, minus)
+        if len(source_a) < frames + 1:
+            raise MeasureError(f"copies {plus} and {minus}: {len(source_a)} samples, {frames + 1} needed")
+        pairs.append((source_a, source_b, victim_a, victim_b))
+        for frame, (source, victim) in enumerate(zip(source_a - source_b, victim_a - victim_b)):
+            print(f"copies {plus} and {minus}, frame {frame}: channel 3 differs by {source[0]:+.6f} V band-pass, "
+                  f"{source[1]:+.6f} V low-pass; channel 4 by {1e6 * victim[0]:+.4f} uV, {1e6 * victim[1]:+.4f} uV")
+    coupling, residual = coupling_fit(pairs)
+    ratio = propagate(coupling)
+    for row, victim in enumerate(("bp4", "lp4")):
+        for column_index, source in enumerate(("bp3", "lp3")):
+            print(f"{source}_to_{victim}_ppm = {1e6 * coupling[row, column_index]:.6g}")
+    print(f"fit_residual_uv = {1e6 * residual:.6g}")
+    print(f"carryover_pct = {100 * ratio:.6g}")
+
+
+def run_carryover_full(folder):
+    table = read_table(Path(folder) / "carryover_full.txt")
     _, channels, values = strobe(table, ["stepp", "stepn", "quietp", "quietn"], _level(table))
     stepped, quiet = differential(values, "stepp", "stepn"), differential(values, "quietp", "quietn")
     victim, source = channels == 4, channels == 3
@@ -130,11 +211,12 @@ def run_wake(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zammux.measure")
-    parser.add_argument("bench", choices=["step", "carryover", "wake"])
+    parser.add_argument("bench", choices=["step", "carryover", "carryover_full", "wake"])
     parser.add_argument("folder", nargs="?", default=".")
     arguments = parser.parse_args(argv)
     try:
-        {"step": run_step, "carryover": run_carryover, "wake": run_wake}[arguments.bench](arguments.folder)
+        {"step": run_step, "carryover": run_carryover, "carryover_full": run_carryover_full,
+         "wake": run_wake}[arguments.bench](arguments.folder)
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
