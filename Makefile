@@ -58,7 +58,7 @@ pending:
 CORNER ?= tt
 .PHONY: carryover_full
 carryover_full: all
-	signoff sim mk/carryover_full.toml carryover_full --corner $(CORNER)
+	signoff sim mk/carryover_full.toml carryover_full --corner $(CORNER) --out build/signoff/carryover_full_$(CORNER)
 
 clean:
 	rm -rf build

@@ -33,11 +33,12 @@ last column also says whether that test or run exists now.
    * - 3
      - Channel 4's own offset, start-up and reltol error counted as carryover.
      - False failure of carryover
-     - Carryover is the difference of channel 4 between copies with and without the channel 3
-       step, driven by one sequencer from the same start in one run, so that both share their
-       time points. The deck runs at reltol 1e-4, not 1e-5, which would take about 110 minutes a
-       corner (open row carryover_reltol).
-     - tests/test_measure.py carryover tests (exist, pass). carryover row (exists).
+     - Carryover is measured as a coupling between copies that share their start, their switch
+       controls and their time points, and differ only in channel 3's state, so channel 4's own
+       offset and start-up cancel. The coupling is then propagated through the equations.
+     - tests/test_measure.py carryover tests (exist, pass): a planted coupling on top of a 1 mV
+       offset is returned, copies in either order give the same, an opposite coupling gives
+       opposite terms, a missing or short run fails. carryover row (exists).
    * - 4
      - The finite-gain term of the Q budget was taken as 84/A.
      - Costs margin on q
@@ -58,7 +59,9 @@ last column also says whether that test or run exists now.
        sits with almost no voltage across it.
      - carryover row at ff_hot (exists, met). The idle_leakage rows drive the output bus to
        +-0.25 V past an idle channel for one frame at every corner (exist): 0.0014 uV
-       differential and 0.098 uV on one side at ff_hot, against 2 uV.
+       differential and 0.098 uV on one side at ff_hot, against 2 uV. A run of the carryover
+       bench at ff_hot with ammeters on every summing-side plate of channel 4 (outside CI)
+       found less than 0.001 uV a slot on each, with channel 3 at 1 V differential.
    * - 7
      - CI time was underestimated at 2,000 to 4,500 time points a frame.
      - Costs the CI aim
@@ -88,6 +91,22 @@ last column also says whether that test or run exists now.
        stays printed. Offset storage during rst is a later mode.
      - wake_dm_mismatch with 8 seeds at tt (exists): 6 of the 8 samples stay outside
        1 mV, as expected.
+   * - 12
+     - Eight frames of a stepped channel 3 cannot identify the carryover coupling: channel 4
+       receives 0.4 to 2.6 uV a frame against about 1 uV of numerical error, and the
+       propagated figure has a sigma of five times the limit.
+     - False pass or false failure of carryover
+     - The carryover bench is a core bench. Channel 3's band-pass Cint, then its low-pass Cint,
+       is preset to +0.5 V and -0.5 V differential in two copies for three frames, which gives
+       1 V of difference and about 6 uV a frame at the limit. The 2 x 2 coupling is fitted and
+       propagated with channel 3's 1 V step response for 64 frames.
+     - carryover row at every corner (exists). The 37-frame whole-circuit deck, run with
+       `make carryover_full` at tt and ff_hot (see below).
+   * - 13
+     - A 12-frame two-copy whole-circuit carryover run still takes about 20 minutes a corner.
+     - Costs the CI budget
+     - The preset core bench of case 12 has no sequencer and no wake, and runs three frames.
+     - Minutes of each bench, printed by every CI run. One core run took 16 minutes at ff_hot.
    * - R1
      - The carryover bench stopped at 16 frames, while channel 4's difference peaks near frame 32
        (17.7 times the per-frame share, against 2.4 times at frame 16).

@@ -114,20 +114,22 @@ def preset_pairs(coupling=COUPLING):
     return [preset_pair([1.0, 0.0], coupling), preset_pair([0.0, 1.0], coupling)]
 
 
-def write_preset_table(path, pairs, samples_per_frame=50):
+def write_preset_tables(path, pairs, samples_per_frame=50):
+    """One table per preset run, the copies named plus and minus."""
     frames = len(pairs[0][0])
     time = np.arange(frames * samples_per_frame) / samples_per_frame
     strobe = np.where(time % 1 < 0.5, 1.8, 0.0)
-    names, columns = ["time", "strobe"], [time, strobe]
-    for (source_a, source_b, victim_a, victim_b), copies in zip(pairs, (("bpp", "bpn"), ("lpp", "lpn"))):
-        for source, victim, copy in ((source_a, victim_a, copies[0]), (source_b, victim_b, copies[1])):
+    for (source_a, source_b, victim_a, victim_b), file_name in zip(pairs, ("carryover_bp.txt", "carryover_lp.txt")):
+        names, columns = ["time", "strobe"], [time, strobe]
+        for source, victim, copy in ((source_a, victim_a, "plus"), (source_b, victim_b, "minus")):
             for index, name in enumerate(("bp3", "lp3")):
                 names.append(f"{name}_{copy}")
                 columns.append(np.repeat(source[:, index], samples_per_frame))
             for index, name in enumerate(("bp4", "lp4")):
                 names.append(f"{name}_{copy}")
                 columns.append(np.repeat(victim[:, index], samples_per_frame))
-    return write_table(path / "carryover.txt", names, columns)
+        write_table(path / file_name, names, columns)
+    return path
 
 
 def test_coupling_fit_returns_the_planted_coupling():
@@ -173,7 +175,7 @@ def test_propagation_is_the_same_for_an_opposite_coupling():
 
 
 def test_carryover_command_prints_signed_coupling_and_figure(tmp_path, capsys):
-    write_preset_table(tmp_path, preset_pairs(-COUPLING))
+    write_preset_tables(tmp_path, preset_pairs(-COUPLING))
     assert main(["carryover", str(tmp_path)]) == 0
     found = dict(figures(capsys.readouterr().out))
     assert found["bp3_to_bp4_ppm"] == pytest.approx(-3, abs=1e-6)
@@ -185,19 +187,24 @@ def test_carryover_command_prints_signed_coupling_and_figure(tmp_path, capsys):
 
 def test_carryover_command_fails_on_a_short_run(tmp_path, capsys):
     pairs = [preset_pair([1.0, 0.0], frames=2), preset_pair([0.0, 1.0], frames=2)]
-    write_preset_table(tmp_path, pairs)
+    write_preset_tables(tmp_path, pairs)
     assert main(["carryover", str(tmp_path)]) == 1
     assert "4 needed" in capsys.readouterr().err
 
 
 def test_carryover_command_fails_without_a_copy(tmp_path, capsys):
-    path = write_preset_table(tmp_path, preset_pairs())
+    path = write_preset_tables(tmp_path, preset_pairs()) / "carryover_lp.txt"
     lines = path.read_text().splitlines()
-    header = lines[0].split()
-    keep = [index for index, name in enumerate(header) if not name.endswith("_lpn")]
+    keep = [index for index, name in enumerate(lines[0].split()) if not name.endswith("_minus")]
     path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
     assert main(["carryover", str(tmp_path)]) == 1
     assert "no column" in capsys.readouterr().err
+
+
+def test_carryover_command_fails_without_the_second_run(tmp_path, capsys):
+    (write_preset_tables(tmp_path, preset_pairs()) / "carryover_lp.txt").unlink()
+    assert main(["carryover", str(tmp_path)]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
 
 
 # Settling

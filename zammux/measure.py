@@ -12,7 +12,7 @@ from .waves import MeasureError, column, falling_edges, read_table, strobe
 HALF_CLOCK = 0.5 / 4.096e6
 FRAMES = 32
 PROPAGATED_FRAMES = 64
-PRESET_PAIRS = (("bpp", "bpn"), ("lpp", "lpn"))
+PRESET_RUNS = ("carryover_bp.txt", "carryover_lp.txt")
 
 # A band-pass preset alone gives about 12, one pair of each about 1.
 MAX_CONDITION = 4
@@ -149,17 +149,17 @@ def preset_states(table, copy):
 
 
 def run_carryover(folder, frames=3):
-    table = read_table(Path(folder) / "carryover.txt")
     pairs = []
-    for plus, minus in PRESET_PAIRS:
-        source_a, victim_a = preset_states(table, plus)
-        source_b, victim_b = preset_states(table, minus)
+    for name in PRESET_RUNS:
+        table = read_table(Path(folder) / name)
+        source_a, victim_a = preset_states(table, "plus")
+        source_b, victim_b = preset_states(table, "minus")
         if len(source_a) < frames + 1:
-            raise MeasureError(f"copies {plus} and {minus}: {len(source_a)} samples, {frames + 1} needed")
+            raise MeasureError(f"{name}: {len(source_a)} samples, {frames + 1} needed")
         pairs.append((source_a, source_b, victim_a, victim_b))
         for frame, (source, victim) in enumerate(zip(source_a - source_b, victim_a - victim_b)):
-            print(f"copies {plus} and {minus}, frame {frame}: channel 3 differs by {source[0]:+.6f} V band-pass, "
-                  f"{source[1]:+.6f} V low-pass; channel 4 by {1e6 * victim[0]:+.4f} uV, {1e6 * victim[1]:+.4f} uV")
+            print(f"{name} frame {frame}: channel 3 differs by {source[0]:+.6f} V band-pass, {source[1]:+.6f} V low-pass, "
+                  f"channel 4 by {1e6 * victim[0]:+.4f} uV band-pass, {1e6 * victim[1]:+.4f} uV low-pass")
     coupling, residual = coupling_fit(pairs)
     ratio = propagate(coupling)
     for row, victim in enumerate(("bp4", "lp4")):

@@ -55,8 +55,10 @@ signoff/pending, which CI prints, so the run ends in SIGNOFF OPEN and nothing is
 
 The step error is the largest distance, over the 32 frames after a 1 V differential step into
 every channel, between the sampled band-pass output and the equations driven by the sampled input,
-as a share of that channel's peak. The carryover deck runs at reltol 1e-4, not 1e-5 (open row
-carryover_reltol). With mismatch the output common mode settles up to 21 mV from vcm in some
+as a share of that channel's peak. The carryover figures in the table come from the 37-frame
+whole-circuit deck of that CI run. CI now measures carryover with the preset core bench, whose
+figures from single runs are in the design review, and the whole-circuit deck runs outside CI
+with `make carryover_full CORNER=tt`. With mismatch the output common mode settles up to 21 mV from vcm in some
 samples, so wake_cm_mismatch is open (22 us is the window's length: those samples never settle), and the differential part settles at the OTA offsets, as
 the design review expects for wake_dm_mismatch.
 
@@ -94,7 +96,8 @@ configuration in signoff/, then the open rows):
     bash .ci/setup && make check
 
 `make check` is the command that CI runs. Other targets are `make seq_sim` (the sequencer's
-self-checking bench), `make schematics` (rewrites the leaf schematics from tools/schematics) and
+self-checking bench), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, about 70
+minutes), `make schematics` (rewrites the leaf schematics from tools/schematics) and
 `make plots` (the datasheet curves, which need matplotlib).
 
 ## Layout of the project

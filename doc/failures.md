@@ -120,3 +120,31 @@ microsecond at tt, about 110 minutes a corner, and signoff's 30-minute limit sto
 channel 4's difference reached 3.6 uV by the fifth frame after the step, 0.8 uV at 1e-4 and 0.03 uV
 at 1e-5 (short runs at tt), so the deck runs at 1e-4 with a limit of 100 minutes, and its figure
 carries numerical error of about a microvolt.
+
+## Carryover of 0.0081% at ff_hot in the whole-circuit deck
+
+The 37-frame whole-circuit run at ff_hot gave 0.0081%, and channel 4's difference grew like a
+coupling after frame ten. The preset core bench at ff_hot, with ammeters on every summing-side
+plate of channel 4 (both Cint and the shared plates of K2 to K5) and channel 3 held at 1 V
+differential, found less than 0.001 uV a slot on each plate and 0.008 uV on channel 4 after three
+frames at reltol 1e-4, a coupling of about 0.003 ppm a frame. With the internal common mode at
+0.3 vdd every off switch has its gate 0.3 V or more beyond its source, so no select, reset or
+channel switch leaks measurably. The whole-circuit figure is numerical: there the two copies
+differ by a step, so their errors at reltol 1e-4 do not cancel (0.8 uV by the fifth frame at tt,
+against 0.03 uV at 1e-5). No switch was changed. The carryover row is measured by the core bench,
+and the whole-circuit deck is kept outside CI as `make carryover_full`.
+
+## Carryover core bench with four copies never left its operating point
+
+Four copies of the analog part in one run failed dynamic gmin stepping at ff_hot and sat in true
+gmin stepping for more than ten minutes, while two copies converge at once. The bench now runs two
+copies twice in one deck, the band-pass preset first and the low-pass preset after alterparam and
+reset.
+
+## Carryover core bench at reltol 1e-5 took minutes per microsecond
+
+With reltol 1e-5 and vntol 1e-8 the clear took steps of 10 ps, and two copies reached 10.6 us in
+21 minutes. At reltol 1e-4 one run of two copies takes 16 minutes, and at 1e-3 both runs take 16
+minutes together. At 1e-3 channel 4's difference is about 0.1 uV a frame larger than at 1e-4, so
+the bench runs at 1e-3 and its figure is an upper bound that carries about 0.1 ppm a frame of
+numerical coupling.
