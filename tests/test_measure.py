@@ -132,6 +132,15 @@ def write_preset_tables(path, pairs, samples_per_frame=50):
     return path
 
 
+def test_transition_follows_the_equations():
+    channel = CHANNELS[3]
+    bp, lp = step(channel, np.zeros(5), start=(0.3, -0.2))
+    state = np.array([0.3, -0.2])
+    for frame in range(5):
+        state = transition(channel) @ state
+        assert state == pytest.approx([bp[frame], lp[frame]], rel=1e-12)
+
+
 def test_coupling_fit_returns_the_planted_coupling():
     coupling, residual = coupling_fit(preset_pairs())
     assert coupling == pytest.approx(COUPLING, abs=1e-12)
