@@ -2,8 +2,9 @@ Carryover coupling from channel 3 into channel 4, preset core bench
 .include ../spice/macro.spice
 .options klu method=gear reltol=1e-3
 
-* At ff_hot channel 4's difference between the copies moved by about 0.1 uV a frame from reltol
-* 1e-4 to 1e-3, against about 6 uV a frame at the limit, and 1e-4 takes 16 minutes a run.
+* Keep reltol at 1e-3: at ff_hot channel 4's difference between the copies grew by about 0.1 uV
+* a frame over a run at 1e-4 with 5 ns steps, against about 6 uV a frame at the limit, and 1e-4
+* takes 16 minutes a run.
 
 * Two copies of the analog part share the switch controls and their time points. In the first
 * run channel 3's band-pass Cint holds +0.5 V differential in one copy and -0.5 V in the other, in

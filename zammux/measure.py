@@ -175,6 +175,11 @@ def run_carryover_full(folder):
     stepped, quiet = differential(values, "stepp", "stepn"), differential(values, "quietp", "quietn")
     victim, source = channels == 4, channels == 3
     ratio = carryover(stepped[victim], quiet[victim], stepped[source], quiet[source])
+    difference = stepped[victim] - quiet[victim]
+    for frame in range(0, len(difference), 4):
+        print(f"frame {frame}: channel 4 differs by {1e6 * difference[frame]:+.3f} uV")
+    largest = int(np.argmax(np.abs(difference)))
+    print(f"largest difference {1e6 * difference[largest]:+.3f} uV at frame {largest} of {len(difference)}")
     print(f"channel 4 over channel 3 across {victim.sum()} frames: {ratio:.3e}")
     print(f"carryover_pct = {100 * ratio:.6g}")
 
