@@ -135,6 +135,39 @@ last column also says whether that test or run exists now.
        a half-clock before the reset.
      - logic_bench row (exists). The frame measurements sample at valid's falling edge.
 
+Carryover, propagated and whole circuit
+---------------------------------------
+
+The carryover row comes from the preset core bench (benches/carryover.sp), whose coupling is
+propagated through the equations for 64 frames. The 37-frame whole-circuit deck runs outside CI
+with `make carryover_full CORNER=...` at reltol 1e-4, and takes over 90 minutes a corner on this
+machine. Both are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core bench, propagated
+     - Whole circuit, 37 frames
+   * - tt
+     - not run yet
+     - not finished (run started, over 85 minutes)
+   * - ss_cold
+     - not run yet
+     - not run (0.0014% in the CI run of commit e1ac61e)
+   * - ff_hot
+     - 0.00023%
+     - not finished (run started, over 95 minutes)
+
+At ff_hot the core bench gave couplings of -0.105 ppm a frame from channel 3's band-pass into
+channel 4's band-pass, 0.028 ppm from its low-pass into channel 4's band-pass, -0.014 ppm from
+its band-pass into channel 4's low-pass and -0.135 ppm between the low-pass states, at reltol
+1e-3 (both runs took 16 CPU-minutes together). A run of the band-pass pair at reltol 1e-4 gave
+about 0.003 ppm a frame, so most of these terms are the numerical error of reltol 1e-3, and the
+figure is an upper bound. The whole-circuit deck differs from it because there the two copies
+differ by a step, so their numerical errors at reltol 1e-4 do not cancel: channel 4's difference
+reached 0.8 uV by the fifth frame at 1e-4 against 0.03 uV at 1e-5 in short runs at tt.
+
 Crossings outside CI
 --------------------
 
