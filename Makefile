@@ -54,7 +54,7 @@ check: test
 pending:
 	@cat signoff/pending
 
-# Run the 37-frame whole-circuit carryover deck at one corner, outside CI (about 90 minutes)
+# Run the 37-frame whole-circuit carryover deck at one corner, outside CI (over 100 minutes)
 CORNER ?= tt
 .PHONY: carryover_full
 carryover_full: all

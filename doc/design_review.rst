@@ -140,7 +140,7 @@ Carryover, propagated and whole circuit
 
 The carryover row comes from the preset core bench (benches/carryover.sp), whose coupling is
 propagated through the equations for 64 frames. The 37-frame whole-circuit deck runs outside CI
-with `make carryover_full CORNER=...` at reltol 1e-4, and takes over 90 minutes a corner on this
+with `make carryover_full CORNER=...` at reltol 1e-4, and took over 100 minutes a corner on this
 machine. Both are on the schematic.
 
 .. list-table::
@@ -151,13 +151,13 @@ machine. Both are on the schematic.
      - Whole circuit, 37 frames
    * - tt
      - not run yet
-     - not finished (run started, over 85 minutes)
+     - still running at hand-back
    * - ss_cold
      - not run yet
      - not run (0.0014% in the CI run of commit e1ac61e)
    * - ff_hot
      - 0.00023%
-     - not finished (run started, over 95 minutes)
+     - no figure: stopped at the 100-minute limit
 
 At ff_hot the core bench gave couplings of -0.105 ppm a frame from channel 3's band-pass into
 channel 4's band-pass, 0.028 ppm from its low-pass into channel 4's band-pass, -0.014 ppm from

@@ -96,7 +96,7 @@ configuration in signoff/, then the open rows):
     bash .ci/setup && make check
 
 `make check` is the command that CI runs. Other targets are `make seq_sim` (the sequencer's
-self-checking bench), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, about 90
+self-checking bench), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, over 100
 minutes), `make schematics` (rewrites the leaf schematics from tools/schematics) and
 `make plots` (the datasheet curves, which need matplotlib).
 

@@ -148,3 +148,9 @@ With reltol 1e-5 and vntol 1e-8 the clear took steps of 10 ps, and two copies re
 minutes together. At 1e-3 channel 4's difference is about 0.1 uV a frame larger than at 1e-4, so
 the bench runs at 1e-3 and its figure is an upper bound that carries about 0.1 ppm a frame of
 numerical coupling.
+
+## Whole-circuit carryover run stopped at 100 minutes
+
+`make carryover_full CORNER=ff_hot` on the unchanged schematic ran past its 100-minute limit,
+with a second simulation beside it, and signoff stopped it, so it gave no figure. Its
+configuration now allows 180 minutes.
