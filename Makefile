@@ -52,6 +52,12 @@ check: test
 pending:
 	@cat signoff/pending
 
+# Run the 37-frame whole-circuit carryover deck at one corner, outside CI (over 100 minutes)
+CORNER ?= tt
+.PHONY: carryover_full
+carryover_full: all
+	signoff sim mk/carryover_full.toml carryover_full --corner $(CORNER) --out build/signoff/carryover_full_$(CORNER)
+
 clean:
 	rm -rf build
 
