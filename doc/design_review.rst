@@ -116,6 +116,23 @@ last column also says whether that test or run exists now.
      - Costs the CI budget
      - The preset core bench of case 12 has no sequencer and no wake, and runs three frames.
      - Minutes of each bench, printed by every CI run. One core run took 16 minutes at ff_hot.
+   * - 14
+     - A 1 V step drives channel 4 to only 0.17 V, so the step cannot show the OTA transfer curve
+       that THD depends on, and a DC sweep misses the phase-2 settling.
+     - False pass or false failure of thd
+     - A ring bench (channel 4 preset to +-0.5 V and released for 32 frames, the model from the
+       same state) as a project row of at most 1%, and one-frame integrator steps at full scale
+       in both signs.
+     - Not built yet: both come with the real-number model.
+   * - 15
+     - The stability bench was thought to close the loop through the reset switch.
+     - None (already handled)
+     - ota_ac breaks the loop with channel 4 selected through its real select switches, which
+       lag up to 19 degrees near crossover. ota_ac now holds ota_core itself, so on the filter
+       bank's configuration it simulates the extraction of the drawn core.
+     - ota_stability on both loads at every corner and temperature (exists): 56.7 deg worst at
+       tt on the extracted core (`signoff sim signoff/filterbank.toml ota_ac --corner tt`).
+       The planted fault fault_miller_node must fail it.
    * - R1
      - The carryover bench stopped at 16 frames, while channel 4's difference peaks near frame 32
        (17.7 times the per-frame share, against 2.4 times at frame 16).
@@ -265,3 +282,8 @@ the OTA's input offset.
      - 1.50
 
 Every sample holds 10 mV at every corner. The sigma of 2.1 mV is slightly over the 2 mV budget.
+
+The wake and carryover benches were not run at these crossings on the extracted core: each
+whole-circuit wake run takes 10 to 18 CPU-minutes on this machine and each carryover core run
+about 16, and the session's runs went to the signoff corners. This stays open in signoff/pending
+(crossings_extracted).

@@ -526,13 +526,17 @@ foreach {name d g s} {mx1 ibias pd_b ""  mx2 cs pd_b ""  mx3 vref pd_b ""  mxc v
                       mta tail ibias ""  mb ibias ibias ""  mtb tail ibias ""  mv1 vm dr vt  mvt vt ibias ""  mv2 vref vcm vt} {
     single $name C4 $d $g $s
 }
-foreach {name d g} {m1a d1p sp  m2a d1n sn  m2b d1n sn  m1b d1p sp} {
-    set y [strap $name 1 upper]
-    drop C4 $d [col $name 1] $y
-    set y [strap $name 0 lower]
-    drop C4 tail [col $name 0] $y
-    drop C4 $g [gate $name 0] [gatey $name] 3
+# Drop each input-pair piece's drain, tail and gate into a channel
+proc pair_row {chan pieces} {
+    foreach {name d g} $pieces {
+        set y [strap $name 1 upper]
+        drop $chan $d [col $name 1] $y
+        set y [strap $name 0 lower]
+        drop $chan tail [col $name 0] $y
+        drop $chan $g [gate $name 0] [gatey $name] 3
+    }
 }
+pair_row C4 {m1a d1p sp  m2a d1n sn  m2b d1n sn  m1b d1p sp}
 foreach x [list $xr1 $xp1] {
     rect metal1 $x [expr {$yp - 0.115}] [expr {$x + 0.6}] [expr {$yp + 0.115}]
     set x [expr {$x + 0.4}]
@@ -548,13 +552,7 @@ set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 8 2 1  m1c 8 2 1  m1d 8 2
 set hq [expr {[ab m2c 3] - $yq}]
 rect nwell [expr {$xq0 - 0.265}] [expr {$yp + $hp - 0.5}] [expr {$xq1 + 0.265}] [expr {$yq + $hq + 0.265}]
 set top5 [channel C5 [expr {$yq + $hq + 0.4}] {d1p sp tail sn d1n vss vdd vc vref dr op on}]
-foreach {name d g} {m2c d1n sn  m1c d1p sp  m1d d1p sp  m2d d1n sn} {
-    set y [strap $name 1 upper]
-    drop C5 $d [col $name 1] $y
-    set y [strap $name 0 lower]
-    drop C5 tail [col $name 0] $y
-    drop C5 $g [gate $name 0] [gatey $name] 3
-}
+pair_row C5 {m2c d1n sn  m1c d1p sp  m1d d1p sp  m2d d1n sn}
 rect metal1 $xq1 [expr {$yq - 0.115}] [expr {$xq1 + 0.6}] [expr {$yq + 0.115}]
 vias [expr {$xq1 + 0.4}] $yq 1 2
 drop C5 vdd [expr {$xq1 + 0.4}] $yq

@@ -81,8 +81,9 @@ These are the minutes of each bench, from the times of each run's files, one run
 
 ## Getting started
 
-The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, xschem, Icarus
-Verilog, Yosys with read_slang, Python 3 and the SKY130 PDK under `$PDK_ROOT`. Only a run whose
+The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, xschem, Magic,
+Netgen, KLayout, Icarus Verilog, Yosys with read_slang, Python 3 and the SKY130 PDK under
+`$PDK_ROOT`. Only a run whose
 last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which is not a sign-off.
 
@@ -97,21 +98,25 @@ configuration in signoff/, then the open rows):
 
 `make check` is the command that CI runs. Other targets are `make seq_sim` (the sequencer's
 self-checking bench), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, over 100
-minutes), `make schematics` (rewrites the leaf schematics from tools/schematics) and
-`make plots` (the datasheet curves, which need matplotlib).
+minutes), `make layout` (draws ota_core with Magic into build/layout), `make layout_png` (the
+layout picture, with KLayout's Python module in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the
+OTA schematic, which needs rsvg-convert from Debian's librsvg2-bin) and `make plots` (the
+datasheet curves, which need matplotlib).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells | xschem leaf cells: ota, cmfb, tgate, tgate_lvt, driver, bias |
+| cells | xschem leaf cells, drawn by hand: ota, cmfb, tgate, tgate_lvt, driver, bias |
 | spice | hand-written SPICE above the leaves: ota_core, chan, fbank, and the two sequencer wrappers |
+| layout | the Magic script that draws ota_core, and the script of its picture |
 | rtl, tb, synth | sequencer RTL, its self-checking bench, synthesis script |
 | benches | ngspice decks, one per bench |
 | zammux | measurements, reference equations and plots, in Python |
-| tools | schematic generators, the kit-cell netlist writer and the bench-minutes report |
+| tools | the kit-cell netlist writer and the bench-minutes report |
 | tests | unit tests; tests/faults holds the planted faults |
-| signoff | the sign-off configuration, the locked limits and the open rows |
+| signoff | the sign-off configurations (filter bank, drawn OTA core), the locked limits and the open rows |
+| mk | make fragments and the configuration of the whole-circuit carryover run |
 | doc | datasheet, design review, design failures |
 
 The datasheet, doc/datasheet.md, gives the ports, the frame timing and the main curves. The design

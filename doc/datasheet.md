@@ -54,7 +54,9 @@ the CMFB refreshes, then starts frames at slot 0 and raises ready. The first val
 about 0.7 us later.
 
 The outputs settle at the OTA offsets, which are not stored. With mismatch the differential part
-of the wake does not always reach 1 mV, and the differential output carries the offset of A1. In a block bench (benches/ota_dc.sp, schematic, 8 mismatch samples) the input offset has a sigma of 1.5 mV at tt, ss_cold and ff_hot.
+of the wake does not always reach 1 mV, and the differential output carries the offset of A1.
+In a block bench (benches/ota_dc.sp, schematic, 8 mismatch samples) the OTA's input offset has a
+sigma of 1.5 mV at tt, ss_cold and ff_hot.
 
 ## Characteristics
 
@@ -73,3 +75,32 @@ equations with the chosen unit counts.
 | Output common mode | vcm, about 0.3 vdd, within 10 mV on nominal devices |
 | Integrating capacitors | 283 to 287 cap_mim_m3_1 units a side, about 14 pF |
 | MIM in the channels | about 5,100 units of 24.5 um2 (about 250 pF) |
+
+## OTA core
+
+Each OTA is a two-stage Miller amplifier with a PMOS LVT input pair. The first stage holds its own
+common mode through the sense pair Ms1 and Ms2, and the switched-capacitor CMFB drives the
+second-stage sources through vc. The CMFB's reference vref is the gate voltage that a 4/13 copy of
+the output branch needs with its drain held at vcm by a small servo amplifier, so the output
+common mode tracks vcm over process and temperature.
+
+![OTA schematic (cells/ota.sch)](ota_schematic.png)
+
+ota_core (one OTA, its CMFB, the two reset switches and the sixteen select switches) is drawn in
+Magic by layout/ota_core.tcl. The input pair is a common-centroid quad, the output stage and the
+vref copy share one array, the CMFB capacitors form one common-centroid array inside a ring of
+grounded dummies, and the select switches stand in channel order along the bottom edge. Every
+bench of the filter bank simulates its extraction (capacitance only).
+
+![Layout of ota_core (build/layout/ota_core.gds, make layout_png)](ota_core_layout.png)
+
+The bus capacitances below are the sums of the extracted capacitors between each pair of nets
+(`signoff extract signoff/ota_core.toml`, build/extracted/ota_core.spice, commit 31d21e4). The budget for Cs is
+3 fF a side.
+
+| Capacitance | Value |
+|---|---|
+| Cs, summing bus to the output bus it faces (sn to op, sp to on) | 1.59 fF, 2.07 fF |
+| Summing buses to vss (sn, sp) | 46.0 fF, 40.8 fF |
+| Output buses to vss (op, on) | 108.8 fF, 91.6 fF |
+| Summing bus to summing bus, output bus to output bus | 4.3 fF, 17.3 fF |
