@@ -273,3 +273,12 @@ numerical coupling.
 `make carryover_full CORNER=ff_hot` on the unchanged schematic ran past its 100-minute limit,
 with a second simulation beside it, and signoff stopped it, so it gave no figure. Its
 configuration now allows 180 minutes.
+
+## Whole-circuit benches over 30 minutes on the extracted core
+
+Magic extracts every finger of a multi-finger transistor as its own device, so each ota_core
+becomes about 300 devices and 600 capacitors against some 60 devices in the schematic. With eight
+runs in parallel on this machine the step bench then ran past signoff's 30-minute limit at every
+corner, and the carryover core bench came within a minute of it. Dropping the coupling
+capacitors made no difference to the run time of the bus-residue bench, so the cost is in the
+device count. The long benches now carry a 60-minute limit, and the CI budget stays open.
