@@ -243,6 +243,11 @@ Every block holds its rows at these crossings, and so does the whole circuit's s
 ff_hot, at 45% of its budget, and the phase margin is lowest with low passives at ss_cold.
 
 
+The wake and carryover benches were not run at these crossings on the extracted core: each
+whole-circuit wake run takes 10 to 18 CPU-minutes on this machine and each carryover core run
+about 16, and the session's runs went to the signoff corners. This stays open in signoff/pending
+(crossings_extracted).
+
 Mismatch of the output common mode
 ----------------------------------
 
@@ -282,8 +287,3 @@ the OTA's input offset.
      - 1.50
 
 Every sample holds 10 mV at every corner. The sigma of 2.1 mV is slightly over the 2 mV budget.
-
-The wake and carryover benches were not run at these crossings on the extracted core: each
-whole-circuit wake run takes 10 to 18 CPU-minutes on this machine and each carryover core run
-about 16, and the session's runs went to the signoff corners. This stays open in signoff/pending
-(crossings_extracted).
