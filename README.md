@@ -25,60 +25,48 @@ to 287 units (about 14 pF).
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. The figures are the worst
-of each corner in the CI run of `bash .ci/run` on a clean clone (commit e1ac61e, 2026-12-23); the corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C), and rows marked "temp"
-also run at -40, 27 and 85 C at each corner. Rows that are not met or not built stay open in
-signoff/pending, which CI prints, so the run ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit COMMIT
+(2026-12-23). Every bench that holds the OTA core simulates the extraction of its drawn layout
+(capacitance only); the channels, drivers, bias and sequencer are schematics. The figures are the
+worst of each corner: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives) and ff_hot
+(ff, 1.89 V, 85 C, low passives), and rows marked "temp" also run at -40, 27 and 85 C at each
+corner. Rows that are not met or not built stay open in signoff/pending, which CI prints, so the
+run ends in SIGNOFF OPEN and nothing is signed off.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Step error, tt (function_tt) | at most 3 % | 0.58 % |  |  | met |
-| Step error, every corner (function) | at most 15 % | 0.58 % | 1.44 % | 0.48 % | met |
-| OTA open-loop gain (ota_gain), temp | at least 72 dB | 78.6 dB | 78.5 dB | 78.5 dB | met |
-| Phase margin, both loads (ota_stability), temp | at least 45 deg | 62.0 deg | 64.4 deg | 58.6 deg | met |
-| CM loop phase margin, both loads (cmfb_stability), temp | at least 45 deg | 105.8 deg | 107.2 deg | 104.2 deg | met |
-| Bias start-up, pd release and supply ramp (bias_startup), temp | at most 5 us | 2.84 us | 3.48 us | 2.30 us | met |
-| Supply current, kit-cell sequencer (supply_current) | at most 600 uA | 350 uA |  |  | met |
-| Carryover, channel 3 into 4 (carryover) | at most 0.01 % | 0.0015 % | 0.0014 % | 0.0081 % | met |
-| Wake, full scale and long pd (wake) | at most 20 us | 12.66 us | 12.66 us | 12.66 us | met |
-| Wake, common mode, 8 mismatch samples (wake_cm_mismatch) | at most 20 us | 22.0 us |  |  | not met, open |
-| Wake, differential, 8 mismatch samples (wake_dm_mismatch, stretch) | at most 20 us | 22.0 us |  |  | not met, stretch |
-| Power-down current at 85 C (pd_current, stretch) | at most 1 uA | 0.008 uA | 0.003 uA | 0.042 uA | met, stretch |
-| Bus residue when rst falls (bus_residue, project row) | at most 3e-4 | 1.0e-05 | 3.9e-05 | 1.3e-06 | met |
-| Idle Cint loss a frame, differential (idle_leakage, project row) | at most 2 uV | 0.0000 uV | 0.0020 uV | 0.0014 uV | met |
-| Idle Cint loss a frame, one side (idle_leakage_side, project row) | at most 2 uV | 0.202 uV | 0.193 uV | 0.098 uV | met |
-| Sequencer bench failures (logic_bench) | 0 | 0 |  |  | met |
-| Unknown outputs after reset (logic_reset) | 0 | 0 |  |  | met |
-| Centre frequency, Q, THD, dynamic range, model agreement | | | | | not built: the model comes later, open |
-| Sequencer routed and its slack (logic_routed, logic_slack) | | | | | not built: the flow script comes later, open |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Step error, tt (function_tt) | at most 3 % | 0.91 % |  |  | extracted core | met |
+| Step error, every corner (function) | at most 15 % | 0.91 % | 1.16 % | 0.57 % | extracted core | met |
+| OTA open-loop gain (ota_gain), temp | at least 72 dB | 78.7 dB | 78.7 dB | 78.5 dB | extracted core | met |
+| Phase margin, both loads (ota_stability), temp | at least 45 deg | 56.7 deg | 58.3 deg | 54.5 deg | extracted core | met |
+| CMFB loop phase margin, both loads (cmfb_stability), temp | at least 45 deg | 102.2 deg | 102.8 deg | 101.2 deg | extracted core | met |
+| First-stage CM loop margin (cm1_stability, project row), temp | at least 45 deg | 103.5 deg | 105.7 deg | 101.0 deg | extracted core | met |
+| Bias start-up (bias_startup), temp | at most 5 us | 2.84 us | 3.48 us | 2.30 us | schematic | met |
+| Supply current, kit-cell sequencer (supply_current) | at most 600 uA | 382 uA |  |  | extracted core | met |
+| Carryover, channel 3 into 4 (carryover) | at most 0.01 % | 0.00008 % | 0.00055 % | 0.00032 % | extracted core | met |
+| Wake, full scale and long pd (wake) | at most 20 us | 12.66 us | 12.66 us | 12.66 us | extracted core | met |
+| Output CM error at ready (wake_cm_error, project row) | at most 10 mV | 3.57 mV | 3.44 mV | 3.55 mV | extracted core | met |
+| Wake, common mode, 8 mismatch samples (wake_cm_mismatch) | at most 20 us | WAKECM |  |  | extracted core | WAKECMSTATUS |
+| Wake, differential, 8 mismatch samples (wake_dm_mismatch, stretch) | at most 20 us | 22.0 us |  |  | extracted core | not met, stretch |
+| Power-down current at 85 C (pd_current, stretch) | at most 1 uA | PDTT | PDSS | PDFF | extracted core | stretch |
+| Bus residue when rst falls (bus_residue, project row) | at most 3e-4 | RESTT | RESSS | RESFF | extracted core | met |
+| Idle Cint loss a frame, differential (idle_leakage, project row) | at most 2 uV | LKTT | LKSS | LKFF | extracted core | met |
+| Idle Cint loss a frame, one side (idle_leakage_side, project row) | at most 2 uV | SLTT | SLSS | SLFF | extracted core | met |
+| Sequencer bench failures (logic_bench) | 0 | 0 |  |  | RTL | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 |  |  | RTL | met |
+| Drawn core gain (core_gain, ota_core configuration), temp | at least 72 dB | CGTT | CGSS | CGFF | extracted core | met |
+| Centre frequency, Q, THD, dynamic range, model agreement | | | | | | not built: the model comes later, open |
+| Sequencer routed and its slack (logic_routed, logic_slack) | | | | | | not built: the flow script comes later, open |
 
 The step error is the largest distance, over the 32 frames after a 1 V differential step into
 every channel, between the sampled band-pass output and the equations driven by the sampled input,
-as a share of that channel's peak. The carryover figures in the table come from the 37-frame
-whole-circuit deck of that CI run. CI now measures carryover with the preset core bench, whose
-figures from single runs are in the design review, and the whole-circuit deck runs outside CI
-with `make carryover_full CORNER=tt`. With mismatch the output common mode settles up to 21 mV from vcm in some
-samples, so wake_cm_mismatch is open (22 us is the window's length: those samples never settle), and the differential part settles at the OTA offsets, as
-the design review expects for wake_dm_mismatch.
+as a share of that channel's peak. Carryover comes from the preset core bench: the coupling from
+channel 3's two states into channel 4's, fitted over three frames and propagated through the
+equations for 64 frames. The whole-circuit deck runs outside CI with `make carryover_full
+CORNER=tt`. With mismatch the differential part of the wake settles at the OTA offsets, as the
+design review expects for wake_dm_mismatch.
 
-The CI run took 63 minutes on 8 cores, over the 30 minutes aimed at (open row ci_time).
-These are the minutes of each bench, from the times of each run's files, one run per core:
-
-| bench | runs | minutes | longest |
-|---|---|---|---|
-| carryover | 3 | 182.9 | 63.2 |
-| wake | 11 | 46.6 | 4.7 |
-| step | 3 | 33.4 | 11.3 |
-| idd | 1 | 7.2 | 7.2 |
-| ota_leak | 3 | 2.3 | 0.8 |
-| ota_residue | 3 | 0.8 | 0.3 |
-| bias_start | 9 | 0.6 | 0.1 |
-| pd | 3 | 0.5 | 0.2 |
-| ota_ac | 9 | 0.2 | 0.0 |
-| seq_sim | 1 | 0.0 | 0.0 |
-| all | 46 | 274.6 |  |
-
+MINUTES
 ## Getting started
 
 The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, xschem, Magic,
