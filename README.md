@@ -25,7 +25,7 @@ to 287 units (about 14 pF).
 
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of commit COMMIT
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit 8b813b1
 (2026-12-23). Every bench that holds the OTA core simulates the extraction of its drawn layout
 (capacitance only); the channels, drivers, bias and sequencer are schematics. The figures are the
 worst of each corner: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives) and ff_hot
@@ -46,15 +46,15 @@ run ends in SIGNOFF OPEN and nothing is signed off.
 | Carryover, channel 3 into 4 (carryover) | at most 0.01 % | 0.00008 % | 0.00055 % | 0.00032 % | extracted core | met |
 | Wake, full scale and long pd (wake) | at most 20 us | 12.66 us | 12.66 us | 12.66 us | extracted core | met |
 | Output CM error at ready (wake_cm_error, project row) | at most 10 mV | 3.57 mV | 3.44 mV | 3.55 mV | extracted core | met |
-| Wake, common mode, 8 mismatch samples (wake_cm_mismatch) | at most 20 us | WAKECM |  |  | extracted core | WAKECMSTATUS |
+| Wake, common mode, 8 mismatch samples (wake_cm_mismatch) | at most 20 us | 12.66 us |  |  | extracted core | 12.66 usSTATUS |
 | Wake, differential, 8 mismatch samples (wake_dm_mismatch, stretch) | at most 20 us | 22.0 us |  |  | extracted core | not met, stretch |
-| Power-down current at 85 C (pd_current, stretch) | at most 1 uA | PDTT | PDSS | PDFF | extracted core | stretch |
-| Bus residue when rst falls (bus_residue, project row) | at most 3e-4 | RESTT | RESSS | RESFF | extracted core | met |
-| Idle Cint loss a frame, differential (idle_leakage, project row) | at most 2 uV | LKTT | LKSS | LKFF | extracted core | met |
-| Idle Cint loss a frame, one side (idle_leakage_side, project row) | at most 2 uV | SLTT | SLSS | SLFF | extracted core | met |
+| Power-down current at 85 C (pd_current, stretch) | at most 1 uA | 26.8 uA | 20.8 uA | 33.2 uA | extracted core | not met, stretch (0.042 uA in the first cut; open) |
+| Bus residue when rst falls (bus_residue, project row) | at most 3e-4 | 3.8e-05 | 5.2e-05 | 3.0e-05 | extracted core | met |
+| Idle Cint loss a frame, differential (idle_leakage, project row) | at most 2 uV | 0.0069 uV | 0.0103 uV | 0.0056 uV | extracted core | met |
+| Idle Cint loss a frame, one side (idle_leakage_side, project row) | at most 2 uV | 0.199 uV | 0.191 uV | 0.106 uV | extracted core | met |
 | Sequencer bench failures (logic_bench) | 0 | 0 |  |  | RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 |  |  | RTL | met |
-| Drawn core gain (core_gain, ota_core configuration), temp | at least 72 dB | CGTT | CGSS | CGFF | extracted core | met |
+| Drawn core gain (core_gain, ota_core configuration), temp | at least 72 dB | 78.7 dB | 78.7 dB | 78.5 dB | extracted core | met |
 | Centre frequency, Q, THD, dynamic range, model agreement | | | | | | not built: the model comes later, open |
 | Sequencer routed and its slack (logic_routed, logic_slack) | | | | | | not built: the flow script comes later, open |
 
@@ -66,7 +66,35 @@ equations for 64 frames. The whole-circuit deck runs outside CI with `make carry
 CORNER=tt`. With mismatch the differential part of the wake settles at the OTA offsets, as the
 design review expects for wake_dm_mismatch.
 
-MINUTES
+signoff's tables (spec/table.md, spec/values.csv) label the filter bank's rows "schematic"
+because that configuration is of kind models, but every run that holds ota_core loads Magic's
+extraction of it (the header "ota_core, extracted by Magic" in each run's cells.spice). In that
+run every row was met but for the stretch rows, and the run ended in SIGNOFF FAIL only because
+the open row of wake_cm_mismatch no longer covered a miss; that row was then removed. The drawn
+core's own configuration, signoff/ota_core.toml, ended in SIGNOFF PASS (DRC, LVS, core_gain and
+its planted fault), and both planted faults of the filter bank were caught.
+
+The power-down current grew from 0.042 uA in the first cut to 20 to 33 uA at 85 C. Its cause has
+not been found yet; the row is a stretch row and stays open in signoff/pending.
+
+The filter bank's sign-off took 58 minutes on 8 cores, against the 30 minutes aimed at and 436
+CPU-minutes against the plan's 150 (open row ci_time). These are the minutes of each bench, from
+the times of each run's files:
+
+| bench | runs | minutes | longest |
+|---|---|---|---|
+| wake | 11 | 184.4 | 17.7 |
+| step | 3 | 123.3 | 42.0 |
+| carryover | 3 | 80.8 | 30.6 |
+| idd | 1 | 17.2 | 17.2 |
+| ota_leak | 3 | 15.5 | 5.3 |
+| ota_residue | 3 | 6.0 | 2.2 |
+| ota_ac | 9 | 5.8 | 0.8 |
+| pd | 3 | 2.2 | 0.8 |
+| bias_start | 9 | 1.1 | 0.2 |
+| seq_sim | 1 | 0.0 | 0.0 |
+| all | 46 | 436.3 |  |
+
 ## Getting started
 
 The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, xschem, Magic,
