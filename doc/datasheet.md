@@ -60,10 +60,12 @@ sigma of 1.5 mV at tt, ss_cold and ff_hot.
 
 ## Characteristics
 
-The figures of every row at each corner are in the results table of the README, from the CI run,
-all from the schematic with estimated wire and plate loads. The curves below come from the step
-bench at tt (`signoff sim signoff/filterbank.toml step --corner tt`, schematic) and from the
-equations with the chosen unit counts.
+The figures of every row at each corner are in the results table of the README, from the CI run
+of commit 8b813b1, with the OTA core extracted from its layout and the channels, drivers and bias
+as schematics with estimated plate loads. The step curve below is older: it comes from the step
+bench at tt on the first cut's schematic (`signoff sim signoff/filterbank.toml step --corner tt`),
+and has not been redrawn from the extracted core. The response curve comes from the equations
+with the chosen unit counts.
 
 ![Step response at tt, schematic](step_tt.png)
 
