@@ -116,25 +116,29 @@ def settle_time(times, inside):
     return times[0 if len(outside) == 0 else outside[-1] + 1]
 
 
-def ready_error(times, errors, readies, released, until):
-    """Error at the first sample at or after ready rises within the window from released to until."""
+def ready_rise(readies, released, until):
+    """First rise of ready within the window from released to until."""
     rises = readies[(readies > released) & (readies < until)]
     if len(rises) == 0:
         raise MeasureError(f"ready never rises after pd falls at {released * 1e6:.3f} us")
-    after = np.flatnonzero(times >= rises[0])
+    return rises[0]
+
+
+def ready_error(times, errors, readies, released, until):
+    """Error at the first sample at or after ready rises within the window from released to until."""
+    rise = ready_rise(readies, released, until)
+    after = np.flatnonzero(times >= rise)
     if len(after) == 0:
-        raise MeasureError(f"no valid sample after ready rises at {rises[0] * 1e6:.3f} us")
+        raise MeasureError(f"no valid sample after ready rises at {rise * 1e6:.3f} us")
     return errors[after[0]]
 
 
 def clear_offset(time, differential, readies, released, until):
     """Differential output a little before ready rises, while the clear holds the OTA in unity feedback."""
-    rises = readies[(readies > released) & (readies < until)]
-    if len(rises) == 0:
-        raise MeasureError(f"ready never rises after pd falls at {released * 1e6:.3f} us")
-    instant = rises[0] - CLEAR_MARGIN
+    rise = ready_rise(readies, released, until)
+    instant = rise - CLEAR_MARGIN
     if instant <= released:
-        raise MeasureError(f"ready rises {(rises[0] - released) * 1e6:.3f} us after pd falls, too early for an offset")
+        raise MeasureError(f"ready rises {(rise - released) * 1e6:.3f} us after pd falls, too early for an offset")
     return np.interp(instant, time, differential)
 
 
