@@ -761,3 +761,24 @@ C {devices/lab_wire.sym} 1580 -180 0 0 {name=l81 lab=zn}
 C {devices/lab_wire.sym} 1920 -100 0 0 {name=l82 lab=dr}
 C {devices/lab_wire.sym} 2300 -360 0 0 {name=l83 lab=vt}
 C {devices/lab_wire.sym} 2240 70 0 0 {name=l84 lab=vm}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=Mx11
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l85 lab=pd_b}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 2120 800 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l88 lab=dr}
+T {Mx11: W 0.42 L 0.5: pd pulls dr
+to vdd and turns Mv1 off, or the servo
+sinks what Mx3 feeds vref} 2040 880 0 0 0.2 0.2 {}

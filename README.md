@@ -74,8 +74,10 @@ the open row of wake_cm_mismatch no longer covered a miss; that row was then rem
 core's own configuration, signoff/ota_core.toml, ended in SIGNOFF PASS (DRC, LVS, core_gain and
 its planted fault), and both planted faults of the filter bank were caught.
 
-The power-down current grew from 0.042 uA in the first cut to 20 to 33 uA at 85 C. Its cause has
-not been found yet; the row is a stretch row and stays open in signoff/pending.
+The power-down current grew from 0.042 uA in the first cut to 20 to 33 uA at 85 C. In power-down
+Mx3 pulls vref to vdd, and the vref servo sank that current through Mv1, whose gate dr floated. A
+pull-up on dr (Mx11) gives 0.067 uA at ff_hot on the schematic. The drawn core does not have Mx11
+yet, so the extracted figures in the table stand and the row stays open in signoff/pending.
 
 The filter bank's sign-off took 58 minutes on 8 cores, against the 30 minutes aimed at and 436
 CPU-minutes against the plan's 150 (open row ci_time). These are the minutes of each bench, from

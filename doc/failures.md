@@ -282,3 +282,18 @@ runs in parallel on this machine the step bench then ran past signoff's 30-minut
 corner, and the carryover core bench came within a minute of it. Dropping the coupling
 capacitors made no difference to the run time of the bus-residue bench, so the cost is in the
 device count. The long benches now carry a 60-minute limit, and the CI budget stays open.
+
+## Power-down current of 20 to 33 uA with the vref servo
+
+With the servoed vref branch, the pd bench on the extracted core gave 33.2 uA at ff_hot, 26.8 uA at
+tt and 20.8 uA at ss_cold, all at 85 C, and the schematic gave 30.2 uA at ff_hot. An operating point
+of the same deck, with the sequencer's outputs held low as in the run, put 16.6 uA in Mx3 of each
+OTA, the device that pulls vref to vdd in power-down. There vcm falls to 0 V, so Mv2 conducts from
+vref back into vt. Every device on dr is off, so dr floats near 0.7 V and Mv1 passes that current on
+into the diode Mv3, while Mv4 sinks the mirrored share from vref. The current hardly depends on
+temperature (30 to 33 uA at ff from -40 to 85 C on the schematic). A new pull-up, Mx11 (W 0.42 L
+0.5, gate on pd_b), holds dr at vdd in power-down and turns Mv1 off. The schematic then gives 0.067
+uA at ff_hot, 0.013 uA at tt and 0.0035 uA at ss_cold, the bus residue at tt stays 1.04e-5, and the
+wake bench at tt without mismatch still settles 12.64 us after pd falls, with a common-mode error of
+1.03 mV at ready against 0.98 mV before. The drawn core has no Mx11 yet, so its extraction still
+draws the old current.
