@@ -64,7 +64,7 @@ clean:
 # Layout of ota_core (Magic), its LVS schematic and picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout_png
-layout: build/layout/ota_core.gds build/layout/ota_core.spice
+layout: build/layout/ota_core.gds build/layout/ota_core.spice build/layout/ota_core_pex.spice
 
 build/layout/ota_core.gds: layout/ota_core.tcl
 	@mkdir -p build/layout
@@ -73,6 +73,13 @@ build/layout/ota_core.gds: layout/ota_core.tcl
 build/layout/ota_core.spice: spice/ota_core.spice $(addprefix build/xschem/,ota.spice cmfb.spice tgate.spice tgate_lvt.spice)
 	@mkdir -p build/layout
 	cat $^ | grep -v '^\.end$$' > $@
+
+# Extract the core for the benches (Magic, fingers merged). ngspice's m multiplies a device, and
+# the kit's mult scales its mismatch, so a merged device gets both.
+build/layout/ota_core_pex.spice: layout/extract.tcl build/layout/ota_core.gds build/layout/ota_core.spice
+	@mkdir -p build/layout/extract
+	cd build/layout/extract && LAYOUT_DIR=.. magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl
+	sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' build/layout/ota_core_merged.spice > $@
 
 layout_png: build/layout/ota_core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/ota_core.gds doc/ota_core_layout.png

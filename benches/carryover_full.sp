@@ -9,6 +9,7 @@ Carryover from channel 3 into channel 4
 * reltol is 1e-4 because 1e-5 takes about 40 s per simulated us with both copies; at 1e-3 the
 * difference of channel 4 was 3 uV off by the fifth frame after the step.
 .param tclk={1/4.096meg} thalf={tclk/2} tframe={32*thalf} tclkon=0
+.param nclk=1e9 tclkback=1
 .param tpd=1u tlong=1 twake=2 tstart={53*tclk} tstep={tstart+tframe+2.5*thalf}
 .param tstop={tstart+37*tframe+31*thalf}
 .include bank_fixture.spice

@@ -7,7 +7,7 @@ Supply current with the sequencer as kit cells
 .param tclk={1/4.096meg} thalf={tclk/2} tframe={32*thalf} tclkon=0
 .param tpd=1u tstart={53*tclk} tstep=1
 .param vstep1=0 vstep2=0 vstep3=0 vstep4=0
-.param tlong=1 twake=2
+.param tlong=1 twake=2 nclk=1e9 tclkback=1
 .include bank_fixture.spice
 .include bank_dut.spice
 

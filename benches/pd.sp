@@ -6,7 +6,7 @@ Power-down current
 * pd stays high and the clock never starts
 .param tclk={1/4.096meg} thalf={tclk/2} tclkon=1 tpd=1 tstep=1
 .param vstep1=0 vstep2=0 vstep3=0 vstep4=0
-.param tlong=3 twake=4
+.param tlong=3 twake=4 nclk=1e9 tclkback=1
 .include bank_fixture.spice
 .include bank_dut.spice
 

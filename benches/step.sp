@@ -9,7 +9,7 @@ Filter bank step response
 .param tpd=1u tstart={53*tclk} tstep={tstart+tframe+2.5*thalf}
 .param tstop={tstart+33*tframe+31.5*thalf}
 .param vstep1=1 vstep2=1 vstep3=1 vstep4=1
-.param tlong=1 twake=2
+.param tlong=1 twake=2 nclk=1e9 tclkback=1
 .include bank_fixture.spice
 .include bank_dut.spice
 

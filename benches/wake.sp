@@ -5,11 +5,12 @@ Wake from power-down
 
 * The run starts in power-down with full-scale outputs on both buses and every integrating
 * capacitor, and wakes after 2 us. It then powers down again for 50 us, long enough for the held
-* CMFB control nodes to leak, and wakes once more. The clock is stopped through the first
-* power-down and starts a little over two clocks before pd falls. It runs on through the second,
-* as the sequencer holds every output there.
+* CMFB control nodes to leak, and wakes once more. The clock runs through the first power-down,
+* in which the sequencer holds every output. It stops eight clocks into the second and starts
+* again a little over two clocks before pd falls, which also spares the long power-down the
+* time points of its edges.
 .param tclk={1/4.096meg} thalf={tclk/2} tstep=1
-.param tpd=2u tlong=24u twake=74u tclkon={tpd-2.25*tclk}
+.param tpd=2u tlong=24u twake=74u tclkon=0 nclk={floor(tlong/tclk)+8} tclkback={twake-2.25*tclk}
 .param vstep1=0 vstep2=0 vstep3=0 vstep4=0
 .param swing=0.25 level={0.3*vdd}
 .include bank_fixture.spice

@@ -28,9 +28,10 @@ CS: z follows a supply ramp up, so power-up starts in the kick state; bottom pla
 T {MS5 to MS8: W 0.42, NAND of z and pd_b} 480 1340 0 0 0.15 0.15 {}
 T {MS9, MS10: kick gate, MS10 L 0.5 against leakage in pd
 MS1: W 0.42 L 1, kick current into the mirror while x is high} 800 1340 0 0 0.15 0.15 {}
-T {MV: W 16 L 0.5, pA leakage in pd, small drop
-RV0 to RV9: W 1 L 45, 15 kOhm units of the 3/10 ratio, 12 uA in all
-CV: 102 units, 5 pF: 1.90 us to 1 mV at tt with 5 pF outside} 1340 360 0 0 0.15 0.15 {}
+T {MV: W 32 L 0.5, pA leakage in pd, small drop
+RV0 to RV9: W 2 L 45, 7.5 kOhm units of the 3/10 ratio, 24 uA in all
+CV: 204 units, 10 pF: halves the ripple that the plates kick into vcm
+at the same settling time as 5 pF on twice the divider resistance} 1340 360 0 0 0.15 0.15 {}
 N 0 0 100 0 {lab=en}
 N 100 -60 100 0 {lab=en}
 N 100 0 100 60 {lab=en}
@@ -270,77 +271,77 @@ spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 450 0 0 {name=RV0
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 530 0 0 {name=RV1
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 610 0 0 {name=RV2
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 690 0 0 {name=RV3
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 770 0 0 {name=RV4
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 850 0 0 {name=RV5
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 930 0 0 {name=RV6
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 1010 0 0 {name=RV7
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 1090 0 0 {name=RV8
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1220 1170 0 0 {name=RV9
-W=1
+W=2
 L=45
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 990 2 0 {name=CS model=cap_mim_m3_1 W=4.95 L=4.95 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1000 0 0 {name=CV model=cap_mim_m3_1 W=4.95 L=4.95 MF=102 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1000 0 0 {name=CV model=cap_mim_m3_1 W=4.95 L=4.95 MF=204 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -60 0 0 {name=MA2
 W=0.84
 L=0.15
@@ -706,7 +707,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1200 360 0 0 {name=MV
-W=16
+W=32
 L=0.5
 nf=1
 mult=1

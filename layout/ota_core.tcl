@@ -504,17 +504,17 @@ drop C3 vss [expr {$xn1 + 0.4}] $yn
 # First stage, PMOS: pd clamps, sense mirror, tail and bias mirror interleaved, the lower row of
 # the input pair's quad, then the servo amplifier's pair and tail
 set yp [expr {$top4 + 0.6}]
-set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1
+set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1  mx11 0.42 0.5 1
           mpd 4 1 1  mpm 4 1 1
           mta 8 1 1  mb 8 1 1  mtb 8 1 1
           m1a 8 2 1  m2a 8 2 1  m2b 8 2 1  m1b 8 2 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
 set wp 2.0
 foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
 set xp0 [expr {$xc - $wp / 2.0}]
-set xp1 [row $xp0 $yp sky130_fd_pr__pfet_01v8 [lrange $prow 0 23]]
+set xp1 [row $xp0 $yp sky130_fd_pr__pfet_01v8 [lrange $prow 0 27]]
 set xr1 $xp1
 set xl0 [expr {$xp1 + 2.0}]
-set xp1 [row $xl0 $yp sky130_fd_pr__pfet_01v8_lvt [lrange $prow 24 end]]
+set xp1 [row $xl0 $yp sky130_fd_pr__pfet_01v8_lvt [lrange $prow 28 end]]
 set hp 0
 foreach {name w l nf} $prow {set hp [expr {max($hp, [ab $name 3] - $yp)}]}
 
@@ -522,7 +522,7 @@ foreach {name w l nf} $prow {set hp [expr {max($hp, [ab $name 3] - $yp)}]}
 rect nwell [expr {$xp0 - 0.265}] [expr {$yp - 0.265}] [expr {$xp1 + 0.265}] [expr {$yp + $hp + 0.265}]
 
 # Pull every PMOS terminal down into the main channel; the pd clamp of vc goes to the CMFB channel
-foreach {name d g s} {mx1 ibias pd_b ""  mx2 cs pd_b ""  mx3 vref pd_b ""  mxc vc pd_b ""  mpd cs cs ""  mpm vb3 cs ""
+foreach {name d g s} {mx1 ibias pd_b ""  mx2 cs pd_b ""  mx3 vref pd_b ""  mxc vc pd_b ""  mx11 dr pd_b ""  mpd cs cs ""  mpm vb3 cs ""
                       mta tail ibias ""  mb ibias ibias ""  mtb tail ibias ""  mv1 vm dr vt  mvt vt ibias ""  mv2 vref vcm vt} {
     single $name C4 $d $g $s
 }
