@@ -295,5 +295,34 @@ temperature (30 to 33 uA at ff from -40 to 85 C on the schematic). A new pull-up
 0.5, gate on pd_b), holds dr at vdd in power-down and turns Mv1 off. The schematic then gives 0.067
 uA at ff_hot, 0.013 uA at tt and 0.0035 uA at ss_cold, the bus residue at tt stays 1.04e-5, and the
 wake bench at tt without mismatch still settles 12.64 us after pd falls, with a common-mode error of
-1.03 mV at ready against 0.98 mV before. The drawn core has no Mx11 yet, so its extraction still
-draws the old current.
+1.03 mV at ready against 0.98 mV before. Mx11 is now drawn in the PMOS row beside the other
+power-down pull-ups.
+
+## Merged devices need mult as well as m
+
+Magic's merged extraction writes a merged transistor with M=n. ngspice then multiplies the device,
+but the kit scales its mismatch by the subcircuit parameter mult, so each merged device drew the
+mismatch of one finger. A wake run with mismatch gave offsets and common-mode errors about 1.8
+times those of the same samples with mult, and 4 of 8 samples missed wake_cm_mismatch. The
+extraction rule now writes m=n mult=n.
+
+## Output common mode off by the ripple on vcm
+
+On the extracted core the wake's common-mode error at ready was 3.4 to 3.6 mV on nominal devices
+against about 1 mV on the schematic, and with the merged extraction 2 of 8 mismatch samples at tt
+missed wake_cm_mismatch (9.9 mV at ready). Most of the nominal error was vcm's own ripple: each
+slot's plates kick 4 to 5 mV into vcm, which recovers through the divider's 31 kOhm, and the
+outputs, which follow vcm's mean through the CMFB, are compared with its value at the sampling
+instant. The decoupling capacitor is now 10 pF and the divider's resistance half, at 24 uA, which
+keeps the settling time. The error at ready fell to 2.7 to 3.3 mV, and all 8 samples at tt met the
+row with 1.4 to 5.2 mV (sigma 1.1 mV).
+
+## Whole-circuit benches over the CI budget on the extracted core
+
+With the fingers merged the extracted ota_core holds 88 transistors against about 240, and a
+whole-circuit run takes about 1.7 times less. The wake bench spent about 30% of its time in its
+50 us power-down, where the clock still ran. Its clock now stops eight clocks into that
+power-down and starts again before the wake, and it runs through the short first power-down
+instead, so both cases are still simulated. Device bypass (bypass=1) saved 22% of the time but
+moved the outputs' common mode by up to 1 mV, and gear integration took 40% more time points, so
+neither is used.
