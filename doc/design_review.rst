@@ -67,8 +67,9 @@ last column also says whether that test or run exists now.
      - Costs the CI aim
      - RTL through d_cosim in the whole-circuit decks, the kit-cell sequencer only in idd,
        tight tolerance only in the carryover deck.
-     - Minutes of each bench, printed by every CI run and recorded in the README. The whole CI
-       is over the 30-minute aim (open row ci_time).
+     - Minutes of each bench, printed by every CI run and recorded in the README. With the
+       fingers of the extracted core merged, the CI run of commit cddd799 took 213 CPU-minutes
+       against 150 and 28 minutes on 8 cores, and its longest run 25 minutes (open row ci_time).
    * - 8
      - Pulling the outputs low in power-down moved the CMFB sense charge, and with one refresh a
        slot the common mode took about 27 us.
@@ -77,8 +78,8 @@ last column also says whether that test or run exists now.
        through the 48-clock clear, and the refresh capacitors are at least a third of the sense
        capacitors.
      - wake row at every corner, from full-scale outputs and from a 50 us power-down (exists,
-       met at 12.7 us). With mismatch the common mode settles up to 21 mV off in some samples,
-       so wake_cm_mismatch is open.
+       met at 12.65 us on the extracted core). wake_cm_mismatch with 8 samples at tt (exists,
+       met, common-mode error at ready 1.4 to 5.2 mV).
    * - 9
      - Stability was judged on the lighter load.
      - Costs margin on ota_stability and cmfb_stability
@@ -97,9 +98,11 @@ last column also says whether that test or run exists now.
      - Blocks wake_cm_mismatch
      - vref comes from a 4/13 copy of the output branch (M6rp, M6rn, M7r) whose drain a servo
        holds at vcm, and two dummies on vc take up the charge of the vc-side CMFB switches.
-     - wake_cm_error row at every corner (exists, met): 1.04 mV at tt, 1.59 mV at ss_cold and
-       2.36 mV at ff_hot on the schematic. wake_cm_mismatch with 8 samples at tt (exists, not run
-       on the new branch yet, open).
+     - wake_cm_error row at every corner (exists, met): 3.25 mV at tt, 2.85 mV at ss_cold and
+       2.99 mV at ff_hot on the extracted core, above the 2 mV budget of the plan, most of it
+       vcm's own ripple at the sampling instant (failure notes, "Output common mode off by the
+       ripple on vcm"). wake_cm_mismatch
+       with 8 samples at tt (exists, met): 1.4 to 5.2 mV at ready, sigma 1.1 mV.
    * - 12
      - Eight frames of a stepped channel 3 cannot identify the carryover coupling: channel 4
        receives 0.4 to 2.6 uV a frame against about 1 uV of numerical error, and the
@@ -115,7 +118,8 @@ last column also says whether that test or run exists now.
      - A 12-frame two-copy whole-circuit carryover run still takes about 20 minutes a corner.
      - Costs the CI budget
      - The preset core bench of case 12 has no sequencer and no wake, and runs three frames.
-     - Minutes of each bench, printed by every CI run. One core run took 16 minutes at ff_hot.
+     - Minutes of each bench, printed by every CI run. In the CI run of commit cddd799 the three
+       core runs took 44 CPU-minutes, the longest 17 minutes.
    * - 14
      - A 1 V step drives channel 4 to only 0.17 V, so the step cannot show the OTA transfer curve
        that THD depends on, and a DC sweep misses the phase-2 settling.

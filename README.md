@@ -25,33 +25,34 @@ to 287 units (about 14 pF).
 
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of commit 8b813b1
-(2026-12-23). Every bench that holds the OTA core simulates the extraction of its drawn layout
-(capacitance only); the channels, drivers, bias and sequencer are schematics. The figures are the
-worst of each corner: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives) and ff_hot
-(ff, 1.89 V, 85 C, low passives), and rows marked "temp" also run at -40, 27 and 85 C at each
-corner. Rows that are not met or not built stay open in signoff/pending, which CI prints, so the
-run ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit cddd799
+(2026-12-23), with two whole-circuit carryover runs of 37 frames going on beside it on the same
+machine. Every bench that holds the OTA core simulates the extraction of its drawn layout
+(capacitance only, parallel fingers merged by Magic); the channels, drivers, bias and sequencer
+are schematics. The figures are the worst of each corner: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+-40 C, high passives) and ff_hot (ff, 1.89 V, 85 C, low passives), and rows marked "temp" also
+run at -40, 27 and 85 C at each corner. Rows that are not met or not built stay open in
+signoff/pending, which CI prints, so the run ends in SIGNOFF OPEN and nothing is signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Step error, tt (function_tt) | at most 3 % | 0.91 % |  |  | extracted core | met |
 | Step error, every corner (function) | at most 15 % | 0.91 % | 1.16 % | 0.57 % | extracted core | met |
-| OTA open-loop gain (ota_gain), temp | at least 72 dB | 78.7 dB | 78.7 dB | 78.5 dB | extracted core | met |
-| Phase margin, both loads (ota_stability), temp | at least 45 deg | 56.7 deg | 58.3 deg | 54.5 deg | extracted core | met |
+| OTA open-loop gain (ota_gain), temp | at least 72 dB | 78.7 dB | 78.8 dB | 78.5 dB | extracted core | met |
+| Phase margin, both loads (ota_stability), temp | at least 45 deg | 56.7 deg | 58.3 deg | 54.4 deg | extracted core | met |
 | CMFB loop phase margin, both loads (cmfb_stability), temp | at least 45 deg | 102.2 deg | 102.8 deg | 101.2 deg | extracted core | met |
 | First-stage CM loop margin (cm1_stability, project row), temp | at least 45 deg | 103.5 deg | 105.7 deg | 101.0 deg | extracted core | met |
-| Bias start-up (bias_startup), temp | at most 5 us | 2.84 us | 3.48 us | 2.30 us | schematic | met |
-| Supply current, kit-cell sequencer (supply_current) | at most 600 uA | 382 uA |  |  | extracted core | met |
-| Carryover, channel 3 into 4 (carryover) | at most 0.01 % | 0.00008 % | 0.00055 % | 0.00032 % | extracted core | met |
-| Wake, full scale and long pd (wake) | at most 20 us | 12.66 us | 12.66 us | 12.66 us | extracted core | met |
-| Output CM error at ready (wake_cm_error, project row) | at most 10 mV | 3.57 mV | 3.44 mV | 3.55 mV | extracted core | met |
-| Wake, common mode, 8 mismatch samples (wake_cm_mismatch) | at most 20 us | 12.66 us |  |  | extracted core | 12.66 usSTATUS |
+| Bias start-up (bias_startup), temp | at most 5 us | 2.32 us | 2.80 us | 1.91 us | schematic | met |
+| Supply current, kit-cell sequencer (supply_current) | at most 600 uA | 394 uA |  |  | extracted core | met |
+| Carryover, channel 3 into 4 (carryover) | at most 0.01 % | 0.00012 % | 0.00052 % | 0.00030 % | extracted core | met |
+| Wake, full scale and long pd (wake) | at most 20 us | 12.65 us | 12.65 us | 12.65 us | extracted core | met |
+| Output CM error at ready (wake_cm_error, project row) | at most 10 mV | 3.25 mV | 2.85 mV | 2.99 mV | extracted core | met |
+| Wake, common mode, 8 mismatch samples (wake_cm_mismatch) | at most 20 us | 12.65 us |  |  | extracted core | met |
 | Wake, differential, 8 mismatch samples (wake_dm_mismatch, stretch) | at most 20 us | 22.0 us |  |  | extracted core | not met, stretch |
-| Power-down current at 85 C (pd_current, stretch) | at most 1 uA | 26.8 uA | 20.8 uA | 33.2 uA | extracted core | not met, stretch (0.042 uA in the first cut; open) |
-| Bus residue when rst falls (bus_residue, project row) | at most 3e-4 | 3.8e-05 | 5.2e-05 | 3.0e-05 | extracted core | met |
-| Idle Cint loss a frame, differential (idle_leakage, project row) | at most 2 uV | 0.0069 uV | 0.0103 uV | 0.0056 uV | extracted core | met |
-| Idle Cint loss a frame, one side (idle_leakage_side, project row) | at most 2 uV | 0.199 uV | 0.191 uV | 0.106 uV | extracted core | met |
+| Power-down current at 85 C (pd_current, stretch) | at most 1 uA | 0.013 uA | 0.0037 uA | 0.067 uA | extracted core | met |
+| Bus residue when rst falls (bus_residue, project row) | at most 3e-4 | 5.4e-05 | 5.2e-05 | 4.6e-05 | extracted core | met |
+| Idle Cint loss a frame, differential (idle_leakage, project row) | at most 2 uV | 0.0069 uV | 0.0102 uV | 0.0056 uV | extracted core | met |
+| Idle Cint loss a frame, one side (idle_leakage_side, project row) | at most 2 uV | 0.199 uV | 0.191 uV | 0.110 uV | extracted core | met |
 | Sequencer bench failures (logic_bench) | 0 | 0 |  |  | RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 |  |  | RTL | met |
 | Drawn core gain (core_gain, ota_core configuration), temp | at least 72 dB | 78.7 dB | 78.7 dB | 78.5 dB | extracted core | met |
@@ -63,39 +64,35 @@ every channel, between the sampled band-pass output and the equations driven by 
 as a share of that channel's peak. Carryover comes from the preset core bench: the coupling from
 channel 3's two states into channel 4's, fitted over three frames and propagated through the
 equations for 64 frames. The whole-circuit deck runs outside CI with `make carryover_full
-CORNER=tt`. With mismatch the differential part of the wake settles at the OTA offsets, as the
-design review expects for wake_dm_mismatch.
+CORNER=tt`. With mismatch the output common-mode error at ready was 1.4 to 5.2 mV (sigma 1.1 mV)
+in the 8 samples, and the differential part of the wake settles at the OTA offsets (sigma 2.2 mV
+for A1 and 2.5 mV for A2), as the design review expects for wake_dm_mismatch.
 
 signoff's tables (spec/table.md, spec/values.csv) label the filter bank's rows "schematic"
-because that configuration is of kind models, but every run that holds ota_core loads Magic's
-extraction of it (the header "ota_core, extracted by Magic" in each run's cells.spice). In that
-run every row was met but for the stretch rows, and the run ended in SIGNOFF FAIL only because
-the open row of wake_cm_mismatch no longer covered a miss; that row was then removed. The drawn
+because that configuration is of kind models, but every run that holds ota_core loads the
+extraction of it that `make layout` writes (build/layout/ota_core_pex.spice, named in the
+configuration's `extracted` key). In that run every row was met but for the stretch row
+wake_dm_mismatch and the rows of the model and the sequencer's flow, which are not built. The drawn
 core's own configuration, signoff/ota_core.toml, ended in SIGNOFF PASS (DRC, LVS, core_gain and
 its planted fault), and both planted faults of the filter bank were caught.
 
-The power-down current grew from 0.042 uA in the first cut to 20 to 33 uA at 85 C. In power-down
-Mx3 pulls vref to vdd, and the vref servo sank that current through Mv1, whose gate dr floated. A
-pull-up on dr (Mx11) gives 0.067 uA at ff_hot on the schematic. The drawn core does not have Mx11
-yet, so the extracted figures in the table stand and the row stays open in signoff/pending.
-
-The filter bank's sign-off took 58 minutes on 8 cores, against the 30 minutes aimed at and 436
-CPU-minutes against the plan's 150 (open row ci_time). These are the minutes of each bench, from
-the times of each run's files:
+The filter bank's sign-off took 28 minutes on 8 cores and the whole CI 33 minutes, but 213
+CPU-minutes against the plan's 150, and its longest run 25 minutes against 20 (open row ci_time).
+These are the minutes of each bench, from the times of each run's files:
 
 | bench | runs | minutes | longest |
 |---|---|---|---|
-| wake | 11 | 184.4 | 17.7 |
-| step | 3 | 123.3 | 42.0 |
-| carryover | 3 | 80.8 | 30.6 |
-| idd | 1 | 17.2 | 17.2 |
-| ota_leak | 3 | 15.5 | 5.3 |
-| ota_residue | 3 | 6.0 | 2.2 |
-| ota_ac | 9 | 5.8 | 0.8 |
-| pd | 3 | 2.2 | 0.8 |
-| bias_start | 9 | 1.1 | 0.2 |
+| wake | 11 | 75.7 | 8.0 |
+| step | 3 | 73.9 | 25.4 |
+| carryover | 3 | 43.8 | 16.8 |
+| idd | 1 | 12.1 | 12.1 |
+| ota_leak | 3 | 3.2 | 1.1 |
+| ota_residue | 3 | 1.6 | 0.6 |
+| ota_ac | 9 | 1.1 | 0.2 |
+| pd | 3 | 1.0 | 0.4 |
+| bias_start | 9 | 0.8 | 0.1 |
 | seq_sim | 1 | 0.0 | 0.0 |
-| all | 46 | 436.3 |  |
+| all | 46 | 213.2 |  |
 
 ## Getting started
 
@@ -116,7 +113,7 @@ configuration in signoff/, then the open rows):
 
 `make check` is the command that CI runs. Other targets are `make seq_sim` (the sequencer's
 self-checking bench), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, over 100
-minutes), `make layout` (draws ota_core with Magic into build/layout), `make layout_png` (the
+minutes), `make layout` (draws ota_core with Magic into build/layout and extracts it), `make layout_png` (the
 layout picture, with KLayout's Python module in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the
 OTA schematic, which needs rsvg-convert from Debian's librsvg2-bin) and `make plots` (the
 datasheet curves, which need matplotlib).
@@ -127,7 +124,7 @@ datasheet curves, which need matplotlib).
 |---|---|
 | cells | xschem leaf cells, drawn by hand: ota, cmfb, tgate, tgate_lvt, driver, bias |
 | spice | hand-written SPICE above the leaves: ota_core, chan, fbank, and the two sequencer wrappers |
-| layout | the Magic script that draws ota_core, and the script of its picture |
+| layout | the Magic scripts that draw and extract ota_core, and the script of its picture |
 | rtl, tb, synth | sequencer RTL, its self-checking bench, synthesis script |
 | benches | ngspice decks, one per bench |
 | zammux | measurements, reference equations and plots, in Python |

@@ -55,13 +55,16 @@ about 0.7 us later.
 
 The outputs settle at the OTA offsets, which are not stored. With mismatch the differential part
 of the wake does not always reach 1 mV, and the differential output carries the offset of A1.
-In a block bench (benches/ota_dc.sp, schematic, 8 mismatch samples) the OTA's input offset has a
-sigma of 1.5 mV at tt, ss_cold and ff_hot.
+In the wake bench of the CI run of commit cddd799 (8 mismatch samples at tt, extracted core) the
+offset read during the clear has a sigma of 2.2 mV for A1 and 2.5 mV for A2, which includes the
+mismatch of the reset and CMFB switches. A block bench of one OTA at unity feedback
+(benches/ota_dc.sp, schematic, 8 mismatch samples) gives an input offset sigma of 1.5 mV at tt,
+ss_cold and ff_hot.
 
 ## Characteristics
 
 The figures of every row at each corner are in the results table of the README, from the CI run
-of commit 8b813b1, with the OTA core extracted from its layout and the channels, drivers and bias
+of commit cddd799, with the OTA core extracted from its layout and the channels, drivers and bias
 as schematics with estimated plate loads. The step curve below is older: it comes from the step
 bench at tt on the first cut's schematic (`signoff sim signoff/filterbank.toml step --corner tt`),
 and has not been redrawn from the extracted core. The response curve comes from the equations
@@ -73,8 +76,9 @@ with the chosen unit counts.
 
 | Item | Value |
 |---|---|
-| Supply current | 350 uA at tt, of which the kit-cell sequencer takes 2.5 uA (idd bench) |
-| Output common mode | vcm, about 0.3 vdd, within 10 mV on nominal devices |
+| Supply current | 394 uA at tt, of which the kit-cell sequencer takes 2.5 uA (idd bench, CI run of commit cddd799, extracted core) |
+| Output common mode | vcm, about 0.3 vdd, within 3.3 mV at the first sample after ready on nominal devices and 5.2 mV in 8 mismatch samples at tt (wake bench, same run) |
+| vcm reference | 3/10 divider of 24 uA with 10 pF of decoupling |
 | Integrating capacitors | 283 to 287 cap_mim_m3_1 units a side, about 14 pF |
 | MIM in the channels | about 5,100 units of 24.5 um2 (about 250 pF) |
 
@@ -92,13 +96,14 @@ ota_core (one OTA, its CMFB, the two reset switches and the sixteen select switc
 Magic by layout/ota_core.tcl. The input pair is a common-centroid quad, the output stage and the
 vref copy share one array, the CMFB capacitors form one common-centroid array inside a ring of
 grounded dummies, and the select switches stand in channel order along the bottom edge. Every
-bench of the filter bank simulates its extraction (capacitance only).
+bench of the filter bank simulates its extraction (capacitance only), which layout/extract.tcl
+takes from the GDS with the parallel fingers of each transistor merged into one device.
 
 ![Layout of ota_core (build/layout/ota_core.gds, make layout_png)](ota_core_layout.png)
 
 The bus capacitances below are the sums of the extracted capacitors between each pair of nets
-(`signoff extract signoff/ota_core.toml`, build/extracted/ota_core.spice, commit 31d21e4). The budget for Cs is
-3 fF a side.
+(`make layout`, build/layout/ota_core_pex.spice, commit cddd799). The budget for Cs is 3 fF a
+side.
 
 | Capacitance | Value |
 |---|---|
