@@ -166,8 +166,11 @@ Carryover, propagated and whole circuit
 
 The carryover row comes from the preset core bench (benches/carryover.sp), whose coupling is
 propagated through the equations for 64 frames. The 37-frame whole-circuit deck runs outside CI
-with `make carryover_full CORNER=...` at reltol 1e-4, and took over 100 minutes a corner on this
-machine. Both are on the schematic.
+with `make carryover_full CORNER=...` at reltol 1e-4. The tt and ff_hot rows below come from
+runs of both on commit aab7d3a, on the extracted core with its fingers merged
+(`signoff sim signoff/filterbank.toml carryover --corner ...` and `make carryover_full`). The
+core bench took 9 minutes a corner and the whole-circuit deck 90 minutes at ff_hot and 95 at tt.
+The ss_cold row is older and on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -176,23 +179,77 @@ machine. Both are on the schematic.
      - Core bench, propagated
      - Whole circuit, 37 frames
    * - tt
-     - not run yet
-     - still running at hand-back
+     - 0.00012%
+     - 0.0047%
    * - ss_cold
      - not run yet
      - not run (0.0014% in the CI run of commit e1ac61e)
    * - ff_hot
-     - 0.00023%
-     - no figure: stopped at the 100-minute limit
+     - 0.00030%
+     - 0.0119%, over the 0.01% limit
 
-At ff_hot the core bench gave couplings of -0.105 ppm a frame from channel 3's band-pass into
-channel 4's band-pass, 0.028 ppm from its low-pass into channel 4's band-pass, -0.014 ppm from
-its band-pass into channel 4's low-pass and -0.135 ppm between the low-pass states, at reltol
-1e-3 (both runs took 16 CPU-minutes together). A run of the band-pass pair at reltol 1e-4 gave
-about 0.003 ppm a frame, so most of these terms are the numerical error of reltol 1e-3, and the
-figure is an upper bound. The whole-circuit deck differs from it because there the two copies
-differ by a step, so their numerical errors at reltol 1e-4 do not cancel: channel 4's difference
-reached 0.8 uV by the fifth frame at 1e-4 against 0.03 uV at 1e-5 in short runs at tt.
+The whole-circuit figure is the largest difference of channel 4 between the stepped and the
+quiet copy over the largest difference of channel 3, which peaks at 0.17 V at frame 16. The table
+gives channel 4's difference at every fourth frame after the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - tt (uV)
+     - ff_hot (uV)
+   * - 4
+     - -1.83
+     - +2.36
+   * - 8
+     - -0.25
+     - -3.51
+   * - 12
+     - +4.45
+     - -4.32
+   * - 16
+     - +7.47
+     - +4.52
+   * - 20
+     - +5.81
+     - +10.28
+   * - 24
+     - +0.85
+     - +6.16
+   * - 28
+     - -4.46
+     - -6.08
+   * - 32
+     - -7.96
+     - -17.40
+   * - 36
+     - -7.61
+     - -19.67
+   * - Largest
+     - -8.22 at frame 34
+     - -20.57 at frame 35
+
+The core bench's couplings at tt were 0.044 ppm a frame from channel 3's band-pass into channel
+4's band-pass, -0.067 ppm from its low-pass into channel 4's band-pass, -0.100 ppm from its
+band-pass into channel 4's low-pass and 0.057 ppm between the low-pass states. At ff_hot they
+were -0.059, -0.040, -0.109 and -0.208 ppm. At the limit the core bench would see about 6 uV a
+frame, and its fit residual was 0.03 to 0.05 uV.
+
+The two decks differ by about 40 times at both corners. The core bench presets channel 3's Cint
+in two copies that share their time points, so that their numerical errors cancel, and holds
+every input at zero differential. The whole-circuit deck steps channel 3's input by 1 V, so the
+limit there is 17 uV on channel 4, and the copies' numerical errors at reltol 1e-4 do not
+cancel. In short runs at tt on the schematic, channel 4's difference reached 0.8 uV by the fifth
+frame at 1e-4 against 0.03 uV at 1e-5. In these runs channels 1 and 2 differed by 0.17 uV at
+most, while channel 4's difference changed smoothly from frame to frame. These runs cannot tell
+whether channel 4's 8 and 21 uV are numerical error tied to channel 3's large signal, or a
+coupling through channel 3's input path that the core bench does not exercise. A run of the
+whole-circuit deck at reltol 1e-5 would tell, and was not made.
+
+An earlier run of the core bench at ff_hot on the schematic gave 0.00023%, with couplings of
+-0.105, 0.028, -0.014 and -0.135 ppm in the same order at reltol 1e-3. A run of its band-pass
+pair at reltol 1e-4 gave about 0.003 ppm a frame, so most of those terms were the numerical error
+of reltol 1e-3, and the core bench's figure is an upper bound.
 
 Crossings outside CI
 --------------------
@@ -242,21 +299,89 @@ configuration with these corners, on the schematic.
 Every block holds its rows at these crossings, and so does the whole circuit's step response. The bus residue is largest with high passives at
 ff_hot, at 45% of its budget, and the phase margin is lowest with low passives at ss_cold.
 
+The wake and carryover benches were then run at the same crossings on the extracted core, which
+is Magic's extraction of the drawn ota_core with its parallel fingers merged, the other cells
+from their schematics. Each ran once outside CI on commit aab7d3a with `signoff sim` from a
+scratch configuration with these corners, wake with `--samples 0`. The wake bench wakes twice,
+from full-scale outputs and after a 50 us power-down, and the table gives the larger figure of
+the two.
 
-The wake and carryover benches were not run at these crossings on the extracted core: each
-whole-circuit wake run takes 10 to 18 CPU-minutes on this machine and each carryover core run
-about 16, and the session's runs went to the signoff corners. This stays open in signoff/pending
-(crossings_extracted).
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted core
+     - ff_hot_low
+     - ss_cold_passive_low
+     - ff_hot_passive_high
+   * - Wake (us)
+     - 12.65
+     - 12.65
+     - 12.65
+   * - Common-mode part of the wake (us)
+     - 12.65
+     - 12.65
+     - 12.65
+   * - Differential part of the wake (us)
+     - 12.65
+     - 12.65
+     - 12.65
+   * - Common-mode error at the first valid sample after ready (mV)
+     - 2.77
+     - 3.59
+     - 2.38
+   * - Carryover, core bench propagated (%)
+     - 0.00039
+     - 0.00021
+     - 0.0027
+
+Both benches hold their rows at every crossing. The wake ends at the first valid sample after pd
+falls at every crossing, as at the signoff corners. The carryover is largest with high passives at
+ff_hot, at 27% of its limit, where the bus residue is also largest.
 
 Mismatch of the output common mode
 ----------------------------------
 
-The whole-circuit wake bench was not run with mismatch on the new vref branch. As a block-level
-estimate, benches/ota_dc.sp (one OTA and its CMFB at unity feedback, the CMFB refreshed every
-clock) was run outside CI with 8 mismatch samples at each corner, on the schematic with the
-estimated loads of ota_core. The table gives the output common-mode error, averaged over one
-refresh period 13.5 us after pd falls, and the differential output in unity feedback, which is
-the OTA's input offset.
+The whole-circuit wake bench (benches/wake.sp) was run outside CI on commit aab7d3a with 8
+mismatch samples at ss_cold and at ff_hot, on the extracted core with its fingers merged
+(`signoff sim signoff/filterbank.toml wake --corner ss_cold --samples 8`, and the same at
+ff_hot). Each sample wakes twice, so each figure below is over 16 values, and the sigma is the
+one that signoff prints. The common-mode error is taken at the first valid sample after ready
+rises. The offset is each OTA's differential output just before ready rises, while the clear
+holds it in unity feedback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode, mean (mV)
+     - Common mode, sigma (mV)
+     - Common mode, largest (mV)
+     - A1 offset, sigma (mV)
+     - A2 offset, sigma (mV)
+   * - ss_cold
+     - 2.95
+     - 1.11
+     - 4.87
+     - 2.24
+     - 2.61
+   * - ff_hot
+     - 3.35
+     - 1.20
+     - 5.42
+     - 2.09
+     - 2.43
+
+Every sample holds the 10 mV of wake_cm_error, and the common-mode sigma is within the 2 mV
+budget at both corners. The common-mode part of the wake is 12.65 us in every sample. The offset
+sigma is larger than the block-level estimate below, and the largest offsets are 3.6 mV on A1
+and 6.7 mV on A2, both at ss_cold. In every sample one OTA or both stay outside 1 mV, so the
+stretch row wake_dm_mismatch reads the 22 us window as a lower bound (case 10).
+
+Before these runs, as a block-level estimate, benches/ota_dc.sp (one OTA and its CMFB at unity
+feedback, the CMFB refreshed every clock) was run outside CI with 8 mismatch samples at each
+corner, on the schematic with the estimated loads of ota_core. The table gives the output
+common-mode error, averaged over one refresh period 13.5 us after pd falls, and the differential
+output in unity feedback, which is the OTA's input offset.
 
 .. list-table::
    :header-rows: 1
