@@ -101,8 +101,8 @@ last column also says whether that test or run exists now.
      - wake_cm_error row at every corner (exists, met): 3.25 mV at tt, 2.85 mV at ss_cold and
        2.99 mV at ff_hot on the extracted core, above the 2 mV budget of the plan, most of it
        vcm's own ripple at the sampling instant (failure notes, "Output common mode off by the
-       ripple on vcm"). wake_cm_mismatch
-       with 8 samples at tt (exists, met): 1.4 to 5.2 mV at ready, sigma 1.1 mV.
+       ripple on vcm"). wake_cm_mismatch with 8 samples at tt (exists, met): 1.4 to 5.2 mV at
+       ready, sigma 1.1 mV, and outside CI 4.9 mV at most at ss_cold and 5.4 mV at ff_hot.
    * - 12
      - Eight frames of a stepped channel 3 cannot identify the carryover coupling: channel 4
        receives 0.4 to 2.6 uV a frame against about 1 uV of numerical error, and the
@@ -174,7 +174,7 @@ with `make carryover_full CORNER=...` at reltol 1e-4. The tt and ff_hot rows bel
 runs of both on commit aab7d3a, on the extracted core with its fingers merged
 (`signoff sim signoff/filterbank.toml carryover --corner ...` and `make carryover_full`). The
 core bench took 9 minutes a corner and the whole-circuit deck 90 minutes at ff_hot and 95 at tt.
-The ss_cold row is older and on the schematic.
+The ss_cold core-bench figure comes from the CI run of commit cddd799.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +186,8 @@ The ss_cold row is older and on the schematic.
      - 0.00012%
      - 0.0047%
    * - ss_cold
-     - not run yet
-     - not run (0.0014% in the CI run of commit e1ac61e)
+     - 0.00052% (CI run of commit cddd799)
+     - not run (0.0014% in the CI run of commit e1ac61e, schematic)
    * - ff_hot
      - 0.00030%
      - 0.0119%, over the 0.01% limit
@@ -247,8 +247,17 @@ cancel. In short runs at tt on the schematic, channel 4's difference reached 0.8
 frame at 1e-4 against 0.03 uV at 1e-5. In these runs channels 1 and 2 differed by 0.17 uV at
 most, while channel 4's difference changed smoothly from frame to frame. These runs cannot tell
 whether channel 4's 8 and 21 uV are numerical error tied to channel 3's large signal, or a
-coupling through channel 3's input path that the core bench does not exercise. A run of the
-whole-circuit deck at reltol 1e-5 would tell, and was not made.
+coupling through channel 3's input path that the core bench does not exercise. To test the input
+path, a scratch copy of the core bench at ff_hot (commit cddd799, not committed) held channel 3's
+inputs at +0.25 V and -0.25 V per side in one copy and the opposite in the other, with every Cint
+at zero. Channel 3's band-pass difference grew by 19.5 mV a frame, as K4 gives, while channel 4's
+difference stayed within 0.033 uV over three frames, about 0.015 uV a frame for 1 V of input
+difference, against the 4 to 5 uV a frame that would explain the whole-circuit figure. The input
+path therefore shows no coupling of that size. Channel 4 carries the largest K2 and K5 (55 units)
+and so takes the most charge from each Newton error on the buses, which fits a numerical cause,
+but a run of the whole-circuit deck at reltol 1e-5 (about 40 s a simulated microsecond with both
+copies, some 100 minutes) is needed to settle it and was not made. The question stays open in
+signoff/pending (carryover_full_ff_hot).
 
 An earlier run of the core bench at ff_hot on the schematic gave 0.00023%, with couplings of
 -0.105, 0.028, -0.014 and -0.135 ppm in the same order at reltol 1e-3. A run of its band-pass

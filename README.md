@@ -44,7 +44,7 @@ signoff/pending, which CI prints, so the run ends in SIGNOFF OPEN and nothing is
 | First-stage CM loop margin (cm1_stability, project row), temp | at least 45 deg | 103.5 deg | 105.7 deg | 101.0 deg | extracted core | met |
 | Bias start-up (bias_startup), temp | at most 5 us | 2.32 us | 2.80 us | 1.91 us | schematic | met |
 | Supply current, kit-cell sequencer (supply_current) | at most 600 uA | 394 uA |  |  | extracted core | met |
-| Carryover, channel 3 into 4 (carryover) | at most 0.01 % | 0.00012 % | 0.00052 % | 0.00030 % | extracted core | met |
+| Carryover, channel 3 into 4 (carryover) | at most 0.01 % | 0.00012 % | 0.00052 % | 0.00030 % | extracted core | met on the core bench; the whole-circuit deck is open (carryover_full_ff_hot) |
 | Wake, full scale and long pd (wake) | at most 20 us | 12.65 us | 12.65 us | 12.65 us | extracted core | met |
 | Output CM error at ready (wake_cm_error, project row) | at most 10 mV | 3.25 mV | 2.85 mV | 2.99 mV | extracted core | met |
 | Wake, common mode, 8 mismatch samples (wake_cm_mismatch) | at most 20 us | 12.65 us |  |  | extracted core | met |
@@ -64,7 +64,9 @@ every channel, between the sampled band-pass output and the equations driven by 
 as a share of that channel's peak. Carryover comes from the preset core bench: the coupling from
 channel 3's two states into channel 4's, fitted over three frames and propagated through the
 equations for 64 frames. The whole-circuit deck runs outside CI with `make carryover_full
-CORNER=tt`. With mismatch the output common-mode error at ready was 1.4 to 5.2 mV (sigma 1.1 mV)
+CORNER=tt`. On commit aab7d3a it gave 0.0047% at tt and 0.0119% at ff_hot, over the limit and
+about 40 times the core bench. Whether that is numerical error of its reltol of 1e-4 is not
+settled yet, and the question stays open in signoff/pending (carryover_full_ff_hot). With mismatch the output common-mode error at ready was 1.4 to 5.2 mV (sigma 1.1 mV)
 in the 8 samples, and the differential part of the wake settles at the OTA offsets (sigma 2.2 mV
 for A1 and 2.5 mV for A2), as the design review expects for wake_dm_mismatch.
 
