@@ -325,4 +325,6 @@ whole-circuit run takes about 1.7 times less. The wake bench spent about 30% of 
 power-down and starts again before the wake, and it runs through the short first power-down
 instead, so both cases are still simulated. Device bypass (bypass=1) saved 22% of the time but
 moved the outputs' common mode by up to 1 mV, and gear integration took 40% more time points, so
-neither is used.
+neither is used. Sequencer output edges of 1 ns instead of 0.2 ns saved 8% and moved the common
+mode at the sampling instants by 0.7 mV, and were not kept either. The CI run of commit cddd799
+took 213 CPU-minutes, against 436 before these changes and the plan's 150.
