@@ -254,10 +254,12 @@ at zero. Channel 3's band-pass difference grew by 19.5 mV a frame, as K4 gives, 
 difference stayed within 0.033 uV over three frames, about 0.015 uV a frame for 1 V of input
 difference, against the 4 to 5 uV a frame that would explain the whole-circuit figure. The input
 path therefore shows no coupling of that size. Channel 4 carries the largest K2 and K5 (55 units)
-and so takes the most charge from each Newton error on the buses, which fits a numerical cause,
-but a run of the whole-circuit deck at reltol 1e-5 (about 40 s a simulated microsecond with both
-copies, some 100 minutes) is needed to settle it and was not made. The question stays open in
-signoff/pending (carryover_full_ff_hot).
+and so takes the most charge from each Newton error on the buses, which fits a numerical cause.
+A scratch copy of the whole-circuit deck at ff_hot with reltol 1e-5, run for the first 8 frames
+after the step only (commit 58f64af, not committed, about 60 minutes), gave channel 4 differences
+of +0.43 uV at frame 4 and +0.38 uV at frame 8, against +2.36 and -3.51 uV at reltol 1e-4. Most
+of the 1e-4 figure is therefore numerical error. The 37 frames at 1e-5 have not been run, so the
+question stays open in signoff/pending (carryover_full_ff_hot).
 
 An earlier run of the core bench at ff_hot on the schematic gave 0.00023%, with couplings of
 -0.105, 0.028, -0.014 and -0.135 ppm in the same order at reltol 1e-3. A run of its band-pass

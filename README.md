@@ -65,8 +65,10 @@ as a share of that channel's peak. Carryover comes from the preset core bench: t
 channel 3's two states into channel 4's, fitted over three frames and propagated through the
 equations for 64 frames. The whole-circuit deck runs outside CI with `make carryover_full
 CORNER=tt`. On commit aab7d3a it gave 0.0047% at tt and 0.0119% at ff_hot, over the limit and
-about 40 times the core bench. Whether that is numerical error of its reltol of 1e-4 is not
-settled yet, and the question stays open in signoff/pending (carryover_full_ff_hot). With mismatch the output common-mode error at ready was 1.4 to 5.2 mV (sigma 1.1 mV)
+about 40 times the core bench. Over the first 8 frames at reltol 1e-5 channel 4's difference
+was 6 to 9 times smaller than at 1e-4, so most of that figure is numerical error, but the 37
+frames at 1e-5 have not been run and the question stays open in signoff/pending
+(carryover_full_ff_hot). With mismatch the output common-mode error at ready was 1.4 to 5.2 mV (sigma 1.1 mV)
 in the 8 samples, and the differential part of the wake settles at the OTA offsets (sigma 2.2 mV
 for A1 and 2.5 mV for A2), as the design review expects for wake_dm_mismatch.
 
