@@ -328,3 +328,12 @@ moved the outputs' common mode by up to 1 mV, and gear integration took 40% more
 neither is used. Sequencer output edges of 1 ns instead of 0.2 ns saved 8% and moved the common
 mode at the sampling instants by 0.7 mV, and were not kept either. The CI run of commit cddd799
 took 213 CPU-minutes, against 436 before these changes and the plan's 150.
+
+The switch drivers take most of the rest. Of about 1,000 transistors in a whole-circuit run, the
+fifteen drivers hold 540 (36 each, for their delay chains, gates and matched true and complement
+outputs). A 5-frame step run at ss_cold took 167 s, and 67 s with every driver replaced by ideal
+digital delays of the same timing, at the same number of time points (12,200 and 12,400). That
+replacement only measured the drivers' share and is not a fix, because no ideal delay may stand in
+for one of the macro's blocks. A driver with half the transistors (skewed inverters with a
+capacitor for each delay instead of four-stage chains) would bring the 213 CPU-minutes to about
+150, before the model and ring benches are added.
