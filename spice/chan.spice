@@ -2,12 +2,13 @@
 
 * Switched capacitors K2 to K5 and the two integrating capacitors of one biquad.
 * Counts are cap_mim_m3_1 units of 4.95 x 4.95 um. K3 and K4 are whole units plus one smaller
-* square cap, so k34 must carry a fractional part of at least 0.05.
+* square cap, so k3 and k4 must each carry a fractional part of at least 0.05.
 .subckt chan vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n
 + a1sn a1op a1sp a1on a2sn a2op a2sp a2on
 + ph1_e ph1_e_b ph1_l ph1_l_b ph2_e ph2_e_b ph2_l ph2_l_b
-+ cint1=286 cint2=286 k25=7 k34=1.4
-.param unit=4.95 k34whole={floor(k34)} k34side={unit*sqrt(k34-floor(k34))}
++ cint1=286 cint2=286 k2=7 k3=1.4 k4=1.4 k5=7
+.param unit=4.95 k3whole={floor(k3)} k3side={unit*sqrt(k3-floor(k3))}
++ k4whole={floor(k4)} k4side={unit*sqrt(k4-floor(k4))}
 * plate loads to substrate per unit (bottom plate on metal3, top plate wiring)
 .param bottom_ff=0.5f top_ff=0.1f
 
@@ -26,22 +27,22 @@ ct2a a2sn vss {top_ff*cint2}
 ct2b a2sp vss {top_ff*cint2}
 
 * K2, from the low-pass output into A1 without delay (-K2 LP)
-xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k25} m={k25}
-xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k25} m={k25}
-ck2p k2p vss {bottom_ff*k25}
-ck2n k2n vss {bottom_ff*k25}
+xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k2} m={k2}
+xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k2} m={k2}
+ck2p k2p vss {bottom_ff*k2}
+ck2n k2n vss {bottom_ff*k2}
 xs2p o2p k2p ph1_l ph1_l_b vdd vss tgate_lvt
 xs2n o2n k2n ph1_l ph1_l_b vdd vss tgate_lvt
 xs2pr k2p vcm ph2_l ph2_l_b vdd vss tgate_lvt
 xs2nr k2n vcm ph2_l ph2_l_b vdd vss tgate_lvt
 
 * K3, band-pass damping, sampled in phase 2 and crossed (-K3 BP)
-xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k34whole} m={k34whole}
-xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k34whole} m={k34whole}
-xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w={k34side} l={k34side} mult=1 m=1
-xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w={k34side} l={k34side} mult=1 m=1
-ck3p k3p vss {bottom_ff*k34}
-ck3n k3n vss {bottom_ff*k34}
+xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k3whole} m={k3whole}
+xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k3whole} m={k3whole}
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w={k3side} l={k3side} mult=1 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w={k3side} l={k3side} mult=1 m=1
+ck3p k3p vss {bottom_ff*k3}
+ck3n k3n vss {bottom_ff*k3}
 xs3p o1p k3p ph2_l ph2_l_b vdd vss tgate_lvt
 xs3n o1n k3n ph2_l ph2_l_b vdd vss tgate_lvt
 xs3pr k3p vcm ph1_l ph1_l_b vdd vss tgate_lvt
@@ -50,31 +51,31 @@ xs3nr k3n vcm ph1_l ph1_l_b vdd vss tgate_lvt
 * K4, input, sampled in phase 2 (+K4 IN)
 * The input plates are shorted to each other in phase 1, because the input common mode is vdd/2
 * and not vcm: the pair then delivers differential charge only.
-xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k34whole} m={k34whole}
-xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k34whole} m={k34whole}
-xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w={k34side} l={k34side} mult=1 m=1
-xk4nf r1p k4n sky130_fd_pr__cap_mim_m3_1 w={k34side} l={k34side} mult=1 m=1
-ck4p k4p vss {bottom_ff*k34}
-ck4n k4n vss {bottom_ff*k34}
+xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k4whole} m={k4whole}
+xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k4whole} m={k4whole}
+xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w={k4side} l={k4side} mult=1 m=1
+xk4nf r1p k4n sky130_fd_pr__cap_mim_m3_1 w={k4side} l={k4side} mult=1 m=1
+ck4p k4p vss {bottom_ff*k4}
+ck4n k4n vss {bottom_ff*k4}
 xs4p inp k4p ph2_l ph2_l_b vdd vss tgate_lvt
 xs4n inn k4n ph2_l ph2_l_b vdd vss tgate_lvt
 xs4s k4p k4n ph1_l ph1_l_b vdd vss tgate_lvt
 
 * shared summing plates of K2, K3, K4: A1's bus in phase 1, vcm in phase 2
-cr1p r1p vss {top_ff*(k25+2*k34)}
-cr1n r1n vss {top_ff*(k25+2*k34)}
+cr1p r1p vss {top_ff*(k2+k3+k4)}
+cr1n r1n vss {top_ff*(k2+k3+k4)}
 xr1p r1p s1p ph1_e ph1_e_b vdd vss tgate
 xr1n r1n s1n ph1_e ph1_e_b vdd vss tgate
 xr1pr r1p vcm ph2_e ph2_e_b vdd vss tgate
 xr1nr r1n vcm ph2_e ph2_e_b vdd vss tgate
 
 * K5, from the band-pass output into A2 without delay, crossed (+K5 BP)
-xk5p r2p k5p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k25} m={k25}
-xk5n r2n k5n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k25} m={k25}
-ck5p k5p vss {bottom_ff*k25}
-ck5n k5n vss {bottom_ff*k25}
-cr2p r2p vss {top_ff*k25}
-cr2n r2n vss {top_ff*k25}
+xk5p r2p k5p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k5} m={k5}
+xk5n r2n k5n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} mult={k5} m={k5}
+ck5p k5p vss {bottom_ff*k5}
+ck5n k5n vss {bottom_ff*k5}
+cr2p r2p vss {top_ff*k5}
+cr2n r2n vss {top_ff*k5}
 xs5p o1p k5p ph2_l ph2_l_b vdd vss tgate_lvt
 xs5n o1n k5n ph2_l ph2_l_b vdd vss tgate_lvt
 xs5pr k5p vcm ph1_l ph1_l_b vdd vss tgate_lvt
