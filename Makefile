@@ -32,6 +32,12 @@ plots:
 	python3 -m zammux.plots response doc/response.png
 	python3 -m zammux.plots step doc/step_tt.png --table $(STEP_TABLE) --title "Step response at tt, schematic (signoff sim step --corner tt)"
 
+# Write the README's results table and the datasheet's characteristics table from a signoff run
+RUN ?= build/signoff
+.PHONY: tables
+tables:
+	python3 -m zammux.tables --run $(RUN)
+
 include mk/seq.mk
 
 test: all
