@@ -10,22 +10,34 @@ SEQ_CELL_MODELS := $(SEQ_CELL_DIR)/verilog/primitives.v $(SEQ_CELL_DIR)/verilog/
 
 seq: $(SEQ_BUILD)/seq.vvp $(SEQ_BUILD)/seq_synth.v $(SEQ_BUILD)/seq_cells.spice
 
-# Run the bench on the RTL
-seq_sim: $(SEQ_BUILD)/seq_tb.vvp
-	vvp -n $<
+SEQ_MODEL_FILES := $(SEQ_BUILD)/ideal_params.txt $(SEQ_BUILD)/equations.txt
+SEQ_MODEL_ARGS  := +params=$(SEQ_BUILD)/ideal_params.txt +table=$(SEQ_BUILD)/equations.txt
 
-$(SEQ_BUILD)/seq_tb.vvp: rtl/seq.sv tb/seq_tb.sv
+# Run the bench on the RTL, around the model with the ideal equations
+seq_sim: $(SEQ_BUILD)/seq_tb.vvp $(SEQ_MODEL_FILES)
+	vvp -n $< $(SEQ_MODEL_ARGS)
+
+$(SEQ_BUILD)/seq_tb.vvp: rtl/seq.sv model/fbank_model.sv tb/seq_tb.sv
 	@mkdir -p $(SEQ_BUILD)
-	iverilog -g2012 -Wall -o $@ rtl/seq.sv tb/seq_tb.sv
+	iverilog -g2012 -Wall -o $@ rtl/seq.sv model/fbank_model.sv tb/seq_tb.sv
+
+# Write the ideal parameters and the equations' samples from zammux
+$(SEQ_BUILD)/ideal_params.txt: zammux/model.py zammux/biquad.py
+	@mkdir -p $(SEQ_BUILD)
+	python3 -m zammux.model ideal $@
+
+$(SEQ_BUILD)/equations.txt: zammux/model.py zammux/biquad.py
+	@mkdir -p $(SEQ_BUILD)
+	python3 -m zammux.model table $@
 
 # Run the bench on the synthesised netlist
 # The kit's cell models take 1 ns per cell here, so outputs may settle 5 ns after an edge.
-seq_gate_sim: $(SEQ_BUILD)/seq_gate_tb.vvp
-	vvp -n $<
+seq_gate_sim: $(SEQ_BUILD)/seq_gate_tb.vvp $(SEQ_MODEL_FILES)
+	vvp -n $< $(SEQ_MODEL_ARGS)
 
-$(SEQ_BUILD)/seq_gate_tb.vvp: $(SEQ_BUILD)/seq_synth.v tb/seq_tb.sv
+$(SEQ_BUILD)/seq_gate_tb.vvp: $(SEQ_BUILD)/seq_synth.v model/fbank_model.sv tb/seq_tb.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -Pseq_tb.SETTLE=5 -o $@ \
-		$(SEQ_CELL_MODELS) $(SEQ_BUILD)/seq_synth.v tb/seq_tb.sv
+		$(SEQ_CELL_MODELS) $(SEQ_BUILD)/seq_synth.v model/fbank_model.sv tb/seq_tb.sv
 
 # Build the d_cosim model
 $(SEQ_BUILD)/seq.vvp: rtl/seq_cosim.sv rtl/seq.sv

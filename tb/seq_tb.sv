@@ -9,6 +9,8 @@ module seq_tb #(
     localparam int WAKE_HALVES = 96;
     localparam int FRAME_HALVES = 32;
     localparam int REPORT_LIMIT = 25;
+    localparam int WAKE_FRAMES = 40;
+    localparam real TOLERANCE = 1e-9;
 
     logic       clk = 1'b0;
     logic       pd = 1'b0;
@@ -39,6 +41,21 @@ module seq_tb #(
     );
 
     wire [19:0] outputs = {sel, ph1, ph2, rst, cmfb_a, cmfb_b, bias_en, slot, valid, ready};
+
+    real in_value = 0.0;
+    real out;
+
+    fbank_model model (
+        .sel (sel),
+        .ph1 (ph1),
+        .ph2 (ph2),
+        .rst (rst),
+        .in1 (in_value),
+        .in2 (in_value),
+        .in3 (in_value),
+        .in4 (in_value),
+        .out (out)
+    );
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -123,6 +140,83 @@ module seq_tb #(
         messages++;
     endtask
 
+    // Read the equations' inputs and outputs for each stimulus
+    string stimuli [2] = '{"step", "tone"};
+    real   table_input [$];
+    real   table_output [$];
+    int    table_first [2] = '{0, 0};
+    int    table_frames [2] = '{0, 0};
+    int    stimulus = 1;
+    int    frame = -1;
+    int    model_samples = 0;
+
+    initial begin
+        string path;
+        string name;
+        int    file;
+        int    index;
+        int    count;
+        int    row;
+        real   values [5];
+
+        if (!$value$plusargs("table=%s", path)) $fatal(1, "seq_tb: no +table=PATH");
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "seq_tb: cannot open %s", path);
+        while (!$feof(file)) begin
+            count = $fscanf(file, "%s %d %g %g %g %g %g\n", name, index, values[0], values[1], values[2], values[3], values[4]);
+            if (count <= 0) continue;
+            row = name == "tone";
+            if (table_frames[row] == 0) table_first[row] = table_input.size();
+            if (count != 7 || stimuli[row] != name || index != table_frames[row]
+                || table_first[row] + index != table_input.size())
+                $fatal(1, "seq_tb: %s: garbled or misplaced line %0d of %s", path, index, name);
+            table_input.push_back(values[0]);
+            for (int k = 1; k <= 4; k++) table_output.push_back(values[k]);
+            table_frames[row]++;
+        end
+        $fclose(file);
+        foreach (stimuli[i])
+            if (table_frames[i] < WAKE_FRAMES + 2) $fatal(1, "seq_tb: %s: too few frames of %s", path, stimuli[i]);
+    end
+
+    // Start each wake from zero input, with the step and the tone in turn
+    always @(posedge pd) begin
+        stimulus = !stimulus;
+        frame = -1;
+        in_value = 0.0;
+    end
+
+    // Apply the stimulus at the start of each frame
+    always @(posedge ph1[0]) begin
+        frame++;
+        in_value = frame < table_frames[stimulus] ? table_input[table_first[stimulus] + frame] : 0.0;
+    end
+
+    // Compare the model with the equations at each sample
+    always @(negedge valid)
+        if (watching && !pd) begin
+            real want;
+
+            model_samples++;
+            if (frame < 0 || frame >= table_frames[stimulus] || $isunknown(slot))
+                fail($sformatf("sample of slot %b in frame %0d, outside the equations' table", slot, frame));
+            else begin
+                want = table_output[4 * (table_first[stimulus] + frame) + slot];
+                if (!(out - want <= TOLERANCE && want - out <= TOLERANCE))
+                    fail($sformatf("model channel %0d is %.9f V in frame %0d of the %s, equations %.9f V",
+                                   slot + 1, out, frame, stimuli[stimulus], want));
+            end
+        end
+
+    // Check that every state is cleared
+    task automatic check_cleared();
+        for (int k = 1; k <= 4; k++)
+            if (model.bp[k] != 0.0 || model.lp[k] != 0.0 || model.bp_held[k] != 0.0 || model.in_held[k] != 0.0)
+                fail($sformatf("model channel %0d not cleared: bp %g, lp %g, held %g and %g", k, model.bp[k],
+                               model.lp[k], model.bp_held[k], model.in_held[k]));
+        if (out != 0.0) fail($sformatf("model output %g V in the clear", out));
+    endtask
+
     // Compare every output with the table
     task automatic check();
         logic [19:0] want;
@@ -140,6 +234,9 @@ module seq_tb #(
             fail($sformatf("rst overlaps sel %b", sel));
         if ((ph1 & ph2) !== 4'b0000)
             fail($sformatf("ph1 %b overlaps ph2 %b", ph1, ph2));
+
+        // Check the clear while the table holds ready low
+        if (watching && want[0] === 1'b0) check_cleared();
     endtask
 
     // Watch each output change
@@ -244,14 +341,14 @@ module seq_tb #(
 
         // Check the first wake and frames
         $display("seq_tb: first wake, clock stopped low in pd");
-        wake_and_frames(4);
+        wake_and_frames(WAKE_FRAMES);
 
         // Enter pd in each half-clock of a slot
         for (int half = 0; half < 8; half++) begin
             $display("seq_tb: run %0d of 8, pd in h%0d of slot %0d, clock %s in pd", half + 1,
                      half, half % 4, half % 2 ? "running" : "stopped");
             pd_in_half_clock(half, half % 4, half % 2);
-            wake_and_frames(2);
+            wake_and_frames(WAKE_FRAMES);
         end
 
         // Enter pd during the wake and leave it with the clock running
@@ -267,9 +364,10 @@ module seq_tb #(
         last_pd = $realtime;
         #1 check();
         #(HALF - 31);
-        wake_and_frames(2);
+        wake_and_frames(WAKE_FRAMES);
 
-        $display("seq_tb: %0d checks", checks);
+        $display("seq_tb: %0d checks, %0d model samples against the equations", checks, model_samples);
+        if (model_samples == 0) fail("no model sample");
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);

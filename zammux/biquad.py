@@ -45,14 +45,15 @@ CHANNELS = (
 )
 
 
-def step(channel, inputs, start=(0.0, 0.0)):
+def step(channel, inputs, start=(0.0, 0.0), coefficients=None):
     """Band-pass and low-pass states, frame by frame, for input samples IN[n]."""
+    k2, k3, k4, k5 = coefficients or (channel.k2, channel.k3, channel.k4, channel.k5)
     bp, lp = start
     bps, lps = [], []
     previous_input = 0.0
     for value in inputs:
-        bp = bp - channel.k2 * lp - channel.k3 * bp + channel.k4 * previous_input
-        lp = lp + channel.k5 * bp
+        bp = bp - k2 * lp - k3 * bp + k4 * previous_input
+        lp = lp + k5 * bp
         bps.append(bp)
         lps.append(lp)
         previous_input = value
@@ -70,16 +71,27 @@ def peak_and_q(channel, coefficients=None, points=200001):
     """Frequency of peak gain and Q as peak over the -3 dB bandwidth."""
     frequencies = np.linspace(0.7 * channel.f0, 1.3 * channel.f0, points)
     gain = np.abs(response(channel, frequencies, coefficients))
+    try:
+        return gain_peak_and_q(frequencies, gain)
+    except ValueError as error:
+        raise ValueError(f"channel {channel.number}: {error}") from None
+
+
+def gain_peak_and_q(frequencies, gain):
+    """Peak of a sampled gain curve and its Q, the -3 dB points interpolated linearly."""
+    frequencies, gain = np.asarray(frequencies, float), np.asarray(gain, float)
     top = int(gain.argmax())
-    if top in (0, points - 1):
-        raise ValueError(f"channel {channel.number}: the peak lies outside the search band")
-    inside = np.flatnonzero(gain >= gain[top] / math.sqrt(2))
-    low, high = _edge(frequencies, gain, inside[0], -1, gain[top]), _edge(frequencies, gain, inside[-1], 1, gain[top])
+    level = gain[top] / math.sqrt(2)
+    below = np.flatnonzero(gain < level)
+    lower, upper = below[below < top], below[below > top]
+    if len(lower) == 0 or len(upper) == 0:
+        raise ValueError("the -3 dB points lie outside the search band")
+    low = _edge(frequencies, gain, lower[-1], level)
+    high = _edge(frequencies, gain, upper[0] - 1, level)
     return frequencies[top], frequencies[top] / (high - low)
 
 
-def _edge(frequencies, gain, index, direction, top):
-    level = top / math.sqrt(2)
-    other = index + direction
-    fraction = (gain[index] - level) / (gain[index] - gain[other])
-    return frequencies[index] + fraction * (frequencies[other] - frequencies[index])
+def _edge(frequencies, gain, index, level):
+    """Frequency between index and index + 1 at which the gain crosses the level."""
+    fraction = (gain[index] - level) / (gain[index] - gain[index + 1])
+    return frequencies[index] + fraction * (frequencies[index + 1] - frequencies[index])

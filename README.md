@@ -116,11 +116,16 @@ configuration in signoff/, then the open rows):
     bash .ci/setup && make check
 
 `make check` is the command that CI runs. Other targets are `make seq_sim` (the sequencer's
-self-checking bench), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, over 100
+self-checking bench, around the real-number model with the ideal equations), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, over 100
 minutes), `make layout` (draws ota_core with Magic into build/layout and extracts it), `make layout_png` (the
 layout picture, with KLayout's Python module in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the
 OTA schematic, which needs rsvg-convert from Debian's librsvg2-bin) and `make plots` (the
 datasheet curves, which need matplotlib).
+
+The real-number model (model/fbank_model.sv) runs in Icarus around the sequencer's RTL. It reads
+its coefficients from a parameter file given as `+params=PATH`. `python3 -m zammux.model ideal
+PATH` writes the file of the ideal equations, and `python3 -m zammux.model response PATH` runs a
+file for 4096 frames of an impulse and prints each channel's centre frequency and Q.
 
 ## Layout of the project
 
@@ -129,7 +134,8 @@ datasheet curves, which need matplotlib).
 | cells | xschem leaf cells, drawn by hand: ota, cmfb, tgate, tgate_lvt, driver, bias |
 | spice | hand-written SPICE above the leaves: ota_core, chan, fbank, and the two sequencer wrappers |
 | layout | the Magic scripts that draw and extract ota_core, and the script of its picture |
-| rtl, tb, synth | sequencer RTL, its self-checking bench, synthesis script |
+| rtl, tb, synth | sequencer RTL, its self-checking bench, the model's bench, synthesis script |
+| model | fbank_model, the real-number model of the four multiplexed biquads |
 | benches | ngspice decks, one per bench |
 | zammux | measurements, reference equations and plots, in Python |
 | tools | the kit-cell netlist writer and the bench-minutes report |
