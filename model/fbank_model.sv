@@ -112,10 +112,11 @@ module fbank_model (
     endtask
 
     // Preset one channel, as an initial condition on its Cint
+    // K3 took no charge in the clear, when the A1 output sat in reset, so it holds zero.
     task automatic preset(input int k, input real bp_value, input real lp_value);
         bp[k] = bp_value;
         lp[k] = lp_value;
-        bp_held[k] = bp_value;
+        bp_held[k] = 0.0;
         drive_output();
     endtask
 

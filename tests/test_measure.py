@@ -5,6 +5,7 @@ import pytest
 
 from zammux.biquad import CHANNELS, step
 from zammux.biquad import Channel
+from zammux import measure
 from zammux.measure import carryover, clear_offset, coupling_fit, main, propagate, ready_error, settle_time, step_error, transition
 from zammux.waves import MeasureError, falling_edges, read_table, strobe
 
@@ -384,3 +385,42 @@ def test_clear_offset_fails_when_ready_comes_too_soon():
         clear_offset(time, np.zeros_like(time), np.array([1.5e-6]), 1e-6, 10e-6)
     with pytest.raises(MeasureError, match="never rises"):
         clear_offset(time, np.zeros_like(time), np.array([]), 1e-6, 10e-6)
+
+
+def test_agreement_of_equal_responses_is_zero():
+    inputs = np.r_[np.zeros(3), np.ones(40)]
+    outputs, _ = step(CHANNELS[3], inputs)
+    assert measure.agreement(outputs + 0.01, inputs, outputs, inputs) == pytest.approx(0, abs=1e-12)
+
+
+def test_agreement_reads_a_scaled_model():
+    inputs = np.r_[np.zeros(3), np.ones(40)]
+    outputs, _ = step(CHANNELS[3], inputs)
+    assert measure.agreement(outputs, inputs, 1.02 * outputs, inputs) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_agreement_aligns_the_steps():
+    inputs = np.r_[np.zeros(3), np.ones(40)]
+    outputs, _ = step(CHANNELS[3], inputs)
+    later = np.r_[np.zeros(5), np.ones(40)]
+    shifted, _ = step(CHANNELS[3], later)
+    assert measure.agreement(outputs, inputs, shifted, later) == pytest.approx(0, abs=1e-12)
+
+
+def test_agreement_of_a_short_run_fails():
+    inputs = np.r_[np.zeros(3), np.ones(10)]
+    outputs, _ = step(CHANNELS[3], inputs)
+    with pytest.raises(MeasureError):
+        measure.agreement(outputs, inputs, outputs, inputs)
+
+
+def test_ring_agreement_reads_the_largest_distance():
+    ring, _ = step(CHANNELS[3], np.zeros(40), start=(0.5, 0.0), held=0.0)
+    measured, modelled = np.r_[0.5, ring], np.r_[0.5, ring]
+    modelled[10] += 0.004
+    assert measure.ring_agreement(measured, modelled) == pytest.approx(100 * 0.004 / np.max(np.abs(ring[:32])))
+
+
+def test_ring_agreement_of_a_short_run_fails():
+    with pytest.raises(MeasureError):
+        measure.ring_agreement(np.ones(20), np.ones(40))

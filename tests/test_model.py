@@ -140,7 +140,7 @@ def test_ideal_parameters_reproduce_the_equations(ideal, folder, stimulus):
 
 def test_preset_state_rings_as_the_equations(ideal, folder):
     samples = run_model(ideal, FRAMES, ("state", 4, 0.5, -0.1), folder)
-    bp, _ = step(CHANNELS[3], np.zeros(FRAMES - 1), start=(0.5, -0.1))
+    bp, _ = step(CHANNELS[3], np.zeros(FRAMES - 1), start=(0.5, -0.1), held=0.0)
     assert np.max(np.abs(samples.outputs[4][1:] - bp)) <= 1e-9
     assert samples.outputs[4][0] == 0
     for number in (1, 2, 3):
@@ -156,7 +156,7 @@ def test_model_applies_damping_gain_loss_curve_and_coupling(ideal, folder):
     one, two = CHANNELS[0], CHANNELS[1]
 
     # Channel 1 over two frames, and channel 2 from its coupling alone
-    bp1 = (1 - 0.01) * -0.5 - one.k2 * 0.2 - one.k3 * -0.5
+    bp1 = (1 - 0.01) * -0.5 - one.k2 * 0.2
     bp1 -= 0.05 * bp1 / 3
     lp1 = (1 - 0.02) * 0.2 + one.k5 * bp1
     bp2 = (1 - 0.01) * bp1 - one.k2 * lp1 - one.k3 * bp1

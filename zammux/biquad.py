@@ -45,14 +45,19 @@ CHANNELS = (
 )
 
 
-def step(channel, inputs, start=(0.0, 0.0), coefficients=None):
-    """Band-pass and low-pass states, frame by frame, for input samples IN[n]."""
+def step(channel, inputs, start=(0.0, 0.0), coefficients=None, held=None):
+    """Band-pass and low-pass states, frame by frame, for input samples IN[n].
+
+    held is the band-pass state that K3 delivers in the first frame, the start's by default.
+    """
     k2, k3, k4, k5 = coefficients or (channel.k2, channel.k3, channel.k4, channel.k5)
     bp, lp = start
+    bp_held = bp if held is None else held
     bps, lps = [], []
     previous_input = 0.0
     for value in inputs:
-        bp = bp - k2 * lp - k3 * bp + k4 * previous_input
+        bp = bp - k2 * lp - k3 * bp_held + k4 * previous_input
+        bp_held = bp
         lp = lp + k5 * bp
         bps.append(bp)
         lps.append(lp)

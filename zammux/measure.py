@@ -47,6 +47,36 @@ def step_error(channel, outputs, inputs, frames=FRAMES):
     return 100 * np.max(np.abs(measured - ideal)) / np.max(np.abs(ideal))
 
 
+def agreement(measured, measured_inputs, modelled, modelled_inputs, channel=CHANNELS[3], frames=FRAMES):
+    """Largest distance between model and transistors over the frames after the step, as a share of the transistors' peak."""
+    windows = []
+    for outputs, inputs in ((measured, measured_inputs), (modelled, modelled_inputs)):
+        outputs, inputs = np.asarray(outputs, float), np.asarray(inputs, float)
+        start = step_start(channel, inputs)
+        if len(outputs) < start + frames + 1:
+            raise MeasureError(f"channel {channel.number}: {len(outputs) - start - 1} frames after the step, {frames} needed")
+        windows.append(outputs[start:start + frames + 1] - outputs[start])
+    peak = np.max(np.abs(windows[0]))
+    if peak == 0:
+        raise MeasureError(f"channel {channel.number}: the transistors never respond")
+    return 100 * np.max(np.abs(windows[1] - windows[0])) / peak
+
+
+def ring_agreement(measured, modelled, frames=FRAMES):
+    """Largest distance between model and transistors over the frames after the preset, as a share of the transistors' peak.
+
+    Both start at the preset, the transistors' sample 0 and the model's frame 0, so sample n is the state after n updates.
+    """
+    measured, modelled = np.asarray(measured, float), np.asarray(modelled, float)
+    if len(measured) < frames + 1 or len(modelled) < frames + 1:
+        raise MeasureError(f"{len(measured) - 1} and {len(modelled) - 1} frames after the preset, {frames} needed")
+    window = slice(1, frames + 1)
+    peak = np.max(np.abs(measured[window]))
+    if peak == 0:
+        raise MeasureError("the transistors never ring")
+    return 100 * np.max(np.abs(modelled[window] - measured[window])) / peak
+
+
 def carryover(victim_a, victim_b, source_a, source_b):
     """Largest change of the victim between two runs over the largest change of the source."""
     arrays = [np.asarray(values, float) for values in (victim_a, victim_b, source_a, source_b)]

@@ -1,0 +1,86 @@
+"""Decks of the command benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waves import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Levels above the cells that signoff supplies; the leaf netlists come from $SIGNOFF_NETLIST.
+UPPER_LEVELS = ("spice/fbank.spice", "spice/chan.spice")
+
+# ngspice settings of the project's signoff runs
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+set xtrtol=7
+"""
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def kit_cells(names):
+    """The kit's subcircuits of the given standard cells, as text."""
+    text, wanted, keep = [], set(names), False
+    for line in CELL_LIBRARY.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1] in wanted:
+            keep = True
+            wanted.discard(words[1])
+        if keep:
+            text.append(line)
+        if keep and words[:1] == [".ends"]:
+            keep = False
+    if wanted:
+        raise MeasureError(f"the kit's cell library has no {sorted(wanted)}")
+    return "\n".join(text)
+
+
+def expand(path, header, netlist):
+    """A project deck with its includes resolved for a command bench."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        found = INCLUDE.match(line.strip())
+        if not found:
+            lines.append(line)
+            continue
+        target = (Path(path).parent / found[1]).resolve()
+        if target == ROOT / "spice/macro.spice":
+            lines += [f".include {header}", f".include {netlist}"] + [f".include {ROOT / level}" for level in UPPER_LEVELS]
+        elif target == ROOT / "spice/seq_rtl.spice":
+            text = target.read_text().replace("$ROOT", str(ROOT))
+            used = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", text)))
+            lines += [kit_cells(used), text]
+        elif target.is_file():
+            lines.append(f".include {target}")
+        else:
+            raise MeasureError(f"{path}: the include {found[1]} does not exist")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, header, netlist, minutes=30, replace=None):
+    """Write a project deck into the run folder, with each .param of replace set, and simulate it."""
+    folder = Path(folder)
+    text = expand(deck, header, netlist)
+    for name, value in (replace or {}).items():
+        text, count = re.subn(rf"(\.param\b[^\n]*\b{name}=)\S+", rf"\g<1>{value}", text)
+        if count != 1:
+            raise MeasureError(f"{deck}: .param {name} appears {count} times")
+    name = Path(deck).stem
+    (folder / f"{name}.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    print(f"{name}: ngspice in {folder}", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice ran over {minutes} minutes") from None
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith(("error", "fatal"))]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
