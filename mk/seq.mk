@@ -3,12 +3,11 @@
 SEQ_BUILD      := build/seq
 SEQ_CELL_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIBERTY    := $(SEQ_CELL_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-SEQ_CELL_SPICE := $(SEQ_CELL_DIR)/spice/sky130_fd_sc_hd.spice
 SEQ_CELL_MODELS := $(SEQ_CELL_DIR)/verilog/primitives.v $(SEQ_CELL_DIR)/verilog/sky130_fd_sc_hd.v
 
 .PHONY: seq seq_sim seq_gate_sim
 
-seq: $(SEQ_BUILD)/seq.vvp $(SEQ_BUILD)/seq_synth.v $(SEQ_BUILD)/seq_cells.spice
+seq: $(SEQ_BUILD)/seq.vvp $(SEQ_BUILD)/seq_synth.v $(SEQ_BUILD)/seq.cdl
 
 # Run the bench on the RTL
 seq_sim: $(SEQ_BUILD)/seq_tb.vvp
@@ -38,7 +37,14 @@ $(SEQ_BUILD)/seq_synth.v: rtl/seq.sv synth/seq.tcl
 	TMPDIR=/tmp SEQ_LIBERTY=$(SEQ_LIBERTY) yosys -q -l $(SEQ_BUILD)/seq_synth.log -c synth/seq.tcl
 	@grep -E 'cells$$|Chip area' $(SEQ_BUILD)/seq_stat.txt
 
-# Turn the netlist into kit-cell SPICE
-$(SEQ_BUILD)/seq_cells.spice: $(SEQ_BUILD)/seq_synth.v tools/verilog_to_spice.py
-	python3 tools/verilog_to_spice.py --cells $(SEQ_CELL_SPICE) --top seq \
-		--subckt seq_cells -o $@ $<
+# Place and route with the stock OpenROAD flow, and write the routed block as kit cells
+# spice/seq_gates.spice connects to the netlist's ports by position, so their order is checked.
+SEQ_CDL_PORTS := bias_en clk cmfb_a cmfb_b pd ph1[0] ph1[1] ph1[2] ph1[3] ph2[0] ph2[1] ph2[2] ph2[3] \
+	ready rst sel[0] sel[1] sel[2] sel[3] slot[0] slot[1] valid VSS VDD
+
+$(SEQ_BUILD)/seq.cdl: rtl/seq.sv $(wildcard flow/*) zammux/flow_report.py
+	flow/seq_flow.sh $(SEQ_BUILD)/flow
+	@ports="$$(awk '$$1 == ".SUBCKT" && $$2 == "seq" { found = 1; $$1 = $$2 = ""; print; next } \
+		found && /^\+/ { sub(/^\+/, ""); print; next } { found = 0 }' $(SEQ_BUILD)/flow/seq.cdl | xargs)"; \
+	[ "$$ports" = "$(SEQ_CDL_PORTS)" ] || { echo "$@: the ports of seq are '$$ports'"; exit 1; }
+	cp $(SEQ_BUILD)/flow/seq.cdl $@

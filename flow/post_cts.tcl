@@ -1,0 +1,9 @@
+# Repair after the clock tree
+
+# Read the SDC again, so that the port budgets count from the built tree
+set ::clock_tree_built 1
+read_sdc $::env(SEQ_SDC)
+
+# Repair and legalise
+repair_timing_helper
+detailed_placement

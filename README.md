@@ -57,7 +57,7 @@ signoff/pending, which CI prints, so the run ends in SIGNOFF OPEN and nothing is
 | Unknown outputs after reset (logic_reset) | 0 | 0 |  |  | RTL | met |
 | Drawn core gain (core_gain, ota_core configuration), temp | at least 72 dB | 78.7 dB | 78.7 dB | 78.5 dB | extracted core | met |
 | Centre frequency, Q, THD, dynamic range, model agreement | | | | | | not built: the model comes later, open |
-| Sequencer routed and its slack (logic_routed, logic_slack) | | | | | | not built: the flow script comes later, open |
+| Sequencer routed and its slack (logic_routed, logic_slack) | | | | | | built after that run, see the sequencer's flow below; still in signoff/pending |
 
 The step error is the largest distance, over the 32 frames after a 1 V differential step into
 every channel, between the sampled band-pass output and the equations driven by the sampled input,
@@ -71,6 +71,41 @@ frames at 1e-5 have not been run and the question stays open in signoff/pending
 (carryover_full_ff_hot). With mismatch the output common-mode error at ready was 1.4 to 5.2 mV (sigma 1.1 mV)
 in the 8 samples, and the differential part of the wake settles at the OTA offsets (sigma 2.2 mV
 for A1 and 2.5 mV for A2), as the design review expects for wake_dm_mismatch.
+
+### Sequencer flow
+
+The sequencer goes through the stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`,
+platform sky130hd) by one script, flow/seq_flow.sh, which the command bench seq_flow runs and
+`make seq` runs to write the routed block as kit cells with OpenROAD's write_cdl
+(build/seq/seq.cdl). The flow reads rtl/seq.sv through Yosys's read_slang and repairs at the kit's
+slow Liberty (ss, 100 C, 1.60 V) and fast Liberty (ff, -40 C, 1.95 V), with the 5% derate of
+flow/seq.sdc. The script then times the final layout in OpenSTA with one corner loaded at a time,
+on wires that OpenRCX extracts with the PDK's max rules at the slow corner and min rules at the
+fast one. Every output must settle within 10 ns of the clock edge that launched it, and pd, which
+is asynchronous, must reach every register within 10 ns.
+
+`signoff sim signoff/filterbank.toml seq_flow`, run outside CI on the commit that added the
+flow, took 1.4 minutes on 2 cores (1.2 to 1.4 minutes for the script alone) and gave these
+figures, so logic_routed and logic_slack are met there but stay in signoff/pending until a CI run
+shows them:
+
+| Corner | Setup slack | Hold slack | Routing DRC | Antenna |
+|---|---|---|---|---|
+| slow (ss, 100 C, 1.60 V, max RC) | 6.914 ns | 0.936 ns | 0 | 0 |
+| fast (ff, -40 C, 1.95 V, min RC) | 9.007 ns | 0.289 ns | | |
+
+The setup slack is that of the output budget, since paths between registers have half a clock of
+122 ns. The same timing script on the same layout at the two other ends of the kit's range, ss at
+-40 C and ff at 100 C, gave setup slacks of 6.665 ns and 8.948 ns and hold slacks of 0.948 ns and
+0.301 ns, so the cold slow corner is 0.25 ns worse in setup than the flow's slow corner. Those two
+are not part of the bench. The violation count is the router's DRC and OpenROAD's antenna check;
+KLayout's DRC of the GDS is not run.
+
+The idd bench simulates the routed netlist, tap and fill cells included (the kit's tap and fill
+cells hold no devices, and the flow places no decap cells). `signoff sim signoff/filterbank.toml
+idd --corner tt` on the same commit gave 396.2 uA, of which 4.96 uA is the sequencer's, against
+394 uA and 2.5 uA with the synthesised netlist and its own output buffers in the CI run of
+commit cddd799. The routed block adds a clock tree and the flow's port buffers.
 
 signoff's tables (spec/table.md, spec/values.csv) label the filter bank's rows "schematic"
 because that configuration is of kind models, but every run that holds ota_core loads the
@@ -101,7 +136,8 @@ These are the minutes of each bench, from the times of each run's files:
 ## Getting started
 
 The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, xschem, Magic,
-Netgen, KLayout, Icarus Verilog, Yosys with read_slang, Python 3 and the SKY130 PDK under
+Netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, Python 3 with PyYAML for the flow's scripts and the SKY130 PDK under
 `$PDK_ROOT`. Only a run whose
 last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which is not a sign-off.
@@ -116,7 +152,7 @@ configuration in signoff/, then the open rows):
     bash .ci/setup && make check
 
 `make check` is the command that CI runs. Other targets are `make seq_sim` (the sequencer's
-self-checking bench), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, over 100
+self-checking bench), `flow/seq_flow.sh build/seq/flow` (the sequencer's flow and its figures), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, over 100
 minutes), `make layout` (draws ota_core with Magic into build/layout and extracts it), `make layout_png` (the
 layout picture, with KLayout's Python module in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the
 OTA schematic, which needs rsvg-convert from Debian's librsvg2-bin) and `make plots` (the
@@ -130,9 +166,10 @@ datasheet curves, which need matplotlib).
 | spice | hand-written SPICE above the leaves: ota_core, chan, fbank, and the two sequencer wrappers |
 | layout | the Magic scripts that draw and extract ota_core, and the script of its picture |
 | rtl, tb, synth | sequencer RTL, its self-checking bench, synthesis script |
+| flow | the sequencer's OpenROAD flow: settings, constraints, timing and netlist scripts |
 | benches | ngspice decks, one per bench |
-| zammux | measurements, reference equations and plots, in Python |
-| tools | the kit-cell netlist writer and the bench-minutes report |
+| zammux | measurements, reference equations, plots and the flow's figures, in Python |
+| tools | the bench-minutes report |
 | tests | unit tests; tests/faults holds the planted faults |
 | signoff | the sign-off configurations (filter bank, drawn OTA core), the locked limits and the open rows |
 | mk | make fragments and the configuration of the whole-circuit carryover run |

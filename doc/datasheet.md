@@ -76,7 +76,7 @@ with the chosen unit counts.
 
 | Item | Value |
 |---|---|
-| Supply current | 394 uA at tt, of which the kit-cell sequencer takes 2.5 uA (idd bench, CI run of commit cddd799, extracted core) |
+| Supply current | 394 uA at tt, of which the kit-cell sequencer takes 2.5 uA (idd bench, CI run of commit cddd799, extracted core). With the routed sequencer from the OpenROAD flow, 396.2 uA, of which 4.96 uA is the sequencer's (idd bench at tt, `signoff sim` outside CI, extracted core) |
 | Output common mode | vcm, about 0.3 vdd, within 3.3 mV at the first sample after ready on nominal devices and 5.2 mV in 8 mismatch samples at tt (wake bench, same run) |
 | vcm reference | 3/10 divider of 24 uA with 10 pF of decoupling |
 | Integrating capacitors | 283 to 287 cap_mim_m3_1 units a side, about 14 pF |
