@@ -1,0 +1,526 @@
+"""Model parameter fits of the block benches"""
+
+import argparse
+import dataclasses
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .biquad import CHANNELS, SAMPLE_RATE
+from .waves import MeasureError, column, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "spice" / "fbank.spice"
+
+HALF_CLOCK = 0.5 / 4.096e6
+SLOT = 8 * HALF_CLOCK
+BOLTZMANN = 1.380649e-23
+UNIT_SIDE = 4.95
+HALF_SIDE = UNIT_SIDE / 2
+
+# The step deck's first slot starts one half-clock after the presets, and a channel's state is
+# read in h0 of its slot and again in h7, when its selects are open.
+FIRST_SLOT = HALF_CLOCK
+BEFORE = 0.0
+AFTER = 7.5 * HALF_CLOCK
+
+# Presets of each run, channels 1 to 4, as (band-pass, low-pass, held band-pass, held input) in
+# differential volts. The band-pass state is at full scale in both signs in every run; each
+# channel takes the rows in another order so that the previous channel's state, which carries
+# the coupling, is not a mix of this channel's own presets.
+PRESETS = (
+    ((0.5, -0.5, 0.5, 0.5), (-0.5, 0.0, 0.5, -0.5), (0.5, 0.5, 0.5, 0.5), (-0.5, 0.0, 0.5, -0.5)),
+    ((-0.5, 0.0, 0.5, -0.5), (-0.5, -0.5, -0.5, 0.0), (-0.5, -0.5, -0.5, 0.0), (-0.5, -0.5, -0.5, 0.0)),
+    ((0.5, 0.5, 0.5, 0.5), (-0.5, 0.5, -0.5, 0.0), (-0.5, 0.0, 0.5, -0.5), (0.5, 0.5, 0.5, 0.5)),
+    ((-0.5, 0.5, -0.5, 0.0), (0.5, 0.0, -0.5, -0.5), (-0.5, 0.5, -0.5, 0.0), (0.5, 0.0, -0.5, -0.5)),
+    ((0.5, 0.0, -0.5, -0.5), (0.5, -0.5, 0.5, 0.5), (0.5, 0.0, -0.5, -0.5), (-0.5, 0.5, -0.5, 0.0)),
+    ((-0.5, -0.5, -0.5, 0.0), (0.5, 0.5, 0.5, 0.5), (0.5, -0.5, 0.5, 0.5), (0.5, -0.5, 0.5, 0.5)),
+)
+PRESET_NAMES = ("bp", "lp", "held", "in")
+
+# A coupling is written only when it stands this many standard errors above the runs' error.
+COUPLING_SIGNIFICANCE = 3
+
+# The curves must rise over this output span, beyond the one-frame steps' largest output.
+CURVE_SPAN = 0.8
+
+# Channel 1's band for the dynamic range, f0 +- f0/2Q, and the full-scale sine
+NOISE_CHANNEL = 1
+NOMINAL_Q = 5.0
+BAND_POINTS = 2001
+
+
+@dataclasses.dataclass(frozen=True)
+class Curve:
+    vin: np.ndarray
+    vout: np.ndarray
+
+    def input_for(self, vout):
+        """Input that holds an output, linear between points and along the end segments beyond them."""
+        vout = np.asarray(vout, float)
+        index = np.clip(np.searchsorted(self.vout, vout) - 1, 0, len(self.vout) - 2)
+        low_in, high_in = self.vin[index], self.vin[index + 1]
+        low_out, high_out = self.vout[index], self.vout[index + 1]
+        return low_in + (vout - low_out) * (high_in - low_in) / (high_out - low_out)
+
+    def gain(self):
+        """Small-signal gain at zero output, from the two points around it."""
+        index = int(np.clip(np.searchsorted(self.vout, 0.0) - 1, 0, len(self.vout) - 2))
+        return (self.vout[index + 1] - self.vout[index]) / (self.vin[index + 1] - self.vin[index])
+
+
+@dataclasses.dataclass(frozen=True)
+class Counts:
+    cint_bp: float
+    cint_lp: float
+    k25: float
+    k34: float
+
+
+# OTA curves
+
+def rising_curve(vin, vout, span=CURVE_SPAN):
+    """The part of a transfer, in the order of its sweep, where input and output both rise around zero output."""
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    if len(vin) != len(vout) or len(vin) < 3:
+        raise MeasureError(f"a curve needs at least 3 points of input and output, not {len(vin)} and {len(vout)}")
+    centre = int(np.argmin(np.abs(vout)))
+    rising = (np.diff(vin) > 0) & (np.diff(vout) > 0)
+    low = centre
+    while low > 0 and rising[low - 1]:
+        low -= 1
+    high = centre
+    while high < len(vout) - 1 and rising[high]:
+        high += 1
+    if vout[low] > -span or vout[high] < span:
+        raise MeasureError(f"the curve rises only from {vout[low]:+.4f} V to {vout[high]:+.4f} V of output, "
+                           f"not over +-{span:g} V: it is not monotonic or too short")
+    return Curve(vin[low:high + 1], vout[low:high + 1])
+
+
+def read_sweep(path):
+    """Columns of a DC sweep's wrdata file, whose swept source may fall."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such sweep file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or any(len(words) != len(lines[0]) for words in lines[1:]):
+        raise MeasureError(f"{path}: fewer than two rows, or rows of different lengths")
+    try:
+        rows = np.array([[float(word) for word in words] for words in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if not np.all(np.isfinite(rows)) or not (np.all(np.diff(rows[:, 0]) > 0) or np.all(np.diff(rows[:, 0]) < 0)):
+        raise MeasureError(f"{path}: a value is not finite, or the sweep turns back")
+    return dict(zip((name.lower() for name in lines[0]), rows.T))
+
+
+def read_curves(folder):
+    """Band-pass and low-pass OTA curves from the two DC sweeps, outwards from zero."""
+    folder = Path(folder)
+    up, down = read_sweep(folder / "model_dc_up.txt"), read_sweep(folder / "model_dc_down.txt")
+    curves = {}
+    for integrator in ("bp", "lp"):
+        vin = np.concatenate([column(down, f"vin_{integrator}")[::-1], column(up, f"vin_{integrator}")[1:]])
+        vout = np.concatenate([column(down, f"vout_{integrator}")[::-1], column(up, f"vout_{integrator}")[1:]])
+        try:
+            curves[integrator] = rising_curve(vin, vout)
+        except MeasureError as error:
+            raise MeasureError(f"curve_{integrator}: {error}") from None
+    return curves
+
+
+# Capacitances
+
+def channel_counts(path=NETLIST):
+    """Unit counts of the four chan instances of the netlist, in order."""
+    text = Path(path).read_text()
+    counts = {}
+    for match in re.finditer(r"^xch(\d)\b.*?(?=^x|^\.ends)", text, re.M | re.S):
+        words = dict(re.findall(r"(\w+)=([0-9.]+)", match.group(0)))
+        try:
+            counts[int(match.group(1))] = Counts(*(float(words[name]) for name in ("cint1", "cint2", "k25", "k34")))
+        except KeyError as error:
+            raise MeasureError(f"{path}: xch{match.group(1)} has no {error.args[0]}") from None
+    if sorted(counts) != [1, 2, 3, 4]:
+        raise MeasureError(f"{path}: chan instances {sorted(counts)}, channels 1 to 4 expected")
+    return counts
+
+
+def square(unit, half, side):
+    """Capacitance of a square MIM of any side, from a unit square and one of half its side."""
+    if not (unit > 0 and half > 0 and unit > half):
+        raise MeasureError(f"unit and half-side capacitors of {unit:.4g} F and {half:.4g} F cannot give a square")
+    ratio = math.sqrt(unit / half)
+    widening = (UNIT_SIDE - ratio * HALF_SIDE) / (ratio - 1)
+    return unit * ((side + widening) / (UNIT_SIDE + widening)) ** 2
+
+
+def channel_capacitors(counts, unit, half):
+    """Cint of both integrators and K2 to K5 of one channel, in farads, as chan draws them."""
+    whole = math.floor(counts.k34)
+    part = square(unit, half, UNIT_SIDE * math.sqrt(counts.k34 - whole)) if counts.k34 > whole else 0.0
+    k34 = whole * unit + part
+    return {"cint_bp": counts.cint_bp * unit, "cint_lp": counts.cint_lp * unit, "k2": counts.k25 * unit,
+            "k3": k34, "k4": k34, "k5": counts.k25 * unit}
+
+
+def read_values(path):
+    """Scalars that ngspice printed as name = value."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable value in {line!r}") from None
+    return values
+
+
+def summing_capacitance(caps, counts):
+    """Static capacitance of each summing bus beyond Cint and the K's, from channel 1's islands."""
+    first = channel_capacitors(counts[1], caps["c_unit"], caps["c_half"])
+    bus_bp = caps["island_bp"] - first["cint_bp"] - first["k2"] - first["k3"] - first["k4"]
+    bus_lp = caps["island_lp"] - first["cint_lp"]
+    if not (bus_bp > 0 and bus_lp > 0):
+        raise MeasureError(f"summing-bus capacitances of {bus_bp:.4g} F and {bus_lp:.4g} F are not positive")
+    return bus_bp, bus_lp
+
+
+def summing_gains(caps, counts):
+    """gsum of each channel's integrators: the summing island beyond Cint over Cint."""
+    bus_bp, bus_lp = summing_capacitance(caps, counts)
+    gains = {}
+    for number, count in counts.items():
+        channel = channel_capacitors(count, caps["c_unit"], caps["c_half"])
+        gains[number] = ((channel["k2"] + channel["k3"] + channel["k4"] + bus_bp) / channel["cint_bp"],
+                         (channel["k5"] + bus_lp) / channel["cint_lp"])
+    return gains
+
+
+# One-frame steps
+
+def differential(table, plus_out, plus_sum, minus_out, minus_sum):
+    return (column(table, plus_out) - column(table, plus_sum)) - (column(table, minus_out) - column(table, minus_sum))
+
+
+def slot_start(number):
+    return FIRST_SLOT + (number - 1) * SLOT
+
+
+def step_states(table):
+    """Each channel's states when its slot starts and when it ends, from one run."""
+    time = column(table, "time")
+    states = {}
+    for number in range(1, 5):
+        core = "xcore."
+        chan = f"xcore.xch{number}."
+        bp = differential(table, f"{core}c1{number}op", f"{core}c1{number}sn", f"{core}c1{number}on", f"{core}c1{number}sp")
+        lp = differential(table, f"{core}c2{number}op", f"{core}c2{number}sn", f"{core}c2{number}on", f"{core}c2{number}sp")
+        held = differential(table, f"{chan}k3p", f"{chan}r1p", f"{chan}k3n", f"{chan}r1n")
+        held_input = differential(table, f"{chan}k4p", f"{chan}r1n", f"{chan}k4n", f"{chan}r1p")
+        start, end = slot_start(number) + BEFORE, slot_start(number) + AFTER
+        if time[-1] < end:
+            raise MeasureError(f"the run ends at {time[-1] * 1e6:.3f} us, before channel {number}'s slot ends at {end * 1e6:.3f} us")
+        states[number] = {"bp0": np.interp(start, time, bp), "lp0": np.interp(start, time, lp),
+                          "held": np.interp(start, time, held), "input": np.interp(start, time, held_input),
+                          "bp1": np.interp(end, time, bp), "lp1": np.interp(end, time, lp)}
+    return states
+
+
+def read_steps(folder, runs=len(PRESETS)):
+    """States of every run, checked against their presets."""
+    records = []
+    for run in range(1, runs + 1):
+        states = step_states(read_table(Path(folder) / f"model_step_{run}.txt"))
+        for number, presets in enumerate(PRESETS[run - 1], 1):
+            measured = [states[number][name] for name in ("bp0", "lp0", "held", "input")]
+            if np.max(np.abs(np.subtract(measured, presets))) > 1e-3:
+                raise MeasureError(f"run {run}, channel {number}: states {np.round(measured, 5)} at the slot's start, "
+                                   f"presets {presets}")
+        records.append(states)
+    return records
+
+
+def ideal_before_gain(measured, gsum, curve):
+    """The ideal update whose finite-gain loss leaves the measured state, as the model takes it."""
+    ideal = np.asarray(measured, float)
+    for _ in range(4):
+        ideal = measured + gsum * curve.input_for(ideal)
+    return ideal
+
+
+def least_squares(regressors, targets):
+    solution, _, rank, _ = np.linalg.lstsq(regressors, targets, rcond=None)
+    if rank < regressors.shape[1]:
+        raise MeasureError(f"the runs cannot separate {regressors.shape[1]} coefficients (rank {rank})")
+    return solution, targets - regressors @ solution
+
+
+def fit_integrators(records, curves, gains):
+    """Effective coefficients of every channel, with the offsets and the error of the runs.
+
+    Each channel's band-pass update is fitted as
+        ideal = offset + (1 - alpha) BP - k2 LP - k3 held + k4 input + couple BP_previous
+    and its low-pass update as
+        ideal = offset + (1 - alpha) LP + k5 BP + couple LP_previous
+    where ideal is the state before the finite-gain loss gsum vin(ideal). Channel 1 runs first
+    in each frame, so it has no previous channel and no coupling term.
+    """
+    fits, residuals, degrees = {}, [], 0
+    for number in range(1, 5):
+        gsum_bp, gsum_lp = gains[number]
+        rows = [record[number] for record in records]
+        bp1 = np.array([row["bp1"] for row in rows])
+        lp1 = np.array([row["lp1"] for row in rows])
+        ones = np.ones(len(rows))
+        bp_columns = [ones, [row["bp0"] for row in rows], [-row["lp0"] for row in rows],
+                      [-row["held"] for row in rows], [row["input"] for row in rows]]
+        lp_columns = [ones, [row["lp0"] for row in rows], bp1]
+        if number > 1:
+            bp_columns.append([record[number - 1]["bp1"] for record in records])
+            lp_columns.append([record[number - 1]["lp1"] for record in records])
+        bp_regressors, lp_regressors = np.column_stack(bp_columns), np.column_stack(lp_columns)
+        bp_solution, bp_residual = least_squares(bp_regressors, ideal_before_gain(bp1, gsum_bp, curves["bp"]))
+        lp_solution, lp_residual = least_squares(lp_regressors, ideal_before_gain(lp1, gsum_lp, curves["lp"]))
+        residuals += [bp_residual, lp_residual]
+        degrees += len(rows) - bp_regressors.shape[1] + len(rows) - lp_regressors.shape[1]
+        fits[number] = {"offset_bp": bp_solution[0], "alpha_bp": 1 - bp_solution[1], "k2": bp_solution[2],
+                        "k3": bp_solution[3], "k4": bp_solution[4],
+                        "couple_bp": bp_solution[5] if number > 1 else 0.0,
+                        "offset_lp": lp_solution[0], "alpha_lp": 1 - lp_solution[1], "k5": lp_solution[2],
+                        "couple_lp": lp_solution[3] if number > 1 else 0.0,
+                        "gsum_bp": gsum_bp, "gsum_lp": gsum_lp,
+                        "regressors": (bp_regressors, lp_regressors)}
+    if degrees <= 0:
+        raise MeasureError("the runs leave no residual to estimate their error")
+    error = math.sqrt(sum(float(np.sum(residual ** 2)) for residual in residuals) / degrees)
+
+    # Keep a coupling only where it stands out of the runs' error
+    for number, fit in fits.items():
+        for index, name in ((5, "couple_bp"), (3, "couple_lp")):
+            regressors = fit["regressors"][0 if name == "couple_bp" else 1]
+            if number == 1:
+                fit[name + "_error"] = math.inf
+                fit[name + "_kept"] = False
+                continue
+            standard = error * math.sqrt(np.linalg.inv(regressors.T @ regressors)[index, index])
+            fit[name + "_error"] = standard
+            fit[name + "_kept"] = abs(fit[name]) > COUPLING_SIGNIFICANCE * standard
+        del fit["regressors"]
+    return fits, error
+
+
+def model_errors(records, fits, curves):
+    """Largest distance of each channel's model update from the measured one, over the runs."""
+    errors = {}
+    for number, fit in fits.items():
+        worst = 0.0
+        for record in records:
+            row = record[number]
+            previous = record.get(number - 1)
+            couple_bp = fit["couple_bp"] if fit["couple_bp_kept"] else 0.0
+            couple_lp = fit["couple_lp"] if fit["couple_lp_kept"] else 0.0
+            bp_ideal = ((1 - fit["alpha_bp"]) * row["bp0"] - fit["k2"] * row["lp0"] - fit["k3"] * row["held"]
+                        + fit["k4"] * row["input"] + (couple_bp * previous["bp1"] if previous else 0.0))
+            bp = bp_ideal - fit["gsum_bp"] * curves["bp"].input_for(bp_ideal)
+            lp_ideal = (1 - fit["alpha_lp"]) * row["lp0"] + fit["k5"] * bp + (couple_lp * previous["lp1"] if previous else 0.0)
+            lp = lp_ideal - fit["gsum_lp"] * curves["lp"].input_for(lp_ideal)
+            worst = max(worst, abs(bp - row["bp1"]), abs(lp - row["lp1"]))
+        errors[number] = worst
+    return errors
+
+
+# Noise
+
+def device_noise(path):
+    """Integrated output noise of each device, in Vrms, from ngspice's noise totals."""
+    values = {}
+    for name, value in read_values(path).items():
+        match = re.match(r"^onoise_total[._](.+)$", name)
+        if match:
+            values[match.group(1)] = value
+    if not values:
+        raise MeasureError(f"{path}: no noise totals of devices")
+    devices = {}
+    for name, value in values.items():
+        if not any(name[:index] in values for index, letter in enumerate(name) if letter in "._"):
+            devices[name] = value
+    return devices
+
+
+def switch_kt(devices, caps, temperature):
+    """kT that each kind of switch gives its 1 pF network, and the kT taken for it: never below Boltzmann's."""
+    boltzmann = BOLTZMANN * (temperature + 273.15)
+    kinds = {}
+    for kind, prefix in (("plate", "xplate."), ("input", "xinput."), ("bus", "xbussw.")):
+        variance = sum(value ** 2 for name, value in devices.items() if prefix in name)
+        if variance <= 0:
+            raise MeasureError(f"no noise from the {kind} sampling network")
+        measured = caps[f"c_{kind}"] * variance
+        kinds[kind] = (measured / boltzmann, max(measured, boltzmann))
+    return kinds
+
+
+def read_density(path):
+    table = read_table(path)
+    frequency, density = column(table, "frequency"), column(table, "onoise_spectrum")
+    if np.any(density <= 0):
+        raise MeasureError(f"{path}: a noise density is not positive")
+    return frequency, density
+
+
+def density_in(frequencies, measured, wanted):
+    """Noise power density at the wanted frequencies, log-log between the measured points."""
+    if wanted[0] < measured[0][0] or wanted[-1] > measured[0][-1]:
+        raise MeasureError(f"the noise density covers {measured[0][0]:g} to {measured[0][-1]:g} Hz, not the band")
+    return np.exp(np.interp(np.log(wanted), np.log(measured[0]), np.log(measured[1] ** 2)))
+
+
+def noise_transfers(fit, frequencies):
+    """Band-pass output per unit injected into the band-pass and the low-pass state each frame."""
+    delay = np.exp(-2j * np.pi * np.asarray(frequencies) / SAMPLE_RATE)
+    band = 1 - (1 - fit["alpha_bp"] - fit["k3"]) * delay
+    low = 1 - (1 - fit["alpha_lp"]) * delay
+    denominator = band * low + fit["k2"] * fit["k5"] * delay
+    return np.abs(low / denominator) ** 2, np.abs(fit["k2"] * delay / denominator) ** 2
+
+
+def noise_estimate(caps, kinds, densities, counts, fit, channel=CHANNELS[NOISE_CHANNEL - 1]):
+    """In-band band-pass noise of one channel, in Vrms: kT/C and the OTA's noise in the band.
+
+    Each of K2 to K5 and both summing buses samples kT/C twice a slot, on each side. The OTA's
+    noise in the band reaches a state only through the K's: their summing plates return to vcm
+    each frame, while the reset returns the bus to the OTA's own input.
+    """
+    capacitors = channel_capacitors(counts, caps["c_unit"], caps["c_half"])
+    plate, input_, bus = (kinds[kind][1] for kind in ("plate", "input", "bus"))
+    sampled_bp = 4 * (plate * (capacitors["k2"] + capacitors["k3"]) + input_ * capacitors["k4"]
+                      + bus * caps["bus_bp"]) / capacitors["cint_bp"] ** 2
+    sampled_lp = 4 * (plate * capacitors["k5"] + bus * caps["bus_lp"]) / capacitors["cint_lp"] ** 2
+
+    # Integrate over the band
+    low, high = channel.f0 * (1 - 1 / (2 * NOMINAL_Q)), channel.f0 * (1 + 1 / (2 * NOMINAL_Q))
+    frequencies = np.linspace(low, high, BAND_POINTS)
+    to_bp, to_lp = noise_transfers(fit, frequencies)
+    sampled = 2 / SAMPLE_RATE * (sampled_bp * np.trapezoid(to_bp, frequencies) + sampled_lp * np.trapezoid(to_lp, frequencies))
+    share_bp = (capacitors["k2"] + capacitors["k3"] + capacitors["k4"]) / capacitors["cint_bp"]
+    share_lp = capacitors["k5"] / capacitors["cint_lp"]
+    ota = (share_bp ** 2 * np.trapezoid(density_in(frequencies, densities[0], frequencies) * to_bp, frequencies)
+           + share_lp ** 2 * np.trapezoid(density_in(frequencies, densities[1], frequencies) * to_lp, frequencies))
+    return {"ktc_vrms": math.sqrt(sampled), "ota_vrms": math.sqrt(ota), "noise_vrms": math.sqrt(sampled + ota)}
+
+
+def read_noise(folder, counts, fit, temperature):
+    folder = Path(folder)
+    caps = read_values(folder / "model_noise_caps.txt")
+    for name in ("island_bp", "island_lp", "c_unit", "c_half", "c_plate", "c_input", "c_bus", "bus_bp", "bus_lp"):
+        if name not in caps:
+            raise MeasureError(f"{folder / 'model_noise_caps.txt'}: no {name}")
+    kinds = switch_kt(device_noise(folder / "model_noise_networks.txt"), caps, temperature)
+    densities = (read_density(folder / "model_noise_density1.txt"), read_density(folder / "model_noise_density2.txt"))
+    estimate = noise_estimate(caps, kinds, densities, counts[NOISE_CHANNEL], fit)
+    return caps, kinds, estimate
+
+
+# Parameter file
+
+def parameter_lines(fits, curves, noise_vrms, error):
+    lines = ["# Model parameters fitted from the block benches (zammux.fits)"]
+    for number, fit in fits.items():
+        lines.append(f"# channel {number}")
+        for name in ("k2", "k3", "k4", "k5", "alpha_bp", "alpha_lp", "gsum_bp", "gsum_lp"):
+            lines.append(f"{name}_{number} {fit[name]:.10g}")
+        for name in ("couple_bp", "couple_lp"):
+            if fit[name + "_kept"]:
+                lines.append(f"{name}_{number} {fit[name]:.10g}")
+            elif number == 1:
+                lines.append(f"# {name}_{number}: channel 1 runs first in each frame, so the runs cannot see its coupling; 0 as the others")
+                lines.append(f"{name}_{number} 0")
+            else:
+                lines.append(f"# {name}_{number}: fitted {fit[name]:+.3g}, within {COUPLING_SIGNIFICANCE} standard errors "
+                             f"({COUPLING_SIGNIFICANCE * fit[name + '_error']:.3g}) of the runs' error of {error * 1e6:.3g} uV, so 0")
+                lines.append(f"{name}_{number} 0")
+    for integrator in ("bp", "lp"):
+        curve = curves[integrator]
+        lines.append(f"curve_{integrator} {len(curve.vin)}")
+        lines += [f"curve_{integrator} {vin:.10g} {vout:.10g}" for vin, vout in zip(curve.vin, curve.vout)]
+        lines.append(f"dc_gain_{integrator} {curve.gain():.10g}")
+    lines.append(f"noise_bp_{NOISE_CHANNEL}_vrms {noise_vrms:.10g}")
+    return lines
+
+
+def run(folder, temperature, params=None):
+    """Fit every parameter from a model bench's folder, write the parameter file and print the fits."""
+    folder = Path(folder)
+    params = Path(params) if params else folder / "model_params.txt"
+    counts = channel_counts()
+
+    # Read the curves and the capacitances
+    curves = read_curves(folder)
+    print(f"fits: OTA curves of {len(curves['bp'].vin)} and {len(curves['lp'].vin)} points, "
+          f"gain {curves['bp'].gain():.0f} and {curves['lp'].gain():.0f} at zero output")
+    caps = read_values(folder / "model_noise_caps.txt")
+    gains = summing_gains(caps, counts)
+    bus_bp, bus_lp = summing_capacitance(caps, counts)
+    print(f"fits: summing buses {bus_bp * 1e12:.3f} and {bus_lp * 1e12:.3f} pF static, "
+          f"{caps['bus_bp'] * 1e12:.3f} and {caps['bus_lp'] * 1e12:.3f} pF alone at 100 MHz, unit {caps['c_unit'] * 1e15:.3f} fF")
+
+    # Fit the one-frame steps
+    records = read_steps(folder)
+    fits, error = fit_integrators(records, curves, gains)
+    errors = model_errors(records, fits, curves)
+    print(f"fits: {len(records)} runs, error {error * 1e6:.3g} uV rms after the fit")
+
+    # Estimate channel 1's noise
+    caps, kinds, estimate = read_noise(folder, counts, fits[NOISE_CHANNEL], temperature)
+    for kind, (ratio, _) in kinds.items():
+        print(f"fits: {kind} switch and 1 pF give {ratio:.3f} kT in .noise, kT/C taken at least Boltzmann's")
+    print(f"fits: channel {NOISE_CHANNEL} in-band noise {estimate['ktc_vrms'] * 1e6:.2f} uV of kT/C and "
+          f"{estimate['ota_vrms'] * 1e6:.2f} uV of the OTA, {estimate['noise_vrms'] * 1e6:.2f} uVrms")
+
+    # Print each channel's coefficients against the ideal unit ratios
+    for channel in CHANNELS:
+        fit = fits[channel.number]
+        ideal = {"k2": channel.k2, "k3": channel.k3, "k4": channel.k4, "k5": channel.k5}
+        damping_bp = fit["alpha_bp"] + fit["gsum_bp"] / curves["bp"].gain()
+        damping_lp = fit["alpha_lp"] + fit["gsum_lp"] / curves["lp"].gain()
+        print(f"channel {channel.number}: " + ", ".join(
+            f"{name} {fit[name]:.6f} ({100 * (fit[name] / ideal[name] - 1):+.3f} %)" for name in ideal))
+        print(f"channel {channel.number}: alpha_bp {fit['alpha_bp']:.3e}, alpha_lp {fit['alpha_lp']:.3e}, "
+              f"gsum_bp {fit['gsum_bp']:.4f}, gsum_lp {fit['gsum_lp']:.4f}, finite-gain damping "
+              f"{fit['gsum_bp'] / curves['bp'].gain():.3e} and {fit['gsum_lp'] / curves['lp'].gain():.3e}")
+        print(f"channel {channel.number}: damping beyond K3 {damping_bp + damping_lp:.4e} a frame "
+              f"({100 * (damping_bp + damping_lp) / channel.k3:.2f} % of the ideal K3), offsets "
+              f"{fit['offset_bp'] * 1e6:+.2f} and {fit['offset_lp'] * 1e6:+.2f} uV a frame, "
+              f"couplings {fit['couple_bp']:+.2e} and {fit['couple_lp']:+.2e}, model within {errors[channel.number] * 1e6:.2f} uV")
+
+    # Write the parameter file
+    params.write_text("\n".join(parameter_lines(fits, curves, estimate["noise_vrms"], error)) + "\n")
+    print(f"fits: parameters written to {params}")
+    return {"fits": fits, "curves": curves, "noise": estimate, "error": error, "model_errors": errors, "params": params}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zammux.fits")
+    parser.add_argument("folder", help="a model bench's run folder")
+    parser.add_argument("--temp", type=float, required=True, help="the corner's temperature in C")
+    parser.add_argument("--params", help="parameter file to write (default FOLDER/model_params.txt)")
+    arguments = parser.parse_args(argv)
+    try:
+        run(arguments.folder, arguments.temp, arguments.params)
+    except MeasureError as error:
+        print(f"fits: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

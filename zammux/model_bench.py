@@ -1,0 +1,122 @@
+"""Model bench: block benches, fits and the real-number model at one corner"""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import fits
+from .biquad import CHANNELS
+from .waves import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = (ROOT / "spice" / "chan.spice", ROOT / "spice" / "fbank.spice")
+NOMINAL_Q = 5.0
+
+# Nodes of each channel that the one-frame steps write: both Cint, K3 and K4
+STEP_NODES = [f"xcore.c{integrator}{number}{plate}" for number in range(1, 5) for integrator in (1, 2)
+              for plate in ("sn", "op", "sp", "on")]
+STEP_NODES += [f"xcore.xch{number}.{node}" for number in range(1, 5)
+               for node in ("r1p", "r1n", "k3p", "k3n", "k4p", "k4n")]
+
+# A line of the log that voids a run
+FAILURES = ("error", "aborted", "fatal", "timestep too small", "singular matrix")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run the bench through signoff")
+    return value
+
+
+def compose(body, folder, name, control=()):
+    """Write a deck from a body in benches/, with the corner, the cells and the levels above them."""
+    lines = (ROOT / "benches" / body).read_text().splitlines()
+    includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), *map(str, LEVELS)]
+    text = [lines[0], *(f".include {path}" for path in includes), *lines[1:], *control, ".end"]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def step_control(run, presets):
+    """Control block of one run: its presets, one frame, and the states written out."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", f'echo "model_step: run {run}, one frame"']
+    for number, values in enumerate(presets, 1):
+        lines += [f"alterparam {name}{number}={value:g}" for name, value in zip(fits.PRESET_NAMES, values)]
+    lines += ["reset", "run", f"wrdata model_step_{run}.txt " + " ".join(STEP_NODES), ".endc"]
+    return lines
+
+
+def simulate(deck, folder):
+    """Run ngspice on one deck in the folder; a failed run raises."""
+    log = deck.with_suffix(".log")
+    started = time.monotonic()
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    minutes = (time.monotonic() - started) / 60
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines() if any(word in line.lower() for word in FAILURES)]
+    if result.returncode != 0 or failed:
+        raise MeasureError(f"{deck.name} failed (exit {result.returncode}): " + "; ".join(failed[:3]))
+    print(f"model: {deck.name} ran in {minutes:.2f} minutes")
+    return minutes
+
+
+def run_blocks(folder):
+    """Write and run the DC sweeps, the one-frame steps and the noise deck."""
+    simulate(compose("model_dc.sp", folder, "model_dc"), folder)
+    for run, presets in enumerate(fits.PRESETS, 1):
+        simulate(compose("model_step.sp", folder, f"model_step_{run}", step_control(run, presets)), folder)
+    simulate(compose("model_noise.sp", folder, "model_noise"), folder)
+
+
+def run_model(params, noise_vrms, folder):
+    """Centre frequency, Q, THD and dynamic range of the real-number model with the fitted parameters."""
+    try:
+        from . import model
+    except ImportError as error:
+        raise MeasureError(f"the model runner zammux.model is not available ({error}), so the parameter file "
+                           f"{params} is the last step") from None
+    folder = Path(folder) / "model"
+
+    # Measure each channel's response to an impulse
+    samples = model.run_model(params, model.RESPONSE_FRAMES, ("impulse", model.IMPULSE_V), folder)
+    f0_errors, q_errors = [], []
+    for channel in CHANNELS:
+        f0, q = model.centre_and_q(samples, channel)
+        f0_errors.append(100 * abs(f0 / channel.f0 - 1))
+        q_errors.append(100 * abs(q / NOMINAL_Q - 1))
+        print(f"model: channel {channel.number} peaks at {f0:.2f} Hz with Q {q:.4f}")
+
+    # Measure THD of a full-scale tone at channel 4's centre
+    frequency = CHANNELS[3].f0
+    frames = 1 + model.BUILD_UP_FRAMES + model.THD_FRAMES
+    tone = model.run_model(params, frames, ("tone", model.FULL_SCALE_VPP, frequency), folder)
+    thd = model.thd_dbc(tone, CHANNELS[3], frequency)
+
+    # Print the figures
+    print(f"f0_err_pct = {max(f0_errors):.6g}")
+    print(f"q_err_pct = {max(q_errors):.6g}")
+    print(f"thd_dbc = {thd:.6g}")
+    print(f"dr_db = {model.dynamic_range_db(noise_vrms):.6g}")
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        temperature = float(environment("SIGNOFF_TEMP"))
+        print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, block benches in {folder}")
+        run_blocks(folder)
+        result = fits.run(folder, temperature)
+        run_model(result["params"], result["noise"]["noise_vrms"], folder)
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
