@@ -486,14 +486,17 @@ def run(folder, temperature, params=None):
     print(f"fits: channel {NOISE_CHANNEL} in-band noise {estimate['ktc_vrms'] * 1e6:.2f} uV of kT/C and "
           f"{estimate['ota_vrms'] * 1e6:.2f} uV of the OTA, {estimate['noise_vrms'] * 1e6:.2f} uVrms")
 
-    # Print each channel's coefficients against the ideal unit ratios
+    # Print each channel's coefficients against the ideal unit ratios and the drawn capacitors
     for channel in CHANNELS:
         fit = fits[channel.number]
         ideal = {"k2": channel.k2, "k3": channel.k3, "k4": channel.k4, "k5": channel.k5}
+        drawn = channel_capacitors(counts[channel.number], caps["c_unit"], caps["c_half"])
+        drawn = {name: drawn[name] / drawn["cint_lp" if name == "k5" else "cint_bp"] for name in ideal}
         damping_bp = fit["alpha_bp"] + fit["gsum_bp"] / curves["bp"].gain()
         damping_lp = fit["alpha_lp"] + fit["gsum_lp"] / curves["lp"].gain()
         print(f"channel {channel.number}: " + ", ".join(
-            f"{name} {fit[name]:.6f} ({100 * (fit[name] / ideal[name] - 1):+.3f} %)" for name in ideal))
+            f"{name} {fit[name]:.6f} ({100 * (fit[name] / ideal[name] - 1):+.3f} % of the unit ratio, "
+            f"{100 * (fit[name] / drawn[name] - 1):+.3f} % of the drawn one)" for name in ideal))
         print(f"channel {channel.number}: alpha_bp {fit['alpha_bp']:.3e}, alpha_lp {fit['alpha_lp']:.3e}, "
               f"gsum_bp {fit['gsum_bp']:.4f}, gsum_lp {fit['gsum_lp']:.4f}, finite-gain damping "
               f"{fit['gsum_bp'] / curves['bp'].gain():.3e} and {fit['gsum_lp'] / curves['lp'].gain():.3e}")
@@ -501,6 +504,9 @@ def run(folder, temperature, params=None):
               f"({100 * (damping_bp + damping_lp) / channel.k3:.2f} % of the ideal K3), offsets "
               f"{fit['offset_bp'] * 1e6:+.2f} and {fit['offset_lp'] * 1e6:+.2f} uV a frame, "
               f"couplings {fit['couple_bp']:+.2e} and {fit['couple_lp']:+.2e}, model within {errors[channel.number] * 1e6:.2f} uV")
+        target = channel.k3 - damping_bp - damping_lp
+        print(f"channel {channel.number}: a K3 of {target:.6f} would absorb it, {target / channel.k3 * channel.k34:.4f} units "
+              f"of the unit ratio, or {target / fit['k3'] * 100:.2f} % of the fitted K3")
 
     # Write the parameter file
     params.write_text("\n".join(parameter_lines(fits, curves, estimate["noise_vrms"], error)) + "\n")
