@@ -73,6 +73,12 @@ def run_blocks(folder):
     simulate(compose("model_noise.sp", folder, "model_noise"), folder)
 
 
+def fit_corner(folder):
+    """Run the block benches at signoff's corner in the folder and fit the parameter file there."""
+    run_blocks(folder)
+    return fits.run(folder, float(environment("SIGNOFF_TEMP")))
+
+
 def run_model(params, noise_vrms, folder):
     """Centre frequency, Q, THD and dynamic range of the real-number model with the fitted parameters."""
     try:
@@ -107,10 +113,8 @@ def run_model(params, noise_vrms, folder):
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
-        temperature = float(environment("SIGNOFF_TEMP"))
         print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, block benches in {folder}")
-        run_blocks(folder)
-        result = fits.run(folder, temperature)
+        result = fit_corner(folder)
         run_model(result["params"], result["noise"]["noise_vrms"], folder)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
