@@ -113,6 +113,9 @@ def test_a_square_follows_the_widened_area():
 
 
 def test_the_netlist_gives_the_unit_counts_of_the_equations():
+    # K3 is predistorted for the damping, so only the others follow the equations' counts.
     counts = fits.channel_counts()
     for channel in CHANNELS:
-        assert counts[channel.number] == fits.Counts(channel.cint, channel.cint_lp, channel.k25, channel.k34)
+        drawn = counts[channel.number]
+        assert (drawn.cint_bp, drawn.cint_lp, drawn.k2, drawn.k4, drawn.k5) == (channel.cint, channel.cint_lp, channel.k25, channel.k34, channel.k25)
+        assert 0.9 * channel.k34 < drawn.k3 <= channel.k34

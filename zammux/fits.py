@@ -76,8 +76,10 @@ class Curve:
 class Counts:
     cint_bp: float
     cint_lp: float
-    k25: float
-    k34: float
+    k2: float
+    k3: float
+    k4: float
+    k5: float
 
 
 # OTA curves
@@ -142,7 +144,7 @@ def channel_counts(path=NETLIST):
     for match in re.finditer(r"^xch(\d)\b.*?(?=^x|^\.ends)", text, re.M | re.S):
         words = dict(re.findall(r"(\w+)=([0-9.]+)", match.group(0)))
         try:
-            counts[int(match.group(1))] = Counts(*(float(words[name]) for name in ("cint1", "cint2", "k25", "k34")))
+            counts[int(match.group(1))] = Counts(*(float(words[name]) for name in ("cint1", "cint2", "k2", "k3", "k4", "k5")))
         except KeyError as error:
             raise MeasureError(f"{path}: xch{match.group(1)} has no {error.args[0]}") from None
     if sorted(counts) != [1, 2, 3, 4]:
@@ -161,11 +163,12 @@ def square(unit, half, side):
 
 def channel_capacitors(counts, unit, half):
     """Cint of both integrators and K2 to K5 of one channel, in farads, as chan draws them."""
-    whole = math.floor(counts.k34)
-    part = square(unit, half, UNIT_SIDE * math.sqrt(counts.k34 - whole)) if counts.k34 > whole else 0.0
-    k34 = whole * unit + part
-    return {"cint_bp": counts.cint_bp * unit, "cint_lp": counts.cint_lp * unit, "k2": counts.k25 * unit,
-            "k3": k34, "k4": k34, "k5": counts.k25 * unit}
+    def drawn(count):
+        whole = math.floor(count)
+        return whole * unit + (square(unit, half, UNIT_SIDE * math.sqrt(count - whole)) if count > whole else 0.0)
+
+    return {"cint_bp": counts.cint_bp * unit, "cint_lp": counts.cint_lp * unit, "k2": drawn(counts.k2),
+            "k3": drawn(counts.k3), "k4": drawn(counts.k4), "k5": drawn(counts.k5)}
 
 
 def read_values(path):

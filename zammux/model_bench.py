@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import fits
+from . import decks, fits
 from .biquad import CHANNELS
 from .waves import MeasureError
 
@@ -53,6 +53,7 @@ def step_control(run, presets):
 def simulate(deck, folder):
     """Run ngspice on one deck in the folder; a failed run raises."""
     log = deck.with_suffix(".log")
+    (Path(folder) / ".spiceinit").write_text(decks.SPICEINIT)
     started = time.monotonic()
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)

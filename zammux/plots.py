@@ -2,12 +2,17 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from .biquad import CHANNELS, response, step
-from .measure import step_samples, step_start
+from . import model
+from .biquad import CHANNELS, SAMPLE_RATE, response, step
+from .measure import FRAMES, step_samples, step_start
+from .ring_bench import ring_states
 from .waves import MeasureError, read_table
+
+CORNER_STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 
 
 def _pyplot():
@@ -54,6 +59,74 @@ def plot_response(image):
     axis.set_title("Band-pass response of the equations with the chosen unit counts", fontsize=10)
     axis.grid(which="both", alpha=0.3)
     axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(image, dpi=90)
+
+
+def plot_model_response(parameter_files, image, folder, title):
+    """Band-pass gain of the model at each corner, from its impulse response."""
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(7, 4))
+    for corner, parameters in parameter_files.items():
+        samples = model.run_model(parameters, model.RESPONSE_FRAMES, ("impulse", model.IMPULSE_V), Path(folder) / corner)
+        for channel in CHANNELS:
+            spectrum = np.fft.rfft(samples.outputs[channel.number], 1 << 16) / np.fft.rfft(samples.inputs, 1 << 16)
+            frequencies = np.fft.rfftfreq(1 << 16, 1 / SAMPLE_RATE)
+            band = (frequencies > 200) & (frequencies < 40e3)
+            axis.semilogx(frequencies[band], 20 * np.log10(np.abs(spectrum[band])), CORNER_STYLES.get(corner, "-"),
+                          color=f"C{channel.number - 1}", label=corner if channel.number == 1 else None)
+    axis.set_ylim(-40, 3)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("band-pass gain (dB)")
+    axis.set_title(title, fontsize=10)
+    axis.grid(which="both", alpha=0.3)
+    axis.legend(fontsize=8, title="corner", title_fontsize=8)
+    figure.tight_layout()
+    figure.savefig(image, dpi=90)
+
+
+def plot_agreement(step_folder, ring_folder, image, title):
+    """Channel 4 on the transistors and in the model, after a step and from a preset."""
+    pyplot = _pyplot()
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(9, 3.6))
+    outputs, inputs = step_samples(read_table(Path(step_folder) / "step.txt"))[4]
+    start = step_start(CHANNELS[3], inputs)
+    modelled = model.read_samples(Path(step_folder) / "model" / "samples_step.txt", STEP_MODEL_FRAMES)
+    model_start = step_start(CHANNELS[3], modelled.inputs)
+    frames = np.arange(FRAMES + 1)
+    left.plot(frames, 1e3 * (modelled.outputs[4][model_start:model_start + FRAMES + 1] - modelled.outputs[4][model_start]),
+              color="0.6", linewidth=3, label="model")
+    left.plot(frames, 1e3 * (outputs[start:start + FRAMES + 1] - outputs[start]), "k.", markersize=4, label="transistors")
+    left.set_title("1 V step, channel 4", fontsize=10)
+    band_pass, _ = ring_states(read_table(Path(ring_folder) / "ring.txt"))
+    ringing = model.read_samples(Path(ring_folder) / "model" / "samples_state.txt", RING_MODEL_FRAMES)
+    right.plot(frames, 1e3 * ringing.outputs[4][:FRAMES + 1], color="0.6", linewidth=3, label="model")
+    right.plot(frames, 1e3 * band_pass[:FRAMES + 1], "k.", markersize=4, label="transistors")
+    right.set_title("released from +0.5 V, channel 4", fontsize=10)
+    for axis in (left, right):
+        axis.set_xlabel("frame")
+        axis.grid(alpha=0.3)
+    left.set_ylabel("band-pass output (mV)")
+    left.legend(fontsize=8)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(image, dpi=90)
+
+
+def plot_thd(samples_path, frames, image, title):
+    """Spectrum of channel 4's output for a 1 Vpp tone at 8 kHz, over its measured window."""
+    pyplot = _pyplot()
+    samples = model.read_samples(samples_path, frames)
+    window = samples.outputs[4][-model.THD_FRAMES:]
+    spectrum = np.abs(np.fft.rfft(window)) / (len(window) / 2)
+    frequencies = np.fft.rfftfreq(len(window), 1 / SAMPLE_RATE)
+    figure, axis = pyplot.subplots(figsize=(7, 3.6))
+    axis.plot(frequencies / 1e3, 20 * np.log10(np.maximum(spectrum / spectrum.max(), 1e-12)), "k-", linewidth=0.8)
+    axis.set_ylim(-160, 5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("level (dBc)")
+    axis.set_title(title, fontsize=10)
+    axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(image, dpi=90)
 
