@@ -329,11 +329,58 @@ neither is used. Sequencer output edges of 1 ns instead of 0.2 ns saved 8% and m
 mode at the sampling instants by 0.7 mV, and were not kept either. The CI run of commit cddd799
 took 213 CPU-minutes, against 436 before these changes and the plan's 150.
 
-The switch drivers take most of the rest. Of about 1,000 transistors in a whole-circuit run, the
-fifteen drivers hold 540 (36 each, for their delay chains, gates and matched true and complement
+The switch drivers take most of the rest. Of 1,085 transistors in a whole-circuit run, the
+fifteen drivers hold 570 (38 each, for their delay chains, gates and matched true and complement
 outputs). A 5-frame step run at ss_cold took 167 s, and 67 s with every driver replaced by ideal
 digital delays of the same timing, at the same number of time points (12,200 and 12,400). That
 replacement only measured the drivers' share and is not a fix, because no ideal delay may stand in
 for one of the macro's blocks. A driver with half the transistors (skewed inverters with a
 capacitor for each delay instead of four-stage chains) would bring the 213 CPU-minutes to about
 150, before the model and ring benches are added.
+
+The driver now holds 24 transistors and one MIM capacitor. One ramp node of 85 fF, pulled down
+by a long nfet and up by a narrow pfet, gives both delays, and a wide inverter restores it to a
+tap that rises 3.1 ns after the input and falls 1.5 ns after it at tt. A NAND of the tap and the
+input gives the early pair. Each pair leaves its node through an inverter and through an
+always-on gate of the same delay into two equal output stages, as before, so its true and
+complement outputs stay together whatever they drive. Drivers of 20 and 22 transistors, whose
+complement came one inverter later and was matched by sizing, met the skew of the driver_tr bench
+but not with the loads that fbank_core puts on the outputs (four tgate or eight tgate_lvt gates
+and no wire), where their true and complement outputs were 120 to 140 ps apart against 50 to
+80 ps for the old and the new driver. The driver_tr bench gives these figures on the schematic:
+
+| Figure | tt, old | tt, new | ss_cold, old | ss_cold, new | ff_hot, old | ff_hot, new |
+|---|---|---|---|---|---|---|
+| Early pair off after the fall (e_fall_ns) | 0.67 | 0.76 | 0.81 | 0.93 | 0.56 | 0.65 |
+| Early pair on after the rise (e_rise_ns) | 2.91 | 3.24 | 4.17 | 4.00 | 2.12 | 2.63 |
+| Late pair off after the fall (l_fall_ns) | 1.52 | 1.52 | 2.04 | 2.17 | 1.18 | 1.18 |
+| Late pair on after the rise (l_rise_ns) | 2.91 | 3.10 | 4.17 | 3.84 | 2.12 | 2.51 |
+| Break-before-make (make_ns) | 1.05 | 1.27 | 1.67 | 1.24 | 0.65 | 1.06 |
+| True to complement skew (skew_ns) | 0.019 | 0.011 | 0.046 | 0.039 | 0.013 | 0.009 |
+| Slowest 10-90 edge (edge_ns) | 0.38 | 0.37 | 0.47 | 0.46 | 0.34 | 0.32 |
+| Supply charge per edge (q_edge_pc) | 0.63 | 0.51 | 0.62 | 0.48 | 0.66 | 0.55 |
+| Static current (idd_static_na) | 0.066 | 0.028 | 0.034 | 0.023 | 1.41 | 0.35 |
+
+The two delays now come from an nfet and a pfet, so their ratio follows the corner. The
+break-before-make is smallest at ff_hot (1.06 ns), and at ss_cold it is 1.24 ns against 1.67 ns
+before. The fifteen drivers hold 360 of 875 transistors. The 5-frame step run at ss_cold, with
+the old and the new driver run side by side, took 234 s and 214 s with the old driver and 166 s
+and 159 s with the new one, at 12,248 and 11,773 time points. Single runs of `signoff sim` with
+the new driver gave these figures. Their minutes come from each run's files and depend on what
+else ran on the machine at the time.
+
+| Bench and corner | Figure, new driver | Figure before | Minutes |
+|---|---|---|---|
+| step, tt | 0.80 % (channel 1) | 0.91 % | 11.9 (16.4 with the old driver) |
+| carryover, ff_hot | 0.00031 % | 0.00030 % | 6.0 |
+| wake, tt | 12.65 us, cm_err_mv 2.98 | 12.65 us, 3.25 mV | 3.4 (3.8 with the old driver) |
+| idd, tt | 392 uA | 394 uA | 10.4 |
+| pd, ff_hot | 0.068 uA | 0.067 uA | 0.3 |
+| ota_residue, ss_cold | bus_residue 5.1e-05 | 5.2e-05 | 0.6 |
+
+The step error and the common-mode error at ready moved with the driver's timing. The old driver
+on the same commit gave 0.91 % and 3.25 mV, and with the new one channel 1's error fell to
+0.80 % while channel 4's rose from 0.14 % to 0.19 %. Every other figure is within 3 % of the
+table in the README. The step at tt took 27 % less time and the wake at tt 11 % less. At those
+shares the 213 CPU-minutes would come to about 160 to 170, but no whole CI run has been made with
+the new driver, so the budget stays open.
