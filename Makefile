@@ -7,6 +7,7 @@ export TMPDIR := /tmp
 .PHONY: all netlists test check step signoff pending clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN ?= build/signoff
 
 all: netlists seq layout
 
@@ -25,15 +26,14 @@ doc/ota_schematic.png: cells/ota.sch cells/xschemrc
 	xschem -q -x --rcfile cells/xschemrc --tcl 'set dark_colorscheme 0' --svg --plotfile build/ota_schematic.svg cells/ota.sch
 	rsvg-convert -b white -w 2000 build/ota_schematic.svg -o $@
 
-# Redraw the datasheet curves from a step run at tt (needs matplotlib)
-STEP_TABLE ?= build/signoff/filterbank.sim.step/spec/step/tt/step.txt
+# Redraw the datasheet curves from a signoff run (needs matplotlib)
 .PHONY: plots
 plots:
-	python3 -m zammux.plots response doc/response.png
-	python3 -m zammux.plots step doc/step_tt.png --table $(STEP_TABLE) --title "Step response at tt, schematic (signoff sim step --corner tt)"
+	python3 -m zammux.plots curves --run $(RUN)
+	python3 -m zammux.plots step doc/step_tt.png --table $(RUN)/filterbank/spec/step/tt/step.txt \
+		--title "Step response at tt, extracted core (step bench of the signoff run)"
 
 # Write the README's results table and the datasheet's characteristics table from a signoff run
-RUN ?= build/signoff
 .PHONY: tables
 tables:
 	python3 -m zammux.tables --run $(RUN)

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,7 @@ import numpy as np
 from . import model
 from .biquad import CHANNELS, SAMPLE_RATE, response, step
 from .measure import FRAMES, step_samples, step_start
-from .ring_bench import ring_states
+from .ring_bench import MODEL_FRAMES as RING_FRAMES, ring_states
 from .waves import MeasureError, read_table
 
 CORNER_STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
@@ -85,13 +86,13 @@ def plot_model_response(parameter_files, image, folder, title):
     figure.savefig(image, dpi=90)
 
 
-def plot_agreement(step_folder, ring_folder, image, title):
+def plot_agreement(step_folder, ring_folder, image, step_frames, title):
     """Channel 4 on the transistors and in the model, after a step and from a preset."""
     pyplot = _pyplot()
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(9, 3.6))
     outputs, inputs = step_samples(read_table(Path(step_folder) / "step.txt"))[4]
     start = step_start(CHANNELS[3], inputs)
-    modelled = model.read_samples(Path(step_folder) / "model" / "samples_step.txt", STEP_MODEL_FRAMES)
+    modelled = model.read_samples(Path(step_folder) / "model" / "samples_step.txt", step_frames)
     model_start = step_start(CHANNELS[3], modelled.inputs)
     frames = np.arange(FRAMES + 1)
     left.plot(frames, 1e3 * (modelled.outputs[4][model_start:model_start + FRAMES + 1] - modelled.outputs[4][model_start]),
@@ -99,7 +100,7 @@ def plot_agreement(step_folder, ring_folder, image, title):
     left.plot(frames, 1e3 * (outputs[start:start + FRAMES + 1] - outputs[start]), "k.", markersize=4, label="transistors")
     left.set_title("1 V step, channel 4", fontsize=10)
     band_pass, _ = ring_states(read_table(Path(ring_folder) / "ring.txt"))
-    ringing = model.read_samples(Path(ring_folder) / "model" / "samples_state.txt", RING_MODEL_FRAMES)
+    ringing = model.read_samples(Path(ring_folder) / "model" / "samples_state.txt", RING_FRAMES)
     right.plot(frames, 1e3 * ringing.outputs[4][:FRAMES + 1], color="0.6", linewidth=3, label="model")
     right.plot(frames, 1e3 * band_pass[:FRAMES + 1], "k.", markersize=4, label="transistors")
     right.set_title("released from +0.5 V, channel 4", fontsize=10)
@@ -131,24 +132,59 @@ def plot_thd(samples_path, frames, image, title):
     figure.savefig(image, dpi=90)
 
 
+CURVES_MARKERS = ("<!-- curves, written by `make plots` -->", "<!-- end of curves -->")
+
+
+def draw_curves(run, datasheet):
+    """Datasheet curves from a signoff run of the filter bank, with their captions."""
+    from .step_bench import MODEL_FRAMES as step_frames
+    from .tables import caption, replace_between
+
+    spec = Path(run) / "filterbank" / "spec"
+    title = caption(run).replace(", written by `make tables`.", "")
+    parameters = {corner: spec / "model" / corner / "model_params.txt" for corner in CORNER_STYLES}
+    for path in parameters.values():
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+    with tempfile.TemporaryDirectory() as folder:
+        plot_model_response(parameters, "doc/model_response.png", folder,
+                            "Band-pass gain of the model, fitted at each corner")
+    plot_agreement(spec / "step" / "tt", spec / "ring" / "tt", "doc/agreement_tt.png", step_frames,
+                   "Channel 4 at tt: model against the extracted core")
+    plot_thd(spec / "model" / "ff_hot" / "model" / "samples_tone.txt", 1 + model.BUILD_UP_FRAMES + model.THD_FRAMES,
+             "doc/thd_ff_hot.png", "Channel 4, 1 Vpp at 8 kHz, model at ff_hot")
+    lines = ["", f"{title}.", "",
+             "![Band-pass gain of the model at tt, ss_cold and ff_hot (model bench)](model_response.png)", "",
+             "![Channel 4 after a 1 V step and released from +0.5 V, model and extracted core (step and ring benches at tt)](agreement_tt.png)", "",
+             "![Spectrum of channel 4 for a 1 Vpp tone at its centre (model bench at ff_hot)](thd_ff_hot.png)", "",
+             "![Layout of ota_core (make layout_png)](ota_core_layout.png)", ""]
+    replace_between(datasheet, CURVES_MARKERS, lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zammux.plots")
-    parser.add_argument("kind", choices=["step", "response"])
-    parser.add_argument("image")
+    parser.add_argument("kind", choices=["curves", "step", "response"])
+    parser.add_argument("image", nargs="?")
     parser.add_argument("--table", help="step.txt of a step run")
     parser.add_argument("--title", default="Step response, 1 V differential into every channel")
+    parser.add_argument("--run", default="build/signoff", help="folder with the signoff runs of each configuration")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.kind == "step":
+        if arguments.kind == "curves":
+            draw_curves(arguments.run, arguments.datasheet)
+        elif not arguments.image:
+            raise MeasureError(f"the {arguments.kind} plot needs an image path")
+        elif arguments.kind == "step":
             if not arguments.table:
                 raise MeasureError("the step plot needs --table")
             plot_step(arguments.table, arguments.image, arguments.title)
         else:
             plot_response(arguments.image)
-    except MeasureError as error:
+    except (MeasureError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    print(f"plots: wrote {arguments.image}")
+    print(f"plots: {arguments.kind} drawn")
     return 0
 
 

@@ -63,24 +63,41 @@ ss_cold and ff_hot.
 
 ## Characteristics
 
-The figures of every row at each corner are in the results table of the README, from the CI run
-of commit cddd799, with the OTA core extracted from its layout and the channels, drivers and bias
-as schematics with estimated plate loads. The step curve below is older: it comes from the step
-bench at tt on the first cut's schematic (`signoff sim signoff/filterbank.toml step --corner tt`),
-and has not been redrawn from the extracted core. The response curve comes from the equations
-with the chosen unit counts.
+The table gives each figure of the specification's rows as its least, typical (tt, 27 C) and
+greatest value over the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high
+passives) and ff_hot (ff, 1.89 V, 85 C, low passives), and over -40, 27 and 85 C where a row
+sweeps temperature. "Extracted core" means that the bench simulates ota_core from the extraction
+of its layout (capacitance only), with the channels, drivers and bias as schematics with
+estimated plate loads. "Model" means fbank_model with the parameters that the model bench fits at
+that corner from DC sweeps, one-frame integrator steps and .noise of the extracted core. The
+dynamic range is an estimate, because ngspice has no periodic noise analysis: it sets the 1 Vpp
+sine against the kT/C noise of the switched capacitors and the OTA noise from .noise, integrated
+over channel 1's -3 dB band.
 
-![Step response at tt, schematic](step_tt.png)
-
-![Band-pass response of the equations](response.png)
+<!-- characteristics table, written by `make tables` -->
+<!-- end of characteristics table -->
 
 | Item | Value |
 |---|---|
-| Supply current | 394 uA at tt, of which the kit-cell sequencer takes 2.5 uA (idd bench, CI run of commit cddd799, extracted core). With the routed sequencer from the OpenROAD flow, 396.2 uA, of which 4.96 uA is the sequencer's (idd bench at tt, `signoff sim` outside CI, extracted core) |
-| Output common mode | vcm, about 0.3 vdd, within 3.3 mV at the first sample after ready on nominal devices and 5.2 mV in 8 mismatch samples at tt (wake bench, same run) |
 | vcm reference | 3/10 divider of 24 uA with 10 pF of decoupling |
 | Integrating capacitors | 283 to 287 cap_mim_m3_1 units a side, about 14 pF |
 | MIM in the channels | about 5,100 units of 24.5 um2 (about 250 pF) |
+| K3 | predistorted to 95.8, 98.0, 98.8 and 99.4 % of the equations' capacitance (channels 1 to 4) |
+
+K3 takes up the damping that the model bench measured at tt before the predistortion. Per frame,
+channels 1 to 4 lose 1.6, 1.8, 2.0 and 2.1 x 1e-4 of their state beyond K3. The finite gain gives
+part of it: the summing-node capacitance over the OTA gain (gsum/A, with a DC gain of 10,800 or
+80.6 dB) costs 3.3, 3.9, 5.0 and 7.1 x 1e-5 a frame over both integrators, which alone would
+lower Q by 0.68, 0.39, 0.26 and 0.18 %. The specification's estimate of 84/A gives 0.78 % at that
+gain. The rest is Cs and the charge that the switches leave.
+
+## Curves
+
+The curves are drawn by `make plots` from the run folders of the signoff run named under each
+one.
+
+<!-- curves, written by `make plots` -->
+<!-- end of curves -->
 
 ## OTA core
 
