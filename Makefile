@@ -52,7 +52,7 @@ signoff: all
 # Print the open rows whatever the verdict, then give the verdict.
 check: test
 	@status=0; $(MAKE) -s signoff || status=1; \
-	echo "minutes of each bench:"; python3 tools/bench_minutes.py build/signoff/filterbank || status=1; \
+	echo "minutes of each bench:"; python3 -m zammux.minutes build/signoff/filterbank || status=1; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:

@@ -8,9 +8,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .minutes import bench_minutes
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGURATIONS = ("filterbank", "ota_core")
 RESULTS_MARKERS = ("<!-- results table, written by `make tables` -->", "<!-- end of results table -->")
+MINUTES_MARKERS = ("<!-- bench minutes, written by `make tables` -->", "<!-- end of bench minutes -->")
 DATASHEET_MARKERS = ("<!-- characteristics table, written by `make tables` -->", "<!-- end of characteristics table -->")
 
 
@@ -164,6 +167,14 @@ def characteristics_table(entries):
     return lines
 
 
+def minutes_table(run):
+    rows = bench_minutes(Path(run) / "filterbank")
+    lines = ["| Bench | Runs | Minutes | Longest run |", "|---|---|---|---|"]
+    lines += [f"| {bench} | {runs} | {minutes:.1f} | {longest:.1f} |" for bench, runs, minutes, longest in rows]
+    lines.append(f"| all | {sum(row[1] for row in rows)} | {sum(row[2] for row in rows):.1f} | |")
+    return lines
+
+
 def caption(run):
     tree = Path(run).resolve().parent.parent
     commit = subprocess.run(["git", "-C", str(tree), "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
@@ -191,6 +202,7 @@ def main(argv=None):
         entries = collect(arguments.run, read_pending("signoff/pending"))
         title = caption(arguments.run)
         replace_between(arguments.readme, RESULTS_MARKERS, ["", title, ""] + results_table(entries) + [""])
+        replace_between(arguments.readme, MINUTES_MARKERS, ["", title, ""] + minutes_table(arguments.run) + [""])
         replace_between(arguments.datasheet, DATASHEET_MARKERS, ["", title, ""] + characteristics_table(entries) + [""])
     except (TableError, OSError, KeyError, ValueError, subprocess.CalledProcessError) as error:
         print(f"tables: {error}", file=sys.stderr)

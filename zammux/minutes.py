@@ -15,16 +15,11 @@ def run_minutes(folder):
     return (max(path.stat().st_mtime for path in logs) - start.stat().st_mtime) / 60
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 tools/bench_minutes.py")
-    parser.add_argument("report", nargs="?", default="build/signoff/filterbank", help="a signoff output folder")
-    arguments = parser.parse_args(argv)
-    spec = Path(arguments.report) / "spec"
+def bench_minutes(report):
+    """Runs, minutes in all and the longest run of each bench, most minutes first."""
+    spec = Path(report) / "spec"
     if not spec.is_dir():
-        print(f"bench_minutes: {spec} does not exist", file=sys.stderr)
-        return 1
-
-    # Sum the runs of each bench
+        raise FileNotFoundError(f"{spec} does not exist")
     totals, counts, longest = collections.Counter(), collections.Counter(), collections.Counter()
     for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
         minutes = run_minutes(folder)
@@ -34,12 +29,24 @@ def main(argv=None):
         totals[bench] += minutes
         counts[bench] += 1
         longest[bench] = max(longest[bench], minutes)
+    return [(bench, counts[bench], minutes, longest[bench]) for bench, minutes in totals.most_common()]
 
-    # Print one line per bench, longest first
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zammux.minutes")
+    parser.add_argument("report", nargs="?", default="build/signoff/filterbank", help="a signoff output folder")
+    arguments = parser.parse_args(argv)
+    try:
+        rows = bench_minutes(arguments.report)
+    except FileNotFoundError as error:
+        print(f"minutes: {error}", file=sys.stderr)
+        return 1
+
+    # Print one line per bench, most minutes first
     print(f"{'bench':<14}{'runs':>6}{'minutes':>10}{'longest':>10}")
-    for bench, minutes in totals.most_common():
-        print(f"{bench:<14}{counts[bench]:>6}{minutes:>10.1f}{longest[bench]:>10.1f}")
-    print(f"{'all':<14}{sum(counts.values()):>6}{sum(totals.values()):>10.1f}")
+    for bench, runs, minutes, longest in rows:
+        print(f"{bench:<14}{runs:>6}{minutes:>10.1f}{longest:>10.1f}")
+    print(f"{'all':<14}{sum(row[1] for row in rows):>6}{sum(row[2] for row in rows):>10.1f}")
     return 0
 
 

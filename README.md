@@ -175,7 +175,6 @@ file for 4096 frames of an impulse and prints each channel's centre frequency an
 | flow | the sequencer's OpenROAD flow: settings, constraints, timing and netlist scripts |
 | benches | ngspice decks, one per bench |
 | zammux | measurements, reference equations, plots and the flow's figures, in Python |
-| tools | the bench-minutes report |
 | tests | unit tests; tests/faults holds the planted faults |
 | signoff | the sign-off configurations (filter bank, drawn OTA core), the locked limits and the open rows |
 | mk | make fragments and the configuration of the whole-circuit carryover run |
