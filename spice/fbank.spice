@@ -51,19 +51,20 @@ xa2 vdda vssa ib2 vcm pda pda_b rst_e rst_e_b rst_l rst_l_b cma_e cma_e_b cma_l 
 * channels, unit counts of the equations
 * K3 is predistorted so that its capacitance takes up the damping that the model bench's one-frame
 * steps measure at tt (Cs, finite gain, summing-bus charge): 95.8, 98.0, 98.8 and 99.4% of the
-* capacitance of the equations' count, channels 1 to 4.
+* capacitance of the equations' count, channels 1 to 4. K4's count is trimmed so that its smaller
+* square, whose fringe adds more than its area, gives the equations' capacitance.
 xch1 vdda vssa vcm in1p in1n s1p s1n outp outn s2p s2n o2p o2n
 + c11sn c11op c11sp c11on c21sn c21op c21sp c21on
 + ph1_1_e ph1_1_e_b ph1_1_l ph1_1_l_b ph2_1_e ph2_1_e_b ph2_1_l ph2_1_l_b
-+ chan cint1=286 cint2=285 k2=7 k3=1.34 k4=1.4 k5=7
++ chan cint1=286 cint2=285 k2=7 k3=1.34 k4=1.386 k5=7
 xch2 vdda vssa vcm in2p in2n s1p s1n outp outn s2p s2n o2p o2n
 + c12sn c12op c12sp c12on c22sn c22op c22sp c22on
 + ph1_2_e ph1_2_e_b ph1_2_l ph1_2_l_b ph2_2_e ph2_2_e_b ph2_2_l ph2_2_l_b
-+ chan cint1=286 cint2=286 k2=14 k3=2.74 k4=2.8 k5=14
++ chan cint1=286 cint2=286 k2=14 k3=2.74 k4=2.794 k5=14
 xch3 vdda vssa vcm in3p in3n s1p s1n outp outn s2p s2n o2p o2n
 + c13sn c13op c13sp c13on c23sn c23op c23sp c23on
 + ph1_3_e ph1_3_e_b ph1_3_l ph1_3_l_b ph2_3_e ph2_3_e_b ph2_3_l ph2_3_l_b
-+ chan cint1=287 cint2=287 k2=28 k3=5.53 k4=5.6 k5=28
++ chan cint1=287 cint2=287 k2=28 k3=5.53 k4=5.59 k5=28
 xch4 vdda vssa vcm in4p in4n s1p s1n outp outn s2p s2n o2p o2n
 + c14sn c14op c14sp c14on c24sn c24op c24sp c24on
 + ph1_4_e ph1_4_e_b ph1_4_l ph1_4_l_b ph2_4_e ph2_4_e_b ph2_4_l ph2_4_l_b

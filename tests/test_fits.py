@@ -113,9 +113,10 @@ def test_a_square_follows_the_widened_area():
 
 
 def test_the_netlist_gives_the_unit_counts_of_the_equations():
-    # K3 is predistorted for the damping, so only the others follow the equations' counts.
+    # K3 is predistorted for the damping and K4 trimmed for its square's fringe.
     counts = fits.channel_counts()
     for channel in CHANNELS:
         drawn = counts[channel.number]
-        assert (drawn.cint_bp, drawn.cint_lp, drawn.k2, drawn.k4, drawn.k5) == (channel.cint, channel.cint_lp, channel.k25, channel.k34, channel.k25)
+        assert (drawn.cint_bp, drawn.cint_lp, drawn.k2, drawn.k5) == (channel.cint, channel.cint_lp, channel.k25, channel.k25)
         assert 0.9 * channel.k34 < drawn.k3 <= channel.k34
+        assert 0.98 * channel.k34 < drawn.k4 <= channel.k34
