@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import decks, fits
+from . import fits
 from .biquad import CHANNELS
 from .waves import MeasureError
 
@@ -19,6 +19,10 @@ STEP_NODES = [f"xcore.c{integrator}{number}{plate}" for number in range(1, 5) fo
               for plate in ("sn", "op", "sp", "on")]
 STEP_NODES += [f"xcore.xch{number}.{node}" for number in range(1, 5)
                for node in ("r1p", "r1n", "k3p", "k3n", "k4p", "k4n")]
+
+# The block decks hold no sequencer and run without HSPICE compatibility, with which their
+# operating point failed at ss_cold and each one-frame step took three times as long.
+BLOCK_SPICEINIT = "set num_threads=1\n"
 
 # A line of the log that voids a run
 FAILURES = ("error", "aborted", "fatal", "timestep too small", "singular matrix")
@@ -53,7 +57,7 @@ def step_control(run, presets):
 def simulate(deck, folder):
     """Run ngspice on one deck in the folder; a failed run raises."""
     log = deck.with_suffix(".log")
-    (Path(folder) / ".spiceinit").write_text(decks.SPICEINIT)
+    (Path(folder) / ".spiceinit").write_text(BLOCK_SPICEINIT)
     started = time.monotonic()
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
