@@ -22,7 +22,7 @@ STEP_NODES += [f"xcore.xch{number}.{node}" for number in range(1, 5)
 
 # The block decks hold no sequencer and run without HSPICE compatibility, with which their
 # operating point failed at ss_cold and each one-frame step took three times as long.
-BLOCK_SPICEINIT = "set num_threads=1\n"
+BLOCK_SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
 
 # A line of the log that voids a run
 FAILURES = ("error", "aborted", "fatal", "timestep too small", "singular matrix")
