@@ -75,16 +75,27 @@ configuration in signoff/, then the open rows):
     bash .ci/setup && make check
 
 `make check` is the command that CI runs. Other targets are `make seq_sim` (the sequencer's
-self-checking bench, around the real-number model with the ideal equations), `flow/seq_flow.sh build/seq/flow` (the sequencer's flow and its figures), `make carryover_full CORNER=ff_hot` (the whole-circuit carryover run, over 100
-minutes), `make layout` (draws ota_core with Magic into build/layout and extracts it), `make layout_png` (the
-layout picture, with KLayout's Python module in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the
-OTA schematic, which needs rsvg-convert from Debian's librsvg2-bin) and `make plots` (the
-datasheet curves, which need matplotlib).
+self-checking bench, around the real-number model with the ideal equations), `flow/seq_flow.sh
+build/seq/flow` (the sequencer's flow and its figures), `make carryover_full CORNER=ff_hot` (the
+whole-circuit carryover run, over 100 minutes), `make layout` (draws ota_core with Magic into
+build/layout and extracts it), `make layout_png` (the layout picture, with KLayout's Python module
+in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the OTA schematic, which needs rsvg-convert from
+Debian's librsvg2-bin), `make tables` (writes the results and bench-minutes tables of this README
+and the datasheet's characteristics table from the signoff run in build/signoff, or in `RUN=`)
+and `make plots` (the datasheet curves from the same run, which need matplotlib).
 
 The real-number model (model/fbank_model.sv) runs in Icarus around the sequencer's RTL. It reads
 its coefficients from a parameter file given as `+params=PATH`. `python3 -m zammux.model ideal
 PATH` writes the file of the ideal equations, and `python3 -m zammux.model response PATH` runs a
 file for 4096 frames of an impulse and prints each channel's centre frequency and Q.
+
+The model bench (`python3 -m zammux.model_bench`) runs at each corner, on the extracted core, DC
+sweeps of both OTAs with their loads (benches/model_dc.sp), six one-frame integrator steps of all
+four channels at up to full scale in both signs (benches/model_step.sp), and .noise of the
+sampling networks and the OTA (benches/model_noise.sp). zammux/fits.py fits the model's
+parameters into the run folder, and the bench then measures the model's centre frequency, Q, THD
+and dynamic range. The step and ring benches run the same blocks at their own corner before they
+run the model, since benches share no results.
 
 ## Layout of the project
 
