@@ -29,7 +29,8 @@ last column also says whether that test or run exists now.
      - Blocks centre_frequency
      - Unit counts from the exact response of the equations. The unit test also showed that
        channel 1 peaked 0.153% low with 286 units on both Cint, so its low-pass Cint is 285 units.
-     - tests/test_biquad.py (exists, passes). centre_frequency row (model not built yet).
+     - tests/test_biquad.py (exists, passes). centre_frequency row on the model bench at every
+       corner (exists), and the planted fault fault_k2_short, which the row must catch (exists).
    * - 3
      - Channel 4's own offset, start-up and reltol error counted as carryover.
      - False failure of carryover
@@ -42,14 +43,17 @@ last column also says whether that test or run exists now.
    * - 4
      - The finite-gain term of the Q budget was taken as 84/A.
      - Costs margin on q
-     - The charge analysis gives about 4.8/A on channel 1. K3 predistortion from the one-frame
-       integrator steps comes with the model. The OTA is designed for 76 dB.
-     - ota_gain row (exists). q row and predistortion (model not built yet).
+     - The charge analysis gives about 4.8/A on channel 1. K3 is predistorted from the damping
+       that the model bench's one-frame integrator steps measured at tt (95.8 to 99.4% of the
+       equations' capacitance). The OTA is designed for 76 dB.
+     - ota_gain row (exists). q row on the model bench at every corner (exists), with the
+       measured finite-gain damping beside the 84/A estimate in the datasheet.
    * - 5
      - Summing-bus noise is sampled twice a slot, which left 69.3 dB at ff_hot with 10 pF.
      - Blocks dynamic_range
      - Cint of 283 to 287 units (about 14 pF).
-     - dynamic_range row (model not built yet).
+     - dynamic_range row on the model bench at every corner (exists), an estimate from .noise
+       that counts both samplings of each bus.
    * - 6
      - With one select switch per Cint, the other plate stays on a bus and the switch leakage
        gives about 0.09% carryover at ff_hot.
@@ -127,7 +131,8 @@ last column also says whether that test or run exists now.
      - A ring bench (channel 4 preset to +-0.5 V and released for 32 frames, the model from the
        same state) as a project row of at most 1%, and one-frame integrator steps at full scale
        in both signs.
-     - Not built yet: both come with the real-number model.
+     - ring_agreement row on the ring bench at every corner, and the one-frame steps of the
+       model bench at up to full scale in both signs (both exist).
    * - 15
      - The stability bench was thought to close the loop through the reset switch.
      - None (already handled)
