@@ -195,7 +195,7 @@ The ss_cold core-bench figure comes from the CI run of commit cddd799.
      - not run (0.0014% in the CI run of commit e1ac61e, schematic)
    * - ff_hot
      - 0.00030%
-     - 0.0119%, over the 0.01% limit
+     - 0.0119% at reltol 1e-4, 0.00134% at reltol 1e-5
 
 The whole-circuit figure is the largest difference of channel 4 between the stepped and the
 quiet copy over the largest difference of channel 3, which peaks at 0.17 V at frame 16. The table
@@ -263,8 +263,12 @@ and so takes the most charge from each Newton error on the buses, which fits a n
 A scratch copy of the whole-circuit deck at ff_hot with reltol 1e-5, run for the first 8 frames
 after the step only (commit 58f64af, not committed, about 60 minutes), gave channel 4 differences
 of +0.43 uV at frame 4 and +0.38 uV at frame 8, against +2.36 and -3.51 uV at reltol 1e-4. Most
-of the 1e-4 figure is therefore numerical error. The 37 frames at 1e-5 have not been run, so the
-question stays open in signoff/pending (carryover_full_ff_hot).
+of the 1e-4 figure is therefore numerical error. The same copy run for all 37 frames at reltol
+1e-5 (the extracted core of commit 58f64af with the driver and unit counts of that commit, 143
+minutes on one core, outside CI) gave 0.00134% at ff_hot, a largest difference of -2.32 uV at
+frame 24, below the limit and the plan's 0.005% budget. That is 4.5 times the core bench's
+propagated 0.00030%, and the rest of the difference is not separated from the numerical error
+that remains at 1e-5.
 
 An earlier run of the core bench at ff_hot on the schematic gave 0.00023%, with couplings of
 -0.105, 0.028, -0.014 and -0.135 ppm in the same order at reltol 1e-3. A run of its band-pass
