@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .biquad import CHANNELS, SAMPLE_RATE, response, step
+from .biquad import CHANNELS, SAMPLE_RATE, step
 from .measure import FRAMES, step_samples, step_start
 from .ring_bench import MODEL_FRAMES as RING_FRAMES, ring_states
 from .waves import MeasureError, read_table
@@ -44,22 +44,6 @@ def plot_step(table_path, image, title):
         axis.set_ylabel("band-pass output (mV)")
     axes[0, 0].legend(fontsize=8)
     figure.suptitle(title, fontsize=10)
-    figure.tight_layout()
-    figure.savefig(image, dpi=90)
-
-
-def plot_response(image):
-    pyplot = _pyplot()
-    frequencies = np.geomspace(200, 40e3, 2000)
-    figure, axis = pyplot.subplots(figsize=(7, 4))
-    for channel in CHANNELS:
-        axis.semilogx(frequencies, 20 * np.log10(np.abs(response(channel, frequencies))), label=f"channel {channel.number}")
-    axis.set_ylim(-40, 3)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("band-pass gain (dB)")
-    axis.set_title("Band-pass response of the equations with the chosen unit counts", fontsize=10)
-    axis.grid(which="both", alpha=0.3)
-    axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(image, dpi=90)
 
@@ -101,7 +85,7 @@ def plot_agreement(step_folder, ring_folder, image, step_frames, title):
     left.set_title("1 V step, channel 4", fontsize=10)
     band_pass, _ = ring_states(read_table(Path(ring_folder) / "ring.txt"))
     ringing = model.read_samples(Path(ring_folder) / "model" / "samples_state.txt", RING_FRAMES)
-    right.plot(frames, 1e3 * ringing.outputs[4][:FRAMES + 1], color="0.6", linewidth=3, label="model")
+    right.plot(frames[1:], 1e3 * ringing.outputs[4][1:FRAMES + 1], color="0.6", linewidth=3, label="model")
     right.plot(frames, 1e3 * band_pass[:FRAMES + 1], "k.", markersize=4, label="transistors")
     right.set_title("released from +0.5 V, channel 4", fontsize=10)
     for axis in (left, right):
@@ -157,13 +141,13 @@ def draw_curves(run, datasheet):
              "![Band-pass gain of the model at tt, ss_cold and ff_hot (model bench)](model_response.png)", "",
              "![Channel 4 after a 1 V step and released from +0.5 V, model and extracted core (step and ring benches at tt)](agreement_tt.png)", "",
              "![Spectrum of channel 4 for a 1 Vpp tone at its centre (model bench at ff_hot)](thd_ff_hot.png)", "",
-             "![Layout of ota_core (make layout_png)](ota_core_layout.png)", ""]
+             "![All four channels after a 1 V step, extracted core against the equations (step bench at tt)](step_tt.png)", ""]
     replace_between(datasheet, CURVES_MARKERS, lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zammux.plots")
-    parser.add_argument("kind", choices=["curves", "step", "response"])
+    parser.add_argument("kind", choices=["curves", "step"])
     parser.add_argument("image", nargs="?")
     parser.add_argument("--table", help="step.txt of a step run")
     parser.add_argument("--title", default="Step response, 1 V differential into every channel")
@@ -175,12 +159,10 @@ def main(argv=None):
             draw_curves(arguments.run, arguments.datasheet)
         elif not arguments.image:
             raise MeasureError(f"the {arguments.kind} plot needs an image path")
-        elif arguments.kind == "step":
+        else:
             if not arguments.table:
                 raise MeasureError("the step plot needs --table")
             plot_step(arguments.table, arguments.image, arguments.title)
-        else:
-            plot_response(arguments.image)
     except (MeasureError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

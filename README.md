@@ -40,6 +40,41 @@ A row that is not met or not built stays open in signoff/pending, which CI print
 that ends in SIGNOFF OPEN is not a sign-off.
 
 <!-- results table, written by `make tables` -->
+
+From the signoff run of commit 984323f (2026-12-24), written by `make tables`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Centre frequency error, every channel, model (centre_frequency) | at most 2 % | 0.1099 % | 0.116 % | 0.1221 % | model | met |
+| Q error, every channel, model (q) | at most 10 % | 0.4766 % | 1.488 % | 0.3563 % | model | met |
+| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer (thd) | at most -60 dBc | -115.6 dBc | -121.3 dBc | -107.3 dBc | model | met |
+| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model (dynamic_range) | at least 70 dB | 72.67 dB | 74.68 dB | 70.85 dB | model | met |
+| Dynamic range in channel 1, stretch (dynamic_range_stretch) | at least 76 dB | 72.67 dB | 74.68 dB | 70.85 dB | model | missed (stretch) |
+| Model against a 32-frame transistor step response on channel 4, share of peak (model_agreement) | at most 1 % | 0.09623 % | 0.07076 % | 0.3194 % | model against extracted core | met |
+| OTA open-loop gain, transistors (ota_gain) | at least 72 dB | 78.72 dB | 78.79 dB | 78.51 dB | extracted core | met |
+| OTA phase margin at unity feedback with its heaviest load (ota_stability) | at least 45 deg | 56.66 deg | 58.32 deg | 54.43 deg | extracted core | met |
+| Common-mode loop phase margin (cmfb_stability) | at least 45 deg | 102.2 deg | 102.8 deg | 101.2 deg | extracted core | met |
+| Bias start-up time from power-down release, from the zero-current state (bias_startup) | at most 5 us | 2.316 us | 2.801 us | 1.911 us | schematic | met |
+| Step response of all four channels against the ideal biquads, share of peak (function_tt) | at most 3 % | 0.3685 % |  |  | extracted core | met |
+| Step response of all four channels against the ideal biquads, share of peak, every corner (function) | at most 15 % | 0.3685 % | 0.5172 % | 1.248 % | extracted core | met |
+| Supply current, analog and sequencer (supply_current) | at most 600 uA | 394.7 uA |  |  | extracted core | met |
+| Carryover from a 1 V differential step on channel 3 into channel 4 (carryover) | at most 0.01 % | 9.91e-05 % | 4.56e-04 % | 3.08e-04 % | extracted core | met |
+| Wake from bias off to output common mode within 10 mV and differential outputs within 1 mV (wake) | at most 20 us | 12.65 us | 12.65 us | 12.65 us | extracted core | met |
+| Common-mode part of the wake, with mismatch (wake_cm_mismatch) | at most 20 us | 12.65 us |  |  | extracted core | met |
+| Differential part of the wake, with mismatch (wake_dm_mismatch) | at most 20 us | 22 us |  |  | extracted core | missed (stretch) |
+| Power-down current at 85 C, stretch (pd_current) | at most 1 uA | 0.01261 uA | 0.003492 uA | 0.06756 uA | extracted core | met (stretch) |
+| Self-checking sequencer bench around the model, failures (logic_bench) | at most 0 | 0 |  |  | RTL | met |
+| Unknown sequencer outputs after reset, in Icarus (logic_reset) | at most 0 | 0 |  |  | RTL | met |
+| Routing violations of the sequencer in the stock OpenROAD flow (logic_routed) | at most 0 | 0 |  |  | routed sequencer | met |
+| Setup and hold slack of the sequencer at slow and fast corners with a 5% derate (logic_slack) | at least 0 ns | 0.2893 ns |  |  | routed sequencer | met |
+| First-stage common-mode loop phase margin, channel 4 and clear-state loads (cm1_stability) | at least 45 deg | 103.5 deg | 105.7 deg | 101 deg | extracted core | met |
+| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak (ring_agreement) | at most 1 % | 0.03465 % | 0.04506 % | 0.02818 % | model against extracted core | met |
+| Summing-bus residue when the reset ends, share of the previous differential output (bus_residue) | at most 0.0003 | 6.46e-05 | 5.08e-05 | 7.10e-05 | extracted core | met |
+| Differential charge an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage) | at most 2 uV | 0.007342 uV | 0.00906 uV | 0.006277 uV | extracted core | met |
+| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage_side) | at most 2 uV | 0.1959 uV | 0.1869 uV | 0.1055 uV | extracted core | met |
+| Output common-mode error of either OTA at the first valid sample after ready (wake_cm_error) | at most 10 mV | 2.986 mV | 2.791 mV | 3.368 mV | extracted core | met |
+| Open-loop gain of the drawn OTA core, extracted (core_gain) | at least 72 dB | 78.66 dB | 78.69 dB | 78.51 dB | extracted layout | met |
+
 <!-- end of results table -->
 
 The step error is the largest distance, over the 32 frames after a 1 V differential step into
@@ -50,10 +85,46 @@ released from +0.5 V differential on the core bench. Carryover comes from the pr
 the coupling from channel 3's two states into channel 4's, fitted over three frames and
 propagated through the equations for 64 frames. The dynamic range is an estimate from .noise.
 
-CI must fit 150 CPU-minutes of simulation with no run over 20 minutes (open row ci_time). These
-are the minutes of each bench of the filter bank, from the times of each run's files:
+The tables come from `bash .ci/run` on a clean clone of commit 984323f (CI=true, an empty HOME,
+../shared beside it), which ended with exit 0 after 59 minutes. signoff/filterbank.toml ended in
+SIGNOFF PASS: every row above is met but for the two stretch rows dynamic_range_stretch and
+wake_dm_mismatch, which gate nothing, and the three planted faults (reset_late, fault_miller_node,
+fault_k2_short) were caught. signoff/ota_core.toml ended in SIGNOFF PASS with DRC, LVS, core_gain
+and its planted fault fault_cmfb_unit. The commits after 984323f change only documents, plots and
+the text of open rows.
+
+Outside CI, the 37-frame whole-circuit carryover deck (`make carryover_full`) gave 0.0047% at tt
+and 0.0119% at ff_hot at reltol 1e-4, and 0.00134% at ff_hot at reltol 1e-5 (commit 58f64af), so
+most of the 1e-4 figure is numerical error. doc/design_review.rst records these runs beside the
+core bench's propagated figures.
+
+CI must fit 150 CPU-minutes of simulation with no run over 20 minutes, and the filter bank's
+sign-off should take under 30 minutes on 8 cores. That budget is not met and stays open in
+signoff/pending (ci_time): the benches took 210 CPU-minutes and the planted faults another 25, the
+longest run (step at ss_cold) took 26 minutes, and the sign-off took 57 minutes. These are the
+minutes of each bench of the filter bank, from the times of each run's files:
 
 <!-- bench minutes, written by `make tables` -->
+
+From the signoff run of commit 984323f (2026-12-24), written by `make tables`.
+
+| Bench | Runs | Minutes | Longest run |
+|---|---|---|---|
+| step | 3 | 57.2 | 26.4 |
+| wake | 11 | 49.9 | 5.1 |
+| ring | 3 | 44.0 | 22.7 |
+| carryover | 3 | 23.5 | 8.5 |
+| model | 3 | 18.9 | 13.1 |
+| idd | 1 | 9.8 | 9.8 |
+| ota_leak | 3 | 2.6 | 0.9 |
+| seq_flow | 1 | 1.6 | 1.6 |
+| ota_residue | 3 | 1.0 | 0.4 |
+| pd | 3 | 0.8 | 0.3 |
+| ota_ac | 9 | 0.6 | 0.1 |
+| bias_start | 9 | 0.5 | 0.1 |
+| seq_sim | 1 | 0.0 | 0.0 |
+| all | 53 | 210.4 | |
+
 <!-- end of bench minutes -->
 
 ## Getting started

@@ -382,5 +382,9 @@ The step error and the common-mode error at ready moved with the driver's timing
 on the same commit gave 0.91 % and 3.25 mV, and with the new one channel 1's error fell to
 0.80 % while channel 4's rose from 0.14 % to 0.19 %. Every other figure is within 3 % of the
 table in the README. The step at tt took 27 % less time and the wake at tt 11 % less. At those
-shares the 213 CPU-minutes would come to about 160 to 170, but no whole CI run has been made with
-the new driver, so the budget stays open.
+shares the 213 CPU-minutes would come to about 160 to 170. The CI run of commit 984323f, the
+first with the new driver, also runs the model, ring and step benches with the model's block
+benches in each, and took 210 CPU-minutes in its benches and 24 in its planted faults. Its longest
+run was the step at ss_cold (26 minutes), where three of the six one-frame steps of the block
+benches lose their operating point and take 2.5 minutes each instead of 0.6. The budget stays
+open.
