@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from .waves import MeasureError
@@ -21,6 +22,9 @@ set numdgt=10
 set ngbehavior=hsa
 set xtrtol=7
 """
+
+# A line of the log that voids a run
+FAILURES = ("error", "aborted", "fatal", "timestep too small", "singular matrix")
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -74,13 +78,22 @@ def run(deck, folder, header, netlist, minutes=30, replace=None):
             raise MeasureError(f"{deck}: .param {name} appears {count} times")
     name = Path(deck).stem
     (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    print(f"{name}: ngspice in {folder}", flush=True)
+    simulate(folder / f"{name}.sp", folder, SPICEINIT, minutes)
+
+
+def simulate(deck, folder, spiceinit, minutes=30):
+    """Run ngspice on one deck in the folder with the given settings; a failed run raises."""
+    deck, folder = Path(deck), Path(folder)
+    (folder / ".spiceinit").write_text(spiceinit)
+    log = deck.with_suffix(".log")
+    started = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+        with log.open("w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                    timeout=60 * minutes)
     except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name}: ngspice ran over {minutes} minutes") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith(("error", "fatal"))]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
+        raise MeasureError(f"{deck.name}: ngspice ran over {minutes} minutes") from None
+    failed = [line for line in log.read_text(errors="replace").splitlines() if any(word in line.lower() for word in FAILURES)]
+    if result.returncode != 0 or failed:
+        raise MeasureError(f"{deck.name} failed (exit {result.returncode}): " + "; ".join(failed[:3]))
+    print(f"{deck.name} ran in {(time.monotonic() - started) / 60:.2f} minutes", flush=True)

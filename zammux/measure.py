@@ -197,6 +197,7 @@ def run_step(folder):
         error = step_error(channel, outputs, inputs)
         print(f"channel {channel.number}: {len(outputs)} frames, error {error:.3f} % of peak")
         print(f"error_pct = {error:.6g}")
+    return samples
 
 
 def preset_states(table, copy):

@@ -1,12 +1,11 @@
 """Model bench: block benches, fits and the real-number model at one corner"""
 
 import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 from . import fits
+from .decks import simulate
 from .biquad import CHANNELS
 from .waves import MeasureError
 
@@ -23,10 +22,6 @@ STEP_NODES += [f"xcore.xch{number}.{node}" for number in range(1, 5)
 # The block decks hold no sequencer and run without HSPICE compatibility, with which their
 # operating point failed at ss_cold and each one-frame step took three times as long.
 BLOCK_SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-
-# A line of the log that voids a run
-FAILURES = ("error", "aborted", "fatal", "timestep too small", "singular matrix")
-
 
 def environment(name):
     value = os.environ.get(name)
@@ -54,32 +49,17 @@ def step_control(run, presets):
     return lines
 
 
-def simulate(deck, folder):
-    """Run ngspice on one deck in the folder; a failed run raises."""
-    log = deck.with_suffix(".log")
-    (Path(folder) / ".spiceinit").write_text(BLOCK_SPICEINIT)
-    started = time.monotonic()
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    minutes = (time.monotonic() - started) / 60
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if any(word in line.lower() for word in FAILURES)]
-    if result.returncode != 0 or failed:
-        raise MeasureError(f"{deck.name} failed (exit {result.returncode}): " + "; ".join(failed[:3]))
-    print(f"model: {deck.name} ran in {minutes:.2f} minutes")
-    return minutes
-
-
 def run_blocks(folder):
     """Write and run the DC sweeps, the one-frame steps and the noise deck."""
-    simulate(compose("model_dc.sp", folder, "model_dc"), folder)
+    simulate(compose("model_dc.sp", folder, "model_dc"), folder, BLOCK_SPICEINIT)
     for run, presets in enumerate(fits.PRESETS, 1):
-        simulate(compose("model_step.sp", folder, f"model_step_{run}", step_control(run, presets)), folder)
-    simulate(compose("model_noise.sp", folder, "model_noise"), folder)
+        simulate(compose("model_step.sp", folder, f"model_step_{run}", step_control(run, presets)), folder, BLOCK_SPICEINIT)
+    simulate(compose("model_noise.sp", folder, "model_noise"), folder, BLOCK_SPICEINIT)
 
 
 def fit_corner(folder):
     """Run the block benches at signoff's corner in the folder and fit the parameter file there."""
+    Path(folder).mkdir(exist_ok=True)
     run_blocks(folder)
     return fits.run(folder, float(environment("SIGNOFF_TEMP")))
 

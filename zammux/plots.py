@@ -125,7 +125,7 @@ def draw_curves(run, datasheet):
     from .tables import caption, replace_between
 
     spec = Path(run) / "filterbank" / "spec"
-    title = caption(run).replace(", written by `make tables`.", "")
+    title = caption(run)
     parameters = {corner: spec / "model" / corner / "model_params.txt" for corner in CORNER_STYLES}
     for path in parameters.values():
         if not path.is_file():

@@ -1,13 +1,12 @@
 """Ring bench of channel 4 and the model"""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import decks, measure, model
-from .model_bench import fit_corner
+from .model_bench import environment, fit_corner
 from .waves import MeasureError, column, falling_edges, read_table
 
 # The preset, then 32 frames of ringing
@@ -22,17 +21,16 @@ def ring_states(table):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+
         # Let channel 4 ring on the transistors
         decks.run(decks.ROOT / "benches/ring.sp", folder, header, netlist, minutes=30)
         band_pass, low_pass = ring_states(read_table(folder / "ring.txt"))
 
         # Release the model from the same state
-        blocks = folder / "blocks"
-        blocks.mkdir(exist_ok=True)
-        parameters = fit_corner(blocks)["params"]
+        parameters = fit_corner(folder / "blocks")["params"]
         modelled = model.run_model(parameters, MODEL_FRAMES, ("state", 4, band_pass[0], low_pass[0]), folder / "model")
         for frame in range(1, min(len(band_pass), MODEL_FRAMES), 4):
             print(f"frame {frame}: transistors {band_pass[frame]:+.5f} V, model {modelled.outputs[4][frame]:+.5f} V")

@@ -179,7 +179,7 @@ def caption(run):
     tree = Path(run).resolve().parent.parent
     commit = subprocess.run(["git", "-C", str(tree), "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
     stamp = datetime.datetime.fromtimestamp((Path(run) / "filterbank" / "report.json").stat().st_mtime, datetime.timezone.utc)
-    return f"From the signoff run of commit {commit} ({stamp:%Y-%m-%d}), written by `make tables`."
+    return f"From the signoff run of commit {commit} ({stamp:%Y-%m-%d})"
 
 
 def replace_between(path, markers, lines):
@@ -200,7 +200,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         entries = collect(arguments.run, read_pending("signoff/pending"))
-        title = caption(arguments.run)
+        title = caption(arguments.run) + ", written by `make tables`."
         replace_between(arguments.readme, RESULTS_MARKERS, ["", title, ""] + results_table(entries) + [""])
         replace_between(arguments.readme, MINUTES_MARKERS, ["", title, ""] + minutes_table(arguments.run) + [""])
         replace_between(arguments.datasheet, DATASHEET_MARKERS, ["", title, ""] + characteristics_table(entries) + [""])
