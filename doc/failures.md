@@ -388,3 +388,20 @@ benches in each, and took 210 CPU-minutes in its benches and 24 in its planted f
 run was the step at ss_cold (26 minutes), where three of the six one-frame steps of the block
 benches lose their operating point and take 2.5 minutes each instead of 0.6. The budget stays
 open.
+
+## Channel 1's centre gain 0.9% high
+
+The model bench's one-frame steps gave channel 1's K3 and K4 0.96% and 0.89% above their unit
+ratios, because the smaller square that carries the fraction of 1.4 units has more fringe than its
+area gives. Once K3 was predistorted for the damping, the extra K4 showed as a step error of 1.22%
+on channel 1 at tt. K4's counts are now trimmed so that the drawn capacitance is the equations'
+(1.386, 2.794 and 5.59 units on channels 1 to 3).
+
+## Block benches lost their operating point at ss_cold
+
+With signoff's ngspice settings (HSPICE compatibility) every one-frame step of the model's block
+benches failed gmin and source stepping at ss_cold and fell back to a transient start, and the
+BSIM4 parameter check is fatal there without ng_nomodcheck. The block decks now run with
+num_threads, ng_nomodcheck and norefvalue only. Three of the six steps still lose their operating
+point at ss_cold and take 2.5 minutes instead of 0.6. A trial with noopiter and spice3 gmin
+stepping was faster but settled with the plates near 1.7 V, so it is not used.
