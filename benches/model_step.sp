@@ -1,12 +1,14 @@
 One-frame integrator steps of the four channels, preset core bench
 .options klu method=gear reltol=1e-3
 
-* The model bench puts the corner, the cells and the levels above them before this body, and the
-* runs after it: each run sets the presets below with alterparam and runs one frame.
+* The model bench puts the corner, the cells and the levels above them before this body, sets the
+* presets below for each run and adds the control block that runs one frame.
 
-* Every channel is preset at the operating point and runs one slot of one frame in its own
-* order. The presets go through ideal switches that open at tpreset, before the first slot: .ic
-* on the floating plates with the bias on made the operating point fail at ss_cold.
+* Every channel is preset and runs one slot of one frame in its own order. The presets go through
+* ideal switches that open at tpreset, before the first slot: .ic on the floating plates with the
+* bias on made the operating point fail at ss_cold. Presets and inputs rise from zero in the
+* first half of tpreset, so that every run starts from one operating point, which the model bench
+* solves once and gives each run as nodesets.
 .param tclk={1/4.096meg} thalf={tclk/2} tslot={8*thalf} tframe={32*thalf}
 .param tpreset=10n tstart={thalf} tstop={tstart+4*tslot}
 .param level={0.3*vdd} mid={vdd/2}
@@ -42,17 +44,20 @@ xslot2 sel1 ph1_1 ph2_1 slot k=2
 xslot3 sel2 ph1_2 ph2_2 slot k=3
 xslot4 sel3 ph1_3 ph2_3 slot k=4
 
+* presets rise from zero to their value by tpreset/2
+vrise rise 0 pwl(0 0 {tpreset/2} 1)
+
 * inputs held at their preset, common mode vdd/2, through 1 kOhm
-.subckt input p n value=0
-vp sp 0 {vdd/2+value/2}
-vn sn 0 {vdd/2-value/2}
+.subckt input p n rise mid diff=0
+ep sp mid vol='diff/2*v(rise)'
+en sn mid vol='-diff/2*v(rise)'
 rp sp p 1k
 rn sn n 1k
 .ends input
-xin1 in1p in1n input value={in1}
-xin2 in2p in2n input value={in2}
-xin3 in3p in3n input value={in3}
-xin4 in4p in4n input value={in4}
+xin1 in1p in1n rise mid input diff={in1}
+xin2 in2p in2n rise mid input diff={in2}
+xin3 in3p in3n rise mid input diff={in3}
+xin4 in4p in4n rise mid input diff={in4}
 
 * analog part, 1 pF per side at the band-pass output
 xcore vdda 0 in1p in1n in2p in2n in3p in3n in4p in4n outp outn
@@ -67,15 +72,15 @@ vlevel level 0 {level}
 vmid mid 0 {mid}
 .model preset sw vt=0.5 vh=0.1 ron=10 roff=1e15
 .subckt preset sn1 op1 sp1 on1 sn2 op2 sp2 on2 r1p r1n k2p k2n k3p k3n k4p k4n r2p r2n k5p k5n
-+ hold level mid bp=0 lp=0 held=0 in=0
-ebpp bpp level vol={bp/2}
-ebpn bpn level vol={-bp/2}
-elpp lpp level vol={lp/2}
-elpn lpn level vol={-lp/2}
-ehp heldp level vol={held/2}
-ehn heldn level vol={-held/2}
-eip inp mid vol={in/2}
-ein inn mid vol={-in/2}
++ hold level mid rise bp=0 lp=0 held=0 in=0
+ebpp bpp level vol='bp/2*v(rise)'
+ebpn bpn level vol='-bp/2*v(rise)'
+elpp lpp level vol='lp/2*v(rise)'
+elpn lpn level vol='-lp/2*v(rise)'
+ehp heldp level vol='held/2*v(rise)'
+ehn heldn level vol='-held/2*v(rise)'
+eip inp mid vol='in/2*v(rise)'
+ein inn mid vol='-in/2*v(rise)'
 s1 sn1 level hold 0 preset
 s2 op1 bpp hold 0 preset
 s3 sp1 level hold 0 preset
@@ -99,16 +104,16 @@ s20 k5n level hold 0 preset
 .ends preset
 xpreset1 xcore.c11sn xcore.c11op xcore.c11sp xcore.c11on xcore.c21sn xcore.c21op xcore.c21sp xcore.c21on
 + xcore.xch1.r1p xcore.xch1.r1n xcore.xch1.k2p xcore.xch1.k2n xcore.xch1.k3p xcore.xch1.k3n xcore.xch1.k4p xcore.xch1.k4n
-+ xcore.xch1.r2p xcore.xch1.r2n xcore.xch1.k5p xcore.xch1.k5n hold level mid preset bp={bp1} lp={lp1} held={held1} in={in1}
++ xcore.xch1.r2p xcore.xch1.r2n xcore.xch1.k5p xcore.xch1.k5n hold level mid rise preset bp={bp1} lp={lp1} held={held1} in={in1}
 xpreset2 xcore.c12sn xcore.c12op xcore.c12sp xcore.c12on xcore.c22sn xcore.c22op xcore.c22sp xcore.c22on
 + xcore.xch2.r1p xcore.xch2.r1n xcore.xch2.k2p xcore.xch2.k2n xcore.xch2.k3p xcore.xch2.k3n xcore.xch2.k4p xcore.xch2.k4n
-+ xcore.xch2.r2p xcore.xch2.r2n xcore.xch2.k5p xcore.xch2.k5n hold level mid preset bp={bp2} lp={lp2} held={held2} in={in2}
++ xcore.xch2.r2p xcore.xch2.r2n xcore.xch2.k5p xcore.xch2.k5n hold level mid rise preset bp={bp2} lp={lp2} held={held2} in={in2}
 xpreset3 xcore.c13sn xcore.c13op xcore.c13sp xcore.c13on xcore.c23sn xcore.c23op xcore.c23sp xcore.c23on
 + xcore.xch3.r1p xcore.xch3.r1n xcore.xch3.k2p xcore.xch3.k2n xcore.xch3.k3p xcore.xch3.k3n xcore.xch3.k4p xcore.xch3.k4n
-+ xcore.xch3.r2p xcore.xch3.r2n xcore.xch3.k5p xcore.xch3.k5n hold level mid preset bp={bp3} lp={lp3} held={held3} in={in3}
++ xcore.xch3.r2p xcore.xch3.r2n xcore.xch3.k5p xcore.xch3.k5n hold level mid rise preset bp={bp3} lp={lp3} held={held3} in={in3}
 xpreset4 xcore.c14sn xcore.c14op xcore.c14sp xcore.c14on xcore.c24sn xcore.c24op xcore.c24sp xcore.c24on
 + xcore.xch4.r1p xcore.xch4.r1n xcore.xch4.k2p xcore.xch4.k2n xcore.xch4.k3p xcore.xch4.k3n xcore.xch4.k4p xcore.xch4.k4n
-+ xcore.xch4.r2p xcore.xch4.r2n xcore.xch4.k5p xcore.xch4.k5n hold level mid preset bp={bp4} lp={lp4} held={held4} in={in4}
++ xcore.xch4.r2p xcore.xch4.r2n xcore.xch4.k5p xcore.xch4.k5n hold level mid rise preset bp={bp4} lp={lp4} held={held4} in={in4}
 
 * plates of each channel's Cint (c1k band-pass, c2k low-pass), K3 and K4
 .save xcore.c11sn xcore.c11op xcore.c11sp xcore.c11on xcore.c21sn xcore.c21op xcore.c21sp xcore.c21on

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from zammux import fits
+from zammux import fits, model_bench
 from zammux.biquad import CHANNELS
 from zammux.model_bench import STEP_NODES
 from zammux.waves import MeasureError
@@ -120,3 +120,19 @@ def test_the_netlist_gives_the_unit_counts_of_the_equations():
         assert (drawn.cint_bp, drawn.cint_lp, drawn.k2, drawn.k5) == (channel.cint, channel.cint_lp, channel.k25, channel.k25)
         assert 0.9 * channel.k34 < drawn.k3 <= channel.k34
         assert 0.98 * channel.k34 < drawn.k4 <= channel.k34
+
+
+def test_step_deck_takes_each_runs_presets(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    params = model_bench.step_params(fits.PRESETS[1])
+    text = model_bench.compose("model_step.sp", tmp_path, "run", (), params).read_text()
+    assert ".param bp1=-0.5 lp1=0 held1=0.5 in1=-0.5 bp2=-0.5 lp2=-0.5" in text
+    assert ".param bp3=-0.5 lp3=-0.5 held3=-0.5 in3=0 bp4=-0.5" in text
+
+
+def test_step_deck_refuses_an_unknown_preset(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    with pytest.raises(MeasureError, match="bp5"):
+        model_bench.compose("model_step.sp", tmp_path, "run", (), {"bp5": 0.5})

@@ -1,6 +1,7 @@
 """Model bench: block benches, fits and the real-number model at one corner"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,13 @@ STEP_NODES = [f"xcore.c{integrator}{number}{plate}" for number in range(1, 5) fo
 STEP_NODES += [f"xcore.xch{number}.{node}" for number in range(1, 5)
                for node in ("r1p", "r1n", "k3p", "k3n", "k4p", "k4n")]
 
+# A node of the core in the operating point that ngspice writes as .ic lines
+OP_LINE = re.compile(r"^\.ic\s+(v\(xcore\.[^)\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+# Share of the supply that the vcm divider gives, and how far an operating point's vcm may be from it
+VCM_SHARE = 0.3
+VCM_WINDOW = 0.05
+
 # The block decks hold no sequencer and run without HSPICE compatibility, with which their
 # operating point failed at ss_cold and each one-frame step took three times as long.
 BLOCK_SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -30,9 +38,15 @@ def environment(name):
     return value
 
 
-def compose(body, folder, name, control=()):
-    """Write a deck from a body in benches/, with the corner, the cells and the levels above them."""
-    lines = (ROOT / "benches" / body).read_text().splitlines()
+def compose(body, folder, name, control=(), params=None):
+    """Write a deck from a body in benches/, with the corner, the cells and the levels above them, and
+    each .param of params set to its value."""
+    text = (ROOT / "benches" / body).read_text()
+    for key, value in (params or {}).items():
+        text, count = re.subn(rf"^(\.param\b.*\s{key}=)\S+", rf"\g<1>{value:g}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise MeasureError(f"{body}: .param {key} appears {count} times")
+    lines = text.splitlines()
     includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), *map(str, LEVELS)]
     text = [lines[0], *(f".include {path}" for path in includes), *lines[1:], *control, ".end"]
     path = Path(folder) / f"{name}.sp"
@@ -40,20 +54,61 @@ def compose(body, folder, name, control=()):
     return path
 
 
-def step_control(run, presets):
-    """Control block of one run: its presets, one frame, and the states written out."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", f'echo "model_step: run {run}, one frame"']
-    for number, values in enumerate(presets, 1):
-        lines += [f"alterparam {name}{number}={value:g}" for name, value in zip(fits.PRESET_NAMES, values)]
-    lines += ["reset", "run", f"wrdata model_step_{run}.txt " + " ".join(STEP_NODES), ".endc"]
-    return lines
+def solve_operating_point(folder, options=()):
+    """Solve the step deck's operating point, before any preset, and read the core's node voltages."""
+    control = [".control", *options, "op", "wrnodev model_op.ic", ".endc"]
+    simulate(compose("model_step.sp", folder, "model_op", control), folder, BLOCK_SPICEINIT)
+    solved = Path(folder) / "model_op.ic"
+    if not solved.is_file():
+        raise MeasureError(f"{solved}: ngspice wrote no operating point")
+    nodes = {found[1].lower(): float(found[2]) for found in map(OP_LINE.match, solved.read_text().splitlines()) if found}
+    if len(nodes) < len(STEP_NODES):
+        raise MeasureError(f"{solved}: only {len(nodes)} of the core's nodes, fewer than the {len(STEP_NODES)} that "
+                           f"the steps write")
+    return nodes
+
+
+def operating_point(folder):
+    """Solve the step deck's operating point once and write the core's nodes as nodesets.
+
+    Every run starts from this point, since its presets rise only after time zero. At ss_cold
+    Newton's method, gmin and source stepping fail on it, and ngspice's own fallback, a transient
+    from zero, takes three minutes. A gmin of 1e-10 finds it in seconds, but the bias also has a
+    state with no current (vcm near vdd), so a point whose vcm is not at the divider's share of the
+    supply is solved again the slow way. Each run starts Newton's method from the nodesets at the
+    normal gmin. KLU cannot set a nodeset on a node that only sources drive, so only the core's
+    nodes are given."""
+    nominal = VCM_SHARE * float(environment("SIGNOFF_VDD"))
+    nodes = solve_operating_point(folder, ["option gmin=1e-10"])
+    vcm = nodes.get("v(xcore.vcm)")
+    if vcm is None or abs(vcm - nominal) > VCM_WINDOW:
+        print(f"model: vcm {vcm} V at the raised gmin's operating point, not {nominal:.3f} V: solving it again")
+        nodes = solve_operating_point(folder)
+    path = Path(folder) / "model_op.nodeset"
+    path.write_text("".join(f".nodeset {node}={value:.9g}\n" for node, value in nodes.items()))
+    return path
+
+
+def step_control(run, nodesets):
+    """Control block of one run: the operating point, one frame, and the states written out."""
+    return [f".include {nodesets}", ".control", "set wr_singlescale", "set wr_vecnames",
+            f'echo "model_step: run {run}, one frame"', "run",
+            f"wrdata model_step_{run}.txt " + " ".join(STEP_NODES), ".endc"]
+
+
+def step_params(presets):
+    """The .param values of one run's presets, channels 1 to 4."""
+    return {f"{name}{number}": value for number, values in enumerate(presets, 1)
+            for name, value in zip(fits.PRESET_NAMES, values)}
 
 
 def run_blocks(folder):
     """Write and run the DC sweeps, the one-frame steps and the noise deck."""
     simulate(compose("model_dc.sp", folder, "model_dc"), folder, BLOCK_SPICEINIT)
+    nodesets = operating_point(folder)
     for run, presets in enumerate(fits.PRESETS, 1):
-        simulate(compose("model_step.sp", folder, f"model_step_{run}", step_control(run, presets)), folder, BLOCK_SPICEINIT)
+        deck = compose("model_step.sp", folder, f"model_step_{run}", step_control(run, nodesets.name), step_params(presets))
+        simulate(deck, folder, BLOCK_SPICEINIT)
     simulate(compose("model_noise.sp", folder, "model_noise"), folder, BLOCK_SPICEINIT)
 
 
