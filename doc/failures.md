@@ -358,6 +358,16 @@ and no wire), where their true and complement outputs were 120 to 140 ps apart a
 | Break-before-make (make_ns) | 1.05 | 1.27 | 1.67 | 1.24 | 0.65 | 1.06 |
 | True to complement skew (skew_ns) | 0.019 | 0.011 | 0.046 | 0.039 | 0.013 | 0.009 |
 | Slowest 10-90 edge (edge_ns) | 0.38 | 0.37 | 0.47 | 0.46 | 0.34 | 0.32 |
+
+Simulator settings were tried once more on the wake deck at tt, against a run with chgtol 3e-15
+as the reference. A whole-circuit run spends about three quarters of its time in device loads at
+some 17,000 time points, most of them within 6 ns of each clock edge. A charge tolerance of 3e-14
+or 1e-13 instead of 1e-14 took 21% or 37% fewer time points in the wake and 24% or 41% in the step,
+but moved the second wake's common-mode error by 0.35 or 0.52 mV from the reference (3.12 mV, with
+2.99 mV at the default) and the channels' step errors by up to 0.11 points of peak. A largest step of 120 ns
+saved 3% of the points and moved that error by 0.13 mV. Trapezoidal integration in the one-frame
+steps took 30% fewer iterations, but raised the fit's error from 3.7 to 13.2 uV rms and moved
+channel 1's damping by 40%. None of these is used.
 | Supply charge per edge (q_edge_pc) | 0.63 | 0.51 | 0.62 | 0.48 | 0.66 | 0.55 |
 | Static current (idd_static_na) | 0.066 | 0.028 | 0.034 | 0.023 | 1.41 | 0.35 |
 
@@ -405,3 +415,15 @@ BSIM4 parameter check is fatal there without ng_nomodcheck. The block decks now 
 num_threads, ng_nomodcheck and norefvalue only. Three of the six steps still lose their operating
 point at ss_cold and take 2.5 minutes instead of 0.6. A trial with noopiter and spice3 gmin
 stepping was faster but settled with the plates near 1.7 V, so it is not used.
+
+The cause is the bias, which also has a state with no current, in which vcm sits near vdd. From
+the presets' own operating point Newton's method fails, and ngspice's transient fallback takes
+two to three minutes. Several of the cures that were tried land in the state with no current:
+noopiter, rshunt of 1e12 Ohm, and a transient fallback entered straight after a failed Newton
+iteration. The six steps now start from one operating point, since their presets rise from zero
+only after time zero. The model bench solves that point once with gmin raised to 1e-10 (found in
+seconds, within 0.2 mV of the transient fallback's point at ss_cold), checks that vcm is at its
+share of the supply and otherwise solves it again the slow way, and gives it to each step as
+nodesets, from which Newton's method converges at the normal gmin. The presets are written into
+each deck instead of set by alterparam, which cost a second parse. The model bench at ss_cold took
+2.8 minutes instead of 9.3, with the same figures (Q error 1.487% against 1.488%).
