@@ -95,19 +95,25 @@ def _check_stimulus(stimulus):
     return stimulus
 
 
+def call(command, what, minutes=10):
+    """Run a tool and raise with its output when it cannot start, fails or runs too long."""
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=60 * minutes)
+    except OSError as error:
+        raise MeasureError(f"{what} cannot run: {error}") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{what} ran over {minutes} minutes") from None
+    if result.returncode != 0:
+        raise MeasureError(f"{what} failed ({result.returncode}):\n{result.stdout}{result.stderr}")
+
+
 def compile_model(folder):
     """Compile the model bench into the folder, unless it is newer than its sources."""
     program = Path(folder) / "model_tb.vvp"
     sources = [ROOT / name for name in SOURCES]
     if program.is_file() and all(program.stat().st_mtime >= source.stat().st_mtime for source in sources):
         return program
-    command = ["iverilog", "-g2012", "-Wall", "-o", str(program), *map(str, sources)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise MeasureError(f"iverilog cannot run: {error}") from None
-    if result.returncode != 0:
-        raise MeasureError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    call(["iverilog", "-g2012", "-Wall", "-o", str(program), *map(str, sources)], "iverilog")
     return program
 
 
@@ -122,12 +128,7 @@ def run_model(params, frames, stimulus, folder):
     arguments = [f"+{name}={value:.17g}" for name, value in zip(STIMULUS_VALUES[kind], values)]
     command = ["vvp", "-n", str(program), f"+params={Path(params).resolve()}", f"+frames={frames}",
                f"+samples={samples_path}", f"+stimulus={kind}", *arguments]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise MeasureError(f"vvp cannot run: {error}") from None
-    if result.returncode != 0:
-        raise MeasureError(f"the model run failed ({result.returncode}):\n{result.stdout}{result.stderr}")
+    call(command, "the model run")
     return read_samples(samples_path, frames)
 
 
