@@ -71,9 +71,10 @@ last column also says whether that test or run exists now.
      - Costs the CI aim
      - RTL through d_cosim in the whole-circuit decks, the kit-cell sequencer only in idd,
        tight tolerance only in the carryover deck.
-     - Minutes of each bench, printed by every CI run and recorded in the README. With the
-       fingers of the extracted core merged, the CI run of commit cddd799 took 213 CPU-minutes
-       against 150 and 28 minutes on 8 cores, and its longest run 25 minutes (open row ci_time).
+     - Minutes of each bench and planted fault, printed by every CI run and recorded in the
+       README. The CI run of commit 5509033 took 146 CPU-minutes against 150, its longest run
+       13.5 minutes against 20, and the filter bank's sign-off 25.5 minutes on 8 cores against 30.
+       The budget is met, with little margin.
    * - 8
      - Pulling the outputs low in power-down moved the CMFB sense charge, and with one refresh a
        slot the common mode took about 27 us.
@@ -122,8 +123,8 @@ last column also says whether that test or run exists now.
      - A 12-frame two-copy whole-circuit carryover run still takes about 20 minutes a corner.
      - Costs the CI budget
      - The preset core bench of case 12 has no sequencer and no wake, and runs three frames.
-     - Minutes of each bench, printed by every CI run. In the CI run of commit cddd799 the three
-       core runs took 44 CPU-minutes, the longest 17 minutes.
+     - Minutes of each bench, printed by every CI run. In the CI run of commit 5509033 the three
+       core runs took 20 CPU-minutes, the longest 7.1 minutes.
    * - 14
      - A 1 V step drives channel 4 to only 0.17 V, so the step cannot show the OTA transfer curve
        that THD depends on, and a DC sweep misses the phase-2 settling.

@@ -32,21 +32,31 @@ def bench_minutes(report):
     return [(bench, counts[bench], minutes, longest[bench]) for bench, minutes in totals.most_common()]
 
 
+def all_minutes(report):
+    """The benches' rows, then one row for each bench that a planted fault ran."""
+    rows = bench_minutes(report)
+    for fault in sorted(path for path in (Path(report) / "faults").glob("*/run") if (path / "spec").is_dir()):
+        rows += [(f"{bench} (planted {fault.parent.name})", runs, minutes, longest)
+                 for bench, runs, minutes, longest in bench_minutes(fault)]
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zammux.minutes")
     parser.add_argument("report", nargs="?", default="build/signoff/filterbank", help="a signoff output folder")
     arguments = parser.parse_args(argv)
     try:
-        rows = bench_minutes(arguments.report)
+        rows = all_minutes(arguments.report)
     except FileNotFoundError as error:
         print(f"minutes: {error}", file=sys.stderr)
         return 1
 
     # Print one line per bench, most minutes first
-    print(f"{'bench':<14}{'runs':>6}{'minutes':>10}{'longest':>10}")
+    width = max(14, *(len(row[0]) + 2 for row in rows))
+    print(f"{'bench':<{width}}{'runs':>6}{'minutes':>10}{'longest':>10}")
     for bench, runs, minutes, longest in rows:
-        print(f"{bench:<14}{runs:>6}{minutes:>10.1f}{longest:>10.1f}")
-    print(f"{'all':<14}{sum(row[1] for row in rows):>6}{sum(row[2] for row in rows):>10.1f}")
+        print(f"{bench:<{width}}{runs:>6}{minutes:>10.1f}{longest:>10.1f}")
+    print(f"{'all':<{width}}{sum(row[1] for row in rows):>6}{sum(row[2] for row in rows):>10.1f}")
     return 0
 
 

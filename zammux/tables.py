@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .minutes import bench_minutes
+from .minutes import all_minutes
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGURATIONS = ("filterbank", "ota_core")
@@ -168,7 +168,7 @@ def characteristics_table(entries):
 
 
 def minutes_table(run):
-    rows = bench_minutes(Path(run) / "filterbank")
+    rows = all_minutes(Path(run) / "filterbank")
     lines = ["| Bench | Runs | Minutes | Longest run |", "|---|---|---|---|"]
     lines += [f"| {bench} | {runs} | {minutes:.1f} | {longest:.1f} |" for bench, runs, minutes, longest in rows]
     lines.append(f"| all | {sum(row[1] for row in rows)} | {sum(row[2] for row in rows):.1f} | |")

@@ -37,20 +37,20 @@ sequencer" for the logic. signoff's own tables (spec/table.md, spec/values.csv) 
 bank's figures "schematic", because that configuration is of kind models, but every run that
 holds ota_core loads build/layout/ota_core_pex.spice through the configuration's `extracted` key.
 A row that is not met or not built stays open in signoff/pending, which CI prints, and a run
-that ends in SIGNOFF OPEN is not a sign-off.
+that ends in SIGNOFF OPEN is not a sign-off. At present the list holds no row.
 
 <!-- results table, written by `make tables` -->
 
-From the signoff run of commit 984323f (2026-12-24), written by `make tables`.
+From the signoff run of commit 5509033 (2026-12-24), written by `make tables`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Centre frequency error, every channel, model (centre_frequency) | at most 2 % | 0.1099 % | 0.116 % | 0.1221 % | model | met |
-| Q error, every channel, model (q) | at most 10 % | 0.4766 % | 1.488 % | 0.3563 % | model | met |
+| Q error, every channel, model (q) | at most 10 % | 0.4728 % | 1.487 % | 0.336 % | model | met |
 | THD at 1 Vpp differential on channel 4, model with fitted OTA transfer (thd) | at most -60 dBc | -115.6 dBc | -121.3 dBc | -107.3 dBc | model | met |
 | Dynamic range in channel 1, 1 Vpp differential against in-band noise, model (dynamic_range) | at least 70 dB | 72.67 dB | 74.68 dB | 70.85 dB | model | met |
 | Dynamic range in channel 1, stretch (dynamic_range_stretch) | at least 76 dB | 72.67 dB | 74.68 dB | 70.85 dB | model | missed (stretch) |
-| Model against a 32-frame transistor step response on channel 4, share of peak (model_agreement) | at most 1 % | 0.09623 % | 0.07076 % | 0.3194 % | model against extracted core | met |
+| Model against a 32-frame transistor step response on channel 4, share of peak (model_agreement) | at most 1 % | 0.09623 % | 0.07059 % | 0.3514 % | model against extracted core | met |
 | OTA open-loop gain, transistors (ota_gain) | at least 72 dB | 78.72 dB | 78.79 dB | 78.51 dB | extracted core | met |
 | OTA phase margin at unity feedback with its heaviest load (ota_stability) | at least 45 deg | 56.66 deg | 58.32 deg | 54.43 deg | extracted core | met |
 | Common-mode loop phase margin (cmfb_stability) | at least 45 deg | 102.2 deg | 102.8 deg | 101.2 deg | extracted core | met |
@@ -68,9 +68,9 @@ From the signoff run of commit 984323f (2026-12-24), written by `make tables`.
 | Routing violations of the sequencer in the stock OpenROAD flow (logic_routed) | at most 0 | 0 |  |  | routed sequencer | met |
 | Setup and hold slack of the sequencer at slow and fast corners with a 5% derate (logic_slack) | at least 0 ns | 0.2893 ns |  |  | routed sequencer | met |
 | First-stage common-mode loop phase margin, channel 4 and clear-state loads (cm1_stability) | at least 45 deg | 103.5 deg | 105.7 deg | 101 deg | extracted core | met |
-| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak (ring_agreement) | at most 1 % | 0.03465 % | 0.04506 % | 0.02818 % | model against extracted core | met |
-| Summing-bus residue when the reset ends, share of the previous differential output (bus_residue) | at most 0.0003 | 6.46e-05 | 5.08e-05 | 7.10e-05 | extracted core | met |
-| Differential charge an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage) | at most 2 uV | 0.007342 uV | 0.00906 uV | 0.006277 uV | extracted core | met |
+| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak (ring_agreement) | at most 1 % | 0.03465 % | 0.0447 % | 0.03131 % | model against extracted core | met |
+| Summing-bus residue when the reset ends, share of the previous differential output (bus_residue) | at most 0.0003 | 6.85e-05 | 5.08e-05 | 7.01e-05 | extracted core | met |
+| Differential charge an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage) | at most 2 uV | 0.007341 uV | 0.00906 uV | 0.006278 uV | extracted core | met |
 | Charge one side of an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage_side) | at most 2 uV | 0.1959 uV | 0.1869 uV | 0.1055 uV | extracted core | met |
 | Output common-mode error of either OTA at the first valid sample after ready (wake_cm_error) | at most 10 mV | 2.986 mV | 2.791 mV | 3.368 mV | extracted core | met |
 | Open-loop gain of the drawn OTA core, extracted (core_gain) | at least 72 dB | 78.66 dB | 78.69 dB | 78.51 dB | extracted layout | met |
@@ -85,13 +85,14 @@ released from +0.5 V differential on the core bench. Carryover comes from the pr
 the coupling from channel 3's two states into channel 4's, fitted over three frames and
 propagated through the equations for 64 frames. The dynamic range is an estimate from .noise.
 
-The tables come from `bash .ci/run` on a clean clone of commit 984323f (CI=true, an empty HOME,
-../shared beside it), which ended with exit 0 after 59 minutes. signoff/filterbank.toml ended in
+The tables come from `bash .ci/run` on a clean clone of commit 5509033 (CI=true, an empty HOME,
+../shared beside it), which ended with exit 0 after 27 minutes. signoff/filterbank.toml ended in
 SIGNOFF PASS: every row above is met but for the two stretch rows dynamic_range_stretch and
 wake_dm_mismatch, which gate nothing, and the three planted faults (reset_late, fault_miller_node,
 fault_k2_short) were caught. signoff/ota_core.toml ended in SIGNOFF PASS with DRC, LVS, core_gain
-and its planted fault fault_cmfb_unit. The commits after 984323f change only documents, plots and
-the text of open rows.
+and its planted fault fault_cmfb_unit. The commits after 5509033 change only documents, the
+minutes table's writer (which now counts the planted faults' runs) and signoff/pending, whose
+last row was closed by this run.
 
 Outside CI, the 37-frame whole-circuit carryover deck (`make carryover_full`) gave 0.0047% at tt
 and 0.0119% at ff_hot at reltol 1e-4, and 0.00134% at ff_hot at reltol 1e-5 (commit 58f64af), so
@@ -99,31 +100,35 @@ most of the 1e-4 figure is numerical error. doc/design_review.rst records these 
 core bench's propagated figures.
 
 CI must fit 150 CPU-minutes of simulation with no run over 20 minutes, and the filter bank's
-sign-off should take under 30 minutes on 8 cores. That budget is not met and stays open in
-signoff/pending (ci_time): the benches took 210 CPU-minutes and the planted faults another 25, the
-longest run (step at ss_cold) took 26 minutes, and the sign-off took 57 minutes. These are the
-minutes of each bench of the filter bank, from the times of each run's files:
+sign-off should take under 30 minutes on 8 cores. In the run above the benches and the planted
+faults took 146 CPU-minutes, the longest run (step at tt) 13.5 minutes, and the filter bank's
+sign-off 25.5 minutes. Each run's minutes are its time on the clock, from its netlist to its last
+log, with eight runs side by side on the 8 cores and nothing else running, so a busier machine
+gives more:
 
 <!-- bench minutes, written by `make tables` -->
 
-From the signoff run of commit 984323f (2026-12-24), written by `make tables`.
+From the signoff run of commit 5509033 (2026-12-24), written by `make tables`.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| step | 3 | 57.2 | 26.4 |
-| wake | 11 | 49.9 | 5.1 |
-| ring | 3 | 44.0 | 22.7 |
-| carryover | 3 | 23.5 | 8.5 |
-| model | 3 | 18.9 | 13.1 |
-| idd | 1 | 9.8 | 9.8 |
-| ota_leak | 3 | 2.6 | 0.9 |
-| seq_flow | 1 | 1.6 | 1.6 |
-| ota_residue | 3 | 1.0 | 0.4 |
-| pd | 3 | 0.8 | 0.3 |
-| ota_ac | 9 | 0.6 | 0.1 |
-| bias_start | 9 | 0.5 | 0.1 |
+| step | 3 | 39.6 | 13.5 |
+| wake | 11 | 37.2 | 3.7 |
+| ring | 3 | 22.9 | 7.8 |
+| carryover | 3 | 19.7 | 7.1 |
+| idd | 1 | 8.0 | 8.0 |
+| model | 3 | 7.1 | 2.5 |
+| ota_leak | 3 | 1.5 | 0.5 |
+| seq_flow | 1 | 1.1 | 1.1 |
+| ota_residue | 3 | 0.6 | 0.2 |
+| pd | 3 | 0.5 | 0.2 |
+| ota_ac | 9 | 0.5 | 0.1 |
+| bias_start | 9 | 0.4 | 0.0 |
 | seq_sim | 1 | 0.0 | 0.0 |
-| all | 53 | 210.4 | |
+| model (planted fault_k2_short) | 3 | 6.5 | 2.3 |
+| ota_ac (planted fault_miller_node) | 9 | 0.5 | 0.1 |
+| seq_sim (planted reset_late) | 1 | 0.0 | 0.0 |
+| all | 66 | 146.0 | |
 
 <!-- end of bench minutes -->
 

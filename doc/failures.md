@@ -396,8 +396,15 @@ shares the 213 CPU-minutes would come to about 160 to 170. The CI run of commit 
 first with the new driver, also runs the model, ring and step benches with the model's block
 benches in each, and took 210 CPU-minutes in its benches and 24 in its planted faults. Its longest
 run was the step at ss_cold (26 minutes), where three of the six one-frame steps of the block
-benches lose their operating point and take 2.5 minutes each instead of 0.6. The budget stays
-open.
+benches lose their operating point and take 2.5 minutes each instead of 0.6.
+
+With the block benches' operating point solved once (see 'Block benches lost their operating
+point at ss_cold'), each set of block benches takes about 2.5 minutes at every corner, and the CI
+run of commit 5509033 took 139 CPU-minutes in its benches and 7 in its planted faults, 146 in all,
+with its longest run 13.5 minutes and the filter bank's sign-off 25.5 minutes on 8 cores. That
+run had the machine to itself. The wake, which did not change, took 37 CPU-minutes against 50 in
+the run of 984323f, so the minutes depend on what else the machine runs, and the margin under
+150 is small.
 
 ## Channel 1's centre gain 0.9% high
 
