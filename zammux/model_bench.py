@@ -56,9 +56,10 @@ def compose(body, folder, name, control=(), params=None):
 
 def solve_operating_point(folder, options=()):
     """Solve the step deck's operating point, before any preset, and read the core's node voltages."""
+    solved = Path(folder) / "model_op.ic"
+    solved.unlink(missing_ok=True)
     control = [".control", *options, "op", "wrnodev model_op.ic", ".endc"]
     simulate(compose("model_step.sp", folder, "model_op", control), folder, BLOCK_SPICEINIT)
-    solved = Path(folder) / "model_op.ic"
     if not solved.is_file():
         raise MeasureError(f"{solved}: ngspice wrote no operating point")
     nodes = {found[1].lower(): float(found[2]) for found in map(OP_LINE.match, solved.read_text().splitlines()) if found}
