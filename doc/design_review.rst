@@ -73,8 +73,9 @@ last column also says whether that test or run exists now.
        tight tolerance only in the carryover deck.
      - Minutes of each bench and planted fault, printed by every CI run and recorded in the
        README. The CI run of commit 5509033 took 146 CPU-minutes against 150, its longest run
-       13.5 minutes against 20, and the filter bank's sign-off 25.5 minutes on 8 cores against 30.
-       The budget is met, with little margin.
+       13.5 minutes against 20, and the filter bank's sign-off 25.5 minutes on 8 cores against 30,
+       but the run of commit 128d109 took 201.5, 19.3 and 35 minutes on a slower machine (open
+       row ci_time).
    * - 8
      - Pulling the outputs low in power-down moved the CMFB sense charge, and with one refresh a
        slot the common mode took about 27 us.

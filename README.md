@@ -37,16 +37,16 @@ sequencer" for the logic. signoff's own tables (spec/table.md, spec/values.csv) 
 bank's figures "schematic", because that configuration is of kind models, but every run that
 holds ota_core loads build/layout/ota_core_pex.spice through the configuration's `extracted` key.
 A row that is not met or not built stays open in signoff/pending, which CI prints, and a run
-that ends in SIGNOFF OPEN is not a sign-off. At present the list holds no row.
+that ends in SIGNOFF OPEN is not a sign-off. At present the list holds one row, the CI budget.
 
 <!-- results table, written by `make tables` -->
 
-From the signoff run of commit 5509033 (2026-12-24), written by `make tables`.
+From the signoff run of commit 128d109 (2026-12-24), written by `make tables`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Centre frequency error, every channel, model (centre_frequency) | at most 2 % | 0.1099 % | 0.116 % | 0.1221 % | model | met |
-| Q error, every channel, model (q) | at most 10 % | 0.4728 % | 1.487 % | 0.336 % | model | met |
+| Q error, every channel, model (q) | at most 10 % | 0.473 % | 1.487 % | 0.336 % | model | met |
 | THD at 1 Vpp differential on channel 4, model with fitted OTA transfer (thd) | at most -60 dBc | -115.6 dBc | -121.3 dBc | -107.3 dBc | model | met |
 | Dynamic range in channel 1, 1 Vpp differential against in-band noise, model (dynamic_range) | at least 70 dB | 72.67 dB | 74.68 dB | 70.85 dB | model | met |
 | Dynamic range in channel 1, stretch (dynamic_range_stretch) | at least 76 dB | 72.67 dB | 74.68 dB | 70.85 dB | model | missed (stretch) |
@@ -56,7 +56,7 @@ From the signoff run of commit 5509033 (2026-12-24), written by `make tables`.
 | Common-mode loop phase margin (cmfb_stability) | at least 45 deg | 102.2 deg | 102.8 deg | 101.2 deg | extracted core | met |
 | Bias start-up time from power-down release, from the zero-current state (bias_startup) | at most 5 us | 2.316 us | 2.801 us | 1.911 us | schematic | met |
 | Step response of all four channels against the ideal biquads, share of peak (function_tt) | at most 3 % | 0.3685 % |  |  | extracted core | met |
-| Step response of all four channels against the ideal biquads, share of peak, every corner (function) | at most 15 % | 0.3685 % | 0.5172 % | 1.248 % | extracted core | met |
+| Step response of all four channels against the ideal biquads, share of peak, every corner (function) | at most 15 % | 0.3685 % | 0.5171 % | 1.248 % | extracted core | met |
 | Supply current, analog and sequencer (supply_current) | at most 600 uA | 394.7 uA |  |  | extracted core | met |
 | Carryover from a 1 V differential step on channel 3 into channel 4 (carryover) | at most 0.01 % | 9.91e-05 % | 4.56e-04 % | 3.08e-04 % | extracted core | met |
 | Wake from bias off to output common mode within 10 mV and differential outputs within 1 mV (wake) | at most 20 us | 12.65 us | 12.65 us | 12.65 us | extracted core | met |
@@ -68,9 +68,9 @@ From the signoff run of commit 5509033 (2026-12-24), written by `make tables`.
 | Routing violations of the sequencer in the stock OpenROAD flow (logic_routed) | at most 0 | 0 |  |  | routed sequencer | met |
 | Setup and hold slack of the sequencer at slow and fast corners with a 5% derate (logic_slack) | at least 0 ns | 0.2893 ns |  |  | routed sequencer | met |
 | First-stage common-mode loop phase margin, channel 4 and clear-state loads (cm1_stability) | at least 45 deg | 103.5 deg | 105.7 deg | 101 deg | extracted core | met |
-| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak (ring_agreement) | at most 1 % | 0.03465 % | 0.0447 % | 0.03131 % | model against extracted core | met |
-| Summing-bus residue when the reset ends, share of the previous differential output (bus_residue) | at most 0.0003 | 6.85e-05 | 5.08e-05 | 7.01e-05 | extracted core | met |
-| Differential charge an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage) | at most 2 uV | 0.007341 uV | 0.00906 uV | 0.006278 uV | extracted core | met |
+| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak (ring_agreement) | at most 1 % | 0.03496 % | 0.04467 % | 0.03135 % | model against extracted core | met |
+| Summing-bus residue when the reset ends, share of the previous differential output (bus_residue) | at most 0.0003 | 6.82e-05 | 5.08e-05 | 7.10e-05 | extracted core | met |
+| Differential charge an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage) | at most 2 uV | 0.007341 uV | 0.00906 uV | 0.006277 uV | extracted core | met |
 | Charge one side of an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage_side) | at most 2 uV | 0.1959 uV | 0.1869 uV | 0.1055 uV | extracted core | met |
 | Output common-mode error of either OTA at the first valid sample after ready (wake_cm_error) | at most 10 mV | 2.986 mV | 2.791 mV | 3.368 mV | extracted core | met |
 | Open-loop gain of the drawn OTA core, extracted (core_gain) | at least 72 dB | 78.66 dB | 78.69 dB | 78.51 dB | extracted layout | met |
@@ -85,14 +85,12 @@ released from +0.5 V differential on the core bench. Carryover comes from the pr
 the coupling from channel 3's two states into channel 4's, fitted over three frames and
 propagated through the equations for 64 frames. The dynamic range is an estimate from .noise.
 
-The tables come from `bash .ci/run` on a clean clone of commit 5509033 (CI=true, an empty HOME,
-../shared beside it), which ended with exit 0 after 27 minutes. signoff/filterbank.toml ended in
-SIGNOFF PASS: every row above is met but for the two stretch rows dynamic_range_stretch and
-wake_dm_mismatch, which gate nothing, and the three planted faults (reset_late, fault_miller_node,
-fault_k2_short) were caught. signoff/ota_core.toml ended in SIGNOFF PASS with DRC, LVS, core_gain
-and its planted fault fault_cmfb_unit. The commits after 5509033 change only documents, the
-minutes table's writer (which now counts the planted faults' runs) and signoff/pending, whose
-last row was closed by this run.
+The tables come from `bash .ci/run` on a clean clone of commit 128d109 (CI=true, an empty HOME,
+../shared beside it), which ended with exit 0. signoff/filterbank.toml ended in SIGNOFF PASS:
+every row above is met but for the two stretch rows dynamic_range_stretch and wake_dm_mismatch,
+which gate nothing, and the three planted faults (reset_late, fault_miller_node, fault_k2_short)
+were caught. signoff/ota_core.toml ended in SIGNOFF PASS with DRC, LVS, core_gain and its planted
+fault fault_cmfb_unit. The commits after 128d109 change only documents and signoff/pending.
 
 Outside CI, the 37-frame whole-circuit carryover deck (`make carryover_full`) gave 0.0047% at tt
 and 0.0119% at ff_hot at reltol 1e-4, and 0.00134% at ff_hot at reltol 1e-5 (commit 58f64af), so
@@ -100,35 +98,37 @@ most of the 1e-4 figure is numerical error. doc/design_review.rst records these 
 core bench's propagated figures.
 
 CI must fit 150 CPU-minutes of simulation with no run over 20 minutes, and the filter bank's
-sign-off should take under 30 minutes on 8 cores. In the run above the benches and the planted
-faults took 146 CPU-minutes, the longest run (step at tt) 13.5 minutes, and the filter bank's
-sign-off 25.5 minutes. Each run's minutes are its time on the clock, from its netlist to its last
-log, with eight runs side by side on the 8 cores and nothing else running, so a busier machine
-gives more:
+sign-off should take under 30 minutes on 8 cores. Each run's minutes below are its time on the
+clock, from its netlist to its last log, with eight runs side by side on the 8 cores, so they
+follow the machine's load. Nothing else of this project ran beside either of the two runs here.
+The run of commit 5509033 met the budget: 146.0 CPU-minutes with the planted faults, its longest
+run 13.5 minutes and the sign-off 25.5 minutes. The run of commit 128d109 below, with the same
+benches, took 201.5, 19.3 and 35 minutes while the machine ran slowly (a 590-second sleep beside
+it took 25 minutes). The budget therefore stays open in signoff/pending (ci_time).
 
 <!-- bench minutes, written by `make tables` -->
 
-From the signoff run of commit 5509033 (2026-12-24), written by `make tables`.
+From the signoff run of commit 128d109 (2026-12-24), written by `make tables`.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| step | 3 | 39.6 | 13.5 |
-| wake | 11 | 37.2 | 3.7 |
-| ring | 3 | 22.9 | 7.8 |
-| carryover | 3 | 19.7 | 7.1 |
-| idd | 1 | 8.0 | 8.0 |
-| model | 3 | 7.1 | 2.5 |
-| ota_leak | 3 | 1.5 | 0.5 |
-| seq_flow | 1 | 1.1 | 1.1 |
-| ota_residue | 3 | 0.6 | 0.2 |
-| pd | 3 | 0.5 | 0.2 |
+| step | 3 | 55.8 | 19.3 |
+| wake | 11 | 53.3 | 5.1 |
+| ring | 3 | 30.7 | 10.6 |
+| carryover | 3 | 25.0 | 8.7 |
+| model | 3 | 11.7 | 4.1 |
+| idd | 1 | 10.1 | 10.1 |
+| ota_leak | 3 | 1.8 | 0.6 |
+| seq_flow | 1 | 1.4 | 1.4 |
+| ota_residue | 3 | 0.7 | 0.2 |
+| pd | 3 | 0.7 | 0.3 |
 | ota_ac | 9 | 0.5 | 0.1 |
-| bias_start | 9 | 0.4 | 0.0 |
+| bias_start | 9 | 0.5 | 0.1 |
 | seq_sim | 1 | 0.0 | 0.0 |
-| model (planted fault_k2_short) | 3 | 6.5 | 2.3 |
+| model (planted fault_k2_short) | 3 | 8.6 | 3.0 |
 | ota_ac (planted fault_miller_node) | 9 | 0.5 | 0.1 |
 | seq_sim (planted reset_late) | 1 | 0.0 | 0.0 |
-| all | 66 | 146.0 | |
+| all | 66 | 201.5 | |
 
 <!-- end of bench minutes -->
 

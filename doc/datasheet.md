@@ -76,12 +76,12 @@ over channel 1's -3 dB band.
 
 <!-- characteristics table, written by `make tables` -->
 
-From the signoff run of commit 5509033 (2026-12-24), written by `make tables`.
+From the signoff run of commit 128d109 (2026-12-24), written by `make tables`.
 
 | Parameter | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|
 | Centre frequency error, every channel, model | 0.1099 | 0.1099 | 0.1221 | % | model |
-| Q error, every channel, model | 0.336 | 0.4728 | 1.487 | % | model |
+| Q error, every channel, model | 0.336 | 0.473 | 1.487 | % | model |
 | THD at 1 Vpp differential on channel 4, model with fitted OTA transfer | -121.3 | -115.6 | -107.3 | dBc | model |
 | Dynamic range in channel 1, 1 Vpp differential against in-band noise, model | 70.85 | 72.67 | 74.68 | dB | model |
 | Dynamic range in channel 1, stretch | 70.85 | 72.67 | 74.68 | dB | model |
@@ -99,9 +99,9 @@ From the signoff run of commit 5509033 (2026-12-24), written by `make tables`.
 | Differential part of the wake, with mismatch | 12.64 | 22 | 22 | us | extracted core |
 | Power-down current at 85 C, stretch | 0.003492 | 0.01261 | 0.06756 | uA | extracted core |
 | First-stage common-mode loop phase margin, channel 4 and clear-state loads | 101 | 104.5 | 112 | deg | extracted core |
-| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak | 0.03131 | 0.03465 | 0.0447 | % | model against extracted core |
-| Summing-bus residue when the reset ends, share of the previous differential output | 5.08e-05 | 6.85e-05 | 7.01e-05 |  | extracted core |
-| Differential charge an idle channel's Cint loses in a frame, as volts on Cint | 0.006278 | 0.007341 | 0.00906 | uV | extracted core |
+| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak | 0.03135 | 0.03496 | 0.04467 | % | model against extracted core |
+| Summing-bus residue when the reset ends, share of the previous differential output | 5.08e-05 | 6.82e-05 | 7.10e-05 |  | extracted core |
+| Differential charge an idle channel's Cint loses in a frame, as volts on Cint | 0.006277 | 0.007341 | 0.00906 | uV | extracted core |
 | Charge one side of an idle channel's Cint loses in a frame, as volts on Cint | 0.1055 | 0.1959 | 0.1959 | uV | extracted core |
 | Output common-mode error of either OTA at the first valid sample after ready | 2.551 | 2.986 | 3.368 | mV | extracted core |
 | Open-loop gain of the drawn OTA core, extracted | 78.51 | 80.71 | 82.4 | dB | extracted layout |
@@ -129,7 +129,7 @@ one.
 
 <!-- curves, written by `make plots` -->
 
-From the signoff run of commit 5509033 (2026-12-24).
+From the signoff run of commit 128d109 (2026-12-24).
 
 ![Band-pass gain of the model at tt, ss_cold and ff_hot (model bench)](model_response.png)
 

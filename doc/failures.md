@@ -401,10 +401,12 @@ benches lose their operating point and take 2.5 minutes each instead of 0.6.
 With the block benches' operating point solved once (see 'Block benches lost their operating
 point at ss_cold'), each set of block benches takes about 2.5 minutes at every corner, and the CI
 run of commit 5509033 took 139 CPU-minutes in its benches and 7 in its planted faults, 146 in all,
-with its longest run 13.5 minutes and the filter bank's sign-off 25.5 minutes on 8 cores. That
-run had the machine to itself. The wake, which did not change, took 37 CPU-minutes against 50 in
-the run of 984323f, so the minutes depend on what else the machine runs, and the margin under
-150 is small.
+with its longest run 13.5 minutes and the filter bank's sign-off 25.5 minutes on 8 cores. The
+run of commit 128d109, with the same benches, took 201.5 CPU-minutes, 19.3 and 35 minutes, every
+bench 25 to 45% slower, while a 590-second sleep beside it took 25 minutes. The wake, which did
+not change since 984323f, took 37, 50 and 53 CPU-minutes in the three runs. The minutes are each
+run's time on the clock, so they follow the machine's load, and the budget holds only on a quiet
+machine, with little margin.
 
 ## Channel 1's centre gain 0.9% high
 
