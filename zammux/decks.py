@@ -68,14 +68,19 @@ def expand(path, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def set_params(text, values, source):
+    """A deck's text with each named .param set to its value, which must be given exactly once."""
+    for name, value in values.items():
+        text, count = re.subn(rf"(\.param\b[^\n]*\b{name}=)\S+", rf"\g<1>{value}", text)
+        if count != 1:
+            raise MeasureError(f"{source}: .param {name} appears {count} times")
+    return text
+
+
 def run(deck, folder, header, netlist, minutes=30, replace=None):
     """Write a project deck into the run folder, with each .param of replace set, and simulate it."""
     folder = Path(folder)
-    text = expand(deck, header, netlist)
-    for name, value in (replace or {}).items():
-        text, count = re.subn(rf"(\.param\b[^\n]*\b{name}=)\S+", rf"\g<1>{value}", text)
-        if count != 1:
-            raise MeasureError(f"{deck}: .param {name} appears {count} times")
+    text = set_params(expand(deck, header, netlist), replace or {}, deck)
     name = Path(deck).stem
     (folder / f"{name}.sp").write_text(text)
     simulate(folder / f"{name}.sp", folder, SPICEINIT, minutes)

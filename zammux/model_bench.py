@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import fits
-from .decks import simulate
+from .decks import set_params, simulate
 from .biquad import CHANNELS
 from .waves import MeasureError
 
@@ -41,12 +41,8 @@ def environment(name):
 def compose(body, folder, name, control=(), params=None):
     """Write a deck from a body in benches/, with the corner, the cells and the levels above them, and
     each .param of params set to its value."""
-    text = (ROOT / "benches" / body).read_text()
-    for key, value in (params or {}).items():
-        text, count = re.subn(rf"^(\.param\b.*\s{key}=)\S+", rf"\g<1>{value:g}", text, flags=re.MULTILINE)
-        if count != 1:
-            raise MeasureError(f"{body}: .param {key} appears {count} times")
-    lines = text.splitlines()
+    values = {key: f"{value:g}" for key, value in (params or {}).items()}
+    lines = set_params((ROOT / "benches" / body).read_text(), values, body).splitlines()
     includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), *map(str, LEVELS)]
     text = [lines[0], *(f".include {path}" for path in includes), *lines[1:], *control, ".end"]
     path = Path(folder) / f"{name}.sp"
