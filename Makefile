@@ -38,7 +38,7 @@ plots:
 tables:
 	python3 -m zammux.tables --run $(RUN)
 
-include mk/seq.mk
+include mk/seq.mk $(wildcard mk/layout_*.mk)
 
 test: all
 	python3 -m pytest -q tests
@@ -72,7 +72,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout_png
 layout: build/layout/ota_core.gds build/layout/ota_core.spice build/layout/ota_core_pex.spice
 
-build/layout/ota_core.gds: layout/ota_core.tcl
+build/layout/ota_core.gds: layout/ota_core.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && LAYOUT_DIR=. magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota_core.tcl
 
