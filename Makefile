@@ -80,12 +80,12 @@ build/layout/ota_core.spice: spice/ota_core.spice $(addprefix build/xschem/,ota.
 	@mkdir -p build/layout
 	cat $^ | grep -v '^\.end$$' > $@
 
-# Extract the core for the benches (Magic, fingers merged). ngspice's m multiplies a device, and
+# Extract a drawn block for the benches (Magic, fingers merged). ngspice's m multiplies a device, and
 # the kit's mult scales its mismatch, so a merged device gets both.
-build/layout/ota_core_pex.spice: layout/extract.tcl build/layout/ota_core.gds build/layout/ota_core.spice
-	@mkdir -p build/layout/extract
-	cd build/layout/extract && LAYOUT_DIR=.. magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl
-	sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' build/layout/ota_core_merged.spice > $@
+build/layout/%_pex.spice: layout/extract.tcl build/layout/%.gds build/layout/%.spice
+	@mkdir -p build/layout/extract_$*
+	cd build/layout/extract_$* && LAYOUT_DIR=.. BLOCK=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl
+	sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' build/layout/$*_merged.spice > $@
 
 layout_png: build/layout/ota_core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/ota_core.gds doc/ota_core_layout.png

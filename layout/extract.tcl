@@ -1,16 +1,17 @@
-# ota_core extraction for simulation
+# Extraction of a drawn block for simulation
 
-# Flatten the drawn core and take the schematic's port order
+# Flatten the drawn block and take the schematic's port order
 drc off
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-gds read $out/ota_core.gds
-load ota_core
-flatten ota_core_flat
-load ota_core_flat
-cellname delete ota_core
-cellname rename ota_core_flat ota_core
-load ota_core
-readspice $out/ota_core.spice
+set block [expr {[info exists env(BLOCK)] ? $env(BLOCK) : "ota_core"}]
+gds read $out/$block.gds
+load $block
+flatten ${block}_flat
+load ${block}_flat
+cellname delete $block
+cellname rename ${block}_flat $block
+load $block
+readspice $out/$block.spice
 
 # Extract devices and coupling capacitance, no resistance
 # Parallel fingers are merged into one device with a multiplier, so that a whole-circuit bench
@@ -23,6 +24,6 @@ extract all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice merge aggressive
-ext2spice -o $out/ota_core_merged.spice
-puts "ota_core: wrote $out/ota_core_merged.spice"
+ext2spice -o $out/${block}_merged.spice
+puts "$block: wrote $out/${block}_merged.spice"
 quit -noprompt
