@@ -85,3 +85,131 @@ xr2n r2n s2n ph2_e ph2_e_b vdd vss tgate
 xr2pr r2p vcm ph1_e ph1_e_b vdd vss tgate
 xr2nr r2n vcm ph1_e ph1_e_b vdd vss tgate
 .ends chan
+
+* Drawn channel tiles (layout/chan.tcl), the LVS reference of each tile. The counts are literal,
+* because Netgen does not evaluate expressions, and must match the tile's line in the layout's
+* makefile fragment. A frac cap's side is 4.95 um times the square root of the fraction, to 10 nm.
+* The plate loads of chan are left out: the extraction gives them.
+
+* Switches and the three switch drivers, alike in every tile
+.subckt chan_switches vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n sel ph1 ph2
++ sel_e sel_e_b sel_l sel_l_b r1p r1n r2p r2n k2p k2n k3p k3n k4p k4n k5p k5n
+xdsel sel sel_e sel_e_b sel_l sel_l_b vdd vss driver
+xdph1 ph1 ph1_e ph1_e_b ph1_l ph1_l_b vdd vss driver
+xdph2 ph2 ph2_e ph2_e_b ph2_l ph2_l_b vdd vss driver
+xs2p o2p k2p ph1_l ph1_l_b vdd vss tgate_lvt
+xs2n o2n k2n ph1_l ph1_l_b vdd vss tgate_lvt
+xs2pr k2p vcm ph2_l ph2_l_b vdd vss tgate_lvt
+xs2nr k2n vcm ph2_l ph2_l_b vdd vss tgate_lvt
+xs3p o1p k3p ph2_l ph2_l_b vdd vss tgate_lvt
+xs3n o1n k3n ph2_l ph2_l_b vdd vss tgate_lvt
+xs3pr k3p vcm ph1_l ph1_l_b vdd vss tgate_lvt
+xs3nr k3n vcm ph1_l ph1_l_b vdd vss tgate_lvt
+xs4p inp k4p ph2_l ph2_l_b vdd vss tgate_lvt
+xs4n inn k4n ph2_l ph2_l_b vdd vss tgate_lvt
+xs4s k4p k4n ph1_l ph1_l_b vdd vss tgate_lvt
+xr1p r1p s1p ph1_e ph1_e_b vdd vss tgate
+xr1n r1n s1n ph1_e ph1_e_b vdd vss tgate
+xr1pr r1p vcm ph2_e ph2_e_b vdd vss tgate
+xr1nr r1n vcm ph2_e ph2_e_b vdd vss tgate
+xs5p o1p k5p ph2_l ph2_l_b vdd vss tgate_lvt
+xs5n o1n k5n ph2_l ph2_l_b vdd vss tgate_lvt
+xs5pr k5p vcm ph1_l ph1_l_b vdd vss tgate_lvt
+xs5nr k5n vcm ph1_l ph1_l_b vdd vss tgate_lvt
+xr2p r2p s2p ph2_e ph2_e_b vdd vss tgate
+xr2n r2n s2n ph2_e ph2_e_b vdd vss tgate
+xr2pr r2p vcm ph1_e ph1_e_b vdd vss tgate
+xr2nr r2n vcm ph1_e ph1_e_b vdd vss tgate
+.ends chan_switches
+
+* Channel 1, every capacitor scaled by 9/7 for dynamic range; K3 1.73, K4 1.79
+.subckt chan1 vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n
++ a1sn a1op a1sp a1on a2sn a2op a2sp a2on sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
+xcint1a a1sn a1op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=368
+xcint1b a1sp a1on sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=368
+xcint2a a2sn a2op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=366
+xcint2b a2sp a2on sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=366
+xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=9
+xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=9
+xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
+xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.23 l=4.23 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.23 l=4.23 m=1
+xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
+xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
+xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 m=1
+xk4nf r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 m=1
+xk5p r2p k5p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=9
+xk5n r2n k5n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=9
+xsw vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
++ r1p r1n r2p r2n k2p k2n k3p k3n k4p k4n k5p k5n chan_switches
+.ends chan1
+
+* Channel 2; K3 2.74, K4 2.794
+.subckt chan2 vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n
++ a1sn a1op a1sp a1on a2sn a2op a2sp a2on sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
+xcint1a a1sn a1op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=286
+xcint1b a1sp a1on sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=286
+xcint2a a2sn a2op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=286
+xcint2b a2sp a2on sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=286
+xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=14
+xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=14
+xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
+xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26 m=1
+xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
+xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
+xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41 m=1
+xk4nf r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41 m=1
+xk5p r2p k5p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=14
+xk5n r2n k5n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=14
+xsw vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
++ r1p r1n r2p r2n k2p k2n k3p k3n k4p k4n k5p k5n chan_switches
+.ends chan2
+
+* Channel 3; K3 5.53, K4 5.59
+.subckt chan3 vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n
++ a1sn a1op a1sp a1on a2sn a2op a2sp a2on sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
+xcint1a a1sn a1op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=287
+xcint1b a1sp a1on sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=287
+xcint2a a2sn a2op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=287
+xcint2b a2sp a2on sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=287
+xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=28
+xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=28
+xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
+xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=1
+xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
+xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
+xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=1
+xk4nf r1p k4n sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=1
+xk5p r2p k5p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=28
+xk5n r2n k5n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=28
+xsw vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
++ r1p r1n r2p r2n k2p k2n k3p k3n k4p k4n k5p k5n chan_switches
+.ends chan3
+
+* Channel 4; K3 10.84, K4 10.9
+.subckt chan4 vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n
++ a1sn a1op a1sp a1on a2sn a2op a2sp a2on sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
+xcint1a a1sn a1op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=283
+xcint1b a1sp a1on sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=283
+xcint2a a2sn a2op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=283
+xcint2b a2sp a2on sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=283
+xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=55
+xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=55
+xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=10
+xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=10
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=1
+xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=10
+xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=10
+xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 m=1
+xk4nf r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 m=1
+xk5p r2p k5p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=55
+xk5n r2n k5n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=55
+xsw vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
++ r1p r1n r2p r2n k2p k2n k3p k3n k4p k4n k5p k5n chan_switches
+.ends chan4

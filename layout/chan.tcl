@@ -1,0 +1,513 @@
+# Channel tile layout
+
+# Start an empty top cell named after the tile
+drc off
+units internal
+set tile $env(TILE)
+cellname rename (UNNAMED) $tile
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+foreach name {CINT1 CINT2 K2 K3 K4 K5} {set count([string tolower $name]) $env($name)}
+puts "$tile: drawing into $out with [array get count]"
+
+set block $tile
+source [file join [file dirname [info script]] draw.tcl]
+
+# Width of a transistor's abutment box
+proc fetwidth {l nf} {expr {$nf * ($l + 0.29) + 1.14}}
+
+# Drop to a net's track in channel ch, or in C0 where ch has no such track
+proc dropto {ch net x y {from 2}} {
+    global TRK
+    if {![info exists TRK($ch,$net)]} {set ch C0}
+    drop $ch $net $x $y $from
+}
+
+# Single-finger device: drain out on the left, source to the ring or out on the right, gate up.
+# The drain strap sits above the source strap where the channel is wide enough, because at
+# 0.15 um length two straps at one height are 0.12 um apart (met2.2).
+proc single {name ch drain gate {source ""}} {
+    global D
+    set off [expr {$D($name,w) >= 0.7 ? $D($name,w) / 2.0 - 0.16 : 0}]
+    set y [cy $name]
+    set xd [expr {min([col $name 0], [cx $name] - 0.8)}]
+    colvia [col $name 0] [expr {$y + $off}]
+    rect metal2 [expr {$xd - 0.16}] [expr {$y + $off - 0.13}] [expr {[col $name 0] + 0.16}] [expr {$y + $off + 0.13}]
+    dropto $ch $drain $xd [expr {$y + $off}]
+    set xs [expr {max([col $name 1], [cx $name] + 0.8)}]
+    colvia [col $name 1] [expr {$y - $off}]
+    if {$source eq ""} {
+        rect metal2 [expr {[col $name 1] - 0.16}] [expr {$y - $off - 0.13}] [expr {[col $name 1] + 0.16}] [expr {$y - $off + 0.13}]
+        set yr [ab $name 1]
+        vwire metal2 [col $name 1] $yr [expr {$y - $off + 0.13}] 0.26
+        vias [col $name 1] $yr 1 2
+    } else {
+        rect metal2 [expr {[col $name 1] - 0.16}] [expr {$y - $off - 0.13}] [expr {$xs + 0.16}] [expr {$y - $off + 0.13}]
+        dropto $ch $source $xs [expr {$y - $off}]
+    }
+    dropto $ch $gate [gate $name 0] [gatey $name] 3
+}
+
+# Find the next x, stepping from x by dx, where a third-metal run from y1 to y2 touches nothing
+proc freex {x dx y1 y2} {
+    global RUNS
+    while 1 {
+        set ok 1
+        foreach r $RUNS {
+            lassign $r net xr r1 r2
+            if {abs($xr - $x) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
+        }
+        if {$ok} {return $x}
+        set x [expr {$x + $dx}]
+    }
+}
+
+# Place a row of transistors 1 um apart, bottoms aligned, rings joined on first metal
+proc row {x y model list} {
+    set x1 $x
+    foreach {name w l nf} $list {
+        set right [fet $name $x $y $model $w $l $nf 0]
+        ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $y
+        set x [expr {$right + 1.0}]
+    }
+    rect metal1 $x1 [expr {$y - 0.115}] [expr {$x - 1.0}] [expr {$y + 0.115}]
+    return [expr {$x - 1.0}]
+}
+
+# Switch driver: NMOS run, PMOS run and the ramp capacitor in one row, every terminal down into
+# the shared channel C0 or the driver's own tracks (channel ch at the same height)
+proc driver {ch x y in e e_b l l_b} {
+    global D
+    set p ${ch}_
+    set nrow [subst {${p}mdn 0.42 1 1  ${p}mrn 2 0.15 1  ${p}mea 1.2 0.15 1  ${p}meb 1.2 0.15 1
+                     ${p}mee 0.7 0.15 1  ${p}mei 2 0.15 1  ${p}meg 0.7 0.15 1  ${p}mek 2 0.15 1
+                     ${p}mle 1.4 0.15 1  ${p}mli 2 0.15 1  ${p}mlg 0.7 0.15 1  ${p}mlk 2 0.15 1}]
+    set x1 [row $x $y sky130_fd_pr__nfet_01v8 $nrow]
+    foreach {name drain gate source} [subst {mdn ramp $in "" mrn tap ramp "" mea Ex tap Em meb Em $in ""
+                                             mee Eq Ex "" mei $e_b Eq "" meg Ex vdd Er mek $e Er ""
+                                             mle Lq tap "" mli $l Lq "" mlg tap vdd Lr mlk $l_b Lr ""}] {
+        single $p$name $ch $drain $gate $source
+    }
+    rect metal1 $x1 [expr {$y - 0.115}] [expr {$x1 + 0.6}] [expr {$y + 0.115}]
+    vias [expr {$x1 + 0.4}] $y 1 2
+    drop C0 vss [expr {$x1 + 0.4}] $y
+
+    # PMOS run in one well, tied to vdd at its right end
+    set xp0 [expr {$x1 + 2.0}]
+    set prow [subst {${p}mdp 3 0.5 1  ${p}mrp 6 0.25 1  ${p}mec 1.5 0.25 1  ${p}med 1.5 0.25 1
+                     ${p}mef 2.1 0.25 1  ${p}mej 6 0.25 1  ${p}meh 1.4 0.15 1  ${p}mel 6 0.25 1
+                     ${p}mlf 4.2 0.25 1  ${p}mlj 6 0.25 1  ${p}mlh 1.4 0.15 1  ${p}mll 6 0.25 1}]
+    set xp1 [row $xp0 $y sky130_fd_pr__pfet_01v8 $prow]
+    foreach {name drain gate source} [subst {mdp ramp $in "" mrp tap ramp "" mec Ex tap "" med Ex $in ""
+                                             mef Eq Ex "" mej $e_b Eq "" meh Er vss Ex mel $e Er ""
+                                             mlf Lq tap "" mlj $l Lq "" mlh Lr vss tap mll $l_b Lr ""}] {
+        single $p$name $ch $drain $gate $source
+    }
+    set hp 0
+    foreach {name w l nf} $prow {set hp [expr {max($hp, [ab $name 3] - $y)}]}
+    rect nwell [expr {$xp0 - 0.265}] [expr {$y - 0.265}] [expr {$xp1 + 0.265}] [expr {$y + $hp + 0.265}]
+    rect metal1 $xp1 [expr {$y - 0.115}] [expr {$xp1 + 0.6}] [expr {$y + 0.115}]
+    vias [expr {$xp1 + 0.4}] $y 1 2
+    drop C0 vdd [expr {$xp1 + 0.4}] $y
+
+    # Ramp capacitor: bottom plate straight down to vss, top plate down on fourth metal clear of
+    # the MIM layer (capm.11)
+    set xc [expr {$xp1 + 2.0}]
+    set yc [expr {$y + 2.0}]
+    set right [device ${p}cd $xc $yc sky130_fd_pr__cap_mim_m3_1 w 6.5 l 6.5]
+    drop C0 vss [expr {$xc + 6.0}] [expr {$yc + 0.1}] 3
+    vwire metal4 [expr {$xc + 1.0}] [expr {$yc + 1.0}] [expr {$yc - 1.6}] 0.5
+    drop $ch ramp [expr {$xc + 1.0}] [expr {$yc - 1.6}] 4
+    return [expr {$xc + 8.5}]
+}
+
+# Capacitor units: kinds, their top and bottom plate nets, and the frac sides
+set unitside 4.95
+array set plates {A {a1sn a1op} B {a1sp a1on} C {a2sn a2op} D {a2sp a2on}
+                  K2p {r1n k2p} K2n {r1p k2n} K3p {r1p k3p} K3n {r1n k3n} K4p {r1n k4p} K4n {r1p k4n}
+                  K5p {r2p k5p} K5n {r2n k5n} x {vss vss}}
+foreach k {k3 k4} {
+    set whole($k) [expr {int(floor($count($k)))}]
+    set side($k) [expr {round($unitside * sqrt($count($k) - $whole($k)) * 100) / 100.0}]
+    puts "$tile: [string toupper $k] is $whole($k) units and a cap of $side($k) um"
+}
+
+# Share each K's units out over the columns of its integrator as chunks, p and n alternating
+# ABBA, so that both sides of every K keep one centroid across the columns
+proc chunks {W pairs} {
+    set half [expr {$W / 2}]
+    set total 0
+    foreach {k n frac} $pairs {incr total $n}
+    set entries {}
+    foreach {k n frac} $pairs {
+        set m [expr {max(1, min(int(round(double($n) / $total * $half)), $frac ? $n / 2 : $n))}]
+        for {set i 0} {$i < 2 * $m} {incr i} {
+            set j [expr {$i / 2}]
+            set size [expr {$n / $m + ($j < $n % $m ? 1 : 0)}]
+            set s [lindex {p n n p} [expr {$i % 4}]]
+            lappend entries [list [expr {($i + 0.5) / (2.0 * $m)}] $k$s $size [expr {$frac && $j == 0}]]
+        }
+    }
+    return [lsort -real -index 0 $entries]
+}
+
+# Plan one integrator as W columns of H units: Cint kinds ABBA by column, a K chunk in each
+# column at its top (even columns) or bottom (odd), spare places as dummies at the top. Each
+# column reads bottom up; a frac cap ends its chunk away from the chunk's exit.
+proc plan {W H cint kp kn pairs} {
+    set entries [chunks $W $pairs]
+    set E [llength $entries]
+    if {$E > $W} {return {}}
+    for {set j 0} {$j < $W} {incr j} {set K($j) {}}
+    set e 0
+    foreach entry $entries {
+        set K([expr {int(round(($e + 0.5) * $W / $E - 0.5))}]) [lrange $entry 1 end]
+        incr e
+    }
+    foreach kind [list $kp $kn] {set room($kind) {}}
+    for {set j 0} {$j < $W} {incr j} {
+        set kind [expr {($j % 4) in {0 3} ? $kp : $kn}]
+        set size [expr {$K($j) eq "" ? 0 : [lindex $K($j) 1]}]
+        set n($j) [expr {$H - $size}]
+        if {$n($j) < 0} {return {}}
+        lappend room($kind) $j
+    }
+    foreach kind [list $kp $kn] {
+        set spare [expr {-$cint}]
+        foreach j $room($kind) {incr spare $n($j)}
+        if {$spare < 0} {return {}}
+        for {set i 0} {$spare > 0} {incr i} {
+            set j [lindex $room($kind) [expr {$i % [llength $room($kind)]}]]
+            if {$n($j) > 0} {incr n($j) -1; incr spare -1}
+        }
+    }
+    set columns {}
+    for {set j 0} {$j < $W} {incr j} {
+        set kind [expr {($j % 4) in {0 3} ? $kp : $kn}]
+        set cint [lrepeat $n($j) $kind]
+        set k {}
+        if {$K($j) ne ""} {
+            lassign $K($j) kk size frac
+            set k [lrepeat $size $kk]
+            if {$frac} {lset k [expr {$j % 2 ? $size - 1 : 0}] $kk*}
+        }
+        set body [expr {$j % 2 ? [concat $k $cint] : [concat $cint $k]}]
+        lappend columns [concat $body [lrepeat [expr {$H - [llength $body]}] x]]
+    }
+    return $columns
+}
+
+# Control channel under the row: the drivers' own nets share its lowest eight tracks
+set pinsC0 {vdd vss sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b}
+foreach d {Dsel Dph1 Dph2} {channel $d 0.0 {ramp tap Ex Em Eq Er Lq Lr}}
+set top0 [channel C0 0.0 {- - - - - - - - vss vdd sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
+                          ph1_e ph1_e_b ph1_l ph1_l_b ph2_e ph2_e_b ph2_l ph2_l_b}]
+set yrow [expr {$top0 + 0.6}]
+
+# Switches: name, side a, side b, control, low threshold
+set left {xr1p r1p s1p ph1_e 0  xr1n r1n s1n ph1_e 0  xr1pr r1p vcm ph2_e 0  xr1nr r1n vcm ph2_e 0
+          xr2p r2p s2p ph2_e 0  xr2n r2n s2n ph2_e 0  xr2pr r2p vcm ph1_e 0  xr2nr r2n vcm ph1_e 0
+          xs2p o2p k2p ph1_l 1  xs2n o2n k2n ph1_l 1  xs2pr k2p vcm ph2_l 1  xs2nr k2n vcm ph2_l 1}
+set right {xs3p o1p k3p ph2_l 1  xs3n o1n k3n ph2_l 1  xs3pr k3p vcm ph1_l 1  xs3nr k3n vcm ph1_l 1
+           xs4p inp k4p ph2_l 1  xs4n inn k4n ph2_l 1  xs4s k4p k4n ph1_l 1
+           xs5p o1p k5p ph2_l 1  xs5n o1n k5n ph2_l 1  xs5pr k5p vcm ph1_l 1  xs5nr k5n vcm ph1_l 1}
+proc switches {x list} {
+    global yrow
+    foreach {name a b ctl lvt} $list {
+        set x [expr {[tgate $name $x $yrow $lvt] + 1.2}]
+        lappend ::SW $name $a $b $ctl
+    }
+    return $x
+}
+
+# Row along the pin edge: port pins of C0, the sel and ph1 drivers, the summing ports, the
+# switches either side of the Cint ports in the middle, the output ports, the ph2 driver
+set x [expr {1.0 + 0.8 * [llength $pinsC0] + 1.0}]
+set x [driver Dsel $x $yrow sel sel_e sel_e_b sel_l sel_l_b]
+set x [driver Dph1 [expr {$x + 1.5}] $yrow ph1 ph1_e ph1_e_b ph1_l ph1_l_b]
+set xsum [expr {$x + 1.5}]
+set x [switches [expr {$xsum + 4 * 0.8 + 1.0}] $left]
+set xmid [expr {$x + 0.5}]
+set x [switches [expr {$xmid + 16.0}] $right]
+set xout [expr {$x + 0.3}]
+set xend [driver Dph2 [expr {$xout + 7 * 0.8 + 1.5}] $yrow ph2 ph2_e ph2_e_b ph2_l ph2_l_b]
+
+# Top of the row
+set ytop 0
+foreach {name xy} [array get D *,ab] {set ytop [expr {max($ytop, [lindex $xy 3])}]}
+
+# Switch channel above the row, outputs below its grounded wire and the summing side above
+set top1 [channel C1 [expr {$ytop + 0.4}] {vcm inp inn o1p o1n o2p o2n k2p k2n k3p k3n k4p k4n k5p k5n
+                                           g1 s1p s1n s2p s2n r1p r1n r2p r2n g2}]
+foreach {name a b ctl} $SW {
+    tdrop C1 $a $name a
+    tdrop C1 $b $name b
+    tdrop C0 $ctl $name on
+    tdrop C0 ${ctl}_b $name on_b
+    tdrop C0 vss $name vss
+    tdrop C0 vdd $name vdd
+}
+
+# Array channel: summing side next to C1's, then the outputs
+set summing {r1p r1n r2p r2n a1sn a1sp a2sn a2sp}
+set outputs {a1op a1on a2op a2on k2p k2n k3p k3n k4p k4n k5p k5n}
+set topA [channel CA $top1 [concat $summing g3 $outputs]]
+
+# Integrators: Cint kinds and K pairs (count of places, frac cap or not)
+set int1 [list $count(cint1) A B [list K2 $count(k2) 0 K3 [expr {$whole(k3) + 1}] 1 K4 [expr {$whole(k4) + 1}] 1]]
+set int2 [list $count(cint2) C D [list K5 $count(k5) 0]]
+
+# Choose the height in units for a tile about as wide as its row and as small as can be
+set pitchx 8.0
+set best ""
+for {set H 20} {$H <= 80} {incr H} {
+    set cols {}
+    foreach int [list $int1 $int2] {
+        lassign $int cint kp kn pairs
+        set n [expr {2 * $cint}]
+        foreach {k c f} $pairs {incr n [expr {2 * $c}]}
+        set W [expr {2 * int(ceil($n / (2.0 * $H)))}]
+        while {[set p [plan $W $H $cint $kp $kn $pairs]] eq ""} {incr W 2}
+        lappend cols $p
+    }
+    set ncol [expr {[llength [lindex $cols 0]] + [llength [lindex $cols 1]] + 2}]
+    set width [expr {max($xend, 18.0 + $ncol * $pitchx + 8.0)}]
+    set area [expr {$width * (($H + 2) * 5.8 + 100.0)}]
+    if {$best eq "" || $area < [lindex $best 0]} {set best [list $area $H [concat {*}$cols]]}
+}
+lassign $best area H columns
+puts "$tile: [llength $columns] columns of $H units"
+
+# Whole columns, bottom up, with the dummy ring: a side column of dummies at each end
+set dummies [lrepeat [expr {$H + 2}] x]
+set columns [concat [list $dummies] [lmap c $columns {concat x $c x}] [list $dummies]]
+
+# Heights of the units: same-kind neighbours share their bottom plate 5.8 um apart, others keep
+# 6.49 um so that a bottom plate stays 1.34 um from the next MIM layer (capm.11); the dummies at
+# the top of each column align with the ring's top row
+set ybase [expr {$topA + 2.2}]
+proc kind {slot} {string trimright $slot *}
+set ymax 0
+set c 0
+foreach col $columns {
+    set last [expr {[llength $col] - 1}]
+    while {[lindex $col $last] eq "x" && $last > 0} {incr last -1}
+    set y $ybase
+    for {set i 0} {$i <= $last} {incr i} {
+        if {$i > 0} {
+            set a [lindex $col [expr {$i - 1}]]
+            set b [lindex $col $i]
+            set y [expr {$y + ($a eq $b && $a ne "x" ? 5.8 : 6.49)}]
+        }
+        set Y($c,$i) $y
+    }
+    set LAST($c) $last
+    set nd [expr {[llength $col] - 1 - $last}]
+    if {$last > 0} {set ymax [expr {max($ymax, $y + 6.49 + ($nd - 1) * 5.8)}]}
+    incr c
+}
+set c 0
+foreach col $columns {
+    set n [llength $col]
+    if {$LAST($c) == 0} {
+        set step [expr {($ymax - $ybase) / ($n - 1)}]
+        if {$step < 5.8} {error "$tile: side column too tight"}
+        for {set i 0} {$i < $n} {incr i} {set Y($c,$i) [expr {round(($ybase + $i * $step) * 200) / 200.0}]}
+    } else {
+        for {set i [expr {$LAST($c) + 1}]} {$i < $n} {incr i} {set Y($c,$i) [expr {$ymax - ($n - 1 - $i) * 5.8}]}
+    }
+    incr c
+}
+
+# Place a unit, or a frac cap of the given side; the kit's generator draws the first of each size
+# and the rest are copies of it
+proc unit {x y s} {
+    global TEMPLATE
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {[info exists TEMPLATE($s)]} {
+        getcell $TEMPLATE($s)
+    } else {
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cap$s w $s l $s
+        set TEMPLATE($s) [instance list celldef cap$s]
+    }
+    select top cell
+    edit
+}
+proc sideof {slot} {
+    global side unitside
+    if {[string match K3?\\* $slot]} {return $side(k3)}
+    if {[string match K4?\\* $slot]} {return $side(k4)}
+    return $unitside
+}
+
+# Draw the units; join neighbours of one kind: bottom plates on third metal (or fourth metal
+# strips past a frac cap), top plates on fourth metal. Short each dummy's plates together.
+set xa0 [expr {1.0 + 8 * 0.8 + 1.4}]
+set c 0
+foreach col $columns {
+    set b [expr {$xa0 + $c * $pitchx}]
+    set BX($c) $b
+    for {set i 0} {$i < [llength $col]} {incr i} {
+        set slot [lindex $col $i]
+        set y $Y($c,$i)
+        set s [sideof $slot]
+        unit $b $y $s
+        if {$slot eq "x"} {rect metal4 [expr {$b + 4.9}] [expr {$y + 2.3}] [expr {$b + 6.4}] [expr {$y + 3.0}]}
+        if {$i == 0 || [kind $slot] ne [kind [lindex $col [expr {$i - 1}]]]} continue
+        set below [lindex $col [expr {$i - 1}]]
+        set yb $Y($c,[expr {$i - 1}])
+        set sb [sideof $below]
+        if {$s == $unitside && $sb == $unitside} {
+            rect metal3 $b [expr {$yb + 5.35}] [expr {$b + 6.81}] $y
+            rect metal4 [expr {$b + 0.395}] [expr {$yb + 4.9}] [expr {$b + 4.955}] [expr {$y + 0.45}]
+            rect metal4 [expr {$b + 6.31}] [expr {$yb + 5.2}] [expr {$b + 6.79}] [expr {$y + 0.15}]
+            continue
+        }
+        set f [expr {min($s, $sb)}]
+        rect metal4 [expr {$b + 0.395}] [expr {$yb + $sb - 0.05}] [expr {$b + $f + 0.005}] [expr {$y + 0.45}]
+        if {$s < $unitside} {
+            rect metal4 [expr {$b + $s + 1.36}] [expr {$y + 0.06}] [expr {$b + 6.79}] [expr {$y + 0.36}]
+            rect metal4 [expr {$b + 6.31}] [expr {$yb + 5.2}] [expr {$b + 6.79}] [expr {$y + 0.36}]
+        } else {
+            rect metal4 [expr {$b + $sb + 1.36}] [expr {$yb + $sb + 0.04}] [expr {$b + 6.79}] [expr {$yb + $sb + 0.34}]
+            rect metal4 [expr {$b + 6.31}] [expr {$yb + $sb + 0.04}] [expr {$b + 6.79}] [expr {$y + 0.15}]
+        }
+    }
+    incr c
+}
+set ncol $c
+set bL $BX(0)
+set bR $BX([expr {$ncol - 1}])
+
+# Take each column's lower group out at the bottom and its upper group out at the top, past the
+# dummies in the gap to the next column: the top plates on the inner wire, the bottom plates on
+# the outer one
+set yv [expr {$ybase - 1.6}]
+set yvt [expr {$ymax + 6.85}]
+set EXITS {}
+for {set c 1} {$c < $ncol - 1} {incr c} {
+    set col [lindex $columns $c]
+    set runs {}
+    for {set i 1} {$i <= $LAST($c)} {incr i} {
+        if {$i == 1 || [kind [lindex $col $i]] ne [kind [lindex $col [expr {$i - 1}]]]} {lappend runs $i}
+    }
+    if {[llength $runs] > 2} {error "$tile: column $c has [llength $runs] groups"}
+    set b $BX($c)
+    set yl $Y($c,1)
+    lassign $plates([kind [lindex $col 1]]) top bottom
+    rect metal4 [expr {$b + 6.5}] [expr {$yl + 2.0}] [expr {$b + 7.99}] [expr {$yl + 2.3}]
+    vwire metal4 [expr {$b + 7.84}] [expr {$yv - 0.8}] [expr {$yl + 2.3}]
+    rect metal4 [expr {$b + 3.8}] [expr {$yl - 0.6}] [expr {$b + 4.1}] [expr {$yl + 0.5}]
+    rect metal4 [expr {$b + 3.8}] [expr {$yl - 0.6}] [expr {$b + 7.39}] [expr {$yl - 0.3}]
+    vwire metal4 [expr {$b + 7.24}] $yv [expr {$yl - 0.3}]
+    hwire metal4 $yv [expr {$b + 4.0}] [expr {$b + 7.39}]
+    lappend EXITS CA $top [expr {$b + 4.0}] $yv CA $bottom [expr {$b + 7.84}] [expr {$yv - 0.8}]
+    if {[llength $runs] < 2} continue
+    set yu $Y($c,$LAST($c))
+    lassign $plates([kind [lindex $col $LAST($c)]]) top bottom
+    rect metal4 [expr {$b + 6.5}] [expr {$yu + 3.05}] [expr {$b + 7.99}] [expr {$yu + 3.35}]
+    vwire metal4 [expr {$b + 7.84}] [expr {$yu + 3.05}] [expr {$yvt + 0.8}]
+    rect metal4 [expr {$b + 3.8}] [expr {$yu + 4.5}] [expr {$b + 4.1}] [expr {$yu + 5.95}]
+    rect metal4 [expr {$b + 3.8}] [expr {$yu + 5.65}] [expr {$b + 7.39}] [expr {$yu + 5.95}]
+    vwire metal4 [expr {$b + 7.24}] [expr {$yu + 5.65}] $yvt
+    hwire metal4 $yvt [expr {$b + 4.0}] [expr {$b + 7.39}]
+    lappend EXITS CT $top [expr {$b + 4.0}] $yvt CT $bottom [expr {$b + 7.84}] [expr {$yvt + 0.8}]
+}
+
+# Dummy ring: join the bottom plates along its top and bottom rows, and take its side columns'
+# plates down to the array channel's grounded wire and up to the top channel's
+for {set c 0} {$c < $ncol - 1} {incr c} {
+    set n [expr {[llength [lindex $columns $c]] - 1}]
+    foreach y [list $ybase $ymax] {rect metal3 [expr {$BX($c) + 6.81}] $y $BX([expr {$c + 1}]) [expr {$y + 5.35}]}
+}
+
+# Top channel: the nets of the upper groups, summing side first
+set used {}
+foreach {ch net x y} $EXITS {if {$ch eq "CT" && $net ni $used} {lappend used $net}}
+set listT {}
+foreach net [concat $summing g4 $outputs] {if {$net in $used || $net eq "g4"} {lappend listT $net}}
+set topT [channel CT [expr {$yvt + 1.2}] $listT]
+foreach {ch net x y} $EXITS {drop $ch $net $x $y 4}
+foreach b [list $bL $bR] {
+    vwire metal4 [expr {$b + 6.55}] $yv [expr {$ybase + 1.0}] 0.48
+    drop CA g3 [expr {$b + 6.55}] $yv 4
+    vwire metal4 [expr {$b + 6.55}] [expr {$ymax + 4.0}] $yvt 0.48
+    drop CT g4 [expr {$b + 6.55}] $yvt 4
+}
+
+# Risers at the array's sides: summing nets on the left, outputs on the right
+set x 1.0
+foreach net $summing {
+    set chs [expr {[string match r* $net] ? {C1 CA} : {CA}}]
+    if {$net in $used} {lappend chs CT}
+    if {[llength $chs] > 1} {riser $net $x $chs}
+    set x [expr {$x + 0.8}]
+}
+set x [expr {$bR + 8.0}]
+foreach net $outputs {
+    set chs [expr {[string match k* $net] ? {C1 CA} : {CA}}]
+    if {$net in $used} {lappend chs CT}
+    if {[llength $chs] > 1} {riser $net $x $chs}
+    set x [expr {$x + 0.8}]
+}
+set xright $x
+
+# Port on third metal from its track down to the pin edge, at the first free x from x
+proc portpin {net ch x} {
+    global TRK SPAN
+    set yt $TRK($ch,$net)
+    set x [freex $x 0.1 0 $yt]
+    vias $x $yt 3 4
+    vwire metal3 $x 0 $yt
+    record $net $x 0 $yt
+    lappend SPAN($ch,$net) $x
+    pin $net metal3 $x 0.2
+    return [expr {$x + 0.8}]
+}
+
+# Grounded wire from the pin edge up to the array channel, tied to every grounded track
+proc shield {x} {
+    global TRK SPAN
+    set yt $TRK(CA,g3)
+    set x [freex $x 0.1 0 $yt]
+    vwire metal3 $x 0 $yt
+    record vss $x 0 $yt
+    foreach {ch net} {C0 vss C1 g1 C1 g2 CA g3} {
+        vias $x $TRK($ch,$net) 3 4
+        lappend SPAN($ch,$net) $x
+    }
+    return [expr {$x + 0.8}]
+}
+
+# Ports: controls and supplies at the left end, summing buses before the switches, the Cint
+# plates in the middle with a grounded wire between summing and output plates, the outputs and
+# the input after the switches
+set x 1.0
+foreach net $pinsC0 {set x [portpin $net C0 $x]}
+set x [expr {$xsum + 0.4}]
+foreach net {s1p s1n s2p s2n} {set x [portpin $net C1 $x]}
+set x [expr {$xmid + 0.4}]
+foreach net {a1op a1on - a1sn a1sp - a2sn a2sp - a2op a2on} {
+    set x [expr {$net eq "-" ? [shield $x] : [portpin $net CA $x]}]
+}
+if {$x > $xmid + 16.0} {error "$tile: the middle ports overrun the switches"}
+set x [expr {$xout + 0.4}]
+foreach net {vcm inp inn o1p o1n o2p o2n} {set x [portpin $net C1 $x]}
+
+# Tracks, a check of the third-metal runs, then the GDS
+tracks
+
+# Name the inner nets that the ratio bench reads, on their tracks
+foreach {ch net} {CA r1p CA r1n CA r2p CA r2n CA k2p CA k2n CA k3p CA k3n CA k4p CA k4n CA k5p CA k5n
+                  C0 ph1_e C0 ph1_e_b C0 ph1_l C0 ph1_l_b C0 ph2_e C0 ph2_e_b C0 ph2_l C0 ph2_l_b} {
+    set x [expr {[lindex [lsort -real $SPAN($ch,$net)] 0] - 0.3}]
+    box values ${x}um $TRK($ch,$net)um ${x}um $TRK($ch,$net)um
+    label $net c metal4
+}
+set clashes [check_runs]
+puts "$tile: $clashes third-metal clashes"
+select top cell
+set bbox [box values]
+puts [format "%s: %.2f x %.2f um" $tile [expr {([lindex $bbox 2] - [lindex $bbox 0]) * $unit}] [expr {([lindex $bbox 3] - [lindex $bbox 1]) * $unit}]]
+gds write $out/$tile.gds
+puts "$tile: wrote $out/$tile.gds"
+quit -noprompt
