@@ -73,33 +73,39 @@ proc row {x y model list} {
     return [expr {$x - 1.0}]
 }
 
-# Switch driver: NMOS run, PMOS run and the ramp capacitor in one row, every terminal down into
-# the shared channel C0 or the driver's own tracks (channel ch at the same height)
-proc driver {ch x y in e e_b l l_b} {
+# Switch driver: an NMOS run and a PMOS run with the ramp capacitor, placed under C0 with every
+# terminal up into C0's lower tracks (d. before the shared nets) or the driver's own tracks
+# (channel ch at the same height). The PMOS run starts dx after the NMOS run. Returns the right
+# ends of both runs.
+proc driver {ch xn dx y in} {
     global D
     set p ${ch}_
+    set e d.${in}_e
+    set e_b d.${in}_e_b
+    set l d.${in}_l
+    set l_b d.${in}_l_b
     set nrow [subst {${p}mdn 0.42 1 1  ${p}mrn 2 0.15 1  ${p}mea 1.2 0.15 1  ${p}meb 1.2 0.15 1
                      ${p}mee 0.7 0.15 1  ${p}mei 2 0.15 1  ${p}meg 0.7 0.15 1  ${p}mek 2 0.15 1
                      ${p}mle 1.4 0.15 1  ${p}mli 2 0.15 1  ${p}mlg 0.7 0.15 1  ${p}mlk 2 0.15 1}]
-    set x1 [row $x $y sky130_fd_pr__nfet_01v8 $nrow]
+    set x1 [row $xn $y sky130_fd_pr__nfet_01v8 $nrow]
     foreach {name drain gate source} [subst {mdn ramp $in "" mrn tap ramp "" mea Ex tap Em meb Em $in ""
-                                             mee Eq Ex "" mei $e_b Eq "" meg Ex vdd Er mek $e Er ""
-                                             mle Lq tap "" mli $l Lq "" mlg tap vdd Lr mlk $l_b Lr ""}] {
+                                             mee Eq Ex "" mei $e_b Eq "" meg Ex d.vdd Er mek $e Er ""
+                                             mle Lq tap "" mli $l Lq "" mlg tap d.vdd Lr mlk $l_b Lr ""}] {
         single $p$name $ch $drain $gate $source
     }
     rect metal1 $x1 [expr {$y - 0.115}] [expr {$x1 + 0.6}] [expr {$y + 0.115}]
     vias [expr {$x1 + 0.4}] $y 1 2
-    drop C0 vss [expr {$x1 + 0.4}] $y
+    drop C0 d.vss [expr {$x1 + 0.4}] $y
 
     # PMOS run in one well, tied to vdd at its right end
-    set xp0 [expr {$x1 + 2.0}]
+    set xp0 [expr {$x1 + $dx}]
     set prow [subst {${p}mdp 3 0.5 1  ${p}mrp 6 0.25 1  ${p}mec 1.5 0.25 1  ${p}med 1.5 0.25 1
                      ${p}mef 2.1 0.25 1  ${p}mej 6 0.25 1  ${p}meh 1.4 0.15 1  ${p}mel 6 0.25 1
                      ${p}mlf 4.2 0.25 1  ${p}mlj 6 0.25 1  ${p}mlh 1.4 0.15 1  ${p}mll 6 0.25 1}]
     set xp1 [row $xp0 $y sky130_fd_pr__pfet_01v8 $prow]
     foreach {name drain gate source} [subst {mdp ramp $in "" mrp tap ramp "" mec Ex tap "" med Ex $in ""
-                                             mef Eq Ex "" mej $e_b Eq "" meh Er vss Ex mel $e Er ""
-                                             mlf Lq tap "" mlj $l Lq "" mlh Lr vss tap mll $l_b Lr ""}] {
+                                             mef Eq Ex "" mej $e_b Eq "" meh Er d.vss Ex mel $e Er ""
+                                             mlf Lq tap "" mlj $l Lq "" mlh Lr d.vss tap mll $l_b Lr ""}] {
         single $p$name $ch $drain $gate $source
     }
     set hp 0
@@ -107,17 +113,16 @@ proc driver {ch x y in e e_b l l_b} {
     rect nwell [expr {$xp0 - 0.265}] [expr {$y - 0.265}] [expr {$xp1 + 0.265}] [expr {$y + $hp + 0.265}]
     rect metal1 $xp1 [expr {$y - 0.115}] [expr {$xp1 + 0.6}] [expr {$y + 0.115}]
     vias [expr {$xp1 + 0.4}] $y 1 2
-    drop C0 vdd [expr {$xp1 + 0.4}] $y
+    drop C0 d.vdd [expr {$xp1 + 0.4}] $y
 
-    # Ramp capacitor: bottom plate straight down to vss, top plate down on fourth metal clear of
-    # the MIM layer (capm.11)
+    # Ramp capacitor: bottom plate straight up to vss, top plate up on fourth metal past the
+    # plate, so that its via keeps clear of the MIM layer (capm.11)
     set xc [expr {$xp1 + 2.0}]
-    set yc [expr {$y + 2.0}]
-    set right [device ${p}cd $xc $yc sky130_fd_pr__cap_mim_m3_1 w 6.5 l 6.5]
-    drop C0 vss [expr {$xc + 6.0}] [expr {$yc + 0.1}] 3
-    vwire metal4 [expr {$xc + 1.0}] [expr {$yc + 1.0}] [expr {$yc - 1.6}] 0.5
-    drop $ch ramp [expr {$xc + 1.0}] [expr {$yc - 1.6}] 4
-    return [expr {$xc + 8.5}]
+    device ${p}cd $xc $y sky130_fd_pr__cap_mim_m3_1 w 6.5 l 6.5
+    drop C0 d.vss [expr {$xc + 6.0}] [expr {$y + 6.8}] 3
+    vwire metal4 [expr {$xc + 1.0}] [expr {$y + 6.0}] [expr {$y + 8.5}] 0.5
+    drop $ch ramp [expr {$xc + 1.0}] [expr {$y + 8.5}] 4
+    return [list $x1 [expr {$xc + 8.5}]]
 }
 
 # Capacitor units: kinds, their top and bottom plate nets, and the frac sides
@@ -196,49 +201,55 @@ proc plan {W H cint kp kn pairs} {
     return $columns
 }
 
-# Control channel under the row: the drivers' own nets share its lowest eight tracks
-set pinsC0 {vdd vss sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b}
-foreach d {Dsel Dph1 Dph2} {channel $d 0.0 {ramp tap Ex Em Eq Er Lq Lr}}
-set top0 [channel C0 0.0 {- - - - - - - - vss vdd sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
-                          ph1_e ph1_e_b ph1_l ph1_l_b ph2_e ph2_e_b ph2_l ph2_l_b}]
+# Switches in the order of the row: name, side a, side b, control, low threshold
+set switchlist {xs3p o1p k3p ph2_l 1  xs3n o1n k3n ph2_l 1  xs3pr k3p vcm ph1_l 1  xs3nr k3n vcm ph1_l 1
+                xs4p inp k4p ph2_l 1  xs4n inn k4n ph2_l 1  xs4s k4p k4n ph1_l 1
+                xs2p o2p k2p ph1_l 1  xs2n o2n k2n ph1_l 1  xs2pr k2p vcm ph2_l 1  xs2nr k2n vcm ph2_l 1
+                xr1p r1p s1p ph1_e 0  xr1n r1n s1n ph1_e 0  xr1pr r1p vcm ph2_e 0  xr1nr r1n vcm ph2_e 0
+                xr2p r2p s2p ph2_e 0  xr2n r2n s2n ph2_e 0  xr2pr r2p vcm ph1_e 0  xr2nr r2n vcm ph1_e 0
+                xs5p o1p k5p ph2_l 1  xs5n o1n k5n ph2_l 1  xs5pr k5p vcm ph1_l 1  xs5nr k5n vcm ph1_l 1}
+
+# Control channel over the drivers' tier: the drivers' own nets share its lowest tracks, then
+# the nets that the drivers reach from below, then those that the switches reach from above, so
+# that no drop from below meets one from above; each shared net has a track on both sides,
+# joined at the right end
+set pinsC0 {vdd vss sel ph1 ph2 d.sel_e d.sel_e_b d.sel_l d.sel_l_b}
+set ydrv 1.0
+set y0 [expr {$ydrv + 9.5}]
+set shared {vss vdd ph1_e ph1_e_b ph1_l ph1_l_b ph2_e ph2_e_b ph2_l ph2_l_b}
+foreach d {Dsel Dph1 Dph2} {channel $d $y0 {ramp tap Ex Em Eq Er Lq Lr} 0.7}
+set top0 [channel C0 $y0 [concat - - - - - - - - sel ph1 ph2 d.sel_e d.sel_e_b d.sel_l d.sel_l_b \
+                              [lmap n $shared {set n d.$n}] $shared] 0.7]
+
+# Drivers under C0, ph1's two runs either side of the gap that the ports take in the middle of
+# the pin edge; the ports of C0 stand at the left end
+set gapwidth 24.0
+set x0 [expr {1.0 + 0.8 * [llength $pinsC0] + 0.7}]
+lassign [driver Dsel $x0 2.0 $ydrv sel] nend pend
+lassign [driver Dph1 [expr {$pend + 1.5}] [expr {$gapwidth + 2.0}] $ydrv ph1] nend pend
+set gap0 [expr {$nend + 1.0}]
+set gap1 [expr {$gap0 + $gapwidth}]
+lassign [driver Dph2 [expr {$pend + 1.5}] 2.0 $ydrv ph2] nend pend
+set ytier 0
+foreach {name xy} [array get D *,ab] {set ytier [expr {max($ytier, [lindex $xy 3])}]}
+if {$ytier + 0.4 > $y0} {error "$tile: the drivers reach $ytier, into C0"}
 set yrow [expr {$top0 + 0.6}]
 
-# Switches: name, side a, side b, control, low threshold
-set left {xr1p r1p s1p ph1_e 0  xr1n r1n s1n ph1_e 0  xr1pr r1p vcm ph2_e 0  xr1nr r1n vcm ph2_e 0
-          xr2p r2p s2p ph2_e 0  xr2n r2n s2n ph2_e 0  xr2pr r2p vcm ph1_e 0  xr2nr r2n vcm ph1_e 0
-          xs2p o2p k2p ph1_l 1  xs2n o2n k2n ph1_l 1  xs2pr k2p vcm ph2_l 1  xs2nr k2n vcm ph2_l 1}
-set right {xs3p o1p k3p ph2_l 1  xs3n o1n k3n ph2_l 1  xs3pr k3p vcm ph1_l 1  xs3nr k3n vcm ph1_l 1
-           xs4p inp k4p ph2_l 1  xs4n inn k4n ph2_l 1  xs4s k4p k4n ph1_l 1
-           xs5p o1p k5p ph2_l 1  xs5n o1n k5n ph2_l 1  xs5pr k5p vcm ph1_l 1  xs5nr k5n vcm ph1_l 1}
-proc switches {x list} {
-    global yrow
-    foreach {name a b ctl lvt} $list {
-        set x [expr {[tgate $name $x $yrow $lvt] + 1.2}]
-        lappend ::SW $name $a $b $ctl
-    }
-    return $x
+# Switches above C0, either side of the gap
+set x $x0
+foreach {name a b ctl lvt} $switchlist {
+    if {$x < $gap0 && $x + 6.0 > $gap0} {set x $gap1}
+    set x [expr {[tgate $name $x $yrow $lvt] + 1.2}]
 }
-
-# Row along the pin edge: port pins of C0, the sel and ph1 drivers, the summing ports, the
-# switches either side of the Cint ports in the middle, the output ports, the ph2 driver
-set x [expr {1.0 + 0.8 * [llength $pinsC0] + 1.0}]
-set x [driver Dsel $x $yrow sel sel_e sel_e_b sel_l sel_l_b]
-set x [driver Dph1 [expr {$x + 1.5}] $yrow ph1 ph1_e ph1_e_b ph1_l ph1_l_b]
-set xsum [expr {$x + 1.5}]
-set x [switches [expr {$xsum + 4 * 0.8 + 1.0}] $left]
-set xmid [expr {$x + 0.5}]
-set x [switches [expr {$xmid + 16.0}] $right]
-set xout [expr {$x + 0.3}]
-set xend [driver Dph2 [expr {$xout + 7 * 0.8 + 1.5}] $yrow ph2 ph2_e ph2_e_b ph2_l ph2_l_b]
-
-# Top of the row
+set xend [expr {max($x, $pend) + 1.0}]
 set ytop 0
 foreach {name xy} [array get D *,ab] {set ytop [expr {max($ytop, [lindex $xy 3])}]}
 
-# Switch channel above the row, outputs below its grounded wire and the summing side above
-set top1 [channel C1 [expr {$ytop + 0.4}] {vcm inp inn o1p o1n o2p o2n k2p k2n k3p k3n k4p k4n k5p k5n
-                                           g1 s1p s1n s2p s2n r1p r1n r2p r2n g2}]
-foreach {name a b ctl} $SW {
+# Main channel above the switches: outputs below its grounded wire, the summing side above
+set summing {s1p s1n s2p s2n r1p r1n r2p r2n a1sn a1sp a2sn a2sp}
+set outputs {vcm inp inn o1p o1n o2p o2n a1op a1on a2op a2on k2p k2n k3p k3n k4p k4n k5p k5n}
+set top1 [channel C1 [expr {$ytop + 0.4}] [concat $outputs g1 $summing g2] 0.7]
+foreach {name a b ctl lvt} $switchlist {
     tdrop C1 $a $name a
     tdrop C1 $b $name b
     tdrop C0 $ctl $name on
@@ -246,11 +257,16 @@ foreach {name a b ctl} $SW {
     tdrop C0 vss $name vss
     tdrop C0 vdd $name vdd
 }
-
-# Array channel: summing side next to C1's, then the outputs
-set summing {r1p r1n r2p r2n a1sn a1sp a2sn a2sp}
-set outputs {a1op a1on a2op a2on k2p k2n k3p k3n k4p k4n k5p k5n}
-set topA [channel CA $top1 [concat $summing g3 $outputs]]
+foreach net $shared {
+    set x [freex $xend 0.1 $TRK(C0,d.$net) $TRK(C0,$net)]
+    foreach n [list d.$net $net] {
+        vias $x $TRK(C0,$n) 3 4
+        lappend SPAN(C0,$n) $x
+    }
+    vwire metal3 $x $TRK(C0,d.$net) $TRK(C0,$net)
+    record $net $x $TRK(C0,d.$net) $TRK(C0,$net)
+    set xend [expr {$x + 0.8}]
+}
 
 # Integrators: Cint kinds and K pairs (count of places, frac cap or not)
 set int1 [list $count(cint1) A B [list K2 $count(k2) 0 K3 [expr {$whole(k3) + 1}] 1 K4 [expr {$whole(k4) + 1}] 1]]
@@ -270,8 +286,8 @@ for {set H 20} {$H <= 80} {incr H} {
         lappend cols $p
     }
     set ncol [expr {[llength [lindex $cols 0]] + [llength [lindex $cols 1]] + 2}]
-    set width [expr {max($xend, 18.0 + $ncol * $pitchx + 8.0)}]
-    set area [expr {$width * (($H + 2) * 5.8 + 100.0)}]
+    set width [expr {max($xend, 12.0 + $ncol * $pitchx + 17.0)}]
+    set area [expr {$width * (($H + 2) * 5.8 + 80.0)}]
     if {$best eq "" || $area < [lindex $best 0]} {set best [list $area $H [concat {*}$cols]]}
 }
 lassign $best area H columns
@@ -284,7 +300,7 @@ set columns [concat [list $dummies] [lmap c $columns {concat x $c x}] [list $dum
 # Heights of the units: same-kind neighbours share their bottom plate 5.8 um apart, others keep
 # 6.49 um so that a bottom plate stays 1.34 um from the next MIM layer (capm.11); the dummies at
 # the top of each column align with the ring's top row
-set ybase [expr {$topA + 2.2}]
+set ybase [expr {$top1 + 2.2}]
 proc kind {slot} {string trimright $slot *}
 set ymax 0
 set c 0
@@ -341,7 +357,7 @@ proc sideof {slot} {
 
 # Draw the units; join neighbours of one kind: bottom plates on third metal (or fourth metal
 # strips past a frac cap), top plates on fourth metal. Short each dummy's plates together.
-set xa0 [expr {1.0 + 8 * 0.8 + 1.4}]
+set xa0 [expr {1.0 + 12 * 0.8 + 1.4}]
 set c 0
 foreach col $columns {
     set b [expr {$xa0 + $c * $pitchx}]
@@ -378,6 +394,29 @@ set ncol $c
 set bL $BX(0)
 set bR $BX([expr {$ncol - 1}])
 
+# Find the free x nearest to x within lo to hi for a third-metal run from y1 to y2
+proc nearx {x lo hi y1 y2} {
+    for {set k 0} {$k < 200} {incr k} {
+        foreach t [list [expr {$x + 0.1 * $k}] [expr {$x - 0.1 * $k}]] {
+            if {$t >= $lo && $t <= $hi && [freex $t 0.1 $y1 $y2] == $t} {return $t}
+        }
+    }
+    error "no room for a run near x $x"
+}
+
+# Drop an exit wire at x0 on fourth metal to the main channel, moved along y to the free x
+# nearest to xn
+proc exitdrop {net x0 y xn lo hi} {
+    global TRK
+    set x [nearx $xn $lo $hi $TRK(C1,$net) $y]
+    if {$x < $x0} {
+        hwire metal4 $y [expr {$x - 0.2}] [expr {$x0 + 0.15}] 0.4
+    } else {
+        hwire metal4 $y [expr {$x0 - 0.15}] [expr {$x + 0.2}] 0.4
+    }
+    drop C1 $net $x $y 4
+}
+
 # Take each column's lower group out at the bottom and its upper group out at the top, past the
 # dummies in the gap to the next column: the top plates on the inner wire, the bottom plates on
 # the outer one
@@ -391,6 +430,7 @@ for {set c 1} {$c < $ncol - 1} {incr c} {
         if {$i == 1 || [kind [lindex $col $i]] ne [kind [lindex $col [expr {$i - 1}]]]} {lappend runs $i}
     }
     if {[llength $runs] > 2} {error "$tile: column $c has [llength $runs] groups"}
+    if {[sideof [lindex $col 1]] != $unitside} {error "$tile: column $c starts with a frac cap"}
     set b $BX($c)
     set yl $Y($c,1)
     lassign $plates([kind [lindex $col 1]]) top bottom
@@ -399,8 +439,8 @@ for {set c 1} {$c < $ncol - 1} {incr c} {
     rect metal4 [expr {$b + 3.8}] [expr {$yl - 0.6}] [expr {$b + 4.1}] [expr {$yl + 0.5}]
     rect metal4 [expr {$b + 3.8}] [expr {$yl - 0.6}] [expr {$b + 7.39}] [expr {$yl - 0.3}]
     vwire metal4 [expr {$b + 7.24}] $yv [expr {$yl - 0.3}]
-    hwire metal4 $yv [expr {$b + 4.0}] [expr {$b + 7.39}]
-    lappend EXITS CA $top [expr {$b + 4.0}] $yv CA $bottom [expr {$b + 7.84}] [expr {$yv - 0.8}]
+    exitdrop $top [expr {$b + 7.24}] $yv [expr {$b + 4.0}] [expr {$b + 1.0}] [expr {$b + 6.8}]
+    exitdrop $bottom [expr {$b + 7.84}] [expr {$yv - 0.8}] [expr {$b + 7.84}] [expr {$b + 1.0}] [expr {$b + 8.84}]
     if {[llength $runs] < 2} continue
     set yu $Y($c,$LAST($c))
     lassign $plates([kind [lindex $col $LAST($c)]]) top bottom
@@ -410,49 +450,47 @@ for {set c 1} {$c < $ncol - 1} {incr c} {
     rect metal4 [expr {$b + 3.8}] [expr {$yu + 5.65}] [expr {$b + 7.39}] [expr {$yu + 5.95}]
     vwire metal4 [expr {$b + 7.24}] [expr {$yu + 5.65}] $yvt
     hwire metal4 $yvt [expr {$b + 4.0}] [expr {$b + 7.39}]
-    lappend EXITS CT $top [expr {$b + 4.0}] $yvt CT $bottom [expr {$b + 7.84}] [expr {$yvt + 0.8}]
+    lappend EXITS $top [expr {$b + 4.0}] $yvt $bottom [expr {$b + 7.84}] [expr {$yvt + 0.8}]
 }
 
 # Dummy ring: join the bottom plates along its top and bottom rows, and take its side columns'
-# plates down to the array channel's grounded wire and up to the top channel's
+# plates down to the main channel's grounded wire and up to the top channel's
 for {set c 0} {$c < $ncol - 1} {incr c} {
-    set n [expr {[llength [lindex $columns $c]] - 1}]
     foreach y [list $ybase $ymax] {rect metal3 [expr {$BX($c) + 6.81}] $y $BX([expr {$c + 1}]) [expr {$y + 5.35}]}
+}
+foreach b [list $bL $bR] {
+    vwire metal4 [expr {$b + 6.55}] $yv [expr {$ybase + 1.0}] 0.48
+    exitdrop g1 [expr {$b + 6.55}] $yv [expr {$b + 6.55}] [expr {$b + 1.0}] [expr {$b + 6.55}]
 }
 
 # Top channel: the nets of the upper groups, summing side first
 set used {}
-foreach {ch net x y} $EXITS {if {$ch eq "CT" && $net ni $used} {lappend used $net}}
+foreach {net x y} $EXITS {if {$net ni $used} {lappend used $net}}
 set listT {}
-foreach net [concat $summing g4 $outputs] {if {$net in $used || $net eq "g4"} {lappend listT $net}}
-set topT [channel CT [expr {$yvt + 1.2}] $listT]
-foreach {ch net x y} $EXITS {drop $ch $net $x $y 4}
+foreach net [concat $summing g3 $outputs] {if {$net in $used || $net eq "g3"} {lappend listT $net}}
+set topT [channel CT [expr {$yvt + 1.2}] $listT 0.7]
+foreach {net x y} $EXITS {drop CT $net $x $y 4}
 foreach b [list $bL $bR] {
-    vwire metal4 [expr {$b + 6.55}] $yv [expr {$ybase + 1.0}] 0.48
-    drop CA g3 [expr {$b + 6.55}] $yv 4
     vwire metal4 [expr {$b + 6.55}] [expr {$ymax + 4.0}] $yvt 0.48
-    drop CT g4 [expr {$b + 6.55}] $yvt 4
+    drop CT g3 [expr {$b + 6.55}] $yvt 4
 }
 
-# Risers at the array's sides: summing nets on the left, outputs on the right
+# Risers from the top channel at the array's sides: summing nets on the left, outputs on the right
 set x 1.0
 foreach net $summing {
-    set chs [expr {[string match r* $net] ? {C1 CA} : {CA}}]
-    if {$net in $used} {lappend chs CT}
-    if {[llength $chs] > 1} {riser $net $x $chs}
+    if {$net ni $used} continue
+    riser $net $x {C1 CT}
     set x [expr {$x + 0.8}]
 }
 set x [expr {$bR + 8.0}]
 foreach net $outputs {
-    set chs [expr {[string match k* $net] ? {C1 CA} : {CA}}]
-    if {$net in $used} {lappend chs CT}
-    if {[llength $chs] > 1} {riser $net $x $chs}
+    if {$net ni $used} continue
+    riser $net $x {C1 CT}
     set x [expr {$x + 0.8}]
 }
-set xright $x
 
 # Port on third metal from its track down to the pin edge, at the first free x from x
-proc portpin {net ch x} {
+proc portpin {net ch x {name ""}} {
     global TRK SPAN
     set yt $TRK($ch,$net)
     set x [freex $x 0.1 0 $yt]
@@ -460,44 +498,39 @@ proc portpin {net ch x} {
     vwire metal3 $x 0 $yt
     record $net $x 0 $yt
     lappend SPAN($ch,$net) $x
-    pin $net metal3 $x 0.2
+    pin [expr {$name eq "" ? $net : $name}] metal3 $x 0.2
     return [expr {$x + 0.8}]
 }
 
-# Grounded wire from the pin edge up to the array channel, tied to every grounded track
+# Grounded wire from the pin edge up through the main channel, tied to every grounded track
 proc shield {x} {
     global TRK SPAN
-    set yt $TRK(CA,g3)
+    set yt $TRK(C1,g2)
     set x [freex $x 0.1 0 $yt]
     vwire metal3 $x 0 $yt
     record vss $x 0 $yt
-    foreach {ch net} {C0 vss C1 g1 C1 g2 CA g3} {
+    foreach {ch net} {C0 vss C1 g1 C1 g2} {
         vias $x $TRK($ch,$net) 3 4
         lappend SPAN($ch,$net) $x
     }
     return [expr {$x + 0.8}]
 }
 
-# Ports: controls and supplies at the left end, summing buses before the switches, the Cint
-# plates in the middle with a grounded wire between summing and output plates, the outputs and
-# the input after the switches
+# Ports: controls and supplies at the left end; in the gap the summing buses and Cint plates,
+# a grounded wire, then the output plates, the outputs and the input
 set x 1.0
-foreach net $pinsC0 {set x [portpin $net C0 $x]}
-set x [expr {$xsum + 0.4}]
-foreach net {s1p s1n s2p s2n} {set x [portpin $net C1 $x]}
-set x [expr {$xmid + 0.4}]
-foreach net {a1op a1on - a1sn a1sp - a2sn a2sp - a2op a2on} {
-    set x [expr {$net eq "-" ? [shield $x] : [portpin $net CA $x]}]
+foreach net $pinsC0 {set x [portpin $net C0 $x [string map {d. ""} $net]]}
+set x [expr {$gap0 + 0.4}]
+foreach net {s1p s1n s2p s2n a1sn a1sp a2sn a2sp - a1op a1on a2op a2on o1p o1n o2p o2n inp inn vcm} {
+    set x [expr {$net eq "-" ? [shield $x] : [portpin $net C1 $x]}]
 }
-if {$x > $xmid + 16.0} {error "$tile: the middle ports overrun the switches"}
-set x [expr {$xout + 0.4}]
-foreach net {vcm inp inn o1p o1n o2p o2n} {set x [portpin $net C1 $x]}
+if {$x > $gap1} {error "$tile: the ports overrun the gap"}
 
 # Tracks, a check of the third-metal runs, then the GDS
 tracks
 
 # Name the inner nets that the ratio bench reads, on their tracks
-foreach {ch net} {CA r1p CA r1n CA r2p CA r2n CA k2p CA k2n CA k3p CA k3n CA k4p CA k4n CA k5p CA k5n
+foreach {ch net} {C1 r1p C1 r1n C1 r2p C1 r2n C1 k2p C1 k2n C1 k3p C1 k3n C1 k4p C1 k4n C1 k5p C1 k5n
                   C0 ph1_e C0 ph1_e_b C0 ph1_l C0 ph1_l_b C0 ph2_e C0 ph2_e_b C0 ph2_l C0 ph2_l_b} {
     set x [expr {[lindex [lsort -real $SPAN($ch,$net)] 0] - 0.3}]
     box values ${x}um $TRK($ch,$net)um ${x}um $TRK($ch,$net)um

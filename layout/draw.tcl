@@ -160,15 +160,16 @@ proc tiedown {name x level} {
     vias $x $yr 1 2
 }
 
-# Channels of fourth-metal tracks; each net has a track, drawn over the span of its drops
-proc channel {ch y0 nets} {
+# Channels of fourth-metal tracks; each net has a track, drawn over the span of its drops.
+# A pitch of 0.7 um still keeps a via's pad 0.3 um from the next track.
+proc channel {ch y0 nets {pitch 0.8}} {
     global TRK
     set i 0
     foreach n $nets {
-        if {$n ne "-"} {set TRK($ch,$n) [expr {$y0 + 0.5 + 0.8 * $i}]}
+        if {$n ne "-"} {set TRK($ch,$n) [expr {$y0 + 0.5 + $pitch * $i}]}
         incr i
     }
-    return [expr {$y0 + 0.5 + 0.8 * $i + 0.2}]
+    return [expr {$y0 + 0.5 + $pitch * $i + 0.2}]
 }
 
 # Drop from a second-metal point (or third, or fourth) to a net's track on third metal
