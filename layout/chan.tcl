@@ -61,16 +61,17 @@ proc freex {x dx y1 y2} {
     }
 }
 
-# Place a row of transistors 1 um apart, bottoms aligned, rings joined on first metal
+# Place a row of transistors, bottoms aligned, rings joined on first metal. A device whose source
+# leaves on the right keeps 1 um to the next, the others 0.6 um.
 proc row {x y model list} {
     set x1 $x
-    foreach {name w l nf} $list {
+    foreach {name w l nf source} $list {
         set right [fet $name $x $y $model $w $l $nf 0]
         ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $y
-        set x [expr {$right + 1.0}]
+        set x [expr {$right + ($source ? 1.0 : 0.6)}]
     }
-    rect metal1 $x1 [expr {$y - 0.115}] [expr {$x - 1.0}] [expr {$y + 0.115}]
-    return [expr {$x - 1.0}]
+    rect metal1 $x1 [expr {$y - 0.115}] [expr {$right}] [expr {$y + 0.115}]
+    return $right
 }
 
 # Switch driver: an NMOS run and a PMOS run with the ramp capacitor, placed under C0 with every
@@ -84,9 +85,9 @@ proc driver {ch xn dx y in} {
     set e_b d.${in}_e_b
     set l d.${in}_l
     set l_b d.${in}_l_b
-    set nrow [subst {${p}mdn 0.42 1 1  ${p}mrn 2 0.15 1  ${p}mea 1.2 0.15 1  ${p}meb 1.2 0.15 1
-                     ${p}mee 0.7 0.15 1  ${p}mei 2 0.15 1  ${p}meg 0.7 0.15 1  ${p}mek 2 0.15 1
-                     ${p}mle 1.4 0.15 1  ${p}mli 2 0.15 1  ${p}mlg 0.7 0.15 1  ${p}mlk 2 0.15 1}]
+    set nrow [subst {${p}mdn 0.42 1 1 0  ${p}mrn 2 0.15 1 0  ${p}mea 1.2 0.15 1 1  ${p}meb 1.2 0.15 1 0
+                     ${p}mee 0.7 0.15 1 0  ${p}mei 2 0.15 1 0  ${p}meg 0.7 0.15 1 1  ${p}mek 2 0.15 1 0
+                     ${p}mle 1.4 0.15 1 0  ${p}mli 2 0.15 1 0  ${p}mlg 0.7 0.15 1 1  ${p}mlk 2 0.15 1 0}]
     set x1 [row $xn $y sky130_fd_pr__nfet_01v8 $nrow]
     foreach {name drain gate source} [subst {mdn ramp $in "" mrn tap ramp "" mea Ex tap Em meb Em $in ""
                                              mee Eq Ex "" mei $e_b Eq "" meg Ex d.vdd Er mek $e Er ""
@@ -99,9 +100,9 @@ proc driver {ch xn dx y in} {
 
     # PMOS run in one well, tied to vdd at its right end
     set xp0 [expr {$x1 + $dx}]
-    set prow [subst {${p}mdp 3 0.5 1  ${p}mrp 6 0.25 1  ${p}mec 1.5 0.25 1  ${p}med 1.5 0.25 1
-                     ${p}mef 2.1 0.25 1  ${p}mej 6 0.25 1  ${p}meh 1.4 0.15 1  ${p}mel 6 0.25 1
-                     ${p}mlf 4.2 0.25 1  ${p}mlj 6 0.25 1  ${p}mlh 1.4 0.15 1  ${p}mll 6 0.25 1}]
+    set prow [subst {${p}mdp 3 0.5 1 0  ${p}mrp 6 0.25 1 0  ${p}mec 1.5 0.25 1 0  ${p}med 1.5 0.25 1 0
+                     ${p}mef 2.1 0.25 1 0  ${p}mej 6 0.25 1 0  ${p}meh 1.4 0.15 1 1  ${p}mel 6 0.25 1 0
+                     ${p}mlf 4.2 0.25 1 0  ${p}mlj 6 0.25 1 0  ${p}mlh 1.4 0.15 1 1  ${p}mll 6 0.25 1 0}]
     set xp1 [row $xp0 $y sky130_fd_pr__pfet_01v8 $prow]
     foreach {name drain gate source} [subst {mdp ramp $in "" mrp tap ramp "" mec Ex tap "" med Ex $in ""
                                              mef Eq Ex "" mej $e_b Eq "" meh Er d.vss Ex mel $e Er ""
@@ -109,7 +110,7 @@ proc driver {ch xn dx y in} {
         single $p$name $ch $drain $gate $source
     }
     set hp 0
-    foreach {name w l nf} $prow {set hp [expr {max($hp, [ab $name 3] - $y)}]}
+    foreach {name w l nf source} $prow {set hp [expr {max($hp, [ab $name 3] - $y)}]}
     rect nwell [expr {$xp0 - 0.265}] [expr {$y - 0.265}] [expr {$xp1 + 0.265}] [expr {$y + $hp + 0.265}]
     rect metal1 $xp1 [expr {$y - 0.115}] [expr {$xp1 + 0.6}] [expr {$y + 0.115}]
     vias [expr {$xp1 + 0.4}] $y 1 2
