@@ -435,23 +435,78 @@ for {set c 1} {$c < $ncol - 1} {incr c} {
     set b $BX($c)
     set yl $Y($c,1)
     lassign $plates([kind [lindex $col 1]]) top bottom
-    rect metal4 [expr {$b + 6.5}] [expr {$yl + 2.0}] [expr {$b + 7.99}] [expr {$yl + 2.3}]
-    vwire metal4 [expr {$b + 7.84}] [expr {$yv - 0.8}] [expr {$yl + 2.3}]
+    rect metal4 [expr {$b + 6.5}] [expr {$yl + 0.06}] [expr {$b + 7.99}] [expr {$yl + 0.36}]
+    vwire metal4 [expr {$b + 7.84}] [expr {$yv - 0.8}] [expr {$yl + 0.36}]
     rect metal4 [expr {$b + 3.8}] [expr {$yl - 0.6}] [expr {$b + 4.1}] [expr {$yl + 0.5}]
     rect metal4 [expr {$b + 3.8}] [expr {$yl - 0.6}] [expr {$b + 7.39}] [expr {$yl - 0.3}]
     vwire metal4 [expr {$b + 7.24}] $yv [expr {$yl - 0.3}]
     exitdrop $top [expr {$b + 7.24}] $yv [expr {$b + 4.0}] [expr {$b + 1.0}] [expr {$b + 6.8}]
     exitdrop $bottom [expr {$b + 7.84}] [expr {$yv - 0.8}] [expr {$b + 7.84}] [expr {$b + 1.0}] [expr {$b + 8.84}]
+    set SHIELD($c) [list [expr {$yl + 0.66}] [expr {$Y($c,[expr {$LAST($c) + 1}]) + 2.8}]]
+    set RUNS2($c) $runs
     if {[llength $runs] < 2} continue
     set yu $Y($c,$LAST($c))
+    set SHIELD($c) [list [expr {$yl + 0.66}] [expr {$yu + 4.69}]]
     lassign $plates([kind [lindex $col $LAST($c)]]) top bottom
-    rect metal4 [expr {$b + 6.5}] [expr {$yu + 3.05}] [expr {$b + 7.99}] [expr {$yu + 3.35}]
-    vwire metal4 [expr {$b + 7.84}] [expr {$yu + 3.05}] [expr {$yvt + 0.8}]
+    rect metal4 [expr {$b + 6.5}] [expr {$yu + 4.99}] [expr {$b + 7.99}] [expr {$yu + 5.29}]
+    vwire metal4 [expr {$b + 7.84}] [expr {$yu + 4.99}] [expr {$yvt + 0.8}]
     rect metal4 [expr {$b + 3.8}] [expr {$yu + 4.5}] [expr {$b + 4.1}] [expr {$yu + 5.95}]
     rect metal4 [expr {$b + 3.8}] [expr {$yu + 5.65}] [expr {$b + 7.39}] [expr {$yu + 5.95}]
     vwire metal4 [expr {$b + 7.24}] [expr {$yu + 5.65}] $yvt
     hwire metal4 $yvt [expr {$b + 4.0}] [expr {$b + 7.39}]
     lappend EXITS $top [expr {$b + 4.0}] $yvt $bottom [expr {$b + 7.84}] [expr {$yvt + 0.8}]
+}
+
+# Grounded wire in the gap right of every column, between the column's bottom plates and the
+# next column's top plates, where the exits leave it free. The wires are grounded at the side
+# columns, through the dummies above columns of one group, and through links across each
+# column's boundary between its groups.
+set SHIELD(0) [list [expr {$ybase + 0.5}] [expr {$ymax + 4.8}]]
+set grounded {0}
+set n [llength [lindex $columns 0]]
+for {set i 0} {$i < $n} {incr i} {
+    set y [expr {$Y(0,$i) + 2.5}]
+    rect metal4 [expr {$bL + 6.5}] $y [expr {$bL + 7.39}] [expr {$y + 0.3}]
+}
+for {set c 1} {$c < $ncol - 1} {incr c} {
+    if {[llength $RUNS2($c)] < 2} {
+        set y [expr {$Y($c,[expr {$LAST($c) + 1}]) + 2.5}]
+        rect metal4 [expr {$BX($c) + 6.5}] $y [expr {$BX($c) + 7.39}] [expr {$y + 0.3}]
+        lappend grounded $c
+    }
+}
+set c [expr {$ncol - 2}]
+lassign $SHIELD($c) y1 y2
+set i [expr {[llength [lindex $columns end]] / 2}]
+set y [expr {$Y([expr {$ncol - 1}],$i) + 2.5}]
+if {$y < $y1 || $y + 0.3 > $y2} {error "$tile: the last gap's wire misses the side column"}
+rect metal4 [expr {$BX($c) + 7.09}] $y [expr {$bR + 1.0}] [expr {$y + 0.3}]
+lappend grounded $c
+for {set c 0} {$c < $ncol - 1} {incr c} {
+    lassign $SHIELD($c) y1 y2
+    vwire metal4 [expr {$BX($c) + 7.24}] $y1 $y2
+    set group($c) $c
+}
+proc root {c} {
+    global group
+    while {$group($c) != $c} {set c $group($c)}
+    return $c
+}
+for {set c 1} {$c < $ncol - 1} {incr c} {
+    if {[llength $RUNS2($c)] < 2} continue
+    set y [expr {$Y($c,[expr {[lindex $RUNS2($c) 1] - 1}]) + 5.62}]
+    set ok 1
+    foreach g [list [expr {$c - 1}] $c] {
+        lassign $SHIELD($g) y1 y2
+        if {$y < $y1 + 0.3 || $y + 0.3 > $y2 - 0.3} {set ok 0}
+    }
+    if {!$ok} continue
+    rect metal4 [expr {$BX($c) - 0.91}] $y [expr {$BX($c) + 7.39}] [expr {$y + 0.3}]
+    set group([root $c]) [root [expr {$c - 1}]]
+}
+set roots [lsort -unique [lmap c $grounded {root $c}]]
+for {set c 0} {$c < $ncol - 1} {incr c} {
+    if {[root $c] ni $roots} {error "$tile: the wire in the gap of column $c is not grounded"}
 }
 
 # Dummy ring: join the bottom plates along its top and bottom rows, and take its side columns'
