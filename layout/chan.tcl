@@ -12,9 +12,6 @@ puts "$tile: drawing into $out with [array get count]"
 set block $tile
 source [file join [file dirname [info script]] draw.tcl]
 
-# Width of a transistor's abutment box
-proc fetwidth {l nf} {expr {$nf * ($l + 0.29) + 1.14}}
-
 # Drop to a net's track in channel ch, or in C0 where ch has no such track
 proc dropto {ch net x y {from 2}} {
     global TRK
