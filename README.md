@@ -153,9 +153,9 @@ configuration in signoff/, then the open rows):
 `make check` is the command that CI runs. Other targets are `make seq_sim` (the sequencer's
 self-checking bench, around the real-number model with the ideal equations), `flow/seq_flow.sh
 build/seq/flow` (the sequencer's flow and its figures), `make carryover_full CORNER=ff_hot` (the
-whole-circuit carryover run, over 100 minutes), `make layout` (draws ota_core with Magic into
-build/layout and extracts it), `make layout_png` (the layout picture, with KLayout's Python module
-in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the OTA schematic, which needs rsvg-convert from
+whole-circuit carryover run, over 100 minutes), `make layout` (draws ota_core and the four channel
+tiles with Magic into build/layout and extracts them), `make layout_png` and `make layout_chan_png`
+(the layout pictures of ota_core and channel 4, with KLayout's Python module in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the OTA schematic, which needs rsvg-convert from
 Debian's librsvg2-bin), `make tables` (writes the results and bench-minutes tables of this README
 and the datasheet's characteristics table from the signoff run in build/signoff, or in `RUN=`)
 and `make plots` (the datasheet curves from the same run, which need matplotlib).
@@ -179,14 +179,14 @@ run the model, since benches share no results.
 |---|---|
 | cells | xschem leaf cells, drawn by hand: ota, cmfb, tgate, tgate_lvt, driver, bias |
 | spice | hand-written SPICE above the leaves: ota_core, chan, fbank, and the two sequencer wrappers |
-| layout | the Magic scripts that draw and extract ota_core, and the script of its picture |
+| layout | the Magic scripts that draw ota_core and the channel tiles and extract them, and the script of their pictures |
 | rtl, tb, synth | sequencer RTL, its self-checking bench, the model's bench, synthesis script |
 | model | fbank_model, the real-number model of the four multiplexed biquads |
 | flow | the sequencer's OpenROAD flow: settings, constraints, timing and netlist scripts |
 | benches | ngspice decks, one per bench |
 | zammux | measurements, reference equations, plots and the flow's figures, in Python |
 | tests | unit tests; tests/faults holds the planted faults |
-| signoff | the sign-off configurations (filter bank, drawn OTA core), the locked limits and the open rows |
+| signoff | the sign-off configurations (filter bank, drawn OTA core, channel tiles), the locked limits and the open rows |
 | mk | make fragments and the configuration of the whole-circuit carryover run |
 | doc | datasheet, design review, design failures |
 

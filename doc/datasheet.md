@@ -170,3 +170,31 @@ side.
 | Summing buses to vss (sn, sp) | 46.0 fF, 40.8 fF |
 | Output buses to vss (op, on) | 108.8 fF, 91.6 fF |
 | Summing bus to summing bus, output bus to output bus | 4.3 fF, 17.3 fF |
+
+## Channel tiles
+
+Each channel is one tile, drawn in Magic by layout/chan.tcl from the channel's unit counts. The
+counts are set once in mk/layout_chan.mk, and the tile's subcircuit in spice/chan.spice (chan1 to
+chan4, the LVS reference) repeats them, so LVS reports any difference. Every capacitor of the
+channel is a cap_mim_m3_1 unit of 4.95 um in one array of columns inside a ring of grounded
+dummies. A column holds one Cint kind and, at its top or bottom, a chunk of one K of the same
+integrator, and the Cint kinds alternate ABBA across the columns while the K chunks alternate p
+and n, so that both halves of every capacitor share one centroid along the rows. K3 and K4 end
+in one smaller square cap of side 4.95 um times the square root of the fraction. Units of one
+kind share their bottom plate 5.8 um apart, other neighbours are 6.49 um apart and the columns
+8 um, and a grounded wire runs beside every column between its bottom plates and the next
+column's top plates. The switches stand in a row over the three switch drivers (sel, ph1, ph2)
+along the pin edge, and the ports of the summing buses and the Cint plates sit in the middle of
+that edge, with a grounded wire between the summing and the output ports.
+
+| Tile | Cint BP, LP | K2, K3, K4, K5 | Size |
+|---|---|---|---|
+| chan1 | 368, 366 | 9, 1.73, 1.79, 9 | 259.2 x 417.3 um |
+| chan2 | 286, 286 | 14, 2.74, 2.794, 14 | 259.2 x 353.5 um |
+| chan3 | 287, 287 | 28, 5.53, 5.59, 28 | 259.2 x 370.9 um |
+| chan4 | 283, 283 | 55, 10.84, 10.9, 55 | 259.2 x 399.9 um |
+
+signoff/chan.toml judges the tiles' DRC and LVS, and the centre frequency that the capacitor
+ratios of each extracted tile give (chan_f0).
+
+![Layout of channel 4 (build/layout/chan4.gds, make layout_chan_png)](chan_layout.png)
