@@ -243,9 +243,11 @@ set xend [expr {max($x, $pend) + 1.0}]
 set ytop 0
 foreach {name xy} [array get D *,ab] {set ytop [expr {max($ytop, [lindex $xy 3])}]}
 
-# Main channel above the switches: outputs below its grounded wire, the summing side above
-set summing {s1p s1n s2p s2n r1p r1n r2p r2n a1sn a1sp a2sn a2sp}
-set outputs {vcm inp inn o1p o1n o2p o2n a1op a1on a2op a2on k2p k2n k3p k3n k4p k4n k5p k5n}
+# Main channel above the switches: outputs below its grounded wire, the summing side above.
+# Each group holds one side's nets, then the other side's in mirror order, so that the two nets
+# of a pair have mirrored neighbours and equal loads.
+set summing {s1p s2p r1p r2p a1sp a2sp a2sn a1sn r2n r1n s2n s1n}
+set outputs {vcm inp o1p o2p a1op a2op k2p k3p k4p k5p k5n k4n k3n k2n a2on a1on o2n o1n inn}
 set top1 [channel C1 [expr {$ytop + 0.4}] [concat $outputs g1 $summing g2] 0.7]
 foreach {name a b ctl lvt} $switchlist {
     tdrop C1 $a $name a
@@ -516,9 +518,13 @@ foreach b [list $bL $bR] {
     exitdrop g1 [expr {$b + 6.55}] $yv [expr {$b + 6.55}] [expr {$b + 1.0}] [expr {$b + 6.55}]
 }
 
-# Top channel: the nets of the upper groups, summing side first
+# Top channel: the nets of the upper groups, summing side first. Both nets of a pair go up when
+# either does, so that p and n carry the same riser and track.
 set used {}
-foreach {net x y} $EXITS {if {$net ni $used} {lappend used $net}}
+foreach {net x y} $EXITS {
+    set partner [string map {p n n p} [string index $net end]]
+    foreach n [list $net [string range $net 0 end-1]$partner] {if {$n ni $used} {lappend used $n}}
+}
 set listT {}
 foreach net [concat $summing g3 $outputs] {if {$net in $used || $net eq "g3"} {lappend listT $net}}
 set topT [channel CT [expr {$yvt + 1.2}] $listT 0.7]
@@ -569,12 +575,13 @@ proc shield {x} {
     return [expr {$x + 0.8}]
 }
 
-# Ports: controls and supplies at the left end; in the gap the summing buses and Cint plates,
-# a grounded wire, then the output plates, the outputs and the input
+# Ports: controls and supplies at the left end; in the gap the summing buses and Cint plates
+# between grounded wires, then the output plates, the outputs, the input and vcm, each group in
+# mirror order
 set x 1.0
 foreach net $pinsC0 {set x [portpin $net C0 $x [string map {d. ""} $net]]}
 set x [expr {$gap0 + 0.4}]
-foreach net {s1p s1n s2p s2n a1sn a1sp a2sn a2sp - a1op a1on a2op a2on o1p o1n o2p o2n inp inn vcm} {
+foreach net {- s1p s2p a1sp a2sp a2sn a1sn s2n s1n - a1op a2op o1p o2p inp inn o2n o1n a2on a1on vcm} {
     set x [expr {$net eq "-" ? [shield $x] : [portpin $net C1 $x]}]
 }
 if {$x > $gap1} {error "$tile: the ports overrun the gap"}

@@ -185,14 +185,16 @@ kind share their bottom plate 5.8 um apart, other neighbours are 6.49 um apart a
 8 um, and a grounded wire runs beside every column between its bottom plates and the next
 column's top plates. The switches stand in a row over the three switch drivers (sel, ph1, ph2)
 along the pin edge, and the ports of the summing buses and the Cint plates sit in the middle of
-that edge, with a grounded wire between the summing and the output ports.
+that edge, with a grounded wire on either side of the summing ports. Every channel of tracks and
+every group of ports holds one side's nets and then the other side's in mirror order, so that
+both nets of a pair see the same neighbours.
 
 | Tile | Cint BP, LP | K2, K3, K4, K5 | Size |
 |---|---|---|---|
-| chan1 | 368, 366 | 9, 1.73, 1.79, 9 | 259.2 x 417.3 um |
-| chan2 | 286, 286 | 14, 2.74, 2.794, 14 | 259.2 x 353.5 um |
-| chan3 | 287, 287 | 28, 5.53, 5.59, 28 | 259.2 x 370.9 um |
-| chan4 | 283, 283 | 55, 10.84, 10.9, 55 | 259.2 x 399.9 um |
+| chan1 | 368, 366 | 9, 1.73, 1.79, 9 | 260.8 x 418.7 um |
+| chan2 | 286, 286 | 14, 2.74, 2.794, 14 | 260.8 x 354.9 um |
+| chan3 | 287, 287 | 28, 5.53, 5.59, 28 | 260.8 x 372.3 um |
+| chan4 | 283, 283 | 55, 10.84, 10.9, 55 | 260.8 x 401.3 um |
 
 signoff/chan.toml judges the tiles' DRC and LVS, and the centre frequency that the capacitor
 ratios of each extracted tile give (chan_f0).
