@@ -1,5 +1,4 @@
 driver delays, edges and break-before-make
-.include ../build/xschem/driver.spice
 .include ../build/xschem/tgate_lvt.spice
 
 vdd vdd 0 {vdd}
