@@ -1,5 +1,4 @@
 bias start-up from zero current
-.include ../build/xschem/bias.spice
 .include ../build/xschem/tgate.spice
 
 * case 1, steady supply and en rising at 2 us
