@@ -17,7 +17,7 @@ MD1 W 1, MD2 W 2 L 0.5: pd_b buffer, off in pd} 440 160 0 0 0.15 0.15 {}
 T {MP1, MP2: W 2 L 2, long mirror, 2.5 uA per branch
 MN1: W 2 L 4 unit device, square law and output match
 MN2: four units of MN1 (K = 4)
-RS: W 0.69 L 69.7, 34.6 kOhm: 2.49 uA per branch at tt} 360 660 0 0 0.15 0.15 {}
+RS: W 0.69 L 74.18, 35.5 kOhm: 2.49 uA per branch at tt} 360 660 0 0 0.15 0.15 {}
 T {MQ1: W 0.42 L 0.5, holds the mirror off in pd; L 0.5 keeps its run-mode leak off pg} 20 250 0 0 0.15 0.15 {}
 T {MQ2: holds the sinks off in pd} 640 520 0 0 0.15 0.15 {}
 T {MO1, MO2: four units of MN1, 9.94 uA at tt} 780 360 0 0 0.15 0.15 {}
@@ -29,7 +29,7 @@ T {MS5 to MS8: W 0.42, NAND of z and pd_b} 480 1340 0 0 0.15 0.15 {}
 T {MS9, MS10: kick gate, MS10 L 0.5 against leakage in pd
 MS1: W 0.42 L 1, kick current into the mirror while x is high} 800 1340 0 0 0.15 0.15 {}
 T {MV: W 32 L 0.5, pA leakage in pd, small drop
-RV0 to RV9: W 1.41 L 30.76, 7.3 kOhm units of the 3/10 ratio, 24 uA in all
+RV0 to RV9: W 1.41 L 31.38, 7.5 kOhm units of the 3/10 ratio, 24 uA in all
 CV: 204 units, 10 pF: halves the ripple that the plates kick into vcm
 at the same settling time as 5 pF on twice the divider resistance} 1340 360 0 0 0.15 0.15 {}
 N 0 0 100 0 {lab=en}
@@ -264,67 +264,67 @@ C {devices/lab_pin.sym} 1200 1010 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 1200 1090 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l76 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 570 0 0 {name=RS
-L=69.7
+L=74.18
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 450 0 0 {name=RV0
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 530 0 0 {name=RV1
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 610 0 0 {name=RV2
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 690 0 0 {name=RV3
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 770 0 0 {name=RV4
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 850 0 0 {name=RV5
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 930 0 0 {name=RV6
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 1010 0 0 {name=RV7
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 1090 0 0 {name=RV8
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 1170 0 0 {name=RV9
-L=30.76
+L=31.38
 model=res_high_po_1p41
 spiceprefix=X
 mult=1

@@ -294,12 +294,13 @@ lower vss $xvss $ybar 0
 
 # Divider: one array of twelve 1.41 um segments whose outer two are dummies tied to the guard
 # ring, the ten others chained at alternate ends from vt down to vss with vcm at the seventh joint
+set lrv 31.38
 set xrv [expr {$xvss + 1.5}]
-set yrv [expr {$my1 - 36.47}]
-lassign [place rv $xrv $yrv sky130_fd_pr__res_high_po_1p41 l 30.76 nx 12 guard 1 viagb 100 viagt 100] rx0 ry0 rx1 ry1
+set yrv [expr {$my1 - $lrv - 5.71}]
+lassign [place rv $xrv $yrv sky130_fd_pr__res_high_po_1p41 l $lrv nx 12 guard 1 viagb 100 viagt 100] rx0 ry0 rx1 ry1
 set rcx [expr {($rx0 + $rx1) / 2.0}]
 set rcy [expr {($ry0 + $ry1) / 2.0}]
-set yhead [expr {30.76 / 2.0 + 1.0}]
+set yhead [expr {$lrv / 2.0 + 1.0}]
 proc seg {i} {global rcx; expr {$rcx - 11.1 + 0.705 + 1.89 * $i}}
 foreach {i side} {1 1 3 1 5 1 7 1 9 1 2 -1 4 -1 6 -1 8 -1 10 -1} {
     set y [expr {$rcy + $side * $yhead}]
@@ -323,13 +324,15 @@ vias $xring [expr {$ry0 + 0.21}] 1 3
 lower vss $xring [expr {$ry0 + 0.21}] 3
 
 # Multiplier resistor RS beside the divider: top end and guard ring on vss, bottom end on ns
+set lrs 74.18
 set xrs [expr {$rx1 + 1.5}]
-lassign [place rs $xrs [expr {$ry1 - 75.41}] sky130_fd_pr__res_high_po_0p69 l 69.7 guard 1 viagb 100 viagt 100] sx0 sy0 sx1 sy1
+lassign [place rs $xrs [expr {$ry1 - $lrs - 5.71}] sky130_fd_pr__res_high_po_0p69 l $lrs guard 1 viagb 100 viagt 100] sx0 sy0 sx1 sy1
 set scx [expr {($sx0 + $sx1) / 2.0}]
 set scy [expr {($sy0 + $sy1) / 2.0}]
-rect metal1 [expr {$scx - 0.29}] [expr {$scy + 35.8}] [expr {$scx + 0.29}] [expr {$sy1 - 0.2}]
-vias $scx [expr {$scy - 35.85}] 1 3
-lower ns $scx [expr {$scy - 35.85}] 4
+set yhead [expr {$lrs / 2.0 + 1.0}]
+rect metal1 [expr {$scx - 0.29}] [expr {$scy + $yhead - 0.05}] [expr {$scx + 0.29}] [expr {$sy1 - 0.2}]
+vias $scx [expr {$scy - $yhead}] 1 3
+lower ns $scx [expr {$scy - $yhead}] 4
 set xsr [expr {$sx1 + 1.0}]
 hwire metal1 [expr {$sy0 + 0.21}] [expr {$sx1 - 0.3}] [expr {$xsr + 0.2}] 0.23
 vias $xsr [expr {$sy0 + 0.21}] 1 3
