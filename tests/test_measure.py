@@ -424,3 +424,24 @@ def test_ring_agreement_reads_the_largest_distance():
 def test_ring_agreement_of_a_short_run_fails():
     with pytest.raises(MeasureError):
         measure.ring_agreement(np.ones(20), np.ones(40))
+
+
+# Bias noise
+
+def test_bias_noise_counts_each_resistor_once(tmp_path, capsys):
+    frequency = np.logspace(1, 7, 61)
+    flat = np.full_like(frequency, 3e-9)
+    names = ["frequency", "frequency", "onoise_spectrum", "onoise_r.xb.x1.x0.rbody", "onoise_r.xb.x1.x0.rbody_thermal",
+             "onoise.m.xb.x2.msky130_fd_pr__nfet_01v8"]
+    write_table(tmp_path / "bias_noise.txt", names, [frequency, frequency, np.sqrt(2) * flat, flat, flat, flat])
+    measure.run_bias_noise(tmp_path)
+    printed = capsys.readouterr().out
+    assert "res_share_pct = 50\n" in printed
+
+
+def test_bias_noise_without_resistors_fails(tmp_path):
+    frequency = np.logspace(1, 7, 61)
+    names = ["frequency", "onoise_spectrum", "onoise.m.xb.x2.msky130_fd_pr__nfet_01v8"]
+    write_table(tmp_path / "bias_noise.txt", names, [frequency, frequency * 0 + 1e-9, frequency * 0 + 1e-9])
+    with pytest.raises(MeasureError):
+        measure.run_bias_noise(tmp_path)

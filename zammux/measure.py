@@ -279,14 +279,42 @@ def run_wake(folder):
             print(f"{figure} = {(settled - released) * 1e6:.6g}")
 
 
+def run_bias_noise(folder):
+    """Noise at vcm over the analysed band, and the part of it that the poly resistors make."""
+    # Read the columns by name; wrdata of all vectors writes the frequency twice
+    path = Path(folder) / "bias_noise.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such noise file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or any(len(words) != len(lines[0]) for words in lines[1:]):
+        raise MeasureError(f"{path}: no table of noise densities")
+    values = np.array([[float(word) for word in words] for words in lines[1:]])
+    table = {}
+    for index, name in enumerate(lines[0]):
+        table.setdefault(name.lower(), values[:, index])
+    names = list(table)
+    frequency = table["frequency"]
+    if "onoise_spectrum" not in table:
+        raise MeasureError("bias_noise.txt: no onoise_spectrum column")
+    parts = [name for name in names if name.startswith("onoise_r.") and not name.endswith(("_thermal", "_1overf"))]
+    if not parts:
+        raise MeasureError("bias_noise.txt: no resistor is listed among the noise sources")
+    total = np.trapezoid(table["onoise_spectrum"] ** 2, frequency)
+    resistors = np.trapezoid(sum(table[name] ** 2 for name in parts), frequency)
+    print(f"noise: {len(parts)} resistor noise sources")
+    print(f"vcm_noise_uv = {1e6 * np.sqrt(total):.6g}")
+    print(f"res_noise_uv = {1e6 * np.sqrt(resistors):.6g}")
+    print(f"res_share_pct = {100 * resistors / total:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zammux.measure")
-    parser.add_argument("bench", choices=["step", "carryover", "carryover_full", "wake"])
+    parser.add_argument("bench", choices=["step", "carryover", "carryover_full", "wake", "bias_noise"])
     parser.add_argument("folder", nargs="?", default=".")
     arguments = parser.parse_args(argv)
     try:
         {"step": run_step, "carryover": run_carryover, "carryover_full": run_carryover_full,
-         "wake": run_wake}[arguments.bench](arguments.folder)
+         "wake": run_wake, "bias_noise": run_bias_noise}[arguments.bench](arguments.folder)
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
