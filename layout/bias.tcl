@@ -233,14 +233,29 @@ foreach u $order {
 }
 set xn $right
 
-# PMOS: the multiplier's mirror as halves in ABBA with a dummy at each end, the keeper MS3, the
-# divider switch MV
-set analog {
-    mpd0 1 2 1 vdd vdd ""  mp1a 1 2 1 ng pg ""  mp2a 1 2 1 pg pg ""  mp2b 1 2 1 pg pg ""
-    mp1b 1 2 1 ng pg ""    mpd1 1 2 1 vdd vdd "" ms3 0.42 20 1 z xb ""  mv 4 0.5 8 vt pdi ""
+# PMOS: the multiplier's mirror as halves in ABBA with a dummy at each end, at one pitch that
+# the whole group shifts to keep clear of the units' drops; then the keeper MS3 and the divider
+# switch MV
+set mirror {mpd0 vdd vdd  mp1a ng pg  mp2a pg pg  mp2b pg pg  mp1b ng pg  mpd1 vdd vdd}
+set pitch [expr {[fetwidth 2 1] + 0.6}]
+set c [expr {$xp + 0.4 + [fetwidth 2 1] / 2.0}]
+while 1 {
+    set i 0
+    set ok 1
+    foreach {name d g} $mirror {
+        set ci [expr {$c + $i * $pitch}]
+        if {[freeplace $ci "" [list $name 1 2 1 $d $g ""]] != $ci} {set ok 0; break}
+        incr i
+    }
+    if {$ok} break
+    set c [expr {$c + 0.05}]
 }
-set c [expr {$xp + 0.4}]
-foreach {name w l nf d g s} $analog {
+foreach {name d g} $mirror {
+    set right [pmos $c [list $name 1 2 1 $d $g ""]]
+    set c [expr {$c + $pitch}]
+}
+set c [expr {$right + 0.6}]
+foreach {name w l nf d g s} {ms3 0.42 20 1 z xb ""  mv 4 0.5 8 vt pdi ""} {
     set wp [fetwidth $l $nf]
     set c [freeplace [expr {$c + $wp / 2.0}] "" [list $name $w $l $nf $d $g $s]]
     set right [pmos $c [list $name $w $l $nf $d $g $s]]
