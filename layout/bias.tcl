@@ -187,8 +187,8 @@ proc pmos {c spec} {
 set nets {vss en pdi x ng pg xm ns ib1 ib2 pdbi xb z pd pd_b vt vcm vdd}
 
 # Rows: NMOS from yn, channel, PMOS from yp
-set x0 1.0
-set yn 1.0
+set x0 0.2
+set yn 0.21
 set top [channel C [expr {$yn + 3.6 + 0.6}] $nets]
 set yp [expr {$top + 0.6}]
 
@@ -352,7 +352,6 @@ set xsr [expr {$sx1 + 1.0}]
 hwire metal1 [expr {$sy0 + 0.21}] [expr {$sx1 - 0.3}] [expr {$xsr + 0.2}] 0.23
 vias $xsr [expr {$sy0 + 0.21}] 1 3
 lower vss $xsr [expr {$sy0 + 0.21}] 5
-set xend [expr {$xsr + 1.0}]
 
 # Ports on their tracks at the left edge
 foreach net {vdd vss en ib1 ib2 vcm pd pd_b} {lappend SPAN(C,$net) [expr {$x0 + 0.3}]}
@@ -361,8 +360,9 @@ foreach net {vdd vss en ib1 ib2 vcm pd pd_b} {pin $net metal4 [expr {$x0 - 0.1}]
 
 # Check the third-metal runs, then write the GDS
 set clashes [check_runs]
-puts "bias: $clashes third-metal clashes, [format %.2f $xend] x [format %.2f [expr {$ytopbar + 0.4}]] um"
 select top cell
+lassign [box values] bx0 by0 bx1 by1
+puts "bias: $clashes third-metal clashes, [format %.2f [expr {($bx1 - $bx0) * $unit}]] x [format %.2f [expr {($by1 - $by0) * $unit}]] um"
 gds write $out/bias.gds
 puts "bias: wrote $out/bias.gds"
 quit -noprompt
