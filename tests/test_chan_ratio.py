@@ -76,3 +76,30 @@ def test_a_stray_to_ground_leaves_the_ratios(tmp_path, monkeypatch, capsys):
     tiles = [tile(name, channel, stray_ff=500.0) for name, channel in zip(chan_ratio.TILES, CHANNELS)]
     assert run_bench(tmp_path, monkeypatch, tiles) == 0
     assert float(capsys.readouterr().out.split("f0_err_pct = ")[1]) < 0.2
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_the_worst_tile_is_taken_in_either_order(tmp_path, monkeypatch, capsys):
+    figures = []
+    for short in (1, 4):
+        tiles = [tile(name, channel, k2_units=channel.k25 - (number == short) * channel.k25 / 20)
+                 for number, (name, channel) in enumerate(zip(chan_ratio.TILES, CHANNELS), 1)]
+        folder = tmp_path / str(short)
+        folder.mkdir()
+        assert run_bench(folder, monkeypatch, tiles) == 0
+        figures.append(float(capsys.readouterr().out.split("f0_err_pct = ")[1]))
+    assert figures[0] == pytest.approx(figures[1], rel=0.05)
+    assert figures[0] > 2
+
+
+def test_a_log_without_every_capacitance_fails(tmp_path):
+    log = tmp_path / "chan_ratio.log"
+    log.write_text("cap chan1 a1op a1n 1.4e-11\ncap chan1 a1on a1p garbled\n")
+    with pytest.raises(MeasureError, match="no capacitance"):
+        chan_ratio.read_capacitance(log)
+
+
+def test_a_netlist_without_a_tile_fails(tmp_path, monkeypatch, capsys):
+    tiles = [tile(name, channel) for name, channel in zip(chan_ratio.TILES[:3], CHANNELS)]
+    assert run_bench(tmp_path, monkeypatch, tiles) == 1
+    assert "no subcircuit chan4" in capsys.readouterr().err
