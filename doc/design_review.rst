@@ -116,11 +116,12 @@ now.
      - ota_core's single select row gives tiles on both sides long private Cint wires, one
        channel's output plate beside another's summing plate (about 45 fF for 0.5 mm).
      - Blocks carryover
-     - Floorplan below: A1 and A2 side by side, channels 1 and 2 above, 3 and 4 below, each
-       ota_core's select switches split over its top and bottom edges, private wires about
-       150 um or less, grounded wires between channels.
-     - Not yet: the split select row and the top cell are drawn by the macro's own issue, and
-       the carryover bench on the extracted macro then covers it. Open in signoff/pending.
+     - Floorplan below: A1 and A2 side by side with their select rows on the macro's middle
+       line, channels 1 and 2 to the left, 3 and 4 to the right, one above and one below that
+       line on each side, so that every private wire runs only in the channel along it (about
+       200 um at most) and past no other tile. ota_core keeps its single select row.
+     - Not yet: the top cell is drawn by the macro's own issue, and the carryover bench on the
+       extracted macro then covers it. Open in signoff/pending.
    * - 17
      - 150 fF more summing bus leaves channel 1 about 70.5 dB at ff_hot.
      - Blocks dynamic_range margin
@@ -161,10 +162,13 @@ mismatch samples at ss_cold and ff_hot held wake_cm_error in every sample (large
 Floorplan of the macro
 ----------------------
 
-The two ota_core stand side by side in the middle, A1 on the left, with channels 1 and 2 above
-them and channels 3 and 4 below, each tile's switch edge facing the OTAs. Each OTA needs two
-select rows for this, channels 1 and 2 on its top edge and 3 and 4 on its bottom edge, so that a
-private Cint wire runs only across the gap between a tile and the OTAs (about 150 um at most with
-tiles of about 250 um) and past no other tile. With the single row of the drawn ota_core, channel
-1's plates would run some 400 um under the other tiles' edges. The summing and output buses run
-between the two OTAs and out along the gaps as shielded pairs.
+The two ota_core stand side by side in the middle of the macro, A1 on the left, with their select
+rows facing down onto a wiring channel that runs along the macro's middle line. Channels 1 and 2
+stand to the left of the OTAs, channel 1 above that line and channel 2 below it, and channels 3
+and 4 to the right in the same way. Each tile's switch edge faces the wiring channel, with its
+Cint plates at the end nearest the OTAs. A private Cint wire then runs from a select switch along
+the channel to its tile, about 200 um at most (A2 to channel 1, A1 to channel 4), and passes under
+the OTAs' own select rows but no other tile, with a grounded wire between the wires of two
+channels. ota_core's single select row serves this, so it is not redrawn. The bias, the shared
+drivers and the sequencer sit below the wiring channel between channels 2 and 4. With tiles of about 250 um
+square the macro is about 0.8 by 0.5 mm.
