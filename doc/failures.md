@@ -236,3 +236,31 @@ The bias also has a state with no current, and from the presets' own point Newto
 into a 2.5-minute transient start. The model bench solves one operating point with gmin 1e-10,
 checks vcm, and gives it to every one-frame step as nodesets. The bench took 2.8 minutes at
 ss_cold instead of 9.3, with the same figures.
+
+## Bias resistors of widths the kit cannot draw
+
+The kit's generator draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, so RS (W 1) and
+the divider (W 2) had no layout. A first sizing against the kit's standalone library put RS 6% low
+(ib 11.0 uA), because its fixed-width models differ from signoff's. RS is now res_high_po_0p69 at
+L 74.18 and each divider segment res_high_po_1p41 at L 31.38, sized under signoff's models: ib is
+9.940 uA against 9.941 uA before, and 9.963 uA extracted at tt.
+
+## Driver pfets of two fingers with one gate bar
+
+The upper gate bar reached only one finger, so LVS saw 18 pfets against 12 with floating gates.
+The gate now leaves through both bars.
+
+## Driver straps on L 0.15 fingers
+
+Drain and source straps at one height were 0.12 um apart (13 met2.2 markers). They sit at the top
+and bottom of the diffusion, 0.16 um inside its edge.
+
+## Bias vdd open at the start-up capacitor
+
+The vdd drop started 0.43 um below the bottom plate of the 4.95 um unit, so LVS saw vdd open and
+DRC a capm.2b marker. The drop lands on the plate.
+
+## Bias third-metal runs 0.29 um apart
+
+The clash search skipped runs of its own net, so two vss runs stood 0.29 um apart (met3.2). The
+bias script's column search counts same-net runs too.
