@@ -135,14 +135,15 @@ foreach k {k3 k4} {
 }
 
 # Share each K's units out over the columns of its integrator as chunks, p and n alternating
-# ABBA, so that both sides of every K keep one centroid across the columns
+# ABBA, so that both sides of every K keep one centroid across the columns. A K takes two chunks
+# a side at most, because each chunk's exit adds about 1 fF between its plates.
 proc chunks {W pairs} {
     set half [expr {$W / 2}]
     set total 0
     foreach {k n frac} $pairs {incr total $n}
     set entries {}
     foreach {k n frac} $pairs {
-        set m [expr {max(1, min(int(round(double($n) / $total * $half)), $frac ? $n / 2 : $n))}]
+        set m [expr {max(1, min(int(round(double($n) / $total * $half)), $frac ? $n / 2 : $n, 2))}]
         for {set i 0} {$i < 2 * $m} {incr i} {
             set j [expr {$i / 2}]
             set size [expr {$n / $m + ($j < $n % $m ? 1 : 0)}]
@@ -153,9 +154,10 @@ proc chunks {W pairs} {
     return [lsort -real -index 0 $entries]
 }
 
-# Plan one integrator as W columns of H units: Cint kinds ABBA by column, a K chunk in each
-# column at its top (even columns) or bottom (odd), spare places as dummies at the top. Each
-# column reads bottom up; a frac cap ends its chunk away from the chunk's exit.
+# Plan one integrator as W columns of H units: Cint kinds ABBA by column, K chunks at the top
+# of even columns and the bottom of odd ones. Spare places become dummies at the Cint group's
+# end, so that only the Cint exits pass them. Each column reads bottom up; a frac cap ends its
+# chunk away from the chunk's exit.
 proc plan {W H cint kp kn pairs} {
     set entries [chunks $W $pairs]
     set E [llength $entries]
@@ -193,8 +195,12 @@ proc plan {W H cint kp kn pairs} {
             set k [lrepeat $size $kk]
             if {$frac} {lset k [expr {$j % 2 ? $size - 1 : 0}] $kk*}
         }
-        set body [expr {$j % 2 ? [concat $k $cint] : [concat $cint $k]}]
-        lappend columns [concat $body [lrepeat [expr {$H - [llength $body]}] x]]
+        set spare [lrepeat [expr {$H - [llength $k] - [llength $cint]}] x]
+        if {$j % 2 || $k eq ""} {
+            lappend columns [concat $k $cint $spare]
+        } else {
+            lappend columns [concat $spare $cint $k]
+        }
     }
     return $columns
 }
@@ -282,9 +288,10 @@ for {set H 20} {$H <= 80} {incr H} {
         set n [expr {2 * $cint}]
         foreach {k c f} $pairs {incr n [expr {2 * $c}]}
         set W [expr {2 * int(ceil($n / (2.0 * $H)))}]
-        while {[set p [plan $W $H $cint $kp $kn $pairs]] eq ""} {incr W 2}
+        while {[set p [plan $W $H $cint $kp $kn $pairs]] eq "" && $W < 100} {incr W 2}
         lappend cols $p
     }
+    if {"" in $cols} continue
     set ncol [expr {[llength [lindex $cols 0]] + [llength [lindex $cols 1]] + 2}]
     set width [expr {max($xend, 12.0 + $ncol * $pitchx + 17.0)}]
     set area [expr {$width * (($H + 2) * 5.8 + 80.0)}]
@@ -307,15 +314,18 @@ set c 0
 foreach col $columns {
     set last [expr {[llength $col] - 1}]
     while {[lindex $col $last] eq "x" && $last > 0} {incr last -1}
+    set first 0
+    while {[lindex $col $first] eq "x" && $first < $last} {incr first}
     set y $ybase
     for {set i 0} {$i <= $last} {incr i} {
         if {$i > 0} {
             set a [lindex $col [expr {$i - 1}]]
             set b [lindex $col $i]
-            set y [expr {$y + ($a eq $b && $a ne "x" ? 5.8 : 6.49)}]
+            set y [expr {$y + ($a eq $b ? 5.8 : 6.49)}]
         }
         set Y($c,$i) $y
     }
+    set FIRST($c) $first
     set LAST($c) $last
     set nd [expr {[llength $col] - 1 - $last}]
     if {$last > 0} {set ymax [expr {max($ymax, $y + 6.49 + ($nd - 1) * 5.8)}]}
@@ -426,14 +436,14 @@ set EXITS {}
 for {set c 1} {$c < $ncol - 1} {incr c} {
     set col [lindex $columns $c]
     set runs {}
-    for {set i 1} {$i <= $LAST($c)} {incr i} {
-        if {$i == 1 || [kind [lindex $col $i]] ne [kind [lindex $col [expr {$i - 1}]]]} {lappend runs $i}
+    for {set i $FIRST($c)} {$i <= $LAST($c)} {incr i} {
+        if {$i == $FIRST($c) || [kind [lindex $col $i]] ne [kind [lindex $col [expr {$i - 1}]]]} {lappend runs $i}
     }
     if {[llength $runs] > 2} {error "$tile: column $c has [llength $runs] groups"}
-    if {[sideof [lindex $col 1]] != $unitside} {error "$tile: column $c starts with a frac cap"}
+    if {[sideof [lindex $col $FIRST($c)]] != $unitside} {error "$tile: column $c starts with a frac cap"}
     set b $BX($c)
-    set yl $Y($c,1)
-    lassign $plates([kind [lindex $col 1]]) top bottom
+    set yl $Y($c,$FIRST($c))
+    lassign $plates([kind [lindex $col $FIRST($c)]]) top bottom
     rect metal4 [expr {$b + 6.5}] [expr {$yl + 0.06}] [expr {$b + 7.99}] [expr {$yl + 0.36}]
     vwire metal4 [expr {$b + 7.84}] [expr {$yv - 0.8}] [expr {$yl + 0.36}]
     rect metal4 [expr {$b + 3.8}] [expr {$yl - 0.6}] [expr {$b + 4.1}] [expr {$yl + 0.5}]
