@@ -179,7 +179,9 @@ chan4, the LVS reference) repeats them, so LVS reports any difference. Every cap
 channel is a cap_mim_m3_1 unit of 4.95 um in one array of columns inside a ring of grounded
 dummies. A column holds one Cint kind and, at its top or bottom, a chunk of one K of the same
 integrator, and the Cint kinds alternate ABBA across the columns while the K chunks alternate p
-and n, so that both halves of every capacitor share one centroid along the rows. K3 and K4 end
+and n, so that both halves of every capacitor share one centroid along the rows. Each K has at
+most two chunks a side, because every chunk's exit from the array adds about 1 fF between its
+plates, and the spare places of a column are dummies at the end where its Cint group leaves. K3 and K4 end
 in one smaller square cap of side 4.95 um times the square root of the fraction. Units of one
 kind share their bottom plate 5.8 um apart, other neighbours are 6.49 um apart and the columns
 8 um, and a grounded wire runs beside every column between its bottom plates and the next
