@@ -264,3 +264,32 @@ DRC a capm.2b marker. The drop lands on the plate.
 
 The clash search skipped runs of its own net, so two vss runs stood 0.29 um apart (met3.2). The
 bias script's column search counts same-net runs too.
+
+## Tile straps and vias on short switches
+
+On single-finger switches of L 0.15 the drain and source straps sat 0.12 um apart (met2.2, 117
+markers on chan1), and source ties to the ring had no strap around their vias (met2.5). The straps
+are offset up and down by w/2 - 0.16 um, and each tie has its own strap piece.
+
+## Wide top plates beside exit wires
+
+A unit's top plate is over 3 um wide, so other met4 needs 0.4 um from it, and the exit wires had
+0.355 um at a column pitch of 7.95 um (met4.5b, 860 Magic markers). The column pitch is 8.0 um, and
+each exit via sits 0.8 um lower with a 0.4 um jog (met4.2).
+
+## Coupling between columns of the channel array
+
+Each column's bottom-plate strip faced the next column's top plates 1.6 um away: 51 fF from a1sp
+to a1op and 12.4 fF from r1p to a1on in chan4, 2.7 and 4.9 fF a side of damping-sense coupling
+against the 3 fF budget. A grounded met4 wire in every column gap brings them to 0.33 and 0.8 fF.
+
+## Summing plates of unequal load
+
+The last summing track ran beside the grounded track, so a2sp had 195 fF to vss against 135 fF on
+a2sn in chan4. Tracks and ports of each group are in mirror order, which gives 137 and 134 fF.
+
+## Channel 1's peak 1.68% high from the K chunks' exits
+
+Each K chunk's exit adds about 1 fF between its plates, and chan1 had five chunks a side for K2
+and four for K5, so chan_f0 read 1.68% at tt and 1.93% at ff_hot. At most two chunks a side, with
+spare dummies at the end of the Cint group, give 0.41% at tt and 0.47% at ff_hot.
