@@ -46,13 +46,20 @@ test: all
 step: all
 	signoff sim signoff/filterbank.toml step --corner tt
 
+# Time each run with the kernel's accounting of signoff and every process that it waited for
+TIME_FORMAT := user %U\nsystem %S\nelapsed %e
+
 signoff: all
-	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff; status=0; for config in $(CONFIGS); do \
+		timing=build/signoff/$$(basename $$config .toml).time; rm -f $$timing; \
+		echo "signoff run $$config"; /usr/bin/time -f "$(TIME_FORMAT)" -o $$timing signoff run $$config || status=1; \
+	done; exit $$status
 
 # Print the open rows whatever the verdict, then give the verdict.
 check: test
 	@status=0; $(MAKE) -s signoff || status=1; \
-	echo "minutes of each bench:"; python3 -m zammux.minutes build/signoff/filterbank || status=1; \
+	echo "minutes of each bench on the clock:"; python3 -m zammux.minutes build/signoff/filterbank || status=1; \
+	echo "CPU minutes of each configuration:"; python3 -m zammux.cpu_time build/signoff $(CONFIGS) || status=1; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
