@@ -49,14 +49,16 @@ xa2 vdda vssa ib2 vcm pda pda_b rst_e rst_e_b rst_l rst_l_b cma_e cma_e_b cma_l 
 + ota_core
 
 * channels, unit counts of the equations
-* K3 is predistorted so that its capacitance takes up the damping that the model bench's one-frame
-* steps measure at tt (Cs, finite gain, summing-bus charge): 95.8, 98.0, 98.8 and 99.4% of the
-* capacitance of the equations' count, channels 1 to 4. K4's count is trimmed so that its smaller
+* Every capacitor of channel 1 is scaled by 9/7 for its dynamic range, because its kT/C noise
+* falls against the larger Cint. K3 is predistorted so that its capacitance takes up the damping
+* that the model bench's one-frame steps measure at tt (Cs, finite gain, summing-bus charge): 90.9,
+* 98.0, 98.8 and 99.4% of the capacitance of the equations' count, channels 1 to 4. Channel 1's
+* figure includes the estimated top-level Cs below. K4's count is trimmed so that its smaller
 * square, whose fringe adds more than its area, gives the equations' capacitance.
 xch1 vdda vssa vcm in1p in1n s1p s1n outp outn s2p s2n o2p o2n
 + c11sn c11op c11sp c11on c21sn c21op c21sp c21on
 + ph1_1_e ph1_1_e_b ph1_1_l ph1_1_l_b ph2_1_e ph2_1_e_b ph2_1_l ph2_1_l_b
-+ chan cint1=286 cint2=285 k2=7 k3=1.34 k4=1.386 k5=7
++ chan cint1=368 cint2=366 k2=9 k3=1.63 k4=1.79 k5=9
 xch2 vdda vssa vcm in2p in2n s1p s1n outp outn s2p s2n o2p o2n
 + c12sn c12op c12sp c12on c22sn c22op c22sp c22on
 + ph1_2_e ph1_2_e_b ph1_2_l ph1_2_l_b ph2_2_e ph2_2_e_b ph2_2_l ph2_2_l_b
@@ -69,5 +71,18 @@ xch4 vdda vssa vcm in4p in4n s1p s1n outp outn s2p s2n o2p o2n
 + c14sn c14op c14sp c14on c24sn c24op c24sp c24on
 + ph1_4_e ph1_4_e_b ph1_4_l ph1_4_l_b ph2_4_e ph2_4_e_b ph2_4_l ph2_4_l_b
 + chan cint1=283 cint2=283 k2=55 k3=10.84 k4=10.9 k5=55
+
+* top-level wiring, estimated
+* These are the budgets of the macro's wiring, held here until the top cell is drawn and extracted:
+* 150 fF from each summing wire to ground, and 3 fF of Cs from each output wire to the summing wire
+* across its integrating capacitors.
+cwire1p s1p vssa 150f
+cwire1n s1n vssa 150f
+cwire2p s2p vssa 150f
+cwire2n s2n vssa 150f
+cs1p outp s1n 3f
+cs1n outn s1p 3f
+cs2p o2p s2n 3f
+cs2n o2n s2p 3f
 
 .ends fbank_core

@@ -18,7 +18,7 @@ def test_peak_search_sees_a_short_k2():
     channel = CHANNELS[0]
     short = (channel.k2 - 1 / channel.cint, channel.k3, channel.k4, channel.k5)
     peak, _ = peak_and_q(channel, short)
-    assert peak / channel.f0 - 1 < -0.06
+    assert peak / channel.f0 - 1 < -0.05
 
 
 def test_centre_gain_is_unity():

@@ -36,9 +36,10 @@ class Channel:
 
 
 # Unit counts of cap_mim_m3_1, band-pass Cint then low-pass Cint.
-# Channel 1's low-pass Cint is one unit smaller, because 286 on both sides peaks 0.153% low.
+# Channel 1 is scaled by 9/7 for its dynamic range, since its kT/C noise sets it. Its low-pass Cint
+# is two units smaller, because 368 on both sides peaks 0.23% low.
 CHANNELS = (
-    Channel(1, 1000.0, 286, 285, 7, 1.4),
+    Channel(1, 1000.0, 368, 366, 9, 1.8),
     Channel(2, 2000.0, 286, 286, 14, 2.8),
     Channel(3, 4000.0, 287, 287, 28, 5.6),
     Channel(4, 8000.0, 283, 283, 55, 10.9),

@@ -405,20 +405,25 @@ def noise_estimate(caps, kinds, densities, counts, fit, channel=CHANNELS[NOISE_C
     """
     capacitors = channel_capacitors(counts, caps["c_unit"], caps["c_half"])
     plate, input_, bus = (kinds[kind][1] for kind in ("plate", "input", "bus"))
-    sampled_bp = 4 * (plate * (capacitors["k2"] + capacitors["k3"]) + input_ * capacitors["k4"]
-                      + bus * caps["bus_bp"]) / capacitors["cint_bp"] ** 2
-    sampled_lp = 4 * (plate * capacitors["k5"] + bus * caps["bus_lp"]) / capacitors["cint_lp"] ** 2
+    k_bp = 4 * (plate * (capacitors["k2"] + capacitors["k3"]) + input_ * capacitors["k4"]) / capacitors["cint_bp"] ** 2
+    k_lp = 4 * plate * capacitors["k5"] / capacitors["cint_lp"] ** 2
+    bus_bp = 4 * bus * caps["bus_bp"] / capacitors["cint_bp"] ** 2
+    bus_lp = 4 * bus * caps["bus_lp"] / capacitors["cint_lp"] ** 2
 
     # Integrate over the band
     low, high = channel.f0 * (1 - 1 / (2 * NOMINAL_Q)), channel.f0 * (1 + 1 / (2 * NOMINAL_Q))
     frequencies = np.linspace(low, high, BAND_POINTS)
     to_bp, to_lp = noise_transfers(fit, frequencies)
-    sampled = 2 / SAMPLE_RATE * (sampled_bp * np.trapezoid(to_bp, frequencies) + sampled_lp * np.trapezoid(to_lp, frequencies))
+    in_band_bp, in_band_lp = np.trapezoid(to_bp, frequencies), np.trapezoid(to_lp, frequencies)
+    sampled_k = 2 / SAMPLE_RATE * (k_bp * in_band_bp + k_lp * in_band_lp)
+    sampled_bus = 2 / SAMPLE_RATE * (bus_bp * in_band_bp + bus_lp * in_band_lp)
+    sampled = sampled_k + sampled_bus
     share_bp = (capacitors["k2"] + capacitors["k3"] + capacitors["k4"]) / capacitors["cint_bp"]
     share_lp = capacitors["k5"] / capacitors["cint_lp"]
     ota = (share_bp ** 2 * np.trapezoid(density_in(frequencies, densities[0], frequencies) * to_bp, frequencies)
            + share_lp ** 2 * np.trapezoid(density_in(frequencies, densities[1], frequencies) * to_lp, frequencies))
-    return {"ktc_vrms": math.sqrt(sampled), "ota_vrms": math.sqrt(ota), "noise_vrms": math.sqrt(sampled + ota)}
+    return {"ktc_vrms": math.sqrt(sampled), "ktc_k_vrms": math.sqrt(sampled_k), "ktc_bus_vrms": math.sqrt(sampled_bus),
+            "ota_vrms": math.sqrt(ota), "noise_vrms": math.sqrt(sampled + ota)}
 
 
 def read_noise(folder, counts, fit, temperature):
@@ -488,6 +493,8 @@ def run(folder, temperature, params=None):
         print(f"fits: {kind} switch and 1 pF give {ratio:.3f} kT in .noise, kT/C taken at least Boltzmann's")
     print(f"fits: channel {NOISE_CHANNEL} in-band noise {estimate['ktc_vrms'] * 1e6:.2f} uV of kT/C and "
           f"{estimate['ota_vrms'] * 1e6:.2f} uV of the OTA, {estimate['noise_vrms'] * 1e6:.2f} uVrms")
+    print(f"fits: channel {NOISE_CHANNEL} kT/C split {estimate['ktc_k_vrms'] * 1e6:.2f} uV from K2 to K5 and "
+          f"{estimate['ktc_bus_vrms'] * 1e6:.2f} uV from the summing buses")
 
     # Print each channel's coefficients against the ideal unit ratios and the drawn capacitors
     for channel in CHANNELS:
