@@ -10,7 +10,7 @@ import numpy as np
 from . import model
 from .biquad import CHANNELS, SAMPLE_RATE, step
 from .measure import FRAMES, step_samples, step_start
-from .ring_bench import MODEL_FRAMES as RING_FRAMES, ring_states
+from .step_bench import RING_FRAMES, ring_states
 from .waves import MeasureError, read_table
 
 CORNER_STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
@@ -133,13 +133,13 @@ def draw_curves(run, datasheet):
     with tempfile.TemporaryDirectory() as folder:
         plot_model_response(parameters, "doc/model_response.png", folder,
                             "Band-pass gain of the model, fitted at each corner")
-    plot_agreement(spec / "step" / "tt", spec / "ring" / "tt", "doc/agreement_tt.png", step_frames,
+    plot_agreement(spec / "step" / "tt", spec / "step" / "tt" / "ring", "doc/agreement_tt.png", step_frames,
                    "Channel 4 at tt: model against the extracted core")
     plot_thd(spec / "model" / "ff_hot" / "model" / "samples_tone.txt", 1 + model.BUILD_UP_FRAMES + model.THD_FRAMES,
              "doc/thd_ff_hot.png", "Channel 4, 1 Vpp at 8 kHz, model at ff_hot")
     lines = ["", f"{title}.", "",
              "![Band-pass gain of the model at tt, ss_cold and ff_hot (model bench)](model_response.png)", "",
-             "![Channel 4 after a 1 V step and released from +0.5 V, model and extracted core (step and ring benches at tt)](agreement_tt.png)", "",
+             "![Channel 4 after a 1 V step and released from +0.5 V, model and extracted core (step bench at tt)](agreement_tt.png)", "",
              "![Spectrum of channel 4 for a 1 Vpp tone at its centre (model bench at ff_hot)](thd_ff_hot.png)", "",
              "![All four channels after a 1 V step, extracted core against the equations (step bench at tt)](step_tt.png)", ""]
     replace_between(datasheet, CURVES_MARKERS, lines)

@@ -56,7 +56,7 @@ def source(folder, row):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model"
-    if row["figure"] in ("step.agree_pct", "ring.ring_agree_pct"):
+    if row["figure"] in ("step.agree_pct", "step.ring_agree_pct"):
         return "model against extracted core"
     if bench == "seq_sim":
         return "RTL"
