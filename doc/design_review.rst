@@ -71,9 +71,10 @@ last column also says whether that test or run exists now.
      - Costs the CI aim
      - RTL through d_cosim in the whole-circuit decks, the kit-cell sequencer only in idd,
        tight tolerance only in the carryover deck.
-     - Minutes of each bench and planted fault, printed by every CI run and recorded in the
-       README. The CI run of commit 5509033 took 146 CPU-minutes against 150, its longest run
-       13.5 minutes against 20, and the filter bank's sign-off 25.5 minutes on 8 cores against 30,
+     - CPU minutes of each sign-off run, which `make check` prints and judges against 150, and
+       the minutes of each bench and planted fault on the clock, recorded in the README. On the
+       clock the CI run of commit 5509033 took 146 minutes against 150, its longest run 13.5
+       minutes against 20, and the filter bank's sign-off 25.5 minutes on 8 cores against 30,
        but the run of commit 128d109 took 201.5, 19.3 and 35 minutes on a slower machine (open
        row ci_time).
    * - 8
@@ -133,7 +134,7 @@ last column also says whether that test or run exists now.
      - A ring bench (channel 4 preset to +-0.5 V and released for 32 frames, the model from the
        same state) as a project row of at most 1%, and one-frame integrator steps at full scale
        in both signs.
-     - ring_agreement row on the ring bench at every corner, and the one-frame steps of the
+     - ring_agreement row on the step bench at every corner, and the one-frame steps of the
        model bench at up to full scale in both signs (both exist).
    * - 15
      - The stability bench was thought to close the loop through the reset switch.

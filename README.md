@@ -21,7 +21,8 @@ Each channel solves the lossless-discrete-integrator equations
     LP[n] = LP[n-1] + K5·BP[n]
 
 with every K a count of cap_mim_m3_1 units of about 49 fF over an integrating capacitor of 283
-to 287 units (about 14 pF).
+to 287 units (about 14 pF). Channel 1 is scaled by 9/7, to 368 and 366 units, for its dynamic
+range.
 
 ## Results
 
@@ -98,13 +99,22 @@ most of the 1e-4 figure is numerical error. doc/design_review.rst records these 
 core bench's propagated figures.
 
 CI must fit 150 CPU-minutes of simulation with no run over 20 minutes, and the filter bank's
-sign-off should take under 30 minutes on 8 cores. Each run's minutes below are its time on the
-clock, from its netlist to its last log, with eight runs side by side on the 8 cores, so they
-follow the machine's load. Nothing else of this project ran beside either of the two runs here.
-The run of commit 5509033 met the budget: 146.0 CPU-minutes with the planted faults, its longest
-run 13.5 minutes and the sign-off 25.5 minutes. The run of commit 128d109 below, with the same
-benches, took 201.5, 19.3 and 35 minutes while the machine ran slowly (a 590-second sleep beside
-it took 25 minutes). The budget therefore stays open in signoff/pending (ci_time).
+sign-off should take under 30 minutes on 8 cores. `make signoff` times each `signoff run` with
+/usr/bin/time, and `make check` prints the user and system CPU minutes of each configuration,
+which the kernel counts for signoff and every process that it waited for, planted faults
+included. They depend far less on the machine's load than minutes on the clock. `make check`
+fails when their sum is over 150 CPU-minutes, unless signoff/pending holds the row ci_time.
+
+The bench table below gives each run's minutes on the clock instead, from its netlist to its last
+log, with eight runs side by side on the 8 cores, so they follow the machine's load. Nothing else
+of this project ran beside either of the two runs here. The run of commit 5509033 met the budget
+on the clock: 146.0 minutes with the planted faults, its longest run 13.5 minutes and the
+sign-off 25.5 minutes. The run of commit 128d109 below, with the same benches, took 201.5, 19.3
+and 35 minutes while the machine ran slowly (a 590-second sleep beside it took 25 minutes). Its
+ring bench has since been merged into the step bench, which runs the block benches once for both
+comparisons: at tt it took 19.3 CPU-minutes, against 16.0 and 8.2 for the step and ring benches
+apart on the same netlist. The budget stays open in signoff/pending (ci_time) until a whole CI run records its
+CPU time.
 
 <!-- bench minutes, written by `make tables` -->
 
@@ -170,8 +180,9 @@ sweeps of both OTAs with their loads (benches/model_dc.sp), six one-frame integr
 four channels at up to full scale in both signs (benches/model_step.sp), and .noise of the
 sampling networks and the OTA (benches/model_noise.sp). zammux/fits.py fits the model's
 parameters into the run folder, and the bench then measures the model's centre frequency, Q, THD
-and dynamic range. The step and ring benches run the same blocks at their own corner before they
-run the model, since benches share no results.
+and dynamic range. Benches share no results, so the step bench runs the same blocks at its own
+corner, beside the whole-circuit step deck, and then the ring deck on the core bench. The model
+that it fits once is compared with both.
 
 ## Layout of the project
 

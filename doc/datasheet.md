@@ -111,16 +111,21 @@ From the signoff run of commit 128d109 (2026-12-24), written by `make tables`.
 | Item | Value |
 |---|---|
 | vcm reference | 3/10 divider of 24 uA with 10 pF of decoupling |
-| Integrating capacitors | 283 to 287 cap_mim_m3_1 units a side, about 14 pF |
-| MIM in the channels | about 5,100 units of 24.5 um2 (about 250 pF) |
-| K3 | predistorted to 95.8, 98.0, 98.8 and 99.4 % of the equations' capacitance (channels 1 to 4) |
+| Integrating capacitors | 283 to 287 cap_mim_m3_1 units a side, about 14 pF, and 368 and 366 units in channel 1 (about 18 pF) |
+| MIM in the channels | about 5,400 units of 24.5 um2 (about 265 pF) |
+| K3 | predistorted to 90.9, 98.0, 98.8 and 99.4 % of the equations' capacitance (channels 1 to 4) |
 
-K3 takes up the damping that the model bench measured at tt before the predistortion. Per frame,
-channels 1 to 4 lose 1.6, 1.8, 2.0 and 2.1 x 1e-4 of their state beyond K3. The finite gain gives
-part of it: the summing-node capacitance over the OTA gain (gsum/A, with a DC gain of 10,800 or
-80.6 dB) costs 3.3, 3.9, 5.0 and 7.1 x 1e-5 a frame over both integrators, which alone would
-lower Q by 0.68, 0.39, 0.26 and 0.18 %. The specification's estimate of 84/A gives 0.78 % at that
-gain. The rest is Cs and the charge that the switches leave.
+Channel 1 has every capacitor scaled by 9/7 against the other channels' proportions, because its
+kT/C noise sets the dynamic range. K3 takes up the damping that the model bench measured at tt
+before the predistortion. Until the top cell is drawn, the netlist carries its wiring budget as
+estimated loads (150 fF from each summing wire to ground and 3 fF of Cs a side). With them,
+channels 1 to 4 lose 4.6, 6.0, 5.9 and 6.5 x 1e-4 of their state a frame beyond K3 at tt.
+Channel 1's K3 was predistorted with these loads. Channels 2 to 4 were predistorted before them,
+for 1.8, 2.0 and 2.1 x 1e-4, so their Q at tt is 4.3, 2.3 and 1.0 % low. The finite gain gives
+part of the damping: the summing-node capacitance over the OTA gain (gsum/A, with a DC gain of
+9,850 or 79.9 dB) costs 3.6, 5.1, 6.2 and 8.6 x 1e-5 a frame over both integrators, which alone
+would lower Q by 0.74, 0.52, 0.32 and 0.22 %. The specification's estimate of 84/A gives 0.85 % at
+that gain. The rest is Cs and the charge that the switches leave.
 
 ## Curves
 
@@ -133,7 +138,7 @@ From the signoff run of commit 128d109 (2026-12-24).
 
 ![Band-pass gain of the model at tt, ss_cold and ff_hot (model bench)](model_response.png)
 
-![Channel 4 after a 1 V step and released from +0.5 V, model and extracted core (step and ring benches at tt)](agreement_tt.png)
+![Channel 4 after a 1 V step and released from +0.5 V, model and extracted core (step bench at tt)](agreement_tt.png)
 
 ![Spectrum of channel 4 for a 1 Vpp tone at its centre (model bench at ff_hot)](thd_ff_hot.png)
 
