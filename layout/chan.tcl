@@ -1,127 +1,30 @@
 # Channel tile layout
 
-# Start an empty top cell named after the tile
+# Start from the switch driver's own GDS and read the points of its ports, then open an empty
+# top cell named after the tile
 drc off
 units internal
 set tile $env(TILE)
-cellname rename (UNNAMED) $tile
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 foreach name {CINT1 CINT2 K2 K3 K4 K5} {set count([string tolower $name]) $env($name)}
 puts "$tile: drawing into $out with [array get count]"
 
 set block $tile
 source [file join [file dirname [info script]] draw.tcl]
-
-# Drop to a net's track in channel ch, or in C0 where ch has no such track
-proc dropto {ch net x y {from 2}} {
-    global TRK
-    if {![info exists TRK($ch,$net)]} {set ch C0}
-    drop $ch $net $x $y $from
+gds read $out/driver.gds
+load driver
+foreach port {in e_b e l l_b vdd vss} {
+    box values -1 -1 -1 -1
+    findlabel $port
+    set bb [box values]
+    if {[lindex $bb 0] == -1} {error "$tile: the driver has no port $port"}
+    set P($port) [lmap v [lrange $bb 0 1] {expr {$v * $unit}}]
 }
-
-# Single-finger device: drain out on the left, source to the ring or out on the right, gate up.
-# The drain strap sits above the source strap where the channel is wide enough, because at
-# 0.15 um length two straps at one height are 0.12 um apart (met2.2).
-proc single {name ch drain gate {source ""}} {
-    global D
-    set off [expr {$D($name,w) >= 0.7 ? $D($name,w) / 2.0 - 0.16 : 0}]
-    set y [cy $name]
-    set xd [expr {min([col $name 0], [cx $name] - 0.8)}]
-    colvia [col $name 0] [expr {$y + $off}]
-    rect metal2 [expr {$xd - 0.16}] [expr {$y + $off - 0.13}] [expr {[col $name 0] + 0.16}] [expr {$y + $off + 0.13}]
-    dropto $ch $drain $xd [expr {$y + $off}]
-    set xs [expr {max([col $name 1], [cx $name] + 0.8)}]
-    colvia [col $name 1] [expr {$y - $off}]
-    if {$source eq ""} {
-        rect metal2 [expr {[col $name 1] - 0.16}] [expr {$y - $off - 0.13}] [expr {[col $name 1] + 0.16}] [expr {$y - $off + 0.13}]
-        set yr [ab $name 1]
-        vwire metal2 [col $name 1] $yr [expr {$y - $off + 0.13}] 0.26
-        vias [col $name 1] $yr 1 2
-    } else {
-        rect metal2 [expr {[col $name 1] - 0.16}] [expr {$y - $off - 0.13}] [expr {$xs + 0.16}] [expr {$y - $off + 0.13}]
-        dropto $ch $source $xs [expr {$y - $off}]
-    }
-    dropto $ch $gate [gate $name 0] [gatey $name] 3
-}
-
-# Find the next x, stepping from x by dx, where a third-metal run from y1 to y2 touches nothing
-proc freex {x dx y1 y2} {
-    global RUNS
-    while 1 {
-        set ok 1
-        foreach r $RUNS {
-            lassign $r net xr r1 r2
-            if {abs($xr - $x) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
-        }
-        if {$ok} {return $x}
-        set x [expr {$x + $dx}]
-    }
-}
-
-# Place a row of transistors, bottoms aligned, rings joined on first metal. A device whose source
-# leaves on the right keeps 1 um to the next, the others 0.6 um.
-proc row {x y model list} {
-    set x1 $x
-    foreach {name w l nf source} $list {
-        set right [fet $name $x $y $model $w $l $nf 0]
-        ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $y
-        set x [expr {$right + ($source ? 1.0 : 0.6)}]
-    }
-    rect metal1 $x1 [expr {$y - 0.115}] [expr {$right}] [expr {$y + 0.115}]
-    return $right
-}
-
-# Switch driver: an NMOS run and a PMOS run with the ramp capacitor, placed under C0 with every
-# terminal up into C0's lower tracks (d. before the shared nets) or the driver's own tracks
-# (channel ch at the same height). The PMOS run starts dx after the NMOS run. Returns the right
-# ends of both runs.
-proc driver {ch xn dx y in} {
-    global D
-    set p ${ch}_
-    set e d.${in}_e
-    set e_b d.${in}_e_b
-    set l d.${in}_l
-    set l_b d.${in}_l_b
-    set nrow [subst {${p}mdn 0.42 1 1 0  ${p}mrn 2 0.15 1 0  ${p}mea 1.2 0.15 1 1  ${p}meb 1.2 0.15 1 0
-                     ${p}mee 0.7 0.15 1 0  ${p}mei 2 0.15 1 0  ${p}meg 0.7 0.15 1 1  ${p}mek 2 0.15 1 0
-                     ${p}mle 1.4 0.15 1 0  ${p}mli 2 0.15 1 0  ${p}mlg 0.7 0.15 1 1  ${p}mlk 2 0.15 1 0}]
-    set x1 [row $xn $y sky130_fd_pr__nfet_01v8 $nrow]
-    foreach {name drain gate source} [subst {mdn ramp $in "" mrn tap ramp "" mea Ex tap Em meb Em $in ""
-                                             mee Eq Ex "" mei $e_b Eq "" meg Ex d.vdd Er mek $e Er ""
-                                             mle Lq tap "" mli $l Lq "" mlg tap d.vdd Lr mlk $l_b Lr ""}] {
-        single $p$name $ch $drain $gate $source
-    }
-    rect metal1 $x1 [expr {$y - 0.115}] [expr {$x1 + 0.6}] [expr {$y + 0.115}]
-    vias [expr {$x1 + 0.4}] $y 1 2
-    drop C0 d.vss [expr {$x1 + 0.4}] $y
-
-    # PMOS run in one well, tied to vdd at its right end
-    set xp0 [expr {$x1 + $dx}]
-    set prow [subst {${p}mdp 3 0.5 1 0  ${p}mrp 6 0.25 1 0  ${p}mec 1.5 0.25 1 0  ${p}med 1.5 0.25 1 0
-                     ${p}mef 2.1 0.25 1 0  ${p}mej 6 0.25 1 0  ${p}meh 1.4 0.15 1 1  ${p}mel 6 0.25 1 0
-                     ${p}mlf 4.2 0.25 1 0  ${p}mlj 6 0.25 1 0  ${p}mlh 1.4 0.15 1 1  ${p}mll 6 0.25 1 0}]
-    set xp1 [row $xp0 $y sky130_fd_pr__pfet_01v8 $prow]
-    foreach {name drain gate source} [subst {mdp ramp $in "" mrp tap ramp "" mec Ex tap "" med Ex $in ""
-                                             mef Eq Ex "" mej $e_b Eq "" meh Er d.vss Ex mel $e Er ""
-                                             mlf Lq tap "" mlj $l Lq "" mlh Lr d.vss tap mll $l_b Lr ""}] {
-        single $p$name $ch $drain $gate $source
-    }
-    set hp 0
-    foreach {name w l nf source} $prow {set hp [expr {max($hp, [ab $name 3] - $y)}]}
-    rect nwell [expr {$xp0 - 0.265}] [expr {$y - 0.265}] [expr {$xp1 + 0.265}] [expr {$y + $hp + 0.265}]
-    rect metal1 $xp1 [expr {$y - 0.115}] [expr {$xp1 + 0.6}] [expr {$y + 0.115}]
-    vias [expr {$xp1 + 0.4}] $y 1 2
-    drop C0 d.vdd [expr {$xp1 + 0.4}] $y
-
-    # Ramp capacitor: bottom plate straight up to vss, top plate up on fourth metal past the
-    # plate, so that its via keeps clear of the MIM layer (capm.11)
-    set xc [expr {$xp1 + 2.0}]
-    device ${p}cd $xc $y sky130_fd_pr__cap_mim_m3_1 w 6.5 l 6.5
-    drop C0 d.vss [expr {$xc + 6.0}] [expr {$y + 6.8}] 3
-    vwire metal4 [expr {$xc + 1.0}] [expr {$y + 6.0}] [expr {$y + 8.5}] 0.5
-    drop $ch ramp [expr {$xc + 1.0}] [expr {$y + 8.5}] 4
-    return [list $x1 [expr {$xc + 8.5}]]
-}
+select top cell
+lassign [lmap v [box values] {expr {$v * $unit}}] - - dw dh
+puts "$tile: driver cell of [format %.2f $dw] x [format %.2f $dh] um"
+cellname create $tile
+load $tile
 
 # Capacitor units: kinds, their top and bottom plate nets, and the frac sides
 set unitside 4.95
@@ -213,30 +116,41 @@ set switchlist {xs3p o1p k3p ph2_l 1  xs3n o1n k3n ph2_l 1  xs3pr k3p vcm ph1_l 
                 xr2p r2p s2p ph2_e 0  xr2n r2n s2n ph2_e 0  xr2pr r2p vcm ph1_e 0  xr2nr r2n vcm ph1_e 0
                 xs5p o1p k5p ph2_l 1  xs5n o1n k5n ph2_l 1  xs5pr k5p vcm ph1_l 1  xs5nr k5n vcm ph1_l 1}
 
-# Control channel over the drivers' tier: the drivers' own nets share its lowest tracks, then
-# the nets that the drivers reach from below, then those that the switches reach from above, so
-# that no drop from below meets one from above; each shared net has a track on both sides,
-# joined at the right end
-set pinsC0 {vdd vss sel ph1 ph2 d.sel_e d.sel_e_b d.sel_l d.sel_l_b}
-set ydrv 1.0
-set y0 [expr {$ydrv + 9.5}]
-set shared {vss vdd ph1_e ph1_e_b ph1_l ph1_l_b ph2_e ph2_e_b ph2_l ph2_l_b}
-foreach d {Dsel Dph1 Dph2} {channel $d $y0 {ramp tap Ex Em Eq Er Lq Lr} 0.7}
-set top0 [channel C0 $y0 [concat - - - - - - - - sel ph1 ph2 d.sel_e d.sel_e_b d.sel_l d.sel_l_b \
-                              [lmap n $shared {set n d.$n}] $shared] 0.7]
+# Control channel over the drivers: the drivers' outputs take its lower tracks, the supplies and
+# the switches' controls its upper ones, so that no drop from below meets one from above; each
+# control has a track on both sides, joined at the right end
+set pinsC0 {vdd vss d.sel_e d.sel_e_b d.sel_l d.sel_l_b}
+set controls {ph1_e ph1_e_b ph1_l ph1_l_b ph2_e ph2_e_b ph2_l ph2_l_b}
+set y0 [expr {$dh + 0.4}]
+set top0 [channel C0 $y0 [concat d.sel_e d.sel_e_b d.sel_l d.sel_l_b [lmap n $controls {set n d.$n}] \
+                              vss vdd $controls] 0.7]
 
-# Drivers under C0, ph1's two runs either side of the gap that the ports take in the middle of
-# the pin edge; the ports of C0 stand at the left end
-set gapwidth 24.0
+# Driver cells side by side on the pin edge, their supplies joined by abutment; each input is
+# the tile's port of the same name, each output rises to its track in C0
 set x0 [expr {1.0 + 0.8 * [llength $pinsC0] + 0.7}]
-lassign [driver Dsel $x0 2.0 $ydrv sel] nend pend
-lassign [driver Dph1 [expr {$pend + 1.5}] [expr {$gapwidth + 2.0}] $ydrv ph1] nend pend
-set gap0 [expr {$nend + 1.0}]
+set x [expr {$x0 - 0.5}]
+foreach in {sel ph1 ph2} {
+    box values ${x}um 0um ${x}um 0um
+    getcell driver
+    identify D$in
+    set xin [expr {$x + [lindex $P(in) 0]}]
+    vwire metal3 $xin 0 0.6
+    record $in $xin 0 0.6
+    pin $in metal3 $xin 0.2
+    foreach port {e_b e l l_b} {drop C0 d.${in}_$port [expr {$x + [lindex $P($port) 0]}] [expr {$dh - 0.3}] 3}
+    set x [expr {$x + $dw}]
+}
+
+# Supplies of the drivers up to C0 past the right end of the last one, at the start of the gap
+# that the ports take
+set gapwidth 24.0
+set gap0 [expr {$x + 0.4}]
 set gap1 [expr {$gap0 + $gapwidth}]
-lassign [driver Dph2 [expr {$pend + 1.5}] 2.0 $ydrv ph2] nend pend
-set ytier 0
-foreach {name xy} [array get D *,ab] {set ytier [expr {max($ytier, [lindex $xy 3])}]}
-if {$ytier + 0.4 > $y0} {error "$tile: the drivers reach $ytier, into C0"}
+foreach {net dx} {vdd 0.6 vss 1.4} {
+    set y [lindex $P($net) 1]
+    hwire metal4 $y [expr {$x - 0.3}] [expr {$gap0 + $dx + 0.2}]
+    drop C0 $net [expr {$gap0 + $dx}] $y 4
+}
 set yrow [expr {$top0 + 0.6}]
 
 # Switches above C0, either side of the gap
@@ -245,7 +159,7 @@ foreach {name a b ctl lvt} $switchlist {
     if {$x < $gap0 && $x + 6.0 > $gap0} {set x $gap1}
     set x [expr {[tgate $name $x $yrow $lvt] + 1.2}]
 }
-set xend [expr {max($x, $pend) + 1.0}]
+set xend [expr {max($x, $gap1) + 1.0}]
 set ytop 0
 foreach {name xy} [array get D *,ab] {set ytop [expr {max($ytop, [lindex $xy 3])}]}
 
@@ -263,7 +177,7 @@ foreach {name a b ctl lvt} $switchlist {
     tdrop C0 vss $name vss
     tdrop C0 vdd $name vdd
 }
-foreach net $shared {
+foreach net $controls {
     set x [freex $xend 0.1 $TRK(C0,d.$net) $TRK(C0,$net)]
     foreach n [list d.$net $net] {
         vias $x $TRK(C0,$n) 3 4
@@ -294,7 +208,7 @@ for {set H 20} {$H <= 80} {incr H} {
     if {"" in $cols} continue
     set ncol [expr {[llength [lindex $cols 0]] + [llength [lindex $cols 1]] + 2}]
     set width [expr {max($xend, 12.0 + $ncol * $pitchx + 17.0)}]
-    set area [expr {$width * (($H + 2) * 5.8 + 80.0)}]
+    set area [expr {$width * (($H + 2) * 5.8 + 100.0)}]
     if {$best eq "" || $area < [lindex $best 0]} {set best [list $area $H [concat {*}$cols]]}
 }
 lassign $best area H columns

@@ -245,6 +245,20 @@ proc check_runs {} {
     return $bad
 }
 
+# Find the next x, stepping from x by dx, where a third-metal run from y1 to y2 touches nothing
+proc freex {x dx y1 y2} {
+    global RUNS
+    while 1 {
+        set ok 1
+        foreach r $RUNS {
+            lassign $r net xr r1 r2
+            if {abs($xr - $x) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
+        }
+        if {$ok} {return $x}
+        set x [expr {$x + $dx}]
+    }
+}
+
 # Transmission gate: nfet, then pfet 1 um to its right; returns the points of its terminals
 proc tgate {name x y lvt {exit top}} {
     global D T

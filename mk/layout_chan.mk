@@ -11,7 +11,7 @@ TILES := chan1 chan2 chan3 chan4
 .PHONY: layout_chan_png
 layout: $(foreach t,$(TILES),build/layout/$(t).gds build/layout/$(t).spice build/layout/$(t)_pex.spice)
 
-$(TILES:%=build/layout/%.gds): build/layout/%.gds: layout/chan.tcl layout/draw.tcl mk/layout_chan.mk
+$(TILES:%=build/layout/%.gds): build/layout/%.gds: layout/chan.tcl layout/draw.tcl mk/layout_chan.mk build/layout/driver.gds
 	@mkdir -p build/layout
 	cd build/layout && LAYOUT_DIR=. TILE=$* $(TILE_$*) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/chan.tcl
 
