@@ -1,17 +1,8 @@
 # Bias layout
 
 # Start an empty top cell
-drc off
-units internal
-cellname rename (UNNAMED) bias
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-puts "bias: drawing into $out"
-
-set block bias
 source [file join [file dirname [info script]] draw.tcl]
-
-# Width of a transistor's abutment box
-proc fetwidth {l nf} {expr {$nf * ($l + 0.29) + 1.14}}
+begin bias
 
 # Place a kit device with its bounding box's lower left at x, y; returns the box in um
 proc place {name x y model args} {
@@ -29,54 +20,6 @@ proc place {name x y model args} {
     select top cell
     edit
     return $bb
-}
-
-# Third-metal drops of a device centred at c, as column and net: drain left, gate in the middle,
-# source right
-proc dropxs {c d g s} {
-    set xs [list [expr {$c - 0.8}] $d $c $g]
-    if {$s ne ""} {lappend xs [expr {$c + 0.8}] $s}
-    return $xs
-}
-
-# Step c right until no drop touches a third-metal run, except one of its own net in the same
-# column; drops from the NMOS row run up from yn to their tracks, those from the PMOS row down
-# from yp
-proc freeplace {c nspec pspec} {
-    global RUNS TRK yn yp
-    while 1 {
-        set ok 1
-        foreach {y spec} [list $yn $nspec $yp $pspec] {
-            if {$spec eq ""} continue
-            lassign $spec name w l nf d g s
-            foreach {xd net} [dropxs $c $d $g $s] {
-                set y1 [expr {min($y, $TRK(C,$net))}]
-                set y2 [expr {max($y, $TRK(C,$net))}]
-                foreach r $RUNS {
-                    lassign $r other xr r1 r2
-                    if {$other eq $net && abs($xr - $xd) < 0.01} continue
-                    if {abs($xr - $xd) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
-                }
-                if {!$ok} break
-            }
-            if {!$ok} break
-        }
-        if {$ok} {return $c}
-        set c [expr {$c + 0.05}]
-    }
-}
-
-# Strap one diffusion column at height y on second metal, out to x; the strap ends at the
-# column's edge, so that two straps of a short finger keep their spacing
-proc hstrap {name i y x} {
-    set xc [col $name $i]
-    colvia $xc $y
-    if {$x < $xc} {
-        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$xc + 0.13}] [expr {$y + 0.16}]
-    } else {
-        rect metal2 [expr {$xc - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    }
-    return $y
 }
 
 # Find the x nearest x0 where a third-metal run of net from y1 to y2 touches no other run, except
@@ -112,76 +55,6 @@ proc lower {net x y k} {
     drop C $net $xf $yj 3
 }
 
-# NMOS centred at c below the channel: drain up from the top of the diffusion, gate up, source
-# to the ring or up from the bottom of the diffusion
-proc nmos {c spec} {
-    global yn
-    lassign $spec name w l nf d g s
-    set x [expr {$c - [fetwidth $l $nf] / 2.0}]
-    set right [fet $name $x $yn sky130_fd_pr__nfet_01v8 $w $l $nf 0]
-    ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $yn
-    set hw [expr {$w / 2.0}]
-    set yd [expr {$w < 0.6 ? [cy $name] : [cy $name] + $hw - 0.16}]
-    drop C $d [expr {$c - 0.8}] [hstrap $name 0 $yd [expr {$c - 0.8}]]
-    drop C $g $c [gatey $name] 3
-    vias $c [gatey $name] 1 3
-    set xs [col $name 1]
-    set ys [expr {$w < 0.6 ? [cy $name] : [cy $name] - $hw + 0.16}]
-    if {$s eq ""} {
-        colvia $xs $ys
-        vwire metal2 $xs $yn [expr {$ys + 0.16}] 0.26
-        vias $xs $yn 1 2
-    } else {
-        drop C $s [expr {$c + 0.8}] [hstrap $name 1 $ys [expr {$c + 0.8}]]
-    }
-    return $right
-}
-
-# PMOS centred at c above the channel: drain down from the bottom of the diffusion, gate down
-# from both gate bars, since each finger of a multi-finger device has its gate contact on one
-# side only; sources tied to the top of the ring at the outer columns
-proc pmos {c spec} {
-    global yp D
-    lassign $spec name w l nf d g s
-    set x [expr {$c - [fetwidth $l $nf] / 2.0}]
-    set right [device $name $x $yp sky130_fd_pr__pfet_01v8 w $w l $l nf $nf guard 1 viagt 100]
-    set D($name,w) $w
-    set D($name,l) $l
-    set D($name,nf) $nf
-    set D($name,p) [expr {$l + 0.29}]
-    gatebars $name
-    ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $yp
-    set hw [expr {$w / 2.0}]
-    if {$nf == 1} {
-        drop C $d [expr {$c - 0.8}] [hstrap $name 0 [expr {[cy $name] - $hw + 0.16}] [expr {$c - 0.8}]]
-    } else {
-        drop C $d [expr {$c - 0.8}] [strap $name 1 lower [expr {$c - 0.8}]]
-    }
-    set yg [expr {[cy $name] - $hw - 0.33}]
-    vias $c $yg 1 3
-    if {$nf > 1} {
-        vias $c [gatey $name] 1 3
-        set yg [gatey $name]
-    }
-    drop C $g $c $yg 3
-    set yt [ab $name 3]
-    set ys [expr {[cy $name] + $hw - 0.16}]
-    if {$s ne ""} {
-        drop C $s [expr {$c + 0.8}] [hstrap $name 1 $ys [expr {$c + 0.8}]]
-    } elseif {$nf == 1} {
-        colvia [col $name 1] $ys
-        vwire metal2 [col $name 1] [expr {$ys - 0.16}] $yt 0.26
-        vias [col $name 1] $yt 1 2
-    } else {
-        set ys [strap $name 0 upper]
-        foreach i [list 0 $nf] {
-            vwire metal2 [col $name $i] $ys $yt 0.26
-            vias [col $name $i] $yt 1 2
-        }
-    }
-    return $right
-}
-
 # Tracks of the channel between the rows. Where a pair's drops share a column, the NMOS net's
 # track lies below the PMOS net's: xm under xb, ng under pg, pdi and x under pdbi, pg under z.
 set nets {vss en pdi x ng pg xm ns ib1 ib2 pdbi xb z pd pd_b vt vcm vdd}
@@ -206,17 +79,8 @@ set pairs {
     {ms9 0.42 0.15 1 x xb ""}       {ms10 0.84 0.5 1 x xb ""}
     {ms1 0.42 1 1 pg x ""}          {ms4 0.42 0.5 1 z pdbi ""}
 }
-set c [expr {$x0 + 1.5}]
-foreach {n p} $pairs {
-    set wn [fetwidth [lindex $n 2] [lindex $n 3]]
-    set wp [fetwidth [lindex $p 2] [lindex $p 3]]
-    set c [freeplace [expr {$c + max($wn, $wp) / 2.0}] $n $p]
-    nmos $c $n
-    pmos $c $p
-    set c [expr {$c + max($wn, $wp) / 2.0 + 0.6}]
-}
-set xn $c
-set xp $c
+set xn [pairrow [expr {$x0 + 1.5}] $pairs column]
+set xp $xn
 
 # NMOS units of W 2 L 4 at one pitch, common centroid along the row with a dummy at each end:
 # the outputs MO1 (a) and MO2 (b), the multiplier's MN2 (k), its diode MN1 (n) and the start-up
@@ -359,10 +223,4 @@ tracks
 foreach net {vdd vss en ib1 ib2 vcm pd pd_b} {pin $net metal4 [expr {$x0 - 0.1}] $TRK(C,$net)}
 
 # Check the third-metal runs, then write the GDS
-set clashes [check_runs]
-select top cell
-lassign [box values] bx0 by0 bx1 by1
-puts "bias: $clashes third-metal clashes, [format %.2f [expr {($bx1 - $bx0) * $unit}]] x [format %.2f [expr {($by1 - $by0) * $unit}]] um"
-gds write $out/bias.gds
-puts "bias: wrote $out/bias.gds"
-quit -noprompt
+finish

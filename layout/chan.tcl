@@ -1,16 +1,11 @@
 # Channel tile layout
 
-# Start from the switch driver's own GDS and read the points of its ports, then open an empty
-# top cell named after the tile
-drc off
-units internal
-set tile $env(TILE)
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-foreach name {CINT1 CINT2 K2 K3 K4 K5} {set count([string tolower $name]) $env($name)}
-puts "$tile: drawing into $out with [array get count]"
-
-set block $tile
+# Start the tile, then read the switch driver's own GDS and the points of its ports
 source [file join [file dirname [info script]] draw.tcl]
+set tile $env(TILE)
+begin $tile
+foreach name {CINT1 CINT2 K2 K3 K4 K5} {set count([string tolower $name]) $env($name)}
+puts "$tile: unit counts [array get count]"
 gds read $out/driver.gds
 load driver
 foreach port {in e_b e l l_b vdd vss} {
@@ -23,7 +18,6 @@ foreach port {in e_b e l l_b vdd vss} {
 select top cell
 lassign [lmap v [box values] {expr {$v * $unit}}] - - dw dh
 puts "$tile: driver cell of [format %.2f $dw] x [format %.2f $dh] um"
-cellname create $tile
 load $tile
 
 # Capacitor units: kinds, their top and bottom plate nets, and the frac sides
@@ -510,7 +504,7 @@ foreach net {- s1p s2p a1sp a2sp a2sn a1sn s2n s1n - a1op a2op o1p o2p inp inn o
 }
 if {$x > $gap1} {error "$tile: the ports overrun the gap"}
 
-# Tracks, a check of the third-metal runs, then the GDS
+# Tracks
 tracks
 
 # Name the inner nets that the ratio bench reads, on their tracks
@@ -520,11 +514,6 @@ foreach {ch net} {C1 r1p C1 r1n C1 r2p C1 r2n C1 k2p C1 k2n C1 k3p C1 k3n C1 k4p
     box values ${x}um $TRK($ch,$net)um ${x}um $TRK($ch,$net)um
     label $net c metal4
 }
-set clashes [check_runs]
-puts "$tile: $clashes third-metal clashes"
-select top cell
-set bbox [box values]
-puts [format "%s: %.2f x %.2f um" $tile [expr {([lindex $bbox 2] - [lindex $bbox 0]) * $unit}] [expr {([lindex $bbox 3] - [lindex $bbox 1]) * $unit}]]
-gds write $out/$tile.gds
-puts "$tile: wrote $out/$tile.gds"
-quit -noprompt
+
+# Check the third-metal runs, then write the GDS
+finish

@@ -1,5 +1,29 @@
 # Drawing procedures of the project's Magic scripts
 
+# Start an empty top cell for the block; the GDS goes to LAYOUT_DIR
+proc begin {name} {
+    global env out block
+    drc off
+    units internal
+    cellname rename (UNNAMED) $name
+    set block $name
+    set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+    puts "$name: drawing into $out"
+}
+
+# Report the third-metal clashes and the drawn size, then write the GDS and leave
+proc finish {} {
+    global out block unit
+    set clashes [check_runs]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "%s: %d third-metal clashes, %.2f x %.2f um" $block $clashes \
+              [expr {($x2 - $x1) * $unit}] [expr {($y2 - $y1) * $unit}]]
+    gds write $out/$block.gds
+    puts "$block: wrote $out/$block.gds"
+    quit -noprompt
+}
+
 # Draw a rectangle, in microns
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
@@ -257,6 +281,142 @@ proc freex {x dx y1 y2} {
         if {$ok} {return $x}
         set x [expr {$x + $dx}]
     }
+}
+
+# Width of a transistor's abutment box
+proc fetwidth {l nf} {expr {$nf * ($l + 0.29) + 1.14}}
+
+# Third-metal drops of a device centred at c, as column and net: drain left, gate in the middle,
+# source right
+proc dropxs {c d g s} {
+    set xs [list [expr {$c - 0.8}] $d $c $g]
+    if {$s ne ""} {lappend xs [expr {$c + 0.8}] $s}
+    return $xs
+}
+
+# Step c right until no drop of an NMOS (from yn up to its track in channel C) or a PMOS (from
+# yp down) touches a third-metal run of another net. A run of the drop's own net is passed over
+# in the drop's column only, or anywhere with own "anywhere".
+proc freeplace {c nspec pspec {own column}} {
+    global RUNS TRK yn yp
+    while 1 {
+        set ok 1
+        foreach {y spec} [list $yn $nspec $yp $pspec] {
+            if {$spec eq ""} continue
+            lassign $spec name w l nf d g s
+            foreach {xd net} [dropxs $c $d $g $s] {
+                set y1 [expr {min($y, $TRK(C,$net))}]
+                set y2 [expr {max($y, $TRK(C,$net))}]
+                foreach r $RUNS {
+                    lassign $r other xr r1 r2
+                    if {$other eq $net && ($own eq "anywhere" || abs($xr - $xd) < 0.01)} continue
+                    if {abs($xr - $xd) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
+                }
+                if {!$ok} break
+            }
+            if {!$ok} break
+        }
+        if {$ok} {return $c}
+        set c [expr {$c + 0.05}]
+    }
+}
+
+# Strap one diffusion column at height y on second metal, out to x; the strap ends at the
+# column's edge, so that two straps of a short finger keep their spacing
+proc hstrap {name i y x} {
+    set xc [col $name $i]
+    colvia $xc $y
+    if {$x < $xc} {
+        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$xc + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect metal2 [expr {$xc - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+    return $y
+}
+
+# NMOS centred at c below channel C, bottom at yn: drain up from the top of the diffusion, gate
+# up, source to the ring or up from the bottom of the diffusion. Spec is the name, the width and
+# length of a finger, fingers, drain, gate and source ("" for the supply).
+proc nmos {c spec} {
+    global yn
+    lassign $spec name w l nf d g s
+    set x [expr {$c - [fetwidth $l $nf] / 2.0}]
+    set right [fet $name $x $yn sky130_fd_pr__nfet_01v8 $w $l $nf 0]
+    ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $yn
+    set hw [expr {$w / 2.0}]
+    set yd [expr {$w < 0.6 ? [cy $name] : [cy $name] + $hw - 0.16}]
+    drop C $d [expr {$c - 0.8}] [hstrap $name 0 $yd [expr {$c - 0.8}]]
+    drop C $g $c [gatey $name] 3
+    vias $c [gatey $name] 1 3
+    set xs [col $name 1]
+    set ys [expr {$w < 0.6 ? [cy $name] : [cy $name] - $hw + 0.16}]
+    if {$s eq ""} {
+        colvia $xs $ys
+        vwire metal2 $xs $yn [expr {$ys + 0.16}] 0.26
+        vias $xs $yn 1 2
+    } else {
+        drop C $s [expr {$c + 0.8}] [hstrap $name 1 $ys [expr {$c + 0.8}]]
+    }
+    return $right
+}
+
+# PMOS centred at c above channel C, bottom at yp: drain down from the bottom of the diffusion,
+# gate down from both gate bars, since each finger of a multi-finger device has its gate contact
+# on one side only; sources tied to the top of the ring at the outer columns
+proc pmos {c spec} {
+    global yp D
+    lassign $spec name w l nf d g s
+    set x [expr {$c - [fetwidth $l $nf] / 2.0}]
+    set right [device $name $x $yp sky130_fd_pr__pfet_01v8 w $w l $l nf $nf guard 1 viagt 100]
+    set D($name,w) $w
+    set D($name,l) $l
+    set D($name,nf) $nf
+    set D($name,p) [expr {$l + 0.29}]
+    gatebars $name
+    ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $yp
+    set hw [expr {$w / 2.0}]
+    if {$nf == 1} {
+        drop C $d [expr {$c - 0.8}] [hstrap $name 0 [expr {[cy $name] - $hw + 0.16}] [expr {$c - 0.8}]]
+    } else {
+        drop C $d [expr {$c - 0.8}] [strap $name 1 lower [expr {$c - 0.8}]]
+    }
+    set yg [expr {[cy $name] - $hw - 0.33}]
+    vias $c $yg 1 3
+    if {$nf > 1} {
+        vias $c [gatey $name] 1 3
+        set yg [gatey $name]
+    }
+    drop C $g $c $yg 3
+    set yt [ab $name 3]
+    set ys [expr {[cy $name] + $hw - 0.16}]
+    if {$s ne ""} {
+        drop C $s [expr {$c + 0.8}] [hstrap $name 1 $ys [expr {$c + 0.8}]]
+    } elseif {$nf == 1} {
+        colvia [col $name 1] $ys
+        vwire metal2 [col $name 1] [expr {$ys - 0.16}] $yt 0.26
+        vias [col $name 1] $yt 1 2
+    } else {
+        set ys [strap $name 0 upper]
+        foreach i [list 0 $nf] {
+            vwire metal2 [col $name $i] $ys $yt 0.26
+            vias [col $name $i] $yt 1 2
+        }
+    }
+    return $right
+}
+
+# Complementary pairs from c, each pair centred on one column so that drops of the same net
+# coincide, 0.6 um apart; returns the right end
+proc pairrow {c pairs own} {
+    foreach {n p} $pairs {
+        set wn [fetwidth [lindex $n 2] [lindex $n 3]]
+        set wp [fetwidth [lindex $p 2] [lindex $p 3]]
+        set c [freeplace [expr {$c + max($wn, $wp) / 2.0}] $n $p $own]
+        nmos $c $n
+        pmos $c $p
+        set c [expr {$c + max($wn, $wp) / 2.0 + 0.6}]
+    }
+    return $c
 }
 
 # Transmission gate: nfet, then pfet 1 um to its right; returns the points of its terminals

@@ -1,58 +1,8 @@
 # Switch driver layout
 
 # Start an empty top cell
-drc off
-units internal
-cellname rename (UNNAMED) driver
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-puts "driver: drawing into $out"
-
-set block driver
 source [file join [file dirname [info script]] draw.tcl]
-
-# Width of a transistor's abutment box
-proc fetwidth {l nf} {expr {$nf * ($l + 0.29) + 1.14}}
-
-# Third-metal drops of a device centred at c, as column and net: drain left, gate in the middle,
-# source right
-proc dropxs {c d g s} {
-    set xs [list [expr {$c - 0.8}] $d $c $g]
-    if {$s ne ""} {lappend xs [expr {$c + 0.8}] $s}
-    return $xs
-}
-
-# Step c right until no drop touches a third-metal run of another net; drops from the NMOS row
-# run up from yn to their tracks, those from the PMOS row down from yp
-proc freeplace {c pair} {
-    global RUNS TRK yn yp
-    while 1 {
-        set ok 1
-        foreach {y spec} [list $yn [lindex $pair 0] $yp [lindex $pair 1]] {
-            lassign $spec name w l nf d g s
-            foreach {xd net} [dropxs $c $d $g $s] {
-                set y1 [expr {min($y, $TRK(C,$net))}]
-                set y2 [expr {max($y, $TRK(C,$net))}]
-                foreach r $RUNS {
-                    lassign $r other xr r1 r2
-                    if {$other eq $net} continue
-                    if {abs($xr - $xd) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
-                }
-                if {!$ok} break
-            }
-            if {!$ok} break
-        }
-        if {$ok} {return $c}
-        set c [expr {$c + 0.05}]
-    }
-}
-
-# Strap one diffusion column at height y on second metal, out to x; returns y
-proc hstrap {name i y x} {
-    set xc [col $name $i]
-    colvia $xc $y
-    rect metal2 [expr {min($x, $xc) - 0.16}] [expr {$y - 0.13}] [expr {max($x, $xc) + 0.16}] [expr {$y + 0.13}]
-    return $y
-}
+begin driver
 
 # Complementary pairs, NMOS below the channel and PMOS above it, each centred on one column so
 # that drops of the same net coincide. Each device gives its name, the width and length of a
@@ -98,77 +48,8 @@ vwire metal3 $xb [expr {$ycap + 6.5}] $yn 0.4
 vias $xb $yn 1 3
 record vss $xb [expr {$ycap + 6.5}] $yn
 
-# Place the pairs in signal order
-set c $x0
-foreach {n p} $pairs {
-    set wn [fetwidth [lindex $n 2] [lindex $n 3]]
-    set wp [fetwidth [lindex $p 2] [lindex $p 3]]
-    set c [freeplace [expr {$c + max($wn, $wp) / 2.0}] [list $n $p]]
-
-    # NMOS: drain strap at the top of the diffusion, gate up, source to the ring or out on the
-    # right from the bottom of the diffusion. The two straps of a short single finger sit at
-    # different heights, since their ends come within 0.12 um.
-    lassign $n name w l nf d g s
-    set x [expr {$c - $wn / 2.0}]
-    set right [fet $name $x $yn sky130_fd_pr__nfet_01v8 $w $l $nf 0]
-    ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $yn
-    set hw [expr {$w / 2.0}]
-    set yd [expr {$w < 0.6 ? [cy $name] : [cy $name] + $hw - 0.16}]
-    drop C $d [expr {$c - 0.8}] [hstrap $name 0 $yd [expr {$c - 0.8}]]
-    drop C $g [gate $name 0] [gatey $name] 3
-    set xs [col $name 1]
-    set ys [expr {$w < 0.6 ? [cy $name] : [cy $name] - $hw + 0.16}]
-    if {$s eq ""} {
-        colvia $xs $ys
-        vwire metal2 $xs $yn [expr {$ys + 0.16}] 0.26
-        vias $xs $yn 1 2
-    } else {
-        drop C $s [expr {$c + 0.8}] [hstrap $name 1 $ys [expr {$c + 0.8}]]
-    }
-
-    # PMOS: drain strap at the bottom, gate down from the middle of the lower gate bar, source
-    # tied to the top of its ring or out on the right
-    lassign $p name w l nf d g s
-    set x [expr {$c - $wp / 2.0}]
-    set right [device $name $x $yp sky130_fd_pr__pfet_01v8 w $w l $l nf $nf guard 1 viagt 100]
-    set D($name,w) $w
-    set D($name,l) $l
-    set D($name,nf) $nf
-    set D($name,p) [expr {$l + 0.29}]
-    gatebars $name
-    ringline [expr {$x + 0.3}] [expr {$right - 0.3}] $yp
-    set hw [expr {$w / 2.0}]
-    if {$nf == 1} {
-        drop C $d [expr {$c - 0.8}] [hstrap $name 0 [expr {[cy $name] - $hw + 0.16}] [expr {$c - 0.8}]]
-    } else {
-        drop C $d [expr {$c - 0.8}] [strap $name 1 lower [expr {$c - 0.8}]]
-    }
-    # Each finger of a two-finger device has its gate contact on one side only, so the gate
-    # leaves from the upper bar through the lower one
-    set yg [expr {[cy $name] - $hw - 0.33}]
-    vias $c $yg 1 3
-    if {$nf == 2} {
-        vias $c [gatey $name] 1 3
-        set yg [gatey $name]
-    }
-    drop C $g $c $yg 3
-    set yt [ab $name 3]
-    set ys [expr {[cy $name] + $hw - 0.16}]
-    if {$s ne ""} {
-        drop C $s [expr {$c + 0.8}] [hstrap $name 1 $ys [expr {$c + 0.8}]]
-    } elseif {$nf == 1} {
-        colvia [col $name 1] $ys
-        vwire metal2 [col $name 1] [expr {$ys - 0.16}] $yt 0.26
-        vias [col $name 1] $yt 1 2
-    } else {
-        set ys [strap $name 0 upper]
-        foreach i {0 2} {
-            vwire metal2 [col $name $i] $ys $yt 0.26
-            vias [col $name $i] $yt 1 2
-        }
-    }
-    set c [expr {$c + max($wn, $wp) / 2.0 + 0.6}]
-}
+# Place the pairs in signal order. A drop may pass a run of its own net anywhere.
+set c [pairrow $x0 $pairs anywhere]
 set xright [expr {$c - 0.6}]
 set hp 0
 foreach {n p} $pairs {set hp [expr {max($hp, [ab [lindex $p 0] 3] - $yp)}]}
@@ -210,9 +91,4 @@ tracks
 foreach net {vdd vss} {pin $net metal4 0.3 $TRK(C,$net)}
 
 # Check the third-metal runs, then write the GDS
-set clashes [check_runs]
-puts "driver: $clashes third-metal clashes, [format %.2f $xend] x [format %.2f $ytop] um"
-select top cell
-gds write $out/driver.gds
-puts "driver: wrote $out/driver.gds"
-quit -noprompt
+finish

@@ -1,14 +1,8 @@
 # ota_core layout
 
 # Start an empty top cell
-drc off
-units internal
-cellname rename (UNNAMED) ota_core
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-puts "ota_core: drawing into $out"
-
-set block ota_core
 source [file join [file dirname [info script]] draw.tcl]
+begin ota_core
 
 # Channel controls under the select row
 set y 0.0
@@ -72,9 +66,6 @@ vwire metal3 $x $TRK(C1,vss) $TRK(C1,g4)
 record vss $x $TRK(C1,vss) $TRK(C1,g4)
 riser vdd 1.8 {C0 C1}
 
-# Width of a transistor's abutment box
-proc fetwidth {l nf} {expr {$nf * ($l + 0.29) + 1.14}}
-
 # Single-finger device: drain out on the left, source to the ring, gate up
 proc single {name ch drain gate {source ""}} {
     set xd [expr {min([col $name 0], [cx $name] - 0.8)}]
@@ -89,20 +80,6 @@ proc single {name ch drain gate {source ""}} {
         drop $ch $source $xs $y
     }
     drop $ch $gate [gate $name 0] [gatey $name] 3
-}
-
-# Find the next x, stepping from x by dx, where a third-metal run from y1 to y2 touches nothing
-proc freex {x dx y1 y2} {
-    global RUNS
-    while 1 {
-        set ok 1
-        foreach r $RUNS {
-            lassign $r net xr r1 r2
-            if {abs($xr - $x) < 0.75 && $r1 < $y2 + 0.5 && $y1 < $r2 + 0.5} {set ok 0; break}
-        }
-        if {$ok} {return $x}
-        set x [expr {$x + $dx}]
-    }
 }
 
 # Output stage: M6p and M6n as 13-finger quarters, ABBA by row and by column, with the
@@ -547,9 +524,4 @@ foreach {ch net name} {C8 vc vc  C7 vref vref  C3 cs xota_cs  C3 vb3 xota_vb3  C
 }
 
 # Check the third-metal runs, then write the GDS
-set clashes [check_runs]
-puts "ota_core: $clashes third-metal clashes"
-select top cell
-gds write $out/ota_core.gds
-puts "ota_core: wrote $out/ota_core.gds"
-quit -noprompt
+finish
