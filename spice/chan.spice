@@ -122,7 +122,7 @@ xr2pr r2p vcm ph1_e ph1_e_b vdd vss tgate
 xr2nr r2n vcm ph1_e ph1_e_b vdd vss tgate
 .ends chan_switches
 
-* Channel 1, every capacitor scaled by 9/7 for dynamic range; K3 1.73, K4 1.79
+* Channel 1, every capacitor scaled by 9/7 for dynamic range; K3 1.63, K4 1.79
 .subckt chan1 vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n
 + a1sn a1op a1sp a1on a2sn a2op a2sp a2on sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
 xcint1a a1sn a1op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=368
@@ -133,8 +133,8 @@ xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=9
 xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=9
 xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
 xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
-xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.23 l=4.23 m=1
-xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.23 l=4.23 m=1
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 m=1
 xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
 xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
 xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 m=1
