@@ -13,6 +13,9 @@ cellname rename ${block}_flat $block
 load $block
 readspice $out/$block.spice
 
+# Return to the block, because annotating a subcell that is still in memory loads that subcell
+load $block
+
 # Extract devices and coupling capacitance, no resistance
 # Parallel fingers are merged into one device with a multiplier, so that a whole-circuit bench
 # evaluates each transistor once rather than once a finger.
