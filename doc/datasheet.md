@@ -185,18 +185,19 @@ plates, and the spare places of a column are dummies at the end where its Cint g
 in one smaller square cap of side 4.95 um times the square root of the fraction. Units of one
 kind share their bottom plate 5.8 um apart, other neighbours are 6.49 um apart and the columns
 8 um, and a grounded wire runs beside every column between its bottom plates and the next
-column's top plates. The switches stand in a row over the three switch drivers (sel, ph1, ph2)
-along the pin edge, and the ports of the summing buses and the Cint plates sit in the middle of
-that edge, with a grounded wire on either side of the summing ports. Every channel of tracks and
+column's top plates. The switches stand in a row over three instances of the drawn driver cell
+(sel, ph1, ph2), which sit side by side on the pin edge with their inputs as the tile's ports.
+The ports of the summing buses and the Cint plates sit in a gap right of the drivers near the
+middle of that edge, with a grounded wire on either side of the summing ports. Every channel of tracks and
 every group of ports holds one side's nets and then the other side's in mirror order, so that
 both nets of a pair see the same neighbours.
 
 | Tile | Cint BP, LP | K2, K3, K4, K5 | Size |
 |---|---|---|---|
-| chan1 | 368, 366 | 9, 1.73, 1.79, 9 | 260.8 x 418.7 um |
-| chan2 | 286, 286 | 14, 2.74, 2.794, 14 | 260.8 x 354.9 um |
-| chan3 | 287, 287 | 28, 5.53, 5.59, 28 | 260.8 x 372.3 um |
-| chan4 | 283, 283 | 55, 10.84, 10.9, 55 | 260.8 x 401.3 um |
+| chan1 | 368, 366 | 9, 1.63, 1.79, 9 | 227.2 x 481.6 um |
+| chan2 | 286, 286 | 14, 2.74, 2.794, 14 | 227.2 x 406.2 um |
+| chan3 | 287, 287 | 28, 5.53, 5.59, 28 | 196.8 x 494.6 um |
+| chan4 | 283, 283 | 55, 10.84, 10.9, 55 | 227.2 x 458.4 um |
 
 signoff/chan.toml judges the tiles' DRC and LVS, and the centre frequency that the capacitor
 ratios of each extracted tile give (chan_f0).
