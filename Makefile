@@ -87,11 +87,13 @@ build/layout/ota_core.spice: spice/ota_core.spice $(addprefix build/xschem/,ota.
 	@mkdir -p build/layout
 	cat $^ | grep -v '^\.end$$' > $@
 
+CTHRESH ?= 0
+
 # Extract a drawn block for the benches (Magic, fingers merged). ngspice's m multiplies a device, and
 # the kit's mult scales its mismatch, so a merged device gets both.
 build/layout/%_pex.spice: layout/extract.tcl build/layout/%.gds build/layout/%.spice
 	@mkdir -p build/layout/extract_$*
-	cd build/layout/extract_$* && LAYOUT_DIR=.. BLOCK=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl
+	cd build/layout/extract_$* && LAYOUT_DIR=.. BLOCK=$* CTHRESH=$(CTHRESH) magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl
 	sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' build/layout/$*_merged.spice > $@
 
 layout_png: build/layout/ota_core.gds

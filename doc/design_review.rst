@@ -86,7 +86,7 @@ now.
      - A 1 V step reaches only 0.17 V on channel 4, too small to test the transfer curve.
      - False pass or failure of thd
      - Ring bench from ±0.5 V, one-frame steps at full scale in both signs.
-     - ring_agreement and the model bench's steps (exist).
+     - ring_agreement on the step bench and the model bench's steps (exist).
    * - 15
      - The stability bench was thought to close the loop through the reset switch.
      - None

@@ -4,6 +4,7 @@
 drc off
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 set block [expr {[info exists env(BLOCK)] ? $env(BLOCK) : "ota_core"}]
+set cthresh [expr {[info exists env(CTHRESH)] ? $env(CTHRESH) : 0}]
 gds read $out/$block.gds
 load $block
 flatten ${block}_flat
@@ -18,14 +19,15 @@ load $block
 
 # Extract devices and coupling capacitance, no resistance
 # Parallel fingers are merged into one device with a multiplier, so that a whole-circuit bench
-# evaluates each transistor once rather than once a finger.
+# evaluates each transistor once rather than once a finger. Couplings under CTHRESH fF are left
+# out where the block's makefile sets it.
 select top cell
 extract do local
 extract do aliases
 extract no resistance
 extract all
 ext2spice lvs
-ext2spice cthresh 0
+ext2spice cthresh $cthresh
 ext2spice merge aggressive
 ext2spice -o $out/${block}_merged.spice
 puts "$block: wrote $out/${block}_merged.spice"

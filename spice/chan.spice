@@ -145,7 +145,7 @@ xsw vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n sel ph1 ph2 sel_e sel_e_
 + r1p r1n r2p r2n k2p k2n k3p k3n k4p k4n k5p k5n chan_switches
 .ends chan1
 
-* Channel 2; K3 2.74, K4 2.794
+* Channel 2; K3 2.63, K4 2.794
 .subckt chan2 vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n
 + a1sn a1op a1sp a1on a2sn a2op a2sp a2on sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
 xcint1a a1sn a1op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=286
@@ -156,8 +156,8 @@ xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=14
 xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=14
 xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
 xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
-xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26 m=1
-xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26 m=1
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 m=1
 xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
 xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
 xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41 m=1
@@ -168,7 +168,7 @@ xsw vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n sel ph1 ph2 sel_e sel_e_
 + r1p r1n r2p r2n k2p k2n k3p k3n k4p k4n k5p k5n chan_switches
 .ends chan2
 
-* Channel 3; K3 5.53, K4 5.59
+* Channel 3; K3 5.42, K4 5.59
 .subckt chan3 vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n
 + a1sn a1op a1sp a1on a2sn a2op a2sp a2on sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
 xcint1a a1sn a1op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=287
@@ -179,8 +179,8 @@ xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=28
 xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=28
 xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
 xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
-xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=1
-xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=1
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.21 l=3.21 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.21 l=3.21 m=1
 xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
 xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
 xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=1
@@ -191,7 +191,7 @@ xsw vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n sel ph1 ph2 sel_e sel_e_
 + r1p r1n r2p r2n k2p k2n k3p k3n k4p k4n k5p k5n chan_switches
 .ends chan3
 
-* Channel 4; K3 10.84, K4 10.9
+* Channel 4; K3 10.72, K4 10.9
 .subckt chan4 vdd vss vcm inp inn s1p s1n o1p o1n s2p s2n o2p o2n
 + a1sn a1op a1sp a1on a2sn a2op a2sp a2on sel ph1 ph2 sel_e sel_e_b sel_l sel_l_b
 xcint1a a1sn a1op sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=283
@@ -202,8 +202,8 @@ xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=55
 xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=55
 xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=10
 xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=10
-xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=1
-xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=1
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m=1
 xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=10
 xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=10
 xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 m=1

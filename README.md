@@ -31,14 +31,19 @@ signoff/filterbank.toml` at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V
 passives) and ff_hot (ff, 1.89 V, 85 C, low passives). Rows that sweep temperature also run at
 -40, 27 and 85 C at each corner, and the mismatch rows take 8 fixed seeds at tt. The table gives
 the worst figure at each corner and where it comes from: "extracted core" for benches that
-simulate ota_core from the extraction of its drawn layout (capacitance only, parallel fingers
-merged by Magic) with the channels, drivers and bias as schematics, "model" for fbank_model with
+simulate ota_core, the bias and the switch drivers from the extractions of their drawn layouts
+(capacitance only, parallel fingers merged by Magic) with the channels as schematics with
+estimated plate loads and the top level's wiring budget as estimated loads, "model" for fbank_model with
 the parameters that the model bench fits at that corner on the extracted core, "RTL" and "routed
 sequencer" for the logic. signoff's own tables (spec/table.md, spec/values.csv) call the filter
 bank's figures "schematic", because that configuration is of kind models, but every run that
-holds ota_core loads build/layout/ota_core_pex.spice through the configuration's `extracted` key.
-A row that is not met or not built stays open in signoff/pending, which CI prints, and a run
-that ends in SIGNOFF OPEN is not a sign-off. At present the list holds one row, the CI budget.
+holds a drawn block loads its extraction (build/layout/*_pex.spice) through the configuration's
+`extracted` key. The four channel tiles, the bias and the driver are drawn too, and
+signoff/chan.toml and signoff/bias.toml judge their DRC, LVS and one row each on their
+extractions, but the filter bank's benches do not yet simulate the tiles' extraction, which makes
+a whole-circuit run about nine times longer. A row, cell or fault that is not met or not built
+stays open in signoff/pending, which CI prints, and a run that ends in SIGNOFF OPEN is not a
+sign-off.
 
 <!-- results table, written by `make tables` -->
 
@@ -163,9 +168,10 @@ configuration in signoff/, then the open rows):
 `make check` is the command that CI runs. Other targets are `make seq_sim` (the sequencer's
 self-checking bench, around the real-number model with the ideal equations), `flow/seq_flow.sh
 build/seq/flow` (the sequencer's flow and its figures), `make carryover_full CORNER=ff_hot` (the
-whole-circuit carryover run, over 100 minutes), `make layout` (draws ota_core and the four channel
-tiles with Magic into build/layout and extracts them), `make layout_png` and `make layout_chan_png`
-(the layout pictures of ota_core and channel 4, with KLayout's Python module in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the OTA schematic, which needs rsvg-convert from
+whole-circuit carryover run, over 100 minutes), `make layout` (draws ota_core, the four channel
+tiles, the bias and the switch driver with Magic into build/layout and extracts them), `make
+layout_png`, `make layout_chan_png` and `make bias_png` (the layout pictures of ota_core, channel 4
+and the bias, with KLayout's Python module in `$PYTHON_EXE`), `make doc/ota_schematic.png` (the OTA schematic, which needs rsvg-convert from
 Debian's librsvg2-bin), `make tables` (writes the results and bench-minutes tables of this README
 and the datasheet's characteristics table from the signoff run in build/signoff, or in `RUN=`)
 and `make plots` (the datasheet curves from the same run, which need matplotlib).
@@ -189,15 +195,15 @@ that it fits once is compared with both.
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells, drawn by hand: ota, cmfb, tgate, tgate_lvt, driver, bias |
-| spice | hand-written SPICE above the leaves: ota_core, chan, fbank, and the two sequencer wrappers |
-| layout | the Magic scripts that draw ota_core and the channel tiles and extract them, and the script of their pictures |
+| spice | hand-written SPICE above the leaves: ota_core, the channel (parameterised for the benches, and the tiles chan1 to chan4 for LVS), fbank, and the two sequencer wrappers |
+| layout | the Magic scripts that draw ota_core, the channel tiles, the bias and the driver (with their shared procedures in draw.tcl) and extract them, and the script of their pictures |
 | rtl, tb, synth | sequencer RTL, its self-checking bench, the model's bench, synthesis script |
 | model | fbank_model, the real-number model of the four multiplexed biquads |
 | flow | the sequencer's OpenROAD flow: settings, constraints, timing and netlist scripts |
 | benches | ngspice decks, one per bench |
 | zammux | measurements, reference equations, plots and the flow's figures, in Python |
 | tests | unit tests; tests/faults holds the planted faults |
-| signoff | the sign-off configurations (filter bank, drawn OTA core, channel tiles), the locked limits and the open rows |
+| signoff | the sign-off configurations (filter bank, drawn OTA core, channel tiles, bias and driver), the locked limits and the open rows |
 | mk | make fragments and the configuration of the whole-circuit carryover run |
 | doc | datasheet, design review, design failures |
 

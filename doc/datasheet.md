@@ -66,9 +66,11 @@ ss_cold and ff_hot.
 The table gives each figure of the specification's rows as its least, typical (tt, 27 C) and
 greatest value over the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high
 passives) and ff_hot (ff, 1.89 V, 85 C, low passives), and over -40, 27 and 85 C where a row
-sweeps temperature. "Extracted core" means that the bench simulates ota_core from the extraction
-of its layout (capacitance only), with the channels, drivers and bias as schematics with
-estimated plate loads. "Model" means fbank_model with the parameters that the model bench fits at
+sweeps temperature. "Extracted core" means that the bench simulates ota_core, the bias and the
+switch drivers from the extractions of their layouts (capacitance only), with the channels as
+schematics with estimated plate loads and the top level's wiring budget as estimated loads. The
+drawn channel tiles are signed off on their own (see Channel tiles) and are not yet in these
+benches, because on their extraction a whole-circuit run takes about nine times longer. "Model" means fbank_model with the parameters that the model bench fits at
 that corner from DC sweeps, one-frame integrator steps and .noise of the extracted core. The
 dynamic range is an estimate, because ngspice has no periodic noise analysis: it sets the 1 Vpp
 sine against the kT/C noise of the switched capacitors and the OTA noise from .noise, integrated
@@ -113,19 +115,32 @@ From the signoff run of commit 128d109 (2026-12-24), written by `make tables`.
 | vcm reference | 3/10 divider of 24 uA with 10 pF of decoupling |
 | Integrating capacitors | 283 to 287 cap_mim_m3_1 units a side, about 14 pF, and 368 and 366 units in channel 1 (about 18 pF) |
 | MIM in the channels | about 5,400 units of 24.5 um2 (about 265 pF) |
-| K3 | predistorted to 90.9, 98.0, 98.8 and 99.4 % of the equations' capacitance (channels 1 to 4) |
+| K3 | predistorted to 90.9, 93.8, 96.9 and 98.4 % of the equations' capacitance (channels 1 to 4), with the estimated top-level loads |
 
 Channel 1 has every capacitor scaled by 9/7 against the other channels' proportions, because its
-kT/C noise sets the dynamic range. K3 takes up the damping that the model bench measured at tt
-before the predistortion. Until the top cell is drawn, the netlist carries its wiring budget as
-estimated loads (150 fF from each summing wire to ground and 3 fF of Cs a side). With them,
-channels 1 to 4 lose 4.6, 6.0, 5.9 and 6.5 x 1e-4 of their state a frame beyond K3 at tt.
-Channel 1's K3 was predistorted with these loads. Channels 2 to 4 were predistorted before them,
-for 1.8, 2.0 and 2.1 x 1e-4, so their Q at tt is 4.3, 2.3 and 1.0 % low. The finite gain gives
-part of the damping: the summing-node capacitance over the OTA gain (gsum/A, with a DC gain of
-9,850 or 79.9 dB) costs 3.6, 5.1, 6.2 and 8.6 x 1e-5 a frame over both integrators, which alone
-would lower Q by 0.74, 0.52, 0.32 and 0.22 %. The specification's estimate of 84/A gives 0.85 % at
-that gain. The rest is Cs and the charge that the switches leave.
+kT/C noise sets the dynamic range. Until the top cell is drawn, the netlist carries its wiring
+budget as estimated loads (150 fF from each summing wire to ground and 3 fF of Cs a side). With
+them, channels 1 to 4 lose 4.7, 6.1, 6.1 and 6.3 x 1e-4 of their state a frame beyond K3 at tt
+(model bench at tt on the extracted core, bias and driver), and K3 is predistorted to take that up.
+The finite gain gives part of the damping: the summing-node capacitance over the OTA gain (gsum/A,
+with a gain of 10,760 or 80.6 dB at zero output) costs 3.2, 4.5, 5.5 and 7.7 x 1e-5 a frame over both
+integrators. The specification's estimate of 84/A gives 0.78 % of Q at that gain. The rest is Cs
+and the charge that the switches leave.
+
+Channel 1's noise, from the model bench's .noise and kT/C estimate (schematic channels with the
+estimated top-level loads, extracted core; runs of commit c68f257), in uVrms over its -3 dB band:
+
+| Case | kT/C of K2 to K5 | kT/C of the summing buses | kT/C in all | OTA | Total | Dynamic range |
+|---|---|---|---|---|---|---|
+| Before the 9/7 scale and the top-level loads, ff_hot | 69.12 | 70.33 | 98.61 | 23.42 | 101.35 | 70.85 dB |
+| After, ff_hot | 60.26 | 64.04 | 87.93 | 23.08 | 90.91 | 71.80 dB |
+| After, tt | 51.16 | 49.01 | 70.85 | 24.83 | 75.07 | 73.46 dB |
+| After, ss_cold | 42.00 | 36.15 | 55.41 | 25.01 | 60.80 | 75.29 dB |
+
+The plan expected 72.0 to 72.6 dB at ff_hot from the 9/7 scale. The noise estimate samples the
+summing bus as it stands at 100 MHz (0.386 pF), to which 150 fF adds 40 %, so the bus term fell
+less than the static bus of 1.6 pF suggests, and the 150 fF budget of the top-level wiring has
+no slack left at ff_hot.
 
 ## Curves
 
@@ -208,3 +223,32 @@ signoff/chan.toml judges the tiles' DRC and LVS, and the centre frequency that t
 ratios of each extracted tile give (chan_f0).
 
 ![Layout of channel 4 (build/layout/chan4.gds, make layout_chan_png)](chan_layout.png)
+
+## Bias and switch driver
+
+The bias (cells/bias.sch) is drawn in Magic by layout/bias.tcl in 127.7 x 141.5 um. The beta
+multiplier's mirror halves and the OTA bias mirrors stand as W 2, L 4 units in one row at one
+pitch, in common centroid with a dummy at each end. The vcm divider is one array of twelve
+res_high_po_1p41 segments whose outer two are grounded dummies, and its decoupling is an array of
+12 x 17 MIM units. The kit's generator draws res_high_po only at fixed widths, so the divider's
+segments are W 1.41, L 31.38 and the start-up resistor W 0.69, L 74.18, sized for the same
+current as before (ib 9.940 uA on the schematic, 9.963 uA extracted, at tt).
+
+The switch driver (cells/driver.sch) is drawn by layout/driver.tcl in 38.3 x 31.4 um, its input
+at the lower edge and its four outputs at the upper edge, with supplies that join when drivers
+stand side by side. Each channel tile places three of them, and the rst, cmfb_a and cmfb_b
+drivers will stand beside the bias in the top cell.
+
+signoff/bias.toml judges both cells' DRC and LVS and the start-up of the extracted bias. Every
+bench of the filter bank simulates both extractions, which leave out couplings under 0.1 fF (at
+most 0.42 fF on any net of the bias): with them and the extracted channel tiles, a transient
+needed seven times the Newton iterations. From runs of the benches of bias.toml (`signoff sim signoff/bias.toml BENCH`):
+
+| Figure | Value | Source |
+|---|---|---|
+| Start-up after pd release, worst (bias_startup_drawn) | 2.87 us at ss_cold, 85 C (limit 5 us) | extracted bias |
+| Noise at vcm, 10 Hz to 10 MHz (bias_noise bench, tt, full extraction) | 18.67 uVrms, 99.85 % from the poly resistors | extracted bias |
+| Driver, early pair on after the rise (driver_tr, tt, commit c500f58) | 4.00 ns against 3.24 ns on the schematic | extracted driver |
+| Driver, break-before-make (driver_tr, tt, commit c500f58) | 1.55 ns against 1.27 ns on the schematic | extracted driver |
+
+![Layout of the bias (build/layout/bias.gds, make bias_png)](bias_layout.png)
