@@ -293,3 +293,29 @@ a2sn in chan4. Tracks and ports of each group are in mirror order, which gives 1
 Each K chunk's exit adds about 1 fF between its plates, and chan1 had five chunks a side for K2
 and four for K5, so chan_f0 read 1.68% at tt and 1.93% at ff_hot. At most two chunks a side, with
 spare dummies at the end of the Cint group, give 0.41% at tt and 0.47% at ff_hot.
+
+## Channel 1's Q 4.76 with K3 at the scaled count
+
+With every capacitor of channel 1 scaled by 9/7 (K3 1.723) and 3 fF of top-level Cs, alpha rose
+from about 6e-5 to 2.1e-4, so the damping beyond K3 came to 9.3% of K3 and Q to 4.76 at tt. K3 is
+predistorted again to 1.63 units, which gives Q 5.001. Channels 2 to 4 were then 4.3, 2.3 and 1.0%
+low and are predistorted the same way (2.63, 5.42 and 10.72 units), for a Q error of 0.66% at tt.
+
+## Dynamic range at ff_hot short of the plan's estimate
+
+The plan expected 72.0 to 72.6 dB from the 9/7 scale, but the noise estimate samples the bus as it
+stands at 100 MHz (0.386 pF), to which the 150 fF of the wiring budget adds 40%, so the bus's kT/C
+fell only from 70.3 to 64.0 uV. Channel 1 reaches 71.80 dB at ff_hot, and the wiring budget has no
+slack left.
+
+## Whole-circuit runs nine times slower on the extracted tiles
+
+With the four tiles, the bias and the driver from their extractions, a one-frame step of the model
+bench took 2.64 minutes at tt against 0.29 with the channels as schematics. On a 1 us cut of that
+step, the tiles' LVS schematics took 3.4 s, the extractions without any parasitic capacitor 6.8 s
+(Magic's merge leaves the 1,700 MIM units of a tile as separate devices), and the full extractions
+over 600 s, with Newton's method taking three to seven times the iterations. Leaving out the
+couplings under 0.1 fF in the bias and the driver, or in the tiles, brought the cut to 15 to 17 s.
+The bias and driver extractions leave them out (at most 0.42 fF on any net), which costs a
+one-frame step 0.38 minutes against 0.29. The tiles stay out of the filter bank's benches until
+their MIM units are merged and the couplings that stall Newton's method are found.
