@@ -47,38 +47,38 @@ sign-off.
 
 <!-- results table, written by `make tables` -->
 
-From the signoff run of commit 128d109 (2026-12-24), written by `make tables`.
+From the signoff run of commit a9dc589 (2026-12-24), written by `make tables`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Centre frequency error, every channel, model (centre_frequency) | at most 2 % | 0.1099 % | 0.116 % | 0.1221 % | model | met |
-| Q error, every channel, model (q) | at most 10 % | 0.473 % | 1.487 % | 0.336 % | model | met |
-| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer (thd) | at most -60 dBc | -115.6 dBc | -121.3 dBc | -107.3 dBc | model | met |
-| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model (dynamic_range) | at least 70 dB | 72.67 dB | 74.68 dB | 70.85 dB | model | met |
-| Dynamic range in channel 1, stretch (dynamic_range_stretch) | at least 76 dB | 72.67 dB | 74.68 dB | 70.85 dB | model | missed (stretch) |
-| Model against a 32-frame transistor step response on channel 4, share of peak (model_agreement) | at most 1 % | 0.09623 % | 0.07059 % | 0.3514 % | model against extracted core | met |
+| Centre frequency error, every channel, model (centre_frequency) | at most 2 % | 0.116 % | 0.1221 % | 0.1221 % | model | met |
+| Q error, every channel, model (q) | at most 10 % | 0.6584 % | 0.4679 % | 1.377 % | model | met |
+| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer (thd) | at most -60 dBc | -117.7 dBc | -123.3 dBc | -109.6 dBc | model | met |
+| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model (dynamic_range) | at least 70 dB | 73.51 dB | 75.31 dB | 71.89 dB | model | met |
+| Dynamic range in channel 1, stretch (dynamic_range_stretch) | at least 76 dB | 73.51 dB | 75.31 dB | 71.89 dB | model | missed (stretch) |
+| Model against a 32-frame transistor step response on channel 4, share of peak (model_agreement) | at most 1 % | 0.06892 % | 0.1248 % | 0.1401 % | model against extracted core | met |
 | OTA open-loop gain, transistors (ota_gain) | at least 72 dB | 78.72 dB | 78.79 dB | 78.51 dB | extracted core | met |
 | OTA phase margin at unity feedback with its heaviest load (ota_stability) | at least 45 deg | 56.66 deg | 58.32 deg | 54.43 deg | extracted core | met |
 | Common-mode loop phase margin (cmfb_stability) | at least 45 deg | 102.2 deg | 102.8 deg | 101.2 deg | extracted core | met |
-| Bias start-up time from power-down release, from the zero-current state (bias_startup) | at most 5 us | 2.316 us | 2.801 us | 1.911 us | schematic | met |
-| Step response of all four channels against the ideal biquads, share of peak (function_tt) | at most 3 % | 0.3685 % |  |  | extracted core | met |
-| Step response of all four channels against the ideal biquads, share of peak, every corner (function) | at most 15 % | 0.3685 % | 0.5171 % | 1.248 % | extracted core | met |
-| Supply current, analog and sequencer (supply_current) | at most 600 uA | 394.7 uA |  |  | extracted core | met |
-| Carryover from a 1 V differential step on channel 3 into channel 4 (carryover) | at most 0.01 % | 9.91e-05 % | 4.56e-04 % | 3.08e-04 % | extracted core | met |
+| Bias start-up time from power-down release, from the zero-current state (bias_startup) | at most 5 us | 2.379 us | 2.865 us | 1.967 us | schematic | met |
+| Step response of all four channels against the ideal biquads, share of peak (function_tt) | at most 3 % | 0.8078 % |  |  | extracted core | met |
+| Step response of all four channels against the ideal biquads, share of peak, every corner (function) | at most 15 % | 0.8078 % | 0.6793 % | 0.7858 % | extracted core | met |
+| Supply current, analog and sequencer (supply_current) | at most 600 uA | 397.5 uA |  |  | extracted core | met |
+| Carryover from a 1 V differential step on channel 3 into channel 4 (carryover) | at most 0.01 % | 7.47e-05 % | 9.25e-04 % | 4.50e-04 % | extracted core | met |
 | Wake from bias off to output common mode within 10 mV and differential outputs within 1 mV (wake) | at most 20 us | 12.65 us | 12.65 us | 12.65 us | extracted core | met |
 | Common-mode part of the wake, with mismatch (wake_cm_mismatch) | at most 20 us | 12.65 us |  |  | extracted core | met |
 | Differential part of the wake, with mismatch (wake_dm_mismatch) | at most 20 us | 22 us |  |  | extracted core | missed (stretch) |
-| Power-down current at 85 C, stretch (pd_current) | at most 1 uA | 0.01261 uA | 0.003492 uA | 0.06756 uA | extracted core | met (stretch) |
+| Power-down current at 85 C, stretch (pd_current) | at most 1 uA | 0.01251 uA | 0.003416 uA | 0.06767 uA | extracted core | met (stretch) |
 | Self-checking sequencer bench around the model, failures (logic_bench) | at most 0 | 0 |  |  | RTL | met |
 | Unknown sequencer outputs after reset, in Icarus (logic_reset) | at most 0 | 0 |  |  | RTL | met |
 | Routing violations of the sequencer in the stock OpenROAD flow (logic_routed) | at most 0 | 0 |  |  | routed sequencer | met |
 | Setup and hold slack of the sequencer at slow and fast corners with a 5% derate (logic_slack) | at least 0 ns | 0.2893 ns |  |  | routed sequencer | met |
 | First-stage common-mode loop phase margin, channel 4 and clear-state loads (cm1_stability) | at least 45 deg | 103.5 deg | 105.7 deg | 101 deg | extracted core | met |
-| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak (ring_agreement) | at most 1 % | 0.03496 % | 0.04467 % | 0.03135 % | model against extracted core | met |
-| Summing-bus residue when the reset ends, share of the previous differential output (bus_residue) | at most 0.0003 | 6.82e-05 | 5.08e-05 | 7.10e-05 | extracted core | met |
-| Differential charge an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage) | at most 2 uV | 0.007341 uV | 0.00906 uV | 0.006277 uV | extracted core | met |
-| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage_side) | at most 2 uV | 0.1959 uV | 0.1869 uV | 0.1055 uV | extracted core | met |
-| Output common-mode error of either OTA at the first valid sample after ready (wake_cm_error) | at most 10 mV | 2.986 mV | 2.791 mV | 3.368 mV | extracted core | met |
+| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak (ring_agreement) | at most 1 % | 0.04986 % | 0.09701 % | 0.07015 % | model against extracted core | met |
+| Summing-bus residue when the reset ends, share of the previous differential output (bus_residue) | at most 0.0003 | 1.39e-05 | 5.17e-05 | 6.91e-05 | extracted core | met |
+| Differential charge an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage) | at most 2 uV | 0.006821 uV | 0.008884 uV | 0.00606 uV | extracted core | met |
+| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage_side) | at most 2 uV | 0.1969 uV | 0.1893 uV | 0.1073 uV | extracted core | met |
+| Output common-mode error of either OTA at the first valid sample after ready (wake_cm_error) | at most 10 mV | 3.084 mV | 3.609 mV | 3.055 mV | extracted core | met |
 | Open-loop gain of the drawn OTA core, extracted (core_gain) | at least 72 dB | 78.66 dB | 78.69 dB | 78.51 dB | extracted layout | met |
 
 <!-- end of results table -->
@@ -123,27 +123,26 @@ CPU time.
 
 <!-- bench minutes, written by `make tables` -->
 
-From the signoff run of commit 128d109 (2026-12-24), written by `make tables`.
+From the signoff run of commit a9dc589 (2026-12-24), written by `make tables`.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| step | 3 | 55.8 | 19.3 |
-| wake | 11 | 53.3 | 5.1 |
-| ring | 3 | 30.7 | 10.6 |
-| carryover | 3 | 25.0 | 8.7 |
-| model | 3 | 11.7 | 4.1 |
-| idd | 1 | 10.1 | 10.1 |
-| ota_leak | 3 | 1.8 | 0.6 |
-| seq_flow | 1 | 1.4 | 1.4 |
-| ota_residue | 3 | 0.7 | 0.2 |
+| step | 3 | 60.7 | 20.7 |
+| wake | 11 | 57.8 | 6.9 |
+| carryover | 3 | 32.7 | 11.3 |
+| model | 3 | 16.9 | 5.8 |
+| idd | 1 | 15.1 | 15.1 |
+| ota_leak | 3 | 2.8 | 1.0 |
+| seq_flow | 1 | 2.2 | 2.2 |
+| bias_start | 9 | 1.4 | 0.2 |
+| ota_residue | 3 | 1.3 | 0.5 |
+| ota_ac | 9 | 1.3 | 0.2 |
 | pd | 3 | 0.7 | 0.3 |
-| ota_ac | 9 | 0.5 | 0.1 |
-| bias_start | 9 | 0.5 | 0.1 |
 | seq_sim | 1 | 0.0 | 0.0 |
-| model (planted fault_k2_short) | 3 | 8.6 | 3.0 |
-| ota_ac (planted fault_miller_node) | 9 | 0.5 | 0.1 |
+| model (planted fault_k2_short) | 3 | 9.2 | 3.2 |
+| ota_ac (planted fault_miller_node) | 9 | 0.9 | 0.1 |
 | seq_sim (planted reset_late) | 1 | 0.0 | 0.0 |
-| all | 66 | 201.5 | |
+| all | 63 | 203.3 | |
 
 <!-- end of bench minutes -->
 

@@ -78,34 +78,34 @@ over channel 1's -3 dB band.
 
 <!-- characteristics table, written by `make tables` -->
 
-From the signoff run of commit 128d109 (2026-12-24), written by `make tables`.
+From the signoff run of commit a9dc589 (2026-12-24), written by `make tables`.
 
 | Parameter | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|
-| Centre frequency error, every channel, model | 0.1099 | 0.1099 | 0.1221 | % | model |
-| Q error, every channel, model | 0.336 | 0.473 | 1.487 | % | model |
-| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer | -121.3 | -115.6 | -107.3 | dBc | model |
-| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model | 70.85 | 72.67 | 74.68 | dB | model |
-| Dynamic range in channel 1, stretch | 70.85 | 72.67 | 74.68 | dB | model |
-| Model against a 32-frame transistor step response on channel 4, share of peak | 0.07059 | 0.09623 | 0.3514 | % | model against extracted core |
+| Centre frequency error, every channel, model | 0.116 | 0.116 | 0.1221 | % | model |
+| Q error, every channel, model | 0.4679 | 0.6584 | 1.377 | % | model |
+| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer | -123.3 | -117.7 | -109.6 | dBc | model |
+| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model | 71.89 | 73.51 | 75.31 | dB | model |
+| Dynamic range in channel 1, stretch | 71.89 | 73.51 | 75.31 | dB | model |
+| Model against a 32-frame transistor step response on channel 4, share of peak | 0.06892 | 0.06892 | 0.1401 | % | model against extracted core |
 | OTA open-loop gain, transistors | 78.51 | 80.61 | 82.32 | dB | extracted core |
 | OTA phase margin at unity feedback with its heaviest load | 54.43 | 57.1 | 73.22 | deg | extracted core |
 | Common-mode loop phase margin | 101.2 | 102.4 | 110.3 | deg | extracted core |
-| Bias start-up time from power-down release, from the zero-current state | 0.9249 | 2.283 | 2.801 | us | schematic |
-| Step response of all four channels against the ideal biquads, share of peak | 0.1533 | 0.3685 | 0.3685 | % | extracted core |
-| Step response of all four channels against the ideal biquads, share of peak, every corner | 0.08189 | 0.3685 | 1.248 | % | extracted core |
-| Supply current, analog and sequencer | 394.7 | 394.7 | 394.7 | uA | extracted core |
-| Carryover from a 1 V differential step on channel 3 into channel 4 | 9.91e-05 | 9.91e-05 | 4.56e-04 | % | extracted core |
+| Bias start-up time from power-down release, from the zero-current state | 0.9248 | 2.343 | 2.865 | us | schematic |
+| Step response of all four channels against the ideal biquads, share of peak | 0.1352 | 0.8078 | 0.8078 | % | extracted core |
+| Step response of all four channels against the ideal biquads, share of peak, every corner | 0.1352 | 0.8078 | 0.8078 | % | extracted core |
+| Supply current, analog and sequencer | 397.5 | 397.5 | 397.5 | uA | extracted core |
+| Carryover from a 1 V differential step on channel 3 into channel 4 | 7.47e-05 | 7.47e-05 | 9.25e-04 | % | extracted core |
 | Wake from bias off to output common mode within 10 mV and differential outputs within 1 mV | 12.64 | 12.65 | 12.65 | us | extracted core |
 | Common-mode part of the wake, with mismatch | 12.64 | 12.65 | 12.65 | us | extracted core |
-| Differential part of the wake, with mismatch | 12.64 | 22 | 22 | us | extracted core |
-| Power-down current at 85 C, stretch | 0.003492 | 0.01261 | 0.06756 | uA | extracted core |
+| Differential part of the wake, with mismatch | 22 | 22 | 22 | us | extracted core |
+| Power-down current at 85 C, stretch | 0.003416 | 0.01251 | 0.06767 | uA | extracted core |
 | First-stage common-mode loop phase margin, channel 4 and clear-state loads | 101 | 104.5 | 112 | deg | extracted core |
-| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak | 0.03135 | 0.03496 | 0.04467 | % | model against extracted core |
-| Summing-bus residue when the reset ends, share of the previous differential output | 5.08e-05 | 6.82e-05 | 7.10e-05 |  | extracted core |
-| Differential charge an idle channel's Cint loses in a frame, as volts on Cint | 0.006277 | 0.007341 | 0.00906 | uV | extracted core |
-| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint | 0.1055 | 0.1959 | 0.1959 | uV | extracted core |
-| Output common-mode error of either OTA at the first valid sample after ready | 2.551 | 2.986 | 3.368 | mV | extracted core |
+| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak | 0.04986 | 0.04986 | 0.09701 | % | model against extracted core |
+| Summing-bus residue when the reset ends, share of the previous differential output | 1.39e-05 | 1.39e-05 | 6.91e-05 |  | extracted core |
+| Differential charge an idle channel's Cint loses in a frame, as volts on Cint | 0.00606 | 0.006821 | 0.008884 | uV | extracted core |
+| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint | 0.1073 | 0.1969 | 0.1969 | uV | extracted core |
+| Output common-mode error of either OTA at the first valid sample after ready | 2.391 | 3.084 | 3.609 | mV | extracted core |
 | Open-loop gain of the drawn OTA core, extracted | 78.51 | 80.71 | 82.4 | dB | extracted layout |
 
 <!-- end of characteristics table -->
@@ -149,7 +149,7 @@ one.
 
 <!-- curves, written by `make plots` -->
 
-From the signoff run of commit 128d109 (2026-12-24).
+From the signoff run of commit a9dc589 (2026-12-24).
 
 ![Band-pass gain of the model at tt, ss_cold and ff_hot (model bench)](model_response.png)
 

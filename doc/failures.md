@@ -311,11 +311,17 @@ slack left.
 ## Whole-circuit runs nine times slower on the extracted tiles
 
 With the four tiles, the bias and the driver from their extractions, a one-frame step of the model
-bench took 2.64 minutes at tt against 0.29 with the channels as schematics. On a 1 us cut of that
-step, the tiles' LVS schematics took 3.4 s, the extractions without any parasitic capacitor 6.8 s
-(Magic's merge leaves the 1,700 MIM units of a tile as separate devices), and the full extractions
-over 600 s, with Newton's method taking three to seven times the iterations. Leaving out the
-couplings under 0.1 fF in the bias and the driver, or in the tiles, brought the cut to 15 to 17 s.
-The bias and driver extractions leave them out (at most 0.42 fF on any net), which costs a
-one-frame step 0.38 minutes against 0.29. The tiles stay out of the filter bank's benches until
-their MIM units are merged and the couplings that stall Newton's method are found.
+bench took 2.64 minutes at tt against 0.29 with the channels as schematics, and Newton's method
+took three to seven times the iterations. No coupling is to blame, and no driver chatters (every
+driver node crosses mid-supply once per input edge): KLU's solves are at fault. Which couplings
+under 0.1 fF are left out moved its iterations on a 1 us cut from 1,850 to 94,000 with no pattern,
+and with the MIM units merged KLU stopped at 9.18 ns on the preset sources' branches. Sparse takes
+1,833 iterations on the same cut with every coupling, as on the schematic channels, and runs a
+whole step in 0.6 to 0.76 minutes. Magic's merge also leaves the 1,700 MIM units of a tile apart;
+a few lines of awk in the extraction rule fold them into one device with m and mult (1,719 to 20
+in chan1, the same capacitance per net pair). These two changes ran on a branch of their own
+(model bench at tt on the extracted tiles, every model row met), but the whole-circuit decks,
+which use KLU because it was four times faster on the schematic, were not run with them, so the
+tiles stay out of the filter bank's benches for now. Until then the bias and driver extractions
+leave out couplings under 0.1 fF (at most 0.42 fF on any net), which costs a one-frame step 0.38
+minutes against 0.29.
