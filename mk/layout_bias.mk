@@ -4,8 +4,8 @@ layout: build/layout/driver.gds build/layout/driver.spice build/layout/driver_pe
 layout: build/layout/bias.gds build/layout/bias.spice build/layout/bias_pex.spice
 
 # Leave out couplings under 0.1 fF, which are inside the block and sum to under 0.5 fF on any net.
-# With them and the tiles' own, a whole-circuit transient needed seven times the Newton iterations
-# and ran over 40 times longer.
+# With them and the extracted tiles, KLU took seven times the Newton iterations on a whole-circuit
+# transient, which ran over 40 times longer; Sparse did not.
 build/layout/driver_pex.spice build/layout/bias_pex.spice: CTHRESH := 0.1
 
 build/layout/driver.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl layout/draw.tcl

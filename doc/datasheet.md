@@ -241,8 +241,8 @@ drivers will stand beside the bias in the top cell.
 
 signoff/bias.toml judges both cells' DRC and LVS and the start-up of the extracted bias. Every
 bench of the filter bank simulates both extractions, which leave out couplings under 0.1 fF (at
-most 0.42 fF on any net of the bias): with them and the extracted channel tiles, a transient
-needed seven times the Newton iterations. From runs of the benches of bias.toml (`signoff sim signoff/bias.toml BENCH`):
+most 0.42 fF on any net of the bias): with them and the extracted channel tiles, ngspice's KLU
+solver needed seven times the Newton iterations on a transient. From runs of the benches of bias.toml (`signoff sim signoff/bias.toml BENCH`):
 
 | Figure | Value | Source |
 |---|---|---|
