@@ -1,187 +1,117 @@
-Summing islands, sampling noise and OTA noise of channel 1
+Charge that each switch opening leaves in the integrators, every channel
+.include model_fixture.spice
 
-* The model bench puts the corner, the cells and the levels above them before this body.
+* Capacitances in units of cap_mim_m3_1, which the model bench sets: each summing bus as it
+* stands at 100 MHz, and each channel's K2 to K5 by their unit counts.
+.param bus_bp=0 bus_lp=0
+.param k2_1=0 k3_1=0 k4_1=0 k5_1=0 k2_2=0 k3_2=0 k4_2=0 k5_2=0
+.param k2_3=0 k3_3=0 k4_3=0 k5_3=0 k2_4=0 k3_4=0 k4_4=0 k5_4=0
 
-* KLU breaks .noise, so this deck keeps the default solver. The switch controls follow control
-* voltages of 0 or 1 V that the runs below alter, since alterparam and reset would read the
-* models again for each run. Inductors of 1 GH set the DC levels that only charge holds in the
-* circuit, vc at vref and each summing bus at the output that feeds it back through Cint, and
-* leave the circuit alone above a few Hz. Resistors of 1 TOhm there made the operating point
-* fall back to a transient one.
-.param level={0.3*vdd}
+* summing buses, differential
+bbus1 bus1 0 v = v(xcore.s1p)-v(xcore.s1n)
+bbus2 bus2 0 v = v(xcore.s2p)-v(xcore.s2n)
 
-* supplies and bias
-vdda vdda 0 {vdd}
-vbias bias_en 0 {vdd}
-vrst rst 0 0
-vcma cmfb_a 0 0
-vcmb cmfb_b 0 0
+* Charge on each channel's summing plates of K2 to K4 (q1) and of K5 (q2), each side and then
+* differential, in unit capacitors times volts
+bq1p_1 q1p_1 0 v = {k2_1}*(v(xcore.xch1.r1p)-v(xcore.xch1.k2n)) + {k3_1}*(v(xcore.xch1.r1p)-v(xcore.xch1.k3p)) + {k4_1}*(v(xcore.xch1.r1p)-v(xcore.xch1.k4n))
+bq1n_1 q1n_1 0 v = {k2_1}*(v(xcore.xch1.r1n)-v(xcore.xch1.k2p)) + {k3_1}*(v(xcore.xch1.r1n)-v(xcore.xch1.k3n)) + {k4_1}*(v(xcore.xch1.r1n)-v(xcore.xch1.k4p))
+bq1_1 q1_1 0 v = v(q1p_1)-v(q1n_1)
+bq2_1 q2_1 0 v = {k5_1}*(v(xcore.xch1.r2p)-v(xcore.xch1.k5p)-v(xcore.xch1.r2n)+v(xcore.xch1.k5n))
+bq1p_2 q1p_2 0 v = {k2_2}*(v(xcore.xch2.r1p)-v(xcore.xch2.k2n)) + {k3_2}*(v(xcore.xch2.r1p)-v(xcore.xch2.k3p)) + {k4_2}*(v(xcore.xch2.r1p)-v(xcore.xch2.k4n))
+bq1n_2 q1n_2 0 v = {k2_2}*(v(xcore.xch2.r1n)-v(xcore.xch2.k2p)) + {k3_2}*(v(xcore.xch2.r1n)-v(xcore.xch2.k3n)) + {k4_2}*(v(xcore.xch2.r1n)-v(xcore.xch2.k4p))
+bq1_2 q1_2 0 v = v(q1p_2)-v(q1n_2)
+bq2_2 q2_2 0 v = {k5_2}*(v(xcore.xch2.r2p)-v(xcore.xch2.k5p)-v(xcore.xch2.r2n)+v(xcore.xch2.k5n))
+bq1p_3 q1p_3 0 v = {k2_3}*(v(xcore.xch3.r1p)-v(xcore.xch3.k2n)) + {k3_3}*(v(xcore.xch3.r1p)-v(xcore.xch3.k3p)) + {k4_3}*(v(xcore.xch3.r1p)-v(xcore.xch3.k4n))
+bq1n_3 q1n_3 0 v = {k2_3}*(v(xcore.xch3.r1n)-v(xcore.xch3.k2p)) + {k3_3}*(v(xcore.xch3.r1n)-v(xcore.xch3.k3n)) + {k4_3}*(v(xcore.xch3.r1n)-v(xcore.xch3.k4p))
+bq1_3 q1_3 0 v = v(q1p_3)-v(q1n_3)
+bq2_3 q2_3 0 v = {k5_3}*(v(xcore.xch3.r2p)-v(xcore.xch3.k5p)-v(xcore.xch3.r2n)+v(xcore.xch3.k5n))
+bq1p_4 q1p_4 0 v = {k2_4}*(v(xcore.xch4.r1p)-v(xcore.xch4.k2n)) + {k3_4}*(v(xcore.xch4.r1p)-v(xcore.xch4.k3p)) + {k4_4}*(v(xcore.xch4.r1p)-v(xcore.xch4.k4n))
+bq1n_4 q1n_4 0 v = {k2_4}*(v(xcore.xch4.r1n)-v(xcore.xch4.k2p)) + {k3_4}*(v(xcore.xch4.r1n)-v(xcore.xch4.k3n)) + {k4_4}*(v(xcore.xch4.r1n)-v(xcore.xch4.k4p))
+bq1_4 q1_4 0 v = v(q1p_4)-v(q1n_4)
+bq2_4 q2_4 0 v = {k5_4}*(v(xcore.xch4.r2p)-v(xcore.xch4.k5p)-v(xcore.xch4.r2n)+v(xcore.xch4.k5n))
 
-* channel k selected in phase 1 or 2; hold1 and hold2 hold an OTA's outputs and drive its bus
-vchan1 chan1 0 1
-vchan2 chan2 0 0
-vchan3 chan3 0 0
-vchan4 chan4 0 0
-vphase1 phase1 0 1
-vphase2 phase2 0 0
-vhold1 hold1 0 0
-vhold2 hold2 0 0
-bsel1 sel0 0 v = v(vdda)*v(chan1)
-bsel2 sel1 0 v = v(vdda)*v(chan2)
-bsel3 sel2 0 v = v(vdda)*v(chan3)
-bsel4 sel3 0 v = v(vdda)*v(chan4)
-bph11 ph1_0 0 v = v(vdda)*v(chan1)*v(phase1)
-bph12 ph1_1 0 v = v(vdda)*v(chan2)*v(phase1)
-bph13 ph1_2 0 v = v(vdda)*v(chan3)*v(phase1)
-bph14 ph1_3 0 v = v(vdda)*v(chan4)*v(phase1)
-bph21 ph2_0 0 v = v(vdda)*v(chan1)*v(phase2)
-bph22 ph2_1 0 v = v(vdda)*v(chan2)*v(phase2)
-bph23 ph2_2 0 v = v(vdda)*v(chan3)*v(phase2)
-bph24 ph2_3 0 v = v(vdda)*v(chan4)*v(phase2)
-
-* inputs at vdd/2 through 1 kOhm
-vin mid 0 dc {vdd/2} ac 0
-r1p mid in1p 1k
-r1n mid in1n 1k
-r2p mid in2p 1k
-r2n mid in2n 1k
-r3p mid in3p 1k
-r3n mid in3n 1k
-r4p mid in4p 1k
-r4n mid in4n 1k
-
-* analog part, 1 pF per side at the band-pass output
-xcore vdda 0 in1p in1n in2p in2n in3p in3n in4p in4n outp outn
-+ sel0 sel1 sel2 sel3 ph1_0 ph1_1 ph1_2 ph1_3 ph2_0 ph2_1 ph2_2 ph2_3 rst cmfb_a cmfb_b bias_en fbank_core
-coutp outp 0 1p
-coutn outn 0 1p
-
-* DC levels held by charge
-lvc1 xcore.xa1.vc xcore.xa1.vref 1e9
-lvc2 xcore.xa2.vc xcore.xa2.vref 1e9
-lbus1p xcore.s1p outn 1e9
-lbus1n xcore.s1n outp 1e9
-lbus2p xcore.s2p xcore.o2n 1e9
-lbus2n xcore.s2n xcore.o2p 1e9
-
-* Tie every plate that an open switch isolates to vcm through 1 TOhm, so that the operating
-* point does not fall back to a transient one.
-.subckt anchor c1sn c1op c1sp c1on c2sn c2op c2sp c2on r1p r1n k2p k2n k3p k3n k4p k4n r2p r2n k5p k5n vcm
-r1 c1sn vcm 1e12 noisy=0
-r2 c1op vcm 1e12 noisy=0
-r3 c1sp vcm 1e12 noisy=0
-r4 c1on vcm 1e12 noisy=0
-r5 c2sn vcm 1e12 noisy=0
-r6 c2op vcm 1e12 noisy=0
-r7 c2sp vcm 1e12 noisy=0
-r8 c2on vcm 1e12 noisy=0
-r9 r1p vcm 1e12 noisy=0
-r10 r1n vcm 1e12 noisy=0
-r11 k2p vcm 1e12 noisy=0
-r12 k2n vcm 1e12 noisy=0
-r13 k3p vcm 1e12 noisy=0
-r14 k3n vcm 1e12 noisy=0
-r15 k4p vcm 1e12 noisy=0
-r16 k4n vcm 1e12 noisy=0
-r17 r2p vcm 1e12 noisy=0
-r18 r2n vcm 1e12 noisy=0
-r19 k5p vcm 1e12 noisy=0
-r20 k5n vcm 1e12 noisy=0
-.ends anchor
-xanchor1 xcore.c11sn xcore.c11op xcore.c11sp xcore.c11on xcore.c21sn xcore.c21op xcore.c21sp xcore.c21on
-+ xcore.xch1.r1p xcore.xch1.r1n xcore.xch1.k2p xcore.xch1.k2n xcore.xch1.k3p xcore.xch1.k3n xcore.xch1.k4p xcore.xch1.k4n xcore.xch1.r2p xcore.xch1.r2n xcore.xch1.k5p xcore.xch1.k5n xcore.vcm anchor
-xanchor2 xcore.c12sn xcore.c12op xcore.c12sp xcore.c12on xcore.c22sn xcore.c22op xcore.c22sp xcore.c22on
-+ xcore.xch2.r1p xcore.xch2.r1n xcore.xch2.k2p xcore.xch2.k2n xcore.xch2.k3p xcore.xch2.k3n xcore.xch2.k4p xcore.xch2.k4n xcore.xch2.r2p xcore.xch2.r2n xcore.xch2.k5p xcore.xch2.k5n xcore.vcm anchor
-xanchor3 xcore.c13sn xcore.c13op xcore.c13sp xcore.c13on xcore.c23sn xcore.c23op xcore.c23sp xcore.c23on
-+ xcore.xch3.r1p xcore.xch3.r1n xcore.xch3.k2p xcore.xch3.k2n xcore.xch3.k3p xcore.xch3.k3n xcore.xch3.k4p xcore.xch3.k4n xcore.xch3.r2p xcore.xch3.r2n xcore.xch3.k5p xcore.xch3.k5n xcore.vcm anchor
-xanchor4 xcore.c14sn xcore.c14op xcore.c14sp xcore.c14on xcore.c24sn xcore.c24op xcore.c24sp xcore.c24on
-+ xcore.xch4.r1p xcore.xch4.r1n xcore.xch4.k2p xcore.xch4.k2n xcore.xch4.k3p xcore.xch4.k3n xcore.xch4.k4p xcore.xch4.k4n xcore.xch4.r2p xcore.xch4.r2n xcore.xch4.k5p xcore.xch4.k5n xcore.vcm anchor
-
-* Hold the integrating OTA's outputs at vcm and drive its summing bus with a differential AC
-* current, so that the bus sees every capacitance of its island to an AC ground at 1 kHz.
-* A switch element stays open in AC analysis, so each hold is a conductance of 1 S times the
-* hold voltage.
-ehold held 0 xcore.vcm 0 1
-bhold1p outp held i = v(hold1)*(v(outp)-v(held))
-bhold1n outn held i = v(hold1)*(v(outn)-v(held))
-bhold2p xcore.o2p held i = v(hold2)*(v(xcore.o2p)-v(held))
-bhold2n xcore.o2n held i = v(hold2)*(v(xcore.o2n)-v(held))
-vdrive drive 0 dc 0 ac 1
-bdrive1p 0 xcore.s1p i = 1n*v(hold1)*v(drive)
-bdrive1n 0 xcore.s1n i = -1n*v(hold1)*v(drive)
-bdrive2p 0 xcore.s2p i = 1n*v(hold2)*v(drive)
-bdrive2n 0 xcore.s2n i = -1n*v(hold2)*v(drive)
-
-* a unit capacitor and a square of half its side, for the capacitance of any square
-vunit unit 0 dc 0 ac 1
-xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 mult=1 m=1
-vhalf half 0 dc 0 ac 1
-xhalf half 0 sky130_fd_pr__cap_mim_m3_1 w=2.475 l=2.475 mult=1 m=1
-
-* Sample 1 pF through each kind of closed switch from a level that also measures the capacitance:
-* kT/C does not depend on the switch, so a capacitor's charge noise is that of 1 pF scaled by
-* its capacitance. An LVT gate at level for the plates of K2, K3 and K5, one at vdd/2 for the
-* input plates of K4, and a regular gate at level for the summing plates and buses.
-.subckt sample plate level vdd
-xlvt level plate vdd 0 vdd 0 tgate_lvt
-c1 plate 0 1p
-.ends sample
-vplate lplate 0 dc {level} ac 1
-vinput linput 0 dc {vdd/2} ac 1
-vbus lbus 0 dc {level} ac 1
-xplate plate lplate vdda sample
-xinput input linput vdda sample
-xbussw lbus bus vdda 0 vdda 0 tgate
-cbus bus 0 1p
-
-* One noise output for each phase, the integrating OTA's summing bus, differential, and in
-* phase 1 the networks: they share no device with the core or each other, so each device's
-* total belongs to one of them, and at 1 kHz their density is far below the bus's.
-bnoise1 out1 0 v = v(xcore.s1p)-v(xcore.s1n)+v(plate)+v(input)+v(bus)
-bnoise2 out2 0 v = v(xcore.s2p)-v(xcore.s2n)
+* Charge that each opening moves into a state, the summing side opening first. A1's bus at
+* the reset's end; its K plates when phase 1 ends, which return with the charge that phase 2
+* leaves on them; its bus when the selects open. A2's bus at the reset's end and, with the K5
+* plates, when phase 2 and the selects end; the K5 plates when phase 1 ends. In the band the
+* bus charges of the reset and of the selects cancel, so the K plates' charge in phase 2 is also
+* written alone (band_bp, band_lp).
+breset_bp reset_bp 0 v = {bus_bp}*v(bus1)
+breset_lp reset_lp 0 v = {bus_lp}*v(bus2)
+bphase1_bp_1 phase1_bp_1 0 v = -v(q1_1)
+bphase1_lp_1 phase1_lp_1 0 v = v(q2_1)
+bphase2_bp_1 phase2_bp_1 0 v = v(q1_1) - {bus_bp}*v(bus1)
+bphase2_lp_1 phase2_lp_1 0 v = -{bus_lp}*v(bus2) - v(q2_1)
+bband_bp_1 band_bp_1 0 v = v(q1_1)
+bband_lp_1 band_lp_1 0 v = -v(q2_1)
+bphase1_bp_2 phase1_bp_2 0 v = -v(q1_2)
+bphase1_lp_2 phase1_lp_2 0 v = v(q2_2)
+bphase2_bp_2 phase2_bp_2 0 v = v(q1_2) - {bus_bp}*v(bus1)
+bphase2_lp_2 phase2_lp_2 0 v = -{bus_lp}*v(bus2) - v(q2_2)
+bband_bp_2 band_bp_2 0 v = v(q1_2)
+bband_lp_2 band_lp_2 0 v = -v(q2_2)
+bphase1_bp_3 phase1_bp_3 0 v = -v(q1_3)
+bphase1_lp_3 phase1_lp_3 0 v = v(q2_3)
+bphase2_bp_3 phase2_bp_3 0 v = v(q1_3) - {bus_bp}*v(bus1)
+bphase2_lp_3 phase2_lp_3 0 v = -{bus_lp}*v(bus2) - v(q2_3)
+bband_bp_3 band_bp_3 0 v = v(q1_3)
+bband_lp_3 band_lp_3 0 v = -v(q2_3)
+bphase1_bp_4 phase1_bp_4 0 v = -v(q1_4)
+bphase1_lp_4 phase1_lp_4 0 v = v(q2_4)
+bphase2_bp_4 phase2_bp_4 0 v = v(q1_4) - {bus_bp}*v(bus1)
+bphase2_lp_4 phase2_lp_4 0 v = -{bus_lp}*v(bus2) - v(q2_4)
+bband_bp_4 band_bp_4 0 v = v(q1_4)
+bband_lp_4 band_lp_4 0 v = -v(q2_4)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* Measure channel 1's islands at 1 kHz with both OTAs' outputs held: A1's in phase 1 holds K2
-* to K4, A2's no K.
-echo "model_noise: islands of channel 1 in phase 1"
-alter @vhold1[dc] = 1
-alter @vhold2[dc] = 1
-ac lin 1 1k 1k
-let island_bp = imag(2n/(v(xcore.s1p)-v(xcore.s1n)))/(2*pi*1k)
-let island_lp = imag(2n/(v(xcore.s2p)-v(xcore.s2n)))/(2*pi*1k)
-let c_unit = abs(imag(i(vunit)))/(2*pi*1k)
-let c_half = abs(imag(i(vhalf)))/(2*pi*1k)
-let c_plate = abs(imag(i(vplate)))/(2*pi*1k)
-let c_input = abs(imag(i(vinput)))/(2*pi*1k)
-let c_bus = abs(imag(i(vbus)))/(2*pi*1k)
-print island_bp island_lp c_unit c_half c_plate c_input c_bus > model_noise_caps.txt
-
-* Measure the buses alone at 100 MHz, where the first stage no longer multiplies the input
-* pair's gate-drain capacitance: the charge that a bus samples sees only this.
-echo "model_noise: buses with no channel selected"
+* Write the density of each charge in the state just before its switch opens. The bias also has
+* a state with no current, so vcm is written at each state's operating point.
+echo "model_noise: both OTAs in reset"
 alter @vchan1[dc] = 0
-ac lin 1 100meg 100meg
-let bus_bp = imag(2n/(v(xcore.s1p)-v(xcore.s1n)))/(2*pi*100meg)
-let bus_lp = imag(2n/(v(xcore.s2p)-v(xcore.s2n)))/(2*pi*100meg)
-print bus_bp bus_lp >> model_noise_caps.txt
-
-* Integrate the noise of the sampling networks device by device, and keep the density of the
-* integrating OTA's bus in each phase of channel 1 for the band, outputs free.
-alter @vchan1[dc] = 1
-alter @vhold1[dc] = 0
-alter @vhold2[dc] = 0
-echo "model_noise: channel 1 in phase 1 and the sampling networks"
-noise v(out1) vdrive dec 10 10 1t 1
-print all > model_noise_networks.txt
-setplot previous
-wrdata model_noise_density1.txt onoise_spectrum
 alter @vphase1[dc] = 0
-alter @vphase2[dc] = 1
-echo "model_noise: channel 1 in phase 2"
-noise v(out2) vdrive lin 21 800 1200
+alter @vreset[dc] = 1
+op
+print v(xcore.vcm) > model_noise_points.txt
+noise v(reset_bp) vdrive dec 20 100 10g
 setplot previous
-wrdata model_noise_density2.txt onoise_spectrum
+wrdata model_noise_reset_bp.txt onoise_spectrum
+noise v(reset_lp) vdrive dec 20 100 10g
+setplot previous
+wrdata model_noise_reset_lp.txt onoise_spectrum
+alter @vreset[dc] = 0
+
+foreach channel 1 2 3 4
+  echo "model_noise: channel $channel in phase 1 and phase 2"
+  alter @vchan{$channel}[dc] = 1
+  alter @vphase1[dc] = 1
+  op
+  print v(xcore.vcm) >> model_noise_points.txt
+  noise v(phase1_bp_{$channel}) vdrive dec 20 100 10g
+  setplot previous
+  wrdata model_noise_phase1_bp_{$channel}.txt onoise_spectrum
+  noise v(phase1_lp_{$channel}) vdrive dec 20 100 10g
+  setplot previous
+  wrdata model_noise_phase1_lp_{$channel}.txt onoise_spectrum
+  alter @vphase1[dc] = 0
+  alter @vphase2[dc] = 1
+  op
+  print v(xcore.vcm) >> model_noise_points.txt
+  noise v(phase2_bp_{$channel}) vdrive dec 20 100 10g
+  setplot previous
+  wrdata model_noise_phase2_bp_{$channel}.txt onoise_spectrum
+  noise v(phase2_lp_{$channel}) vdrive dec 20 100 10g
+  setplot previous
+  wrdata model_noise_phase2_lp_{$channel}.txt onoise_spectrum
+  noise v(band_bp_{$channel}) vdrive dec 20 500 10k
+  setplot previous
+  wrdata model_noise_band_bp_{$channel}.txt onoise_spectrum
+  noise v(band_lp_{$channel}) vdrive dec 20 500 10k
+  setplot previous
+  wrdata model_noise_band_lp_{$channel}.txt onoise_spectrum
+  alter @vphase2[dc] = 0
+  alter @vchan{$channel}[dc] = 0
+end
 .endc

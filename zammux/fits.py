@@ -47,10 +47,22 @@ COUPLING_SIGNIFICANCE = 3
 # The curves must rise over this output span, beyond the one-frame steps' largest output.
 CURVE_SPAN = 0.8
 
-# Channel 1's band for the dynamic range, f0 +- f0/2Q, and the full-scale sine
-NOISE_CHANNEL = 1
+# Each channel's band for the dynamic range, f0 +- f0/2Q
 NOMINAL_Q = 5.0
 BAND_POINTS = 2001
+
+# The bus noise that a switch freezes, integrated over this span of .noise
+SAMPLED_FROM = 1e3
+SAMPLED_TO = 10e9
+
+# Charges that the switch openings of a frame move into the states
+OPENINGS = ("reset_bp", "reset_lp", "phase1_bp", "phase1_lp", "phase2_bp", "phase2_lp")
+
+# Operating points of the noise deck (the reset, then phases 1 and 2 of each channel) and the
+# window of vcm around its share of the supply in which each must lie
+NOISE_POINTS = 9
+VCM_SHARE = 0.3
+VCM_WINDOW = 0.05
 
 
 @dataclasses.dataclass(frozen=True)
@@ -360,21 +372,24 @@ def device_noise(path):
 
 
 def switch_kt(devices, caps, temperature):
-    """kT that each kind of switch gives its 1 pF network, and the kT taken for it: never below Boltzmann's."""
+    """kT that each kind of plate switch gives its 1 pF network: the ratio to Boltzmann's, the measured kT, and the kT taken, never below Boltzmann's."""
     boltzmann = BOLTZMANN * (temperature + 273.15)
     kinds = {}
-    for kind, prefix in (("plate", "xplate."), ("input", "xinput."), ("bus", "xbussw.")):
+    for kind, prefix in (("plate", "xplate."), ("input", "xinput.")):
         variance = sum(value ** 2 for name, value in devices.items() if prefix in name)
         if variance <= 0:
             raise MeasureError(f"no noise from the {kind} sampling network")
         measured = caps[f"c_{kind}"] * variance
-        kinds[kind] = (measured / boltzmann, max(measured, boltzmann))
+        kinds[kind] = (measured / boltzmann, measured, max(measured, boltzmann))
     return kinds
 
 
 def read_density(path):
+    """Frequencies and noise density of a wrdata file of onoise_spectrum."""
     table = read_table(path)
     frequency, density = column(table, "frequency"), column(table, "onoise_spectrum")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError(f"{path}: the frequencies are not positive and rising")
     if np.any(density <= 0):
         raise MeasureError(f"{path}: a noise density is not positive")
     return frequency, density
@@ -387,6 +402,23 @@ def density_in(frequencies, measured, wanted):
     return np.exp(np.interp(np.log(wanted), np.log(measured[0]), np.log(measured[1] ** 2)))
 
 
+def sampled_variance(measured, low=SAMPLED_FROM, high=SAMPLED_TO):
+    """Variance of a density from low to high, each interval between its points taken as a power law."""
+    frequency, density = measured
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasureError(f"the noise density covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate([[low], frequency[inside], [high]])
+    power = density_in(frequency, measured, points)
+    ratio = points[1:] / points[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    flat = np.abs(slope + 1) < 1e-9
+    exponent = np.where(flat, 1.0, slope + 1)
+    area = np.where(flat, power[:-1] * points[:-1] * np.log(ratio),
+                    power[:-1] * points[:-1] * (ratio ** exponent - 1) / exponent)
+    return float(np.sum(area))
+
+
 def noise_transfers(fit, frequencies):
     """Band-pass output per unit injected into the band-pass and the low-pass state each frame."""
     delay = np.exp(-2j * np.pi * np.asarray(frequencies) / SAMPLE_RATE)
@@ -396,51 +428,107 @@ def noise_transfers(fit, frequencies):
     return np.abs(low / denominator) ** 2, np.abs(fit["k2"] * delay / denominator) ** 2
 
 
-def noise_estimate(caps, kinds, densities, counts, fit, channel=CHANNELS[NOISE_CHANNEL - 1]):
-    """In-band band-pass noise of one channel, in Vrms: kT/C and the OTA's noise in the band.
+def read_caps(folder):
+    """Capacitances that the caps deck measured, in farads."""
+    path = Path(folder) / "model_caps.txt"
+    caps = read_values(path)
+    for name in ("island_bp", "island_lp", "c_unit", "c_half", "c_plate", "c_input", "bus_bp", "bus_lp"):
+        if name not in caps:
+            raise MeasureError(f"{path}: no {name}")
+        if not caps[name] > 0:
+            raise MeasureError(f"{path}: {name} is {caps[name]:.4g}, not positive")
+    return caps
 
-    Each of K2 to K5 and both summing buses samples kT/C twice a slot, on each side. The OTA's
-    noise in the band reaches a state only through the K's: their summing plates return to vcm
-    each frame, while the reset returns the bus to the OTA's own input.
+
+def noise_params(caps, counts):
+    """The noise deck's capacitances in unit capacitors: both buses, and K2 to K5 of every channel by their counts."""
+    params = {"bus_bp": caps["bus_bp"] / caps["c_unit"], "bus_lp": caps["bus_lp"] / caps["c_unit"]}
+    for number, count in counts.items():
+        params.update({f"k2_{number}": count.k2, f"k3_{number}": count.k3, f"k4_{number}": count.k4, f"k5_{number}": count.k5})
+    return params
+
+
+def noise_estimate(caps, kinds, densities, counts, fit, channel):
+    """In-band band-pass noise of one channel, in Vrms.
+
+    densities holds, for each switch opening of a frame, the density of the charge that it moves
+    into a state, in unit capacitors times volts: the summing buses at the reset's end (reset_bp,
+    reset_lp), and the K plates and buses when phase 1 and phase 2 end (phase1_bp and so on).
+    Every device of the core is in them, the OTAs and the switches. The samples are white from
+    frame to frame. Where .noise gives a plate switch less than kT/C, the rest up to Boltzmann's
+    is added for each of K2 to K5, which sample twice a slot on each side. The OTA's noise in the
+    band is not white and reaches a state through the K plates alone, since the bus charges of
+    the reset and of the selects cancel there: the K plates' charges in phase 1 and in phase 2
+    (band_bp, band_lp) are added in amplitude, as if they were one.
     """
     capacitors = channel_capacitors(counts, caps["c_unit"], caps["c_half"])
-    plate, input_, bus = (kinds[kind][1] for kind in ("plate", "input", "bus"))
-    k_bp = 4 * (plate * (capacitors["k2"] + capacitors["k3"]) + input_ * capacitors["k4"]) / capacitors["cint_bp"] ** 2
-    k_lp = 4 * plate * capacitors["k5"] / capacitors["cint_lp"] ** 2
-    bus_bp = 4 * bus * caps["bus_bp"] / capacitors["cint_bp"] ** 2
-    bus_lp = 4 * bus * caps["bus_lp"] / capacitors["cint_lp"] ** 2
+    cint_bp, cint_lp = capacitors["cint_bp"] ** 2, capacitors["cint_lp"] ** 2
+    unit = caps["c_unit"] ** 2
+    variance = {name: unit * sampled_variance(densities[name]) for name in OPENINGS}
+    frozen_bp = (variance["reset_bp"] + variance["phase1_bp"] + variance["phase2_bp"]) / cint_bp
+    frozen_lp = (variance["reset_lp"] + variance["phase1_lp"] + variance["phase2_lp"]) / cint_lp
+    boltzmann = {kind: max(taken - measured, 0.0) for kind, (_, measured, taken) in kinds.items()}
+    rest_bp = 4 * (boltzmann["plate"] * (capacitors["k2"] + capacitors["k3"]) + boltzmann["input"] * capacitors["k4"]) / cint_bp
+    rest_lp = 4 * boltzmann["plate"] * capacitors["k5"] / cint_lp
 
     # Integrate over the band
     low, high = channel.f0 * (1 - 1 / (2 * NOMINAL_Q)), channel.f0 * (1 + 1 / (2 * NOMINAL_Q))
     frequencies = np.linspace(low, high, BAND_POINTS)
     to_bp, to_lp = noise_transfers(fit, frequencies)
     in_band_bp, in_band_lp = np.trapezoid(to_bp, frequencies), np.trapezoid(to_lp, frequencies)
-    sampled_k = 2 / SAMPLE_RATE * (k_bp * in_band_bp + k_lp * in_band_lp)
-    sampled_bus = 2 / SAMPLE_RATE * (bus_bp * in_band_bp + bus_lp * in_band_lp)
-    sampled = sampled_k + sampled_bus
-    share_bp = (capacitors["k2"] + capacitors["k3"] + capacitors["k4"]) / capacitors["cint_bp"]
-    share_lp = capacitors["k5"] / capacitors["cint_lp"]
-    ota = (share_bp ** 2 * np.trapezoid(density_in(frequencies, densities[0], frequencies) * to_bp, frequencies)
-           + share_lp ** 2 * np.trapezoid(density_in(frequencies, densities[1], frequencies) * to_lp, frequencies))
-    return {"ktc_vrms": math.sqrt(sampled), "ktc_k_vrms": math.sqrt(sampled_k), "ktc_bus_vrms": math.sqrt(sampled_bus),
-            "ota_vrms": math.sqrt(ota), "noise_vrms": math.sqrt(sampled + ota)}
+    frozen = 2 / SAMPLE_RATE * (frozen_bp * in_band_bp + frozen_lp * in_band_lp)
+    rest = 2 / SAMPLE_RATE * (rest_bp * in_band_bp + rest_lp * in_band_lp)
+    def in_band(first, second):
+        return (np.sqrt(density_in(frequencies, densities[first], frequencies))
+                + np.sqrt(density_in(frequencies, densities[second], frequencies))) ** 2
+
+    ota = unit * (np.trapezoid(in_band("phase1_bp", "band_bp") * to_bp, frequencies) / cint_bp
+                  + np.trapezoid(in_band("phase1_lp", "band_lp") * to_lp, frequencies) / cint_lp)
+    return {"frozen_vrms": math.sqrt(frozen), "rest_vrms": math.sqrt(rest), "ota_vrms": math.sqrt(ota),
+            "noise_vrms": math.sqrt(frozen + rest + ota),
+            "charge_arms": {name: math.sqrt(value) * 1e18 for name, value in variance.items()}}
 
 
-def read_noise(folder, counts, fit, temperature):
+def read_points(path, count=NOISE_POINTS):
+    """vcm at each operating point of the noise deck, which must all be the biased one."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.match(r"^\s*v\(xcore\.vcm\)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if not match:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        try:
+            values.append(float(match.group(1)))
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable value in {line!r}") from None
+    if len(values) != count:
+        raise MeasureError(f"{path}: {len(values)} operating points, {count} expected")
+    return values
+
+
+def read_noise(folder, caps, counts, fits, temperature, vdd):
+    """The noise estimate of every channel from a model bench's noise files."""
     folder = Path(folder)
-    caps = read_values(folder / "model_noise_caps.txt")
-    for name in ("island_bp", "island_lp", "c_unit", "c_half", "c_plate", "c_input", "c_bus", "bus_bp", "bus_lp"):
-        if name not in caps:
-            raise MeasureError(f"{folder / 'model_noise_caps.txt'}: no {name}")
-    kinds = switch_kt(device_noise(folder / "model_noise_networks.txt"), caps, temperature)
-    densities = (read_density(folder / "model_noise_density1.txt"), read_density(folder / "model_noise_density2.txt"))
-    estimate = noise_estimate(caps, kinds, densities, counts[NOISE_CHANNEL], fit)
-    return caps, kinds, estimate
+    for vcm in read_points(folder / "model_noise_points.txt"):
+        if abs(vcm - VCM_SHARE * vdd) > VCM_WINDOW:
+            raise MeasureError(f"vcm at {vcm:.4f} V in a noise run's operating point, not {VCM_SHARE * vdd:.4f} V")
+    kinds = switch_kt(device_noise(folder / "model_caps_networks.txt"), caps, temperature)
+    reset = {name: read_density(folder / f"model_noise_{name}.txt") for name in ("reset_bp", "reset_lp")}
+    estimates = {}
+    for channel in CHANNELS:
+        densities = dict(reset, **{name: read_density(folder / f"model_noise_{name}_{channel.number}.txt")
+                                   for name in (*OPENINGS[2:], "band_bp", "band_lp")})
+        estimates[channel.number] = noise_estimate(caps, kinds, densities, counts[channel.number], fits[channel.number], channel)
+    return kinds, estimates
 
 
 # Parameter file
 
-def parameter_lines(fits, curves, noise_vrms, error):
+def parameter_lines(fits, curves, noise, error):
     lines = ["# Model parameters fitted from the block benches (zammux.fits)"]
     for number, fit in fits.items():
         lines.append(f"# channel {number}")
@@ -461,12 +549,14 @@ def parameter_lines(fits, curves, noise_vrms, error):
         lines.append(f"curve_{integrator} {len(curve.vin)}")
         lines += [f"curve_{integrator} {vin:.10g} {vout:.10g}" for vin, vout in zip(curve.vin, curve.vout)]
         lines.append(f"dc_gain_{integrator} {curve.gain():.10g}")
-    lines.append(f"noise_bp_{NOISE_CHANNEL}_vrms {noise_vrms:.10g}")
+    lines += [f"noise_bp_{number}_vrms {estimate['noise_vrms']:.10g}" for number, estimate in noise.items()]
     return lines
 
 
-def run(folder, temperature, params=None):
-    """Fit every parameter from a model bench's folder, write the parameter file and print the fits."""
+def run(folder, temperature, vdd, params=None, noise=True):
+    """Fit every parameter from a model bench's folder, write the parameter file and print the fits.
+
+    Without noise, the noise deck's files are not read and the parameter file holds no noise."""
     folder = Path(folder)
     params = Path(params) if params else folder / "model_params.txt"
     counts = channel_counts()
@@ -475,7 +565,7 @@ def run(folder, temperature, params=None):
     curves = read_curves(folder)
     print(f"fits: OTA curves of {len(curves['bp'].vin)} and {len(curves['lp'].vin)} points, "
           f"gain {curves['bp'].gain():.0f} and {curves['lp'].gain():.0f} at zero output")
-    caps = read_values(folder / "model_noise_caps.txt")
+    caps = read_caps(folder)
     gains = summing_gains(caps, counts)
     bus_bp, bus_lp = summing_capacitance(caps, counts)
     print(f"fits: summing buses {bus_bp * 1e12:.3f} and {bus_lp * 1e12:.3f} pF static, "
@@ -487,14 +577,20 @@ def run(folder, temperature, params=None):
     errors = model_errors(records, fits, curves)
     print(f"fits: {len(records)} runs, error {error * 1e6:.3g} uV rms after the fit")
 
-    # Estimate channel 1's noise
-    caps, kinds, estimate = read_noise(folder, counts, fits[NOISE_CHANNEL], temperature)
-    for kind, (ratio, _) in kinds.items():
-        print(f"fits: {kind} switch and 1 pF give {ratio:.3f} kT in .noise, kT/C taken at least Boltzmann's")
-    print(f"fits: channel {NOISE_CHANNEL} in-band noise {estimate['ktc_vrms'] * 1e6:.2f} uV of kT/C and "
-          f"{estimate['ota_vrms'] * 1e6:.2f} uV of the OTA, {estimate['noise_vrms'] * 1e6:.2f} uVrms")
-    print(f"fits: channel {NOISE_CHANNEL} kT/C split {estimate['ktc_k_vrms'] * 1e6:.2f} uV from K2 to K5 and "
-          f"{estimate['ktc_bus_vrms'] * 1e6:.2f} uV from the summing buses")
+    # Estimate each channel's noise
+    estimates = {}
+    if noise:
+        kinds, estimates = read_noise(folder, caps, counts, fits, temperature, vdd)
+        for kind, (ratio, _, _) in kinds.items():
+            print(f"fits: {kind} switch and 1 pF give {ratio:.3f} kT in .noise, the rest to Boltzmann's added for the K's")
+        for number, estimate in estimates.items():
+            charge = estimate["charge_arms"]
+            print(f"fits: channel {number} charge of each opening " + ", ".join(
+                f"{name} {charge[name]:.1f}" for name in ("reset_bp", "phase1_bp", "phase2_bp", "reset_lp", "phase1_lp", "phase2_lp"))
+                + " aC rms")
+            print(f"fits: channel {number} in-band noise {estimate['frozen_vrms'] * 1e6:.2f} uV frozen by the openings, "
+                  f"{estimate['rest_vrms'] * 1e6:.2f} uV of kT/C beyond .noise's, {estimate['ota_vrms'] * 1e6:.2f} uV of the "
+                  f"OTA in the band, {estimate['noise_vrms'] * 1e6:.2f} uVrms")
 
     # Print each channel's coefficients against the ideal unit ratios and the drawn capacitors
     for channel in CHANNELS:
@@ -519,19 +615,20 @@ def run(folder, temperature, params=None):
               f"of the unit ratio, or {target / fit['k3'] * 100:.2f} % of the fitted K3")
 
     # Write the parameter file
-    params.write_text("\n".join(parameter_lines(fits, curves, estimate["noise_vrms"], error)) + "\n")
+    params.write_text("\n".join(parameter_lines(fits, curves, estimates, error)) + "\n")
     print(f"fits: parameters written to {params}")
-    return {"fits": fits, "curves": curves, "noise": estimate, "error": error, "model_errors": errors, "params": params}
+    return {"fits": fits, "curves": curves, "noise": estimates, "error": error, "model_errors": errors, "params": params}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zammux.fits")
     parser.add_argument("folder", help="a model bench's run folder")
     parser.add_argument("--temp", type=float, required=True, help="the corner's temperature in C")
+    parser.add_argument("--vdd", type=float, required=True, help="the corner's supply in V")
     parser.add_argument("--params", help="parameter file to write (default FOLDER/model_params.txt)")
     arguments = parser.parse_args(argv)
     try:
-        run(arguments.folder, arguments.temp, arguments.params)
+        run(arguments.folder, arguments.temp, arguments.vdd, arguments.params)
     except MeasureError as error:
         print(f"fits: {error}", file=sys.stderr)
         return 1

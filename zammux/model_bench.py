@@ -23,10 +23,6 @@ STEP_NODES += [f"xcore.xch{number}.{node}" for number in range(1, 5)
 # A node of the core in the operating point that ngspice writes as .ic lines
 OP_LINE = re.compile(r"^\.ic\s+(v\(xcore\.[^)\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
-# Share of the supply that the vcm divider gives, and how far an operating point's vcm may be from it
-VCM_SHARE = 0.3
-VCM_WINDOW = 0.05
-
 # The block decks hold no sequencer and run without HSPICE compatibility, with which their
 # operating point failed at ss_cold and each one-frame step took three times as long.
 BLOCK_SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -39,10 +35,12 @@ def environment(name):
 
 
 def compose(body, folder, name, control=(), params=None):
-    """Write a deck from a body in benches/, with the corner, the cells and the levels above them, and
-    each .param of params set to its value."""
-    values = {key: f"{value:g}" for key, value in (params or {}).items()}
+    """Write a deck from a body in benches/, with the corner, the cells and the levels above them,
+    each .param of params set to its value, and its own includes found in benches/."""
+    values = {key: f"{value:.10g}" for key, value in (params or {}).items()}
     lines = set_params((ROOT / "benches" / body).read_text(), values, body).splitlines()
+    lines = [re.sub(r"^\.include\s+(\S+)\s*$", lambda found: f".include {ROOT / 'benches' / found[1]}", line)
+             for line in lines]
     includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), *map(str, LEVELS)]
     text = [lines[0], *(f".include {path}" for path in includes), *lines[1:], *control, ".end"]
     path = Path(folder) / f"{name}.sp"
@@ -75,10 +73,10 @@ def operating_point(folder):
     supply is solved again the slow way. Each run starts Newton's method from the nodesets at the
     normal gmin. KLU cannot set a nodeset on a node that only sources drive, so only the core's
     nodes are given."""
-    nominal = VCM_SHARE * float(environment("SIGNOFF_VDD"))
+    nominal = fits.VCM_SHARE * float(environment("SIGNOFF_VDD"))
     nodes = solve_operating_point(folder, ["option gmin=1e-10"])
     vcm = nodes.get("v(xcore.vcm)")
-    if vcm is None or abs(vcm - nominal) > VCM_WINDOW:
+    if vcm is None or abs(vcm - nominal) > fits.VCM_WINDOW:
         print(f"model: vcm {vcm} V at the raised gmin's operating point, not {nominal:.3f} V: solving it again")
         nodes = solve_operating_point(folder)
     path = Path(folder) / "model_op.nodeset"
@@ -99,24 +97,39 @@ def step_params(presets):
             for name, value in zip(fits.PRESET_NAMES, values)}
 
 
-def run_blocks(folder):
-    """Write and run the DC sweeps, the one-frame steps and the noise deck."""
+def run_blocks(folder, noise=True):
+    """Write and run the DC sweeps, the one-frame steps, the capacitances and, with noise, the noise deck.
+
+    The capacitance and noise decks start each operating point from the step deck's nodesets: at
+    ff_hot gmin and source stepping failed on them from zero, and the transient start took minutes."""
     simulate(compose("model_dc.sp", folder, "model_dc"), folder, BLOCK_SPICEINIT)
     nodesets = operating_point(folder)
     for run, presets in enumerate(fits.PRESETS, 1):
         deck = compose("model_step.sp", folder, f"model_step_{run}", step_control(run, nodesets.name), step_params(presets))
         simulate(deck, folder, BLOCK_SPICEINIT)
-    simulate(compose("model_noise.sp", folder, "model_noise"), folder, BLOCK_SPICEINIT)
+    start = [f".include {nodesets.name}"]
+    simulate(compose("model_caps.sp", folder, "model_caps", start), folder, BLOCK_SPICEINIT)
+    if noise:
+        params = fits.noise_params(fits.read_caps(folder), fits.channel_counts())
+        simulate(compose("model_noise.sp", folder, "model_noise", start, params), folder, BLOCK_SPICEINIT)
 
 
-def fit_corner(folder):
+def fit_corner(folder, noise=True):
     """Run the block benches at signoff's corner in the folder and fit the parameter file there."""
     Path(folder).mkdir(exist_ok=True)
-    run_blocks(folder)
-    return fits.run(folder, float(environment("SIGNOFF_TEMP")))
+    run_blocks(folder, noise)
+    return fits.run(folder, float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD")), noise=noise)
 
 
-def run_model(params, noise_vrms, folder):
+def dynamic_ranges(noise, to_db):
+    """Each channel's dynamic range from its noise estimate, and the channel with the least."""
+    if sorted(noise) != [channel.number for channel in CHANNELS]:
+        raise MeasureError(f"noise estimates of channels {sorted(noise)}, not of channels 1 to 4")
+    ranges = {number: to_db(noise[number]["noise_vrms"]) for number in sorted(noise)}
+    return ranges, min(ranges, key=ranges.get)
+
+
+def run_model(params, noise, folder):
     """Centre frequency, Q, THD and dynamic range of the real-number model with the fitted parameters."""
     try:
         from . import model
@@ -144,7 +157,12 @@ def run_model(params, noise_vrms, folder):
     print(f"f0_err_pct = {max(f0_errors):.6g}")
     print(f"q_err_pct = {max(q_errors):.6g}")
     print(f"thd_dbc = {thd:.6g}")
-    print(f"dr_db = {model.dynamic_range_db(noise_vrms):.6g}")
+    ranges, worst = dynamic_ranges(noise, model.dynamic_range_db)
+    for number, value in ranges.items():
+        print(f"dr_ch{number}_db = {value:.6g}")
+    print(f"model: channel {worst} has the least dynamic range")
+    print(f"dr_db = {ranges[1]:.6g}")
+    print(f"dr_worst_db = {ranges[worst]:.6g}")
 
 
 def main():
@@ -152,7 +170,7 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, block benches in {folder}")
         result = fit_corner(folder)
-        run_model(result["params"], result["noise"]["noise_vrms"], folder)
+        run_model(result["params"], result["noise"], folder)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -77,7 +77,7 @@ def main():
             decks.run(decks.ROOT / "benches/step.sp", folder, header, netlist, minutes=45)
 
         def blocks_then_ring():
-            fitted.update(fit_corner(folder / "blocks"))
+            fitted.update(fit_corner(folder / "blocks", noise=False))
             decks.run(decks.ROOT / "benches/ring.sp", ring_folder, header, netlist, minutes=30)
 
         # Run the whole circuit beside the block benches and the ring, two ngspice at a time
