@@ -67,9 +67,9 @@ T {Mb: W 8 L 1, LVT: 10 uA diode,
 the pin sits at 1.1 V at tt,
 which leaves the bias sink headroom} -100 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -440 0 0 {name=Mt
-W=16
+W=64
 L=1
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,11 +86,11 @@ N 420 -470 420 -520 {lab=vdd}
 N 420 -410 420 -360 {lab=tail}
 N 300 -360 420 -360 {lab=tail}
 N 420 -360 540 -360 {lab=tail}
-T {Mt: W 16 L 1, LVT:
-tail 20 uA, twice Mb} 440 -420 0 0 0.2 0.2 {}
+T {Mt: W 64 L 1 nf 8, LVT:
+tail 80 uA, eight Mb fingers} 440 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -300 0 0 {name=M1
-W=32
-L=2
+W=48
+L=1.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,12 +105,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 300 -300 0 1 {name=l4 lab=vdd}
 N 200 -300 260 -300 {lab=inp}
 N 300 -330 300 -360 {lab=tail}
-T {M1: W 32 L 2, LVT: gm 0.12 mS
-for 10 MHz; L 2 and body
-on vdd for gain at ff_hot} 130 -250 0 0 0.2 0.2 {}
+T {M1: W 48 L 1.5, LVT: 40 uA,
+gm near 0.45 mS for 8 MHz
+with the 7 pF Cc; body on vdd} 130 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -300 0 1 {name=M2
-W=32
-L=2
+W=48
+L=1.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -133,9 +133,9 @@ N 540 30 540 100 {lab=d1n}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=d1p}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l7 lab=d1n}
 C {sky130_fd_pr/nfet_01v8.sym} 280 130 0 0 {name=M3
-W=2
-L=4
-nf=1
+W=12
+L=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,12 +149,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 260 130 0 0 {name=l8 lab=vb3}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l9 lab=vss}
 N 300 160 300 520 {lab=vss}
-T {M3: W 2 L 4: long load,
-gds 0.4 of M1} 130 190 0 0 0.2 0.2 {}
+T {M3: W 12 L 6 nf 8: 40 uA,
+large area for low 1/f noise} 130 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 130 0 1 {name=M4
-W=2
-L=4
-nf=1
+W=12
+L=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -261,8 +261,8 @@ N 880 70 880 100 {lab=vb3}
 T {Mpm: W 4 L 1: mirrors
 the sense current into M3d} 900 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 130 0 0 {name=M3d
-W=1
-L=4
+W=1.5
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -280,7 +280,7 @@ N 820 130 820 70 {lab=vb3}
 N 820 70 880 70 {lab=vb3}
 N 880 160 880 520 {lab=vss}
 C {devices/lab_pin.sym} 880 70 0 1 {name=l18 lab=vb3}
-T {M3d: W 1 L 4: half of M3,
+T {M3d: W 1.5 L 6: one M3 finger,
 the loads' gate bias} 900 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -440 0 0 {name=M7p
 W=52
@@ -325,7 +325,7 @@ T {M6p: W 52 L 2 nf 52: 58 uA,
 gm 0.74 mS for the 7 pF
 clear load; L 2 for gain} 1220 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1060 -250 0 0 {name=Rzp
-L=18.0
+L=5.0
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
@@ -334,14 +334,15 @@ C {devices/lab_pin.sym} 1040 -250 0 0 {name=l22 lab=vss}
 N 1060 -280 1060 -320 {lab=d1p}
 C {devices/lab_pin.sym} 1060 -320 0 0 {name=l23 lab=d1p}
 N 1060 -220 1060 -180 {lab=zp}
-T {Rzp: L 18: about 9.5 kOhm,
+T {Rzp: L 5: about 2.7 kOhm,
 LHP zero near the
 second pole} 900 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -150 0 0 {name=Ccp model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -150 0 0 {name=Ccp model=cap_mim_m3_1 W=60.4 L=60.4 MF=1 spiceprefix=X}
 N 1060 -120 1060 -100 {lab=outp}
 N 1060 -100 1200 -100 {lab=outp}
-T {Ccp: W=L 27: Cc about
-1.5 pF for 10 MHz, bottom
+T {Ccp: W=L 60.4: Cc about
+7.3 pF, the kT/Cc of the
+sampled noise; bottom
 plate on the output} 900 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 -440 0 1 {name=M7n
 W=52
@@ -384,7 +385,7 @@ C {devices/lab_pin.sym} 1440 130 0 0 {name=l27 lab=vss}
 N 1440 160 1440 520 {lab=vss}
 T {M6n: matched to M6p} 1480 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1580 -250 0 1 {name=Rzn
-L=18.0
+L=5.0
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
@@ -394,7 +395,7 @@ N 1580 -280 1580 -320 {lab=d1n}
 C {devices/lab_pin.sym} 1580 -320 0 1 {name=l29 lab=d1n}
 N 1580 -220 1580 -180 {lab=zn}
 T {Rzn: matched to Rzp} 1620 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -150 0 0 {name=Ccn model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -150 0 0 {name=Ccn model=cap_mim_m3_1 W=60.4 L=60.4 MF=1 spiceprefix=X}
 N 1580 -120 1580 -100 {lab=outn}
 N 1440 -100 1580 -100 {lab=outn}
 T {Ccn: matched to Ccp} 1620 -160 0 0 0.2 0.2 {}
