@@ -89,8 +89,8 @@ N 420 -360 540 -360 {lab=tail}
 T {Mt: W 64 L 1 nf 8, LVT:
 tail 80 uA, eight Mb fingers} 440 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -300 0 0 {name=M1
-W=48
-L=1.5
+W=40
+L=1.25
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,12 +105,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 300 -300 0 1 {name=l4 lab=vdd}
 N 200 -300 260 -300 {lab=inp}
 N 300 -330 300 -360 {lab=tail}
-T {M1: W 48 L 1.5, LVT: 40 uA,
-gm near 0.45 mS for 8 MHz
-with the 7 pF Cc; body on vdd} 130 -250 0 0 0.2 0.2 {}
+T {M1: W 40 L 1.25, LVT: 40 uA,
+gm for 8 MHz with the 7 pF Cc,
+small gate for the bus; body on vdd} 130 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -300 0 1 {name=M2
-W=48
-L=1.5
+W=40
+L=1.25
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -337,10 +337,10 @@ N 1060 -220 1060 -180 {lab=zp}
 T {Rzp: L 5: about 2.7 kOhm,
 LHP zero near the
 second pole} 900 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -150 0 0 {name=Ccp model=cap_mim_m3_1 W=60.4 L=60.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -150 0 0 {name=Ccp model=cap_mim_m3_1 W=30.2 L=30.2 MF=4 spiceprefix=X}
 N 1060 -120 1060 -100 {lab=outp}
 N 1060 -100 1200 -100 {lab=outp}
-T {Ccp: W=L 60.4: Cc about
+T {Ccp: W=L 30.2, 4 units: Cc about
 7.3 pF, the kT/Cc of the
 sampled noise; bottom
 plate on the output} 900 -80 0 0 0.2 0.2 {}
@@ -395,7 +395,7 @@ N 1580 -280 1580 -320 {lab=d1n}
 C {devices/lab_pin.sym} 1580 -320 0 1 {name=l29 lab=d1n}
 N 1580 -220 1580 -180 {lab=zn}
 T {Rzn: matched to Rzp} 1620 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -150 0 0 {name=Ccn model=cap_mim_m3_1 W=60.4 L=60.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -150 0 0 {name=Ccn model=cap_mim_m3_1 W=30.2 L=30.2 MF=4 spiceprefix=X}
 N 1580 -120 1580 -100 {lab=outn}
 N 1440 -100 1580 -100 {lab=outn}
 T {Ccn: matched to Ccp} 1620 -160 0 0 0.2 0.2 {}
