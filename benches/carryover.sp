@@ -33,7 +33,7 @@ vcmbc cmb_clear 0 pulse(0 {vdd} {2*tclk} 1n 1n {thalf-1n} {2*tclk} {clear/2-1})
 vcmbf cmb_source cmb_clear pulse(0 {vdd} {tstart+7*thalf} 1n 1n {thalf-1n} {tslot})
 rcmb cmb_source cmfb_b 100
 
-* slot k of each frame: select h1 to h6, phase 1 h1 to h3, phase 2 h4 and h5
+* slot k of each frame: select h1 to h6, phase 1 h1 to h3, phase 2 h4 to h6 as the sequencer makes it
 .subckt slot sel ph1 ph2 k=1
 .param t0={tstart+(k-1)*tslot}
 vsel sel_source 0 pulse(0 {vdd} {t0+thalf} 1n 1n {6*thalf-1n} {tframe})
@@ -41,7 +41,7 @@ rsel sel_source sel 100
 vph1 ph1_source 0 pulse(0 {vdd} {t0+thalf} 1n 1n {3*thalf-1n} {tframe})
 rph1 ph1_source ph1 100
 vph2c ph2_clear 0 pulse({vdd} 0 {tstart-2*thalf} 1n 1n 1 2)
-vph2f ph2_source ph2_clear pulse(0 {vdd} {t0+4*thalf} 1n 1n {2*thalf-1n} {tframe})
+vph2f ph2_source ph2_clear pulse(0 {vdd} {t0+4*thalf} 1n 1n {3*thalf-1n} {tframe})
 rph2 ph2_source ph2 100
 .ends slot
 xslot1 sel0 ph1_0 ph2_0 slot k=1

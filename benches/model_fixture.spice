@@ -6,6 +6,11 @@
 * the circuit, vc at vref and each summing bus at the output that feeds it back through Cint, and
 * leave the circuit alone above a few Hz. Resistors of 1 TOhm there made the operating point
 * fall back to a transient one.
+
+* At ff_hot gmin stepping failed on most states from the normal gmin, and each fell back to a
+* transient start. A gmin of 1e-10 solves them; the noise deck writes vcm at each state, which
+* would show the bias's state with no current.
+.option gmin=1e-10
 .param level={0.3*vdd}
 
 * supplies and bias
