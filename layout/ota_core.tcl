@@ -66,20 +66,25 @@ vwire metal3 $x $TRK(C1,vss) $TRK(C1,g4)
 record vss $x $TRK(C1,vss) $TRK(C1,g4)
 riser vdd 1.8 {C0 C1}
 
-# Single-finger device: drain out on the left, source to the ring, gate up
+# Device on its own: drain out on the left, source to the ring, gate up from the last finger.
+# With an even number of fingers the drain takes the inner columns, and every source column is
+# tied to the ring.
 proc single {name ch drain gate {source ""}} {
-    set xd [expr {min([col $name 0], [cx $name] - 0.8)}]
-    set y [strap $name 0 upper $xd]
+    global D
+    set nf $D($name,nf)
+    set inner [expr {$nf % 2 == 0}]
+    set xd [expr {min([col $name $inner], [cx $name] - 0.8)}]
+    set y [strap $name $inner upper $xd]
     drop $ch $drain $xd $y
     if {$source eq ""} {
-        strap $name 1 lower
-        tiedown $name [col $name 1] lower
+        strap $name [expr {1 - $inner}] lower
+        for {set i [expr {1 - $inner}]} {$i <= $nf} {incr i 2} {tiedown $name [col $name $i] lower}
     } else {
         set xs [expr {max([col $name 1], [cx $name] + 0.8)}]
         set y [strap $name 1 lower "" $xs]
         drop $ch $source $xs $y
     }
-    drop $ch $gate [gate $name 0] [gatey $name] 3
+    drop $ch $gate [gate $name [expr {$nf - 1}]] [gatey $name] 3
 }
 
 # Output stage: M6p and M6n as 13-finger quarters, ABBA by row and by column, with the
@@ -156,7 +161,7 @@ proc row {x y model list} {
 # the servo amplifier's mirror at the left end
 set yn [expr {$top2 + 0.6}]
 set nrow {mv3 1 2 1  mv4 1 2 1  mx5 0.42 0.5 1  mx4 0.42 0.5 1  mx7 0.42 0.5 1  mx9 0.42 0.5 1
-          ms1 1 2 2  m3 2 4 1  m3d 1 4 1  m4 2 4 1
+          ms1 1 2 2  m3 1.5 6 8  m3d 1.5 6 1  m4 1.5 6 8
           ms2 1 2 2  mx10 0.42 0.5 1  mx8 0.42 0.5 1  mx6 0.42 0.5 1}
 set wn 0
 foreach {name w l nf} $nrow {set wn [expr {$wn + [fetwidth $l $nf] + $gap}]}
@@ -183,13 +188,13 @@ rect metal1 $xn1 [expr {$yn - 0.115}] [expr {$xn1 + 0.6}] [expr {$yn + 0.115}]
 vias [expr {$xn1 + 0.4}] $yn 1 2
 drop C3 vss [expr {$xn1 + 0.4}] $yn
 
-# First stage, PMOS: pd clamps, sense mirror, tail and bias mirror interleaved, the lower row of
-# the input pair's quad, then the servo amplifier's pair and tail
+# First stage, PMOS: pd clamps, sense mirror, the tail's halves about the bias mirror with fingers
+# as wide as its one, the lower row of the input pair's quad, then the servo amplifier's pair and tail
 set yp [expr {$top4 + 0.6}]
 set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1  mx11 0.42 0.5 1
           mpd 4 1 1  mpm 4 1 1
-          mta 8 1 1  mb 8 1 1  mtb 8 1 1
-          m1a 8 2 1  m2a 8 2 1  m2b 8 2 1  m1b 8 2 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
+          mta 8 1 4  mb 8 1 1  mtb 8 1 4
+          m1a 12 1.5 1  m2a 12 1.5 1  m2b 12 1.5 1  m1b 12 1.5 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
 set wp 2.0
 foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
 set xp0 [expr {$xc - $wp / 2.0}]
@@ -230,7 +235,7 @@ foreach x [list $xr1 $xp1] {
 # whose terminals go up into C5 and join C4 through short links mirrored beside the quad
 set yq [expr {$yp + $hp + 0.6}]
 set xq0 [ab m1a 0]
-set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 8 2 1  m1c 8 2 1  m1d 8 2 1  m2d 8 2 1}]
+set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 12 1.5 1  m1c 12 1.5 1  m1d 12 1.5 1  m2d 12 1.5 1}]
 set hq [expr {[ab m2c 3] - $yq}]
 rect nwell [expr {$xq0 - 0.265}] [expr {$yp + $hp - 0.5}] [expr {$xq1 + 0.265}] [expr {$yq + $hq + 0.265}]
 set top5 [channel C5 [expr {$yq + $hq + 0.4}] {d1p sp tail sn d1n vss vdd vc vref dr op on}]
