@@ -306,19 +306,59 @@ foreach {m c} {m7p_0 0  m7n_12 2} {
 }
 rect nwell [expr {[ab m7p_0 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n_12 2] + 0.265}] [expr {[ab m7n_12 3] + 0.265}]
 
+# Take a capacitor's bottom plate into a channel at two points on its lower or upper edge
+proc capbottom {name w ch net side} {
+    set x [cx $name]
+    set h [expr {$w / 2.0}]
+    set y [expr {$side eq "lower" ? [cy $name] - $h : [cy $name] + $h}]
+    drop $ch $net [expr {$x + $h * 0.5}] $y 3
+    drop $ch $net [expr {$x - $h * 0.5}] $y 3
+}
+
+# Take a capacitor's top plate up into a channel; the via off the plate keeps 1.34 um from the MIM
+# layer (capm.11)
+proc captop {name w ch net} {
+    set xt [expr {[cx $name] - 0.73}]
+    set y [expr {[cy $name] + $w / 2.0}]
+    set ye [expr {$y + 1.6}]
+    rect metal4 [expr {$xt - 0.5}] [expr {$y - 1.0}] [expr {$xt + 0.5}] [expr {$ye + 0.2}]
+    drop $ch $net $xt $ye 4
+}
+
+# Place a capacitor of one plate, which reaches 1.46 um past the right side of its abutment box.
+# The kit's generator stops at 30 um, a bound that neither rule deck nor the model has, so raise it
+# for the plates that the schematic draws larger.
+proc mim {name x y w} {
+    device $name $x $y sky130_fd_pr__cap_mim_m3_1 w $w l $w wmax $w lmax $w
+}
+
+# Output loads in a row of their own over the second stage, the same way round so that they match
+set loadside 44
+set yload [expr {[ab m7p_0 3] + 1.0}]
+set x [expr {$xc - $loadside - 0.4 - 1.75}]
+foreach name {clp cln} {
+    set x [expr {[mim $name $x $yload $loadside] + 3.5}]
+}
+set top6 [channel C6 [expr {[ab clp 3] + 2.2}] {vss op on dr d1p d1n}]
+
+# Take both plates of each load up into C6
+foreach {name top} {clp op  cln on} {
+    capbottom $name $loadside C6 vss upper
+    captop $name $loadside C6 $top
+}
+
 # Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
-set top6 [channel C6 [expr {[ab m7p_0 3] + 0.4}] {vss op on dr d1p d1n}]
 set yc [expr {$top6 + 0.8}]
-set caps {rzp res 0  ccp cap 27  ccr cap 16  ccn cap 27  rzn res 0}
+set rzlength 5.0
+set caps {rzp res 0  ccp cap 60.4  ccr cap 16  ccn cap 60.4  rzn res 0}
 set wc 0
 foreach {name kind w} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : $w + 0.4) + 3.5}]}
 set x [expr {$xc - $wc / 2.0}]
 foreach {name kind w} $caps {
     if {$kind eq "res"} {
-        set x [expr {[device $name $x $yc sky130_fd_pr__res_high_po_0p69 l 18 viagb 100] + 3.5}]
+        set x [expr {[device $name $x $yc sky130_fd_pr__res_high_po_0p69 l $rzlength viagb 100] + 3.5}]
     } else {
-        # A plate reaches 1.46 um past the right side of its abutment box
-        set x [expr {[device $name $x $yc sky130_fd_pr__cap_mim_m3_1 w $w l $w] + 3.5}]
+        set x [expr {[mim $name $x $yc $w] + 3.5}]
     }
 }
 set ytop 0
@@ -326,32 +366,22 @@ foreach {name kind w} $caps {set ytop [expr {max($ytop, [ab $name 3])}]}
 set top7 [channel C7 [expr {$ytop + 2.2}] {zp zn vref vss vdd vcm vc op on rtp rbp rtn rbn
                                            cma_e cma_e_b cma_l cma_l_b cmb_e cmb_e_b cmb_l cmb_l_b}]
 
-# Take each capacitor's bottom plate down into C6 and its top plate up into C7; the via off the
-# top plate keeps 1.34 um from the MIM layer (capm.11)
-proc capdrops {name w bottom top} {
-    global D
-    set x [cx $name]
-    set y [cy $name]
-    set h [expr {$w / 2.0}]
-    drop C6 $bottom [expr {$x + $h * 0.5}] [expr {$y - $h}] 3
-    drop C6 $bottom [expr {$x - $h * 0.5}] [expr {$y - $h}] 3
-    set xt [expr {$x - 0.73}]
-    set ye [expr {$y + $h + 1.6}]
-    rect metal4 [expr {$xt - 0.5}] [expr {$y + $h - 1.0}] [expr {$xt + 0.5}] [expr {$ye + 0.2}]
-    drop C7 $top $xt $ye 4
+# Take each capacitor's bottom plate down into C6 and its top plate up into C7
+foreach {name w bottom top} {ccp 60.4 op zp  ccn 60.4 on zn  ccr 16 dr vref} {
+    capbottom $name $w C6 $bottom lower
+    captop $name $w C7 $top
 }
-capdrops ccp 27 op zp
-capdrops ccn 27 on zn
-capdrops ccr 16 dr vref
 
-# Resistor ends: d1p or d1n down, zp or zn up, guard ring to vss
+# Resistor ends, whose contacts sit 1 um past the body: d1p or d1n down, zp or zn up, guard ring
+# to vss
+set reach [expr {$rzlength / 2.0 + 1.0}]
 foreach {name low high} {rzp d1p zp  rzn d1n zn} {
     set x [cx $name]
     set y [cy $name]
-    vias $x [expr {$y - 10.0}] 1 3
-    drop C6 $low $x [expr {$y - 10.0}] 3
-    vias $x [expr {$y + 10.0}] 1 3
-    drop C7 $high $x [expr {$y + 10.0}] 3
+    vias $x [expr {$y - $reach}] 1 3
+    drop C6 $low $x [expr {$y - $reach}] 3
+    vias $x [expr {$y + $reach}] 1 3
+    drop C7 $high $x [expr {$y + $reach}] 3
     set xr [expr {$x + 0.8}]
     vias $xr [ab $name 1] 1 2
     drop C6 vss $xr [ab $name 1]
@@ -480,28 +510,33 @@ foreach v [lsort -real [array names WIRE]] {
     drop C8 $net $v $yb 4
 }
 
-# Join the channels at both sides, a supply riser between each summing riser and its output riser
+# Join the channels at both sides, outside the rows, a supply riser between each summing riser and
+# its output riser. Each output riser stands between a vss and a vdd riser, so that op and on see
+# the same neighbours.
+select top cell
+lassign [box values] x1 y1 x2 y2
 set ylo $TRK(C1,vdd)
 set yhi $TRK(C8,rbn)
-set x -12.0
+set x [expr {min($x1 * $unit, 0.0) - 12.0}]
 foreach {net chs} {sn {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7 C8}  op {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
                    d1p {C2 C3 C4 C6}  cs {C3 C4}  vb3 {C3 C4}  vm {C3 C4}  vref {C3 C4 C5 C7}
                    dr {C2 C4 C5 C6}  vcm {C4 C7}  rtp {C7 C8}  rbp {C7 C8}} {
     set x [freex $x 0.2 $ylo $yhi]
     riser $net $x $chs
 }
-set x [expr {$xright + 10.0}]
-foreach {net chs} {sp {C1 C3 C4}  vdd {C1 C4 C5 C7}  on {C1 C3 C5 C6 C7 C8}  d1n {C2 C3 C4 C6}
-                   vc {C4 C5 C7 C8}  rtn {C7 C8}  rbn {C7 C8}} {
+set x [expr {max($x2 * $unit, $xright) + 7.0}]
+foreach {net chs} {sp {C1 C3 C4}  vdd {C1 C4 C5 C7}  on {C1 C3 C5 C6 C7 C8}  vss {C1 C2 C3 C4 C5 C6 C7 C8}
+                   d1n {C2 C3 C4 C6}  vc {C4 C5 C7 C8}  rtn {C7 C8}  rbn {C7 C8}} {
     set x [freex $x -0.2 $ylo $yhi]
     riser $net $x $chs
 }
 
-# Tie the grounded wires of the first-stage channel to the vss riser
-foreach g {g1 g2} {
-    set x [lindex $RX(vss) end]
-    vias $x $TRK(C3,$g) 3 4
-    lappend SPAN(C3,$g) $x
+# Tie the grounded wires of the first-stage channel to the vss risers at both sides
+foreach x [lrange $RX(vss) 1 end] {
+    foreach g {g1 g2} {
+        vias $x $TRK(C3,$g) 3 4
+        lappend SPAN(C3,$g) $x
+    }
 }
 
 # The early reset pair has no device here; its ports stand on pads of their own
