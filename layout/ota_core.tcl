@@ -194,7 +194,7 @@ set yp [expr {$top4 + 0.6}]
 set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1  mx11 0.42 0.5 1
           mpd 4 1 1  mpm 4 1 1
           mta 8 1 4  mb 8 1 1  mtb 8 1 4
-          m1a 12 1.5 1  m2a 12 1.5 1  m2b 12 1.5 1  m1b 12 1.5 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
+          m1a 10 1.25 1  m2a 10 1.25 1  m2b 10 1.25 1  m1b 10 1.25 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
 set wp 2.0
 foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
 set xp0 [expr {$xc - $wp / 2.0}]
@@ -235,7 +235,7 @@ foreach x [list $xr1 $xp1] {
 # whose terminals go up into C5 and join C4 through short links mirrored beside the quad
 set yq [expr {$yp + $hp + 0.6}]
 set xq0 [ab m1a 0]
-set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 12 1.5 1  m1c 12 1.5 1  m1d 12 1.5 1  m2d 12 1.5 1}]
+set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 10 1.25 1  m1c 10 1.25 1  m1d 10 1.25 1  m2d 10 1.25 1}]
 set hq [expr {[ab m2c 3] - $yq}]
 rect nwell [expr {$xq0 - 0.265}] [expr {$yp + $hp - 0.5}] [expr {$xq1 + 0.265}] [expr {$yq + $hq + 0.265}]
 set top5 [channel C5 [expr {$yq + $hq + 0.4}] {d1p sp tail sn d1n vss vdd vc vref dr op on}]
@@ -306,70 +306,96 @@ foreach {m c} {m7p_0 0  m7n_12 2} {
 }
 rect nwell [expr {[ab m7p_0 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n_12 2] + 0.265}] [expr {[ab m7n_12 3] + 0.265}]
 
-# Take a capacitor's bottom plate into a channel at two points on its lower or upper edge
-proc capbottom {name w ch net side} {
-    set x [cx $name]
-    set h [expr {$w / 2.0}]
-    set y [expr {$side eq "lower" ? [cy $name] - $h : [cy $name] + $h}]
-    drop $ch $net [expr {$x + $h * 0.5}] $y 3
-    drop $ch $net [expr {$x - $h * 0.5}] $y 3
+# Width of a capacitor's abutment box, n units of side w a row, each unit's bottom-plate contact
+# reaching 1.46 um past its right side and the kit's 1.2 um after that
+proc mimwidth {w n} {expr {$n * ($w + 0.4) + ($n - 1) * (1.46 + 1.2)}}
+
+# Place a capacitor as the kit draws it, n units by n with lower left at x, y. The kit joins the
+# units of each column on fourth metal, and the columns join in the channels. It gives the array
+# the abutment box of its last unit, the upper right, so the array is placed from that unit.
+# Returns the right side of the array's abutment box.
+proc mim {name x y w {n 1}} {
+    global D
+    set side [expr {$w + 0.4}]
+    set pitchx [expr {$side + 1.46 + 1.2}]
+    set pitchy [expr {$side + 1.2}]
+    set params [list w $w l $w nx $n ny $n]
+
+    # Raise the generator's bound of 30 um for the Miller units of 30.2 um that the schematic asks
+    # for; neither rule deck nor the model has that bound
+    if {$w > 30.0} {lappend params wmax $w lmax $w}
+    device $name [expr {$x + ($n - 1) * $pitchx}] [expr {$y + ($n - 1) * $pitchy}] sky130_fd_pr__cap_mim_m3_1 {*}$params
+
+    # Keep the columns' centres and the array's box
+    set D($name,w) $w
+    set D($name,xs) {}
+    for {set i 0} {$i < $n} {incr i} {lappend D($name,xs) [expr {$x + $i * $pitchx + $side / 2.0}]}
+    set D($name,ab) [list $x $y [expr {$x + [mimwidth $w $n]}] [expr {$y + ($n - 1) * $pitchy + $side}]]
+    return [ab $name 2]
 }
 
-# Take a capacitor's top plate up into a channel; the via off the plate keeps 1.34 um from the MIM
-# layer (capm.11)
-proc captop {name w ch net} {
-    set xt [expr {[cx $name] - 0.73}]
-    set y [expr {[cy $name] + $w / 2.0}]
+# Take a capacitor's bottom plate into a channel from its lower or upper row, at two points under
+# or over each column
+proc capbottom {name ch net side} {
+    global D
+    set h [expr {$D($name,w) / 4.0}]
+    set y [expr {$side eq "lower" ? [ab $name 1] : [ab $name 3]}]
+    foreach x $D($name,xs) {
+        drop $ch $net [expr {$x + $h}] $y 3
+        drop $ch $net [expr {$x - $h}] $y 3
+    }
+}
+
+# Take a capacitor's top plate up into a channel over each column of its upper row; the via off the
+# plate keeps 1.34 um from the MIM layer (capm.11)
+proc captop {name ch net} {
+    global D
+    set y [ab $name 3]
     set ye [expr {$y + 1.6}]
-    rect metal4 [expr {$xt - 0.5}] [expr {$y - 1.0}] [expr {$xt + 0.5}] [expr {$ye + 0.2}]
-    drop $ch $net $xt $ye 4
-}
-
-# Place a capacitor of one plate, which reaches 1.46 um past the right side of its abutment box.
-# The kit's generator stops at 30 um, a bound that neither rule deck nor the model has, so raise it
-# for the plates that the schematic draws larger.
-proc mim {name x y w} {
-    device $name $x $y sky130_fd_pr__cap_mim_m3_1 w $w l $w wmax $w lmax $w
+    foreach xt $D($name,xs) {
+        rect metal4 [expr {$xt - 0.5}] [expr {$y - 1.0}] [expr {$xt + 0.5}] [expr {$ye + 0.2}]
+        drop $ch $net $xt $ye 4
+    }
 }
 
 # Output loads in a row of their own over the second stage, the same way round so that they match
-set loadside 44
+set loadside 27
 set yload [expr {[ab m7p_0 3] + 1.0}]
-set x [expr {$xc - $loadside - 0.4 - 1.75}]
+set x [expr {$xc - [mimwidth $loadside 2] - 1.75}]
 foreach name {clp cln} {
-    set x [expr {[mim $name $x $yload $loadside] + 3.5}]
+    set x [expr {[mim $name $x $yload $loadside 2] + 3.5}]
 }
 set top6 [channel C6 [expr {[ab clp 3] + 2.2}] {vss op on dr d1p d1n}]
 
 # Take both plates of each load up into C6
 foreach {name top} {clp op  cln on} {
-    capbottom $name $loadside C6 vss upper
-    captop $name $loadside C6 $top
+    capbottom $name C6 vss upper
+    captop $name C6 $top
 }
 
 # Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
 set yc [expr {$top6 + 0.8}]
 set rzlength 5.0
-set caps {rzp res 0  ccp cap 60.4  ccr cap 16  ccn cap 60.4  rzn res 0}
+set caps {rzp res 0 0  ccp cap 30.2 2  ccr cap 16 1  ccn cap 30.2 2  rzn res 0 0}
 set wc 0
-foreach {name kind w} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : $w + 0.4) + 3.5}]}
+foreach {name kind w n} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : [mimwidth $w $n]) + 3.5}]}
 set x [expr {$xc - $wc / 2.0}]
-foreach {name kind w} $caps {
+foreach {name kind w n} $caps {
     if {$kind eq "res"} {
         set x [expr {[device $name $x $yc sky130_fd_pr__res_high_po_0p69 l $rzlength viagb 100] + 3.5}]
     } else {
-        set x [expr {[mim $name $x $yc $w] + 3.5}]
+        set x [expr {[mim $name $x $yc $w $n] + 3.5}]
     }
 }
 set ytop 0
-foreach {name kind w} $caps {set ytop [expr {max($ytop, [ab $name 3])}]}
+foreach {name kind w n} $caps {set ytop [expr {max($ytop, [ab $name 3])}]}
 set top7 [channel C7 [expr {$ytop + 2.2}] {zp zn vref vss vdd vcm vc op on rtp rbp rtn rbn
                                            cma_e cma_e_b cma_l cma_l_b cmb_e cmb_e_b cmb_l cmb_l_b}]
 
 # Take each capacitor's bottom plate down into C6 and its top plate up into C7
-foreach {name w bottom top} {ccp 60.4 op zp  ccn 60.4 on zn  ccr 16 dr vref} {
-    capbottom $name $w C6 $bottom lower
-    captop $name $w C7 $top
+foreach {name bottom top} {ccp op zp  ccn on zn  ccr dr vref} {
+    capbottom $name C6 $bottom lower
+    captop $name C7 $top
 }
 
 # Resistor ends, whose contacts sit 1 um past the body: d1p or d1n down, zp or zn up, guard ring
