@@ -66,20 +66,25 @@ vwire metal3 $x $TRK(C1,vss) $TRK(C1,g4)
 record vss $x $TRK(C1,vss) $TRK(C1,g4)
 riser vdd 1.8 {C0 C1}
 
-# Single-finger device: drain out on the left, source to the ring, gate up
+# Device on its own: drain out on the left, source to the ring, gate up from the last finger.
+# With an even number of fingers the drain takes the inner columns, and every source column is
+# tied to the ring.
 proc single {name ch drain gate {source ""}} {
-    set xd [expr {min([col $name 0], [cx $name] - 0.8)}]
-    set y [strap $name 0 upper $xd]
+    global D
+    set nf $D($name,nf)
+    set inner [expr {$nf % 2 == 0}]
+    set xd [expr {min([col $name $inner], [cx $name] - 0.8)}]
+    set y [strap $name $inner upper $xd]
     drop $ch $drain $xd $y
     if {$source eq ""} {
-        strap $name 1 lower
-        tiedown $name [col $name 1] lower
+        strap $name [expr {1 - $inner}] lower
+        for {set i [expr {1 - $inner}]} {$i <= $nf} {incr i 2} {tiedown $name [col $name $i] lower}
     } else {
         set xs [expr {max([col $name 1], [cx $name] + 0.8)}]
         set y [strap $name 1 lower "" $xs]
         drop $ch $source $xs $y
     }
-    drop $ch $gate [gate $name 0] [gatey $name] 3
+    drop $ch $gate [gate $name [expr {$nf - 1}]] [gatey $name] 3
 }
 
 # Output stage: M6p and M6n as 13-finger quarters, ABBA by row and by column, with the
@@ -156,7 +161,7 @@ proc row {x y model list} {
 # the servo amplifier's mirror at the left end
 set yn [expr {$top2 + 0.6}]
 set nrow {mv3 1 2 1  mv4 1 2 1  mx5 0.42 0.5 1  mx4 0.42 0.5 1  mx7 0.42 0.5 1  mx9 0.42 0.5 1
-          ms1 1 2 2  m3 2 4 1  m3d 1 4 1  m4 2 4 1
+          ms1 1 2 2  m3 1.5 6 8  m3d 1.5 6 1  m4 1.5 6 8
           ms2 1 2 2  mx10 0.42 0.5 1  mx8 0.42 0.5 1  mx6 0.42 0.5 1}
 set wn 0
 foreach {name w l nf} $nrow {set wn [expr {$wn + [fetwidth $l $nf] + $gap}]}
@@ -183,13 +188,13 @@ rect metal1 $xn1 [expr {$yn - 0.115}] [expr {$xn1 + 0.6}] [expr {$yn + 0.115}]
 vias [expr {$xn1 + 0.4}] $yn 1 2
 drop C3 vss [expr {$xn1 + 0.4}] $yn
 
-# First stage, PMOS: pd clamps, sense mirror, tail and bias mirror interleaved, the lower row of
-# the input pair's quad, then the servo amplifier's pair and tail
+# First stage, PMOS: pd clamps, sense mirror, the tail's halves about the bias mirror with fingers
+# as wide as its one, the lower row of the input pair's quad, then the servo amplifier's pair and tail
 set yp [expr {$top4 + 0.6}]
 set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1  mx11 0.42 0.5 1
           mpd 4 1 1  mpm 4 1 1
-          mta 8 1 1  mb 8 1 1  mtb 8 1 1
-          m1a 8 2 1  m2a 8 2 1  m2b 8 2 1  m1b 8 2 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
+          mta 8 1 4  mb 8 1 1  mtb 8 1 4
+          m1a 10 1.25 1  m2a 10 1.25 1  m2b 10 1.25 1  m1b 10 1.25 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
 set wp 2.0
 foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
 set xp0 [expr {$xc - $wp / 2.0}]
@@ -230,7 +235,7 @@ foreach x [list $xr1 $xp1] {
 # whose terminals go up into C5 and join C4 through short links mirrored beside the quad
 set yq [expr {$yp + $hp + 0.6}]
 set xq0 [ab m1a 0]
-set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 8 2 1  m1c 8 2 1  m1d 8 2 1  m2d 8 2 1}]
+set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 10 1.25 1  m1c 10 1.25 1  m1d 10 1.25 1  m2d 10 1.25 1}]
 set hq [expr {[ab m2c 3] - $yq}]
 rect nwell [expr {$xq0 - 0.265}] [expr {$yp + $hp - 0.5}] [expr {$xq1 + 0.265}] [expr {$yq + $hq + 0.265}]
 set top5 [channel C5 [expr {$yq + $hq + 0.4}] {d1p sp tail sn d1n vss vdd vc vref dr op on}]
@@ -301,52 +306,108 @@ foreach {m c} {m7p_0 0  m7n_12 2} {
 }
 rect nwell [expr {[ab m7p_0 0] - 0.265}] [expr {$y7 - 0.265}] [expr {[ab m7n_12 2] + 0.265}] [expr {[ab m7n_12 3] + 0.265}]
 
+# Width of a capacitor's abutment box, n units of side w a row, each unit's bottom-plate contact
+# reaching 1.46 um past its right side and the kit's 1.2 um after that
+proc mimwidth {w n} {expr {$n * ($w + 0.4) + ($n - 1) * (1.46 + 1.2)}}
+
+# Place a capacitor as the kit draws it, n units by n with lower left at x, y. The kit joins the
+# units of each column on fourth metal, and the columns join in the channels. It gives the array
+# the abutment box of its last unit, the upper right, so the array is placed from that unit.
+# Returns the right side of the array's abutment box.
+proc mim {name x y w {n 1}} {
+    global D
+    set side [expr {$w + 0.4}]
+    set pitchx [expr {$side + 1.46 + 1.2}]
+    set pitchy [expr {$side + 1.2}]
+    set params [list w $w l $w nx $n ny $n]
+
+    # Raise the generator's bound of 30 um for the Miller units of 30.2 um that the schematic asks
+    # for; neither rule deck nor the model has that bound
+    if {$w > 30.0} {lappend params wmax $w lmax $w}
+    device $name [expr {$x + ($n - 1) * $pitchx}] [expr {$y + ($n - 1) * $pitchy}] sky130_fd_pr__cap_mim_m3_1 {*}$params
+
+    # Keep the columns' centres and the array's box
+    set D($name,w) $w
+    set D($name,xs) {}
+    for {set i 0} {$i < $n} {incr i} {lappend D($name,xs) [expr {$x + $i * $pitchx + $side / 2.0}]}
+    set D($name,ab) [list $x $y [expr {$x + [mimwidth $w $n]}] [expr {$y + ($n - 1) * $pitchy + $side}]]
+    return [ab $name 2]
+}
+
+# Take a capacitor's bottom plate into a channel from its lower or upper row, at two points under
+# or over each column
+proc capbottom {name ch net side} {
+    global D
+    set h [expr {$D($name,w) / 4.0}]
+    set y [expr {$side eq "lower" ? [ab $name 1] : [ab $name 3]}]
+    foreach x $D($name,xs) {
+        drop $ch $net [expr {$x + $h}] $y 3
+        drop $ch $net [expr {$x - $h}] $y 3
+    }
+}
+
+# Take a capacitor's top plate up into a channel over each column of its upper row; the via off the
+# plate keeps 1.34 um from the MIM layer (capm.11)
+proc captop {name ch net} {
+    global D
+    set y [ab $name 3]
+    set ye [expr {$y + 1.6}]
+    foreach xt $D($name,xs) {
+        rect metal4 [expr {$xt - 0.5}] [expr {$y - 1.0}] [expr {$xt + 0.5}] [expr {$ye + 0.2}]
+        drop $ch $net $xt $ye 4
+    }
+}
+
+# Output loads in a row of their own over the second stage, the same way round so that they match
+set loadside 27
+set yload [expr {[ab m7p_0 3] + 1.0}]
+set x [expr {$xc - [mimwidth $loadside 2] - 1.75}]
+foreach name {clp cln} {
+    set x [expr {[mim $name $x $yload $loadside 2] + 3.5}]
+}
+set top6 [channel C6 [expr {[ab clp 3] + 2.2}] {vss op on dr d1p d1n}]
+
+# Take both plates of each load up into C6
+foreach {name top} {clp op  cln on} {
+    capbottom $name C6 vss upper
+    captop $name C6 $top
+}
+
 # Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
-set top6 [channel C6 [expr {[ab m7p_0 3] + 0.4}] {vss op on dr d1p d1n}]
 set yc [expr {$top6 + 0.8}]
-set caps {rzp res 0  ccp cap 27  ccr cap 16  ccn cap 27  rzn res 0}
+set rzlength 5.0
+set caps {rzp res 0 0  ccp cap 30.2 2  ccr cap 16 1  ccn cap 30.2 2  rzn res 0 0}
 set wc 0
-foreach {name kind w} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : $w + 0.4) + 3.5}]}
+foreach {name kind w n} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : [mimwidth $w $n]) + 3.5}]}
 set x [expr {$xc - $wc / 2.0}]
-foreach {name kind w} $caps {
+foreach {name kind w n} $caps {
     if {$kind eq "res"} {
-        set x [expr {[device $name $x $yc sky130_fd_pr__res_high_po_0p69 l 18 viagb 100] + 3.5}]
+        set x [expr {[device $name $x $yc sky130_fd_pr__res_high_po_0p69 l $rzlength viagb 100] + 3.5}]
     } else {
-        # A plate reaches 1.46 um past the right side of its abutment box
-        set x [expr {[device $name $x $yc sky130_fd_pr__cap_mim_m3_1 w $w l $w] + 3.5}]
+        set x [expr {[mim $name $x $yc $w $n] + 3.5}]
     }
 }
 set ytop 0
-foreach {name kind w} $caps {set ytop [expr {max($ytop, [ab $name 3])}]}
+foreach {name kind w n} $caps {set ytop [expr {max($ytop, [ab $name 3])}]}
 set top7 [channel C7 [expr {$ytop + 2.2}] {zp zn vref vss vdd vcm vc op on rtp rbp rtn rbn
                                            cma_e cma_e_b cma_l cma_l_b cmb_e cmb_e_b cmb_l cmb_l_b}]
 
-# Take each capacitor's bottom plate down into C6 and its top plate up into C7; the via off the
-# top plate keeps 1.34 um from the MIM layer (capm.11)
-proc capdrops {name w bottom top} {
-    global D
-    set x [cx $name]
-    set y [cy $name]
-    set h [expr {$w / 2.0}]
-    drop C6 $bottom [expr {$x + $h * 0.5}] [expr {$y - $h}] 3
-    drop C6 $bottom [expr {$x - $h * 0.5}] [expr {$y - $h}] 3
-    set xt [expr {$x - 0.73}]
-    set ye [expr {$y + $h + 1.6}]
-    rect metal4 [expr {$xt - 0.5}] [expr {$y + $h - 1.0}] [expr {$xt + 0.5}] [expr {$ye + 0.2}]
-    drop C7 $top $xt $ye 4
+# Take each capacitor's bottom plate down into C6 and its top plate up into C7
+foreach {name bottom top} {ccp op zp  ccn on zn  ccr dr vref} {
+    capbottom $name C6 $bottom lower
+    captop $name C7 $top
 }
-capdrops ccp 27 op zp
-capdrops ccn 27 on zn
-capdrops ccr 16 dr vref
 
-# Resistor ends: d1p or d1n down, zp or zn up, guard ring to vss
+# Resistor ends, whose contacts sit 1 um past the body: d1p or d1n down, zp or zn up, guard ring
+# to vss
+set reach [expr {$rzlength / 2.0 + 1.0}]
 foreach {name low high} {rzp d1p zp  rzn d1n zn} {
     set x [cx $name]
     set y [cy $name]
-    vias $x [expr {$y - 10.0}] 1 3
-    drop C6 $low $x [expr {$y - 10.0}] 3
-    vias $x [expr {$y + 10.0}] 1 3
-    drop C7 $high $x [expr {$y + 10.0}] 3
+    vias $x [expr {$y - $reach}] 1 3
+    drop C6 $low $x [expr {$y - $reach}] 3
+    vias $x [expr {$y + $reach}] 1 3
+    drop C7 $high $x [expr {$y + $reach}] 3
     set xr [expr {$x + 0.8}]
     vias $xr [ab $name 1] 1 2
     drop C6 vss $xr [ab $name 1]
@@ -475,28 +536,33 @@ foreach v [lsort -real [array names WIRE]] {
     drop C8 $net $v $yb 4
 }
 
-# Join the channels at both sides, a supply riser between each summing riser and its output riser
+# Join the channels at both sides, outside the rows, a supply riser between each summing riser and
+# its output riser. Each output riser stands between a vss and a vdd riser, so that op and on see
+# the same neighbours.
+select top cell
+lassign [box values] x1 y1 x2 y2
 set ylo $TRK(C1,vdd)
 set yhi $TRK(C8,rbn)
-set x -12.0
+set x [expr {min($x1 * $unit, 0.0) - 12.0}]
 foreach {net chs} {sn {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7 C8}  op {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
                    d1p {C2 C3 C4 C6}  cs {C3 C4}  vb3 {C3 C4}  vm {C3 C4}  vref {C3 C4 C5 C7}
                    dr {C2 C4 C5 C6}  vcm {C4 C7}  rtp {C7 C8}  rbp {C7 C8}} {
     set x [freex $x 0.2 $ylo $yhi]
     riser $net $x $chs
 }
-set x [expr {$xright + 10.0}]
-foreach {net chs} {sp {C1 C3 C4}  vdd {C1 C4 C5 C7}  on {C1 C3 C5 C6 C7 C8}  d1n {C2 C3 C4 C6}
-                   vc {C4 C5 C7 C8}  rtn {C7 C8}  rbn {C7 C8}} {
+set x [expr {max($x2 * $unit, $xright) + 7.0}]
+foreach {net chs} {sp {C1 C3 C4}  vdd {C1 C4 C5 C7}  on {C1 C3 C5 C6 C7 C8}  vss {C1 C2 C3 C4 C5 C6 C7 C8}
+                   d1n {C2 C3 C4 C6}  vc {C4 C5 C7 C8}  rtn {C7 C8}  rbn {C7 C8}} {
     set x [freex $x -0.2 $ylo $yhi]
     riser $net $x $chs
 }
 
-# Tie the grounded wires of the first-stage channel to the vss riser
-foreach g {g1 g2} {
-    set x [lindex $RX(vss) end]
-    vias $x $TRK(C3,$g) 3 4
-    lappend SPAN(C3,$g) $x
+# Tie the grounded wires of the first-stage channel to the vss risers at both sides
+foreach x [lrange $RX(vss) 1 end] {
+    foreach g {g1 g2} {
+        vias $x $TRK(C3,$g) 3 4
+        lappend SPAN(C3,$g) $x
+    }
 }
 
 # The early reset pair has no device here; its ports stand on pads of their own
