@@ -337,11 +337,11 @@ N 1060 -220 1060 -180 {lab=zp}
 T {Rzp: L 5: about 2.7 kOhm,
 LHP zero near the
 second pole} 900 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -150 0 0 {name=Ccp model=cap_mim_m3_1 W=30.2 L=30.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -150 0 0 {name=Ccp model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 N 1060 -120 1060 -100 {lab=outp}
 N 1060 -100 1200 -100 {lab=outp}
-T {Ccp: W=L 30.2, 4 units: Cc about
-7.3 pF, the kT/Cc of the
+T {Ccp: W=L 30, 4 units: Cc about
+7.2 pF, the kT/Cc of the
 sampled noise; bottom
 plate on the output} 900 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 -440 0 1 {name=M7n
@@ -395,7 +395,7 @@ N 1580 -280 1580 -320 {lab=d1n}
 C {devices/lab_pin.sym} 1580 -320 0 1 {name=l29 lab=d1n}
 N 1580 -220 1580 -180 {lab=zn}
 T {Rzn: matched to Rzp} 1620 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -150 0 0 {name=Ccn model=cap_mim_m3_1 W=30.2 L=30.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -150 0 0 {name=Ccn model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 N 1580 -120 1580 -100 {lab=outn}
 N 1440 -100 1580 -100 {lab=outn}
 T {Ccn: matched to Ccp} 1620 -160 0 0 0.2 0.2 {}

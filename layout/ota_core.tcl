@@ -320,10 +320,6 @@ proc mim {name x y w {n 1}} {
     set pitchx [expr {$side + 1.46 + 1.2}]
     set pitchy [expr {$side + 1.2}]
     set params [list w $w l $w nx $n ny $n]
-
-    # Raise the generator's bound of 30 um for the Miller units of 30.2 um that the schematic asks
-    # for; neither rule deck nor the model has that bound
-    if {$w > 30.0} {lappend params wmax $w lmax $w}
     device $name [expr {$x + ($n - 1) * $pitchx}] [expr {$y + ($n - 1) * $pitchy}] sky130_fd_pr__cap_mim_m3_1 {*}$params
 
     # Keep the columns' centres and the array's box
@@ -376,7 +372,7 @@ foreach {name top} {clp op  cln on} {
 # Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
 set yc [expr {$top6 + 0.8}]
 set rzlength 5.0
-set caps {rzp res 0 0  ccp cap 30.2 2  ccr cap 16 1  ccn cap 30.2 2  rzn res 0 0}
+set caps {rzp res 0 0  ccp cap 30 2  ccr cap 16 1  ccn cap 30 2  rzn res 0 0}
 set wc 0
 foreach {name kind w n} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : [mimwidth $w $n]) + 3.5}]}
 set x [expr {$xc - $wc / 2.0}]
