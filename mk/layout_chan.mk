@@ -2,9 +2,9 @@
 
 # Unit counts of each tile: Cint BP, Cint LP, K2 to K5. They must match the tile's subcircuit in
 # spice/chan.spice, which LVS compares with the drawing.
-TILE_chan1 := CINT1=368 CINT2=366 K2=9 K3=1.63 K4=1.79 K5=9
-TILE_chan2 := CINT1=286 CINT2=286 K2=14 K3=2.63 K4=2.794 K5=14
-TILE_chan3 := CINT1=287 CINT2=287 K2=28 K3=5.42 K4=5.59 K5=28
+TILE_chan1 := CINT1=368 CINT2=366 K2=9 K3=1.625 K4=1.79 K5=9
+TILE_chan2 := CINT1=286 CINT2=286 K2=14 K3=2.61 K4=2.794 K5=14
+TILE_chan3 := CINT1=287 CINT2=287 K2=28 K3=5.41 K4=5.59 K5=28
 TILE_chan4 := CINT1=283 CINT2=283 K2=55 K3=10.72 K4=10.9 K5=55
 TILES := chan1 chan2 chan3 chan4
 

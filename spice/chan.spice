@@ -133,8 +133,8 @@ xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=9
 xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=9
 xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
 xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
-xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 m=1
-xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 m=1
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91 m=1
 xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
 xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=1
 xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 m=1
@@ -156,8 +156,8 @@ xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=14
 xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=14
 xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
 xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
-xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 m=1
-xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 m=1
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 m=1
 xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
 xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=2
 xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.41 l=4.41 m=1
@@ -179,8 +179,8 @@ xk2p r1n k2p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=28
 xk2n r1p k2n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=28
 xk3p r1p k3p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
 xk3n r1n k3n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
-xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.21 l=3.21 m=1
-xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.21 l=3.21 m=1
+xk3pf r1p k3p sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17 m=1
+xk3nf r1n k3n sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17 m=1
 xk4p r1n k4p sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
 xk4n r1p k4n sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 m=5
 xk4pf r1n k4p sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=1

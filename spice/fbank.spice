@@ -52,22 +52,22 @@ xa2 vdda vssa ib2 vcm pda pda_b rst_e rst_e_b rst_l rst_l_b cma_e cma_e_b cma_l 
 * Every capacitor of channel 1 is scaled by 9/7 for its dynamic range, because its kT/C noise
 * falls against the larger Cint. K3 is predistorted so that its capacitance takes up the damping
 * that the model bench's one-frame steps measure at tt (Cs, finite gain, summing-bus charge), with
-* the estimated top-level loads below: 90.9, 93.8, 96.9 and 98.4% of the capacitance of the
+* the estimated top-level loads below: 90.5, 93.4, 96.7 and 98.4% of the capacitance of the
 * equations' count, channels 1 to 4. The drawn tiles carry the same counts. K4's count is trimmed
 * so that its smaller square, whose fringe adds more than its area, gives the equations'
 * capacitance.
 xch1 vdda vssa vcm in1p in1n s1p s1n outp outn s2p s2n o2p o2n
 + c11sn c11op c11sp c11on c21sn c21op c21sp c21on
 + ph1_1_e ph1_1_e_b ph1_1_l ph1_1_l_b ph2_1_e ph2_1_e_b ph2_1_l ph2_1_l_b
-+ chan cint1=368 cint2=366 k2=9 k3=1.63 k4=1.79 k5=9
++ chan cint1=368 cint2=366 k2=9 k3=1.625 k4=1.79 k5=9
 xch2 vdda vssa vcm in2p in2n s1p s1n outp outn s2p s2n o2p o2n
 + c12sn c12op c12sp c12on c22sn c22op c22sp c22on
 + ph1_2_e ph1_2_e_b ph1_2_l ph1_2_l_b ph2_2_e ph2_2_e_b ph2_2_l ph2_2_l_b
-+ chan cint1=286 cint2=286 k2=14 k3=2.63 k4=2.794 k5=14
++ chan cint1=286 cint2=286 k2=14 k3=2.61 k4=2.794 k5=14
 xch3 vdda vssa vcm in3p in3n s1p s1n outp outn s2p s2n o2p o2n
 + c13sn c13op c13sp c13on c23sn c23op c23sp c23on
 + ph1_3_e ph1_3_e_b ph1_3_l ph1_3_l_b ph2_3_e ph2_3_e_b ph2_3_l ph2_3_l_b
-+ chan cint1=287 cint2=287 k2=28 k3=5.42 k4=5.59 k5=28
++ chan cint1=287 cint2=287 k2=28 k3=5.41 k4=5.59 k5=28
 xch4 vdda vssa vcm in4p in4n s1p s1n outp outn s2p s2n o2p o2n
 + c14sn c14op c14sp c14on c24sn c24op c24sp c24on
 + ph1_4_e ph1_4_e_b ph1_4_l ph1_4_l_b ph2_4_e ph2_4_e_b ph2_4_l ph2_4_l_b
