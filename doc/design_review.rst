@@ -146,6 +146,12 @@ now.
      - Blocks LVS of the macro
      - Join them in the LVS reference through the substrate, or deep n-well.
      - LVS of the macro, with the macro's issue (not yet).
+   * - 21
+     - Each switch opening freezes the OTA's closed-loop and output noise on the buses and K
+       plates, which a kT/C estimate misses: 65.0 dB at ff_hot.
+     - Blocks dynamic_range
+     - 7.2 pF Miller capacitors, 80 uA tail, large loads, 5.8 pF output loads.
+     - dynamic_range and dynamic_range_worst (exist, met).
 
 Runs outside CI
 ---------------
@@ -157,7 +163,8 @@ error. The block benches, wake and carryover were run once at the crossings ff a
 ss at -40 C with low passives and ff at 85 C with high passives. Every row held, the worst being
 a bus residue of 1.3e-4 and a carryover of 0.0027% with high passives at ff_hot. The wake with 8
 mismatch samples at ss_cold and ff_hot held wake_cm_error in every sample (largest 5.42 mV, sigma
-1.20 mV), with OTA offsets of sigma 2.1 to 2.6 mV.
+1.20 mV), with OTA offsets of sigma 2.1 to 2.6 mV. These crossing runs were made on the OTA before its
+redesign for the frozen noise (row 21) and have not been repeated on the present one.
 
 Floorplan of the macro
 ----------------------

@@ -89,7 +89,8 @@ input, as a share of that channel's peak. The model agreement compares fbank_mod
 same corner, with channel 4 of the same step, and the ring agreement does the same for channel 4
 released from +0.5 V differential on the core bench. Carryover comes from the preset core bench:
 the coupling from channel 3's two states into channel 4's, fitted over three frames and
-propagated through the equations for 64 frames. The dynamic range is an estimate from .noise.
+propagated through the equations for 64 frames. The dynamic range is an estimate from .noise of
+the charge that each switch opening freezes, for each channel (datasheet, Noise).
 
 The tables come from `bash .ci/run` on a clean clone of commit 128d109 (CI=true, an empty HOME,
 ../shared beside it), which ended with exit 0. signoff/filterbank.toml ended in SIGNOFF PASS:
@@ -182,11 +183,13 @@ file for 4096 frames of an impulse and prints each channel's centre frequency an
 
 The model bench (`python3 -m zammux.model_bench`) runs at each corner, on the extracted core, DC
 sweeps of both OTAs with their loads (benches/model_dc.sp), six one-frame integrator steps of all
-four channels at up to full scale in both signs (benches/model_step.sp), and .noise of the
-sampling networks and the OTA (benches/model_noise.sp). zammux/fits.py fits the model's
-parameters into the run folder, and the bench then measures the model's centre frequency, Q, THD
-and dynamic range. Benches share no results, so the step bench runs the same blocks at its own
-corner, beside the whole-circuit step deck, and then the ring deck on the core bench. The model
+four channels at up to full scale in both signs (benches/model_step.sp), the summing islands and
+the sampling networks' kT (benches/model_caps.sp), and .noise of the charge that each switch
+opening moves into a state, for every channel (benches/model_noise.sp). zammux/fits.py fits the
+model's parameters into the run folder, and the bench then measures the model's centre frequency,
+Q, THD and the dynamic range of each channel. Benches share no results, so the step bench runs the
+same blocks but the noise deck at its own corner, beside the whole-circuit step deck, and then the
+ring deck on the core bench. The model
 that it fits once is compared with both.
 
 ## Layout of the project

@@ -73,8 +73,8 @@ drawn channel tiles are signed off on their own (see Channel tiles) and are not 
 benches, because on their extraction a whole-circuit run takes about nine times longer. "Model" means fbank_model with the parameters that the model bench fits at
 that corner from DC sweeps, one-frame integrator steps and .noise of the extracted core. The
 dynamic range is an estimate, because ngspice has no periodic noise analysis: it sets the 1 Vpp
-sine against the kT/C noise of the switched capacitors and the OTA noise from .noise, integrated
-over channel 1's -3 dB band.
+sine against the noise that the switches freeze, taken from .noise, integrated over each channel's
+-3 dB band (see Noise).
 
 <!-- characteristics table, written by `make tables` -->
 
@@ -115,32 +115,45 @@ From the signoff run of commit a9dc589 (2026-12-24), written by `make tables`.
 | vcm reference | 3/10 divider of 24 uA with 10 pF of decoupling |
 | Integrating capacitors | 283 to 287 cap_mim_m3_1 units a side, about 14 pF, and 368 and 366 units in channel 1 (about 18 pF) |
 | MIM in the channels | about 5,400 units of 24.5 um2 (about 265 pF) |
-| K3 | predistorted to 90.9, 93.8, 96.9 and 98.4 % of the equations' capacitance (channels 1 to 4), with the estimated top-level loads |
+| K3 | predistorted to 90.5, 93.4, 96.7 and 98.4 % of the equations' capacitance (channels 1 to 4), with the estimated top-level loads |
 
 Channel 1 has every capacitor scaled by 9/7 against the other channels' proportions, because its
 kT/C noise sets the dynamic range. Until the top cell is drawn, the netlist carries its wiring
 budget as estimated loads (150 fF from each summing wire to ground and 3 fF of Cs a side). With
-them, channels 1 to 4 lose 4.7, 6.1, 6.1 and 6.3 x 1e-4 of their state a frame beyond K3 at tt
-(model bench at tt on the extracted core, bias and driver), and K3 is predistorted to take that up.
-The finite gain gives part of the damping: the summing-node capacitance over the OTA gain (gsum/A,
-with a gain of 10,760 or 80.6 dB at zero output) costs 3.2, 4.5, 5.5 and 7.7 x 1e-5 a frame over both
-integrators. The specification's estimate of 84/A gives 0.78 % of Q at that gain. The rest is Cs
-and the charge that the switches leave.
+them, channels 1 to 4 lose 4.9, 6.5, 6.3 and 6.5 x 1e-4 of their state a frame beyond K3 at tt
+(model bench at tt on the extracted core, bias and driver, commit 4b6f255), and K3 is predistorted
+to take that up. The finite gain gives part of the damping: the summing-node capacitance over the
+OTA gain (gsum/A, with a gain of 7,309 or 77.3 dB at zero output) costs 3.9, 5.5, 7.1 and 10.3 x
+1e-5 a frame over both integrators. The specification's estimate of 84/A gives 1.15 % at that
+gain. The rest is Cs and the charge that the switches leave.
 
-Channel 1's noise, from the model bench's .noise and kT/C estimate (schematic channels with the
-estimated top-level loads, extracted core; runs of commit c68f257), in uVrms over its -3 dB band:
+## Noise
 
-| Case | kT/C of K2 to K5 | kT/C of the summing buses | kT/C in all | OTA | Total | Dynamic range |
-|---|---|---|---|---|---|---|
-| Before the 9/7 scale and the top-level loads, ff_hot | 69.12 | 70.33 | 98.61 | 23.42 | 101.35 | 70.85 dB |
-| After, ff_hot | 60.26 | 64.04 | 87.93 | 23.08 | 90.91 | 71.80 dB |
-| After, tt | 51.16 | 49.01 | 70.85 | 24.83 | 75.07 | 73.46 dB |
-| After, ss_cold | 42.00 | 36.15 | 55.41 | 25.01 | 60.80 | 75.29 dB |
+Each switch opening freezes the charge on the node that it isolates, and the next phase moves
+that charge into Cint: the summing bus when the reset ends, the K plates when phase 1 ends, and
+the bus and the K plates when phase 2 and the selects end. The model bench runs .noise of each
+such charge in the state just before its opening (benches/model_noise.sp), so the OTA's
+closed-loop and output noise counts with the switches' own, and takes the samples as white from
+frame to frame. Where the kit's switch model gives a plate less than kT/C (0.85 kT on 1 pF), the
+rest up to Boltzmann's is added for each K. The OTA's noise in the band, which is not white,
+enters through the K plates alone, since the bus charges of the reset and of the selects cancel
+there.
 
-The plan expected 72.0 to 72.6 dB at ff_hot from the 9/7 scale. The noise estimate samples the
-summing bus as it stands at 100 MHz (0.386 pF), to which 150 fF adds 40 %, so the bus term fell
-less than the static bus of 1.6 pF suggests, and the 150 fF budget of the top-level wiring has
-no slack left at ff_hot.
+In-band noise of each channel over its -3 dB band, in uVrms, from the model bench at each corner
+(extracted core, schematic channels with the estimated top-level loads, runs of commit 4b6f255):
+
+| Channel | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | 81.76 (72.72 dB) | 64.04 (74.84 dB) | 102.14 (70.79 dB) |
+| 2 | 87.28 (72.15 dB) | 69.57 (74.12 dB) | 107.21 (70.36 dB) |
+| 3 | 85.49 (72.33 dB) | 69.52 (74.13 dB) | 102.13 (70.79 dB) |
+| 4 | 89.54 (71.93 dB) | 72.76 (73.73 dB) | 104.94 (70.55 dB) |
+
+Channel 2 at ff_hot, the least range, splits into 102.04 uV frozen by the openings, 26.95 uV of
+kT/C beyond what .noise gives the switches and 18.90 uV of the OTA in the band. Its charges in
+attocoulombs rms are 81.7 and 83.5 at the two resets' ends, 116.9 and 71.5 when phase 1 ends and
+111.9 and 142.0 when phase 2 ends (band-pass and low-pass). With the first OTA, which had 1.5 pF
+Miller capacitors and a 20 uA tail, the same estimate gave 65.0 dB at ff_hot.
 
 ## Curves
 
@@ -165,7 +178,11 @@ From the signoff run of commit a9dc589 (2026-12-24).
 
 Each OTA is a two-stage Miller amplifier with a PMOS LVT input pair. The first stage holds its own
 common mode through the sense pair Ms1 and Ms2, and the switched-capacitor CMFB drives the
-second-stage sources through vc. The CMFB's reference vref is the gate voltage that a 4/13 copy of
+second-stage sources through vc. Its noise is sized for what the switches sample: Miller
+capacitors of 7.2 pF a side set the first stage's kT/C-like term, an 80 uA tail keeps the loop's
+crossover near 10 MHz so that the reset still clears the bus, long NMOS loads of 72 um2 hold down
+the 1/f noise in the band, and 5.8 pF from each output to vss lowers the output noise that the K
+plates take. The CMFB's reference vref is the gate voltage that a 4/13 copy of
 the output branch needs with its drain held at vcm by a small servo amplifier, so the output
 common mode tracks vcm over process and temperature.
 
@@ -173,7 +190,8 @@ common mode tracks vcm over process and temperature.
 
 ota_core (one OTA, its CMFB, the two reset switches and the sixteen select switches) is drawn in
 Magic by layout/ota_core.tcl. The input pair is a common-centroid quad, the output stage and the
-vref copy share one array, the CMFB capacitors form one common-centroid array inside a ring of
+vref copy share one array, the Miller capacitors and output loads are 2x2 arrays of 30 um and 27 um
+units, the CMFB capacitors form one common-centroid array inside a ring of
 grounded dummies, and the select switches stand in channel order along the bottom edge. Every
 bench of the filter bank simulates its extraction (capacitance only), which layout/extract.tcl
 takes from the GDS with the parallel fingers of each transistor merged into one device.
@@ -181,15 +199,15 @@ takes from the GDS with the parallel fingers of each transistor merged into one 
 ![Layout of ota_core (build/layout/ota_core.gds, make layout_png)](ota_core_layout.png)
 
 The bus capacitances below are the sums of the extracted capacitors between each pair of nets
-(`make layout`, build/layout/ota_core_pex.spice, commit cddd799). The budget for Cs is 3 fF a
+(`make layout`, build/layout/ota_core_pex.spice, commit 4b6f255). The budget for Cs is 3 fF a
 side.
 
 | Capacitance | Value |
 |---|---|
-| Cs, summing bus to the output bus it faces (sn to op, sp to on) | 1.59 fF, 2.07 fF |
-| Summing buses to vss (sn, sp) | 46.0 fF, 40.8 fF |
-| Output buses to vss (op, on) | 108.8 fF, 91.6 fF |
-| Summing bus to summing bus, output bus to output bus | 4.3 fF, 17.3 fF |
+| Cs, summing bus to the output bus it faces (sn to op, sp to on) | 1.58 fF, 2.06 fF |
+| Summing buses to vss (sn, sp) | 70.0 fF, 59.8 fF |
+| Output buses to vss (op, on), beside the 5.8 pF loads | 443.5 fF, 433.0 fF |
+| Summing bus to summing bus, output bus to output bus | 3.9 fF, 17.4 fF |
 
 ## Channel tiles
 
@@ -214,10 +232,10 @@ both nets of a pair see the same neighbours.
 
 | Tile | Cint BP, LP | K2, K3, K4, K5 | Size |
 |---|---|---|---|
-| chan1 | 368, 366 | 9, 1.63, 1.79, 9 | 227.2 x 481.6 um |
-| chan2 | 286, 286 | 14, 2.74, 2.794, 14 | 227.2 x 406.2 um |
-| chan3 | 287, 287 | 28, 5.53, 5.59, 28 | 196.8 x 494.6 um |
-| chan4 | 283, 283 | 55, 10.84, 10.9, 55 | 227.2 x 458.4 um |
+| chan1 | 368, 366 | 9, 1.625, 1.79, 9 | 227.2 x 481.6 um |
+| chan2 | 286, 286 | 14, 2.61, 2.794, 14 | 227.2 x 406.2 um |
+| chan3 | 287, 287 | 28, 5.41, 5.59, 28 | 196.8 x 494.6 um |
+| chan4 | 283, 283 | 55, 10.72, 10.9, 55 | 227.2 x 458.4 um |
 
 signoff/chan.toml judges the tiles' DRC and LVS, and the centre frequency that the capacitor
 ratios of each extracted tile give (chan_f0).

@@ -325,3 +325,43 @@ which use KLU because it was four times faster on the schematic, were not run wi
 tiles stay out of the filter bank's benches for now. Until then the bias and driver extractions
 leave out couplings under 0.1 fF (at most 0.42 fF on any net), which costs a one-frame step 0.38
 minutes against 0.29.
+
+## Dynamic range of 65 dB once the frozen noise was counted
+
+The noise estimate counted the kT of the bus switch on the summing bus and the OTA's density in
+the band, but each switch opening freezes the whole closed-loop and output noise of the OTA on the
+bus and on the K plates, and the next phase moves that charge into Cint. Counted from .noise of
+each charge before its opening, the first OTA gave channel 1 67.2 dB at tt, 69.9 dB at ss_cold and
+65.0 dB at ff_hot, and 65.0 dB for the worst channel at ff_hot (model bench on the extracted core,
+runs of commit 6b41f3c). The second stage and the output node made about half of it, peaking near
+40 MHz, and the NMOS loads' 1/f noise made most of the noise in the band. Four attempts followed,
+each on the model bench's noise deck with the extraction edited to the new sizes:
+
+- Miller capacitors of 4.4 pF, loads W 6 L 12 and 2 pF output loads at the old 20 uA tail:
+  70.7 dB for the worst channel at tt, 69.0 dB at ff_hot.
+- Miller capacitors of 7.3 pF and 6 pF output loads at 20 uA: 70.6 dB at ff_hot, but the loop's
+  crossover fell to 2 to 3 MHz. The one-frame steps no longer fitted (103 uV rms at tt, 297 uV at
+  ss_cold), channel 4's Q fell to 2.5 at ss_cold, and the reset left 4.6e-3 of the previous output
+  on the bus against 3e-4. Rejected.
+- The crossover restored by an 80 uA tail, Miller capacitors of 7.3 pF, loads W 12 L 6, the pair
+  at W 48 L 1.5 and 3.9 pF output loads: 69.7 dB at ff_hot (channel 2), 71.7 dB at tt, 73.8 dB at
+  ss_cold, bus residue 2.7e-5.
+- The pair at W 40 L 1.25, whose smaller gate takes 0.1 pF off each bus, and 5.8 pF output loads.
+  Drawn and extracted, this gives 70.36 dB for the worst channel at ff_hot (model bench through
+  signoff at each corner, commit 4b6f255).
+
+Scaling channels 2 to 4 by 9/7 was estimated at 1.5 dB more at ff_hot, but it grows the tiles to
+about 0.6 mm2 and was not done.
+
+## Core benches ended phase 2 a half-clock early
+
+The one-frame steps, the ring deck and the carryover bench held phase 2 for h4 and h5, while the
+sequencer holds it to the end of h6 with the selects. With the fast first OTA this cost nothing,
+but with the third attempt above the steps fitted to 20.5 uV rms at ss_cold and gave channel 4 a Q
+of 4.70. Phase 2 now ends with the selects in every core bench, which fits to 3.7 uV.
+
+## Miller capacitor drawn at 30 um
+
+The kit's Magic generator draws a cap_mim_m3_1 plate over 30 um as 30 um and says so only on
+stderr, so a 60.4 um Miller capacitor came out a quarter of its size. Each Miller capacitor is four
+30 um units and each output load four 27 um units, which LVS matches against m=4.
