@@ -532,22 +532,23 @@ foreach v [lsort -real [array names WIRE]] {
     drop C8 $net $v $yb 4
 }
 
-# Join the channels at both sides, outside the rows, a supply riser between each summing riser and
-# its output riser. Each output riser stands between a vss and a vdd riser, so that op and on see
-# the same neighbours.
+# Join the channels at both sides, outside the rows, in mirror order: each summing riser beside a
+# vss riser and each output riser between a vss and a vdd riser, so that the two sides of a bus see
+# the same neighbours. With vdd beside sp instead, sn had 8 fF more to the supplies than sp, and the
+# reset's common-mode kick left a bus residue of 3.2e-4 at ff_hot.
 select top cell
 lassign [box values] x1 y1 x2 y2
 set ylo $TRK(C1,vdd)
 set yhi $TRK(C8,rbn)
-set x [expr {min($x1 * $unit, 0.0) - 12.0}]
+set x [expr {min($x1 * $unit, 0.0) - 8.0}]
 foreach {net chs} {sn {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7 C8}  op {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
                    d1p {C2 C3 C4 C6}  cs {C3 C4}  vb3 {C3 C4}  vm {C3 C4}  vref {C3 C4 C5 C7}
                    dr {C2 C4 C5 C6}  vcm {C4 C7}  rtp {C7 C8}  rbp {C7 C8}} {
     set x [freex $x 0.2 $ylo $yhi]
     riser $net $x $chs
 }
-set x [expr {max($x2 * $unit, $xright) + 7.0}]
-foreach {net chs} {sp {C1 C3 C4}  vdd {C1 C4 C5 C7}  on {C1 C3 C5 C6 C7 C8}  vss {C1 C2 C3 C4 C5 C6 C7 C8}
+set x [expr {max($x2 * $unit, $xright) + 22.0}]
+foreach {net chs} {sp {C1 C3 C4}  vss {C1 C2 C3 C4 C5 C6 C7 C8}  on {C1 C3 C5 C6 C7 C8}  vdd {C1 C4 C5 C7}
                    d1n {C2 C3 C4 C6}  vc {C4 C5 C7 C8}  rtn {C7 C8}  rbn {C7 C8}} {
     set x [freex $x -0.2 $ylo $yhi]
     riser $net $x $chs
