@@ -355,7 +355,7 @@ proc captop {name ch net} {
 }
 
 # Output loads in a row of their own over the second stage, the same way round so that they match
-set loadside 27
+set loadside 24
 set yload [expr {[ab m7p_0 3] + 1.0}]
 set x [expr {$xc - [mimwidth $loadside 2] - 1.75}]
 foreach name {clp cln} {

@@ -11,10 +11,10 @@ xota vdd vss sp sn op on ibias pd pd_b vc vref vcm ota
 xcmfb vdd vss op on vc vcm vref pd pd_b cma_e cma_e_b cma_l cma_l_b cmb_e cmb_e_b cmb_l cmb_l_b cmfb
 
 * output loads, bottom plate to vss
-* About 6 pF a side holds down the output noise that the K plates sample, with the clear-state
-* phase margin still near 60 degrees.
-xclp op vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=4 m=4
-xcln on vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mult=4 m=4
+* About 4.6 pF a side holds down the output noise that the K plates sample. More slowed A1's
+* recovery from channel 4's K5 in phase 2 at ss_cold, which the model could not follow within 1%.
+xclp op vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=4 m=4
+xcln on vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=4 m=4
 
 * reset to unity feedback; rst_e is not needed with two switches
 xrstp op sn rst_l rst_l_b vdd vss tgate
