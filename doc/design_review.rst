@@ -150,7 +150,7 @@ now.
      - Each switch opening freezes the OTA's closed-loop and output noise on the buses and K
        plates, which a kT/C estimate misses: 65.0 dB at ff_hot.
      - Blocks dynamic_range
-     - 7.2 pF Miller capacitors, 80 uA tail, large loads, 5.8 pF output loads.
+     - 7.2 pF Miller capacitors, 80 uA tail, large loads, 4.6 pF output loads.
      - dynamic_range and dynamic_range_worst (exist, met).
 
 Runs outside CI

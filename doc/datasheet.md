@@ -120,10 +120,10 @@ From the signoff run of commit a9dc589 (2026-12-24), written by `make tables`.
 Channel 1 has every capacitor scaled by 9/7 against the other channels' proportions, because its
 kT/C noise sets the dynamic range. Until the top cell is drawn, the netlist carries its wiring
 budget as estimated loads (150 fF from each summing wire to ground and 3 fF of Cs a side). With
-them, channels 1 to 4 lose 4.9, 6.5, 6.3 and 6.5 x 1e-4 of their state a frame beyond K3 at tt
-(model bench at tt on the extracted core, bias and driver, commit 4b6f255), and K3 is predistorted
+them, channels 1 to 4 lose 4.9, 6.4, 6.3 and 6.6 x 1e-4 of their state a frame beyond K3 at tt
+(model bench at tt on the extracted core, bias and driver, commit 01d2997), and K3 is predistorted
 to take that up. The finite gain gives part of the damping: the summing-node capacitance over the
-OTA gain (gsum/A, with a gain of 7,309 or 77.3 dB at zero output) costs 3.9, 5.5, 7.1 and 10.3 x
+OTA gain (gsum/A, with a gain of 7,309 or 77.3 dB at zero output) costs 3.9, 5.5, 7.1 and 10.4 x
 1e-5 a frame over both integrators. The specification's estimate of 84/A gives 1.15 % at that
 gain. The rest is Cs and the charge that the switches leave.
 
@@ -140,19 +140,19 @@ enters through the K plates alone, since the bus charges of the reset and of the
 there.
 
 In-band noise of each channel over its -3 dB band, in uVrms, from the model bench at each corner
-(extracted core, schematic channels with the estimated top-level loads, runs of commit 4b6f255):
+(extracted core, schematic channels with the estimated top-level loads, runs of commit 01d2997):
 
 | Channel | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 | 81.76 (72.72 dB) | 64.04 (74.84 dB) | 102.14 (70.79 dB) |
-| 2 | 87.28 (72.15 dB) | 69.57 (74.12 dB) | 107.21 (70.36 dB) |
-| 3 | 85.49 (72.33 dB) | 69.52 (74.13 dB) | 102.13 (70.79 dB) |
-| 4 | 89.54 (71.93 dB) | 72.76 (73.73 dB) | 104.94 (70.55 dB) |
+| 1 | 83.20 (72.57 dB) | 65.12 (74.69 dB) | 104.48 (70.59 dB) |
+| 2 | 88.99 (71.98 dB) | 70.75 (73.97 dB) | 109.50 (70.18 dB) |
+| 3 | 86.73 (72.21 dB) | 70.46 (74.01 dB) | 103.82 (70.64 dB) |
+| 4 | 90.37 (71.85 dB) | 74.01 (73.58 dB) | 106.11 (70.45 dB) |
 
-Channel 2 at ff_hot, the least range, splits into 102.04 uV frozen by the openings, 26.95 uV of
-kT/C beyond what .noise gives the switches and 18.90 uV of the OTA in the band. Its charges in
-attocoulombs rms are 81.7 and 83.5 at the two resets' ends, 116.9 and 71.5 when phase 1 ends and
-111.9 and 142.0 when phase 2 ends (band-pass and low-pass). With the first OTA, which had 1.5 pF
+Channel 2 at ff_hot, the least range, splits into 104.42 uV frozen by the openings, 26.97 uV of
+kT/C beyond what .noise gives the switches and 18.92 uV of the OTA in the band. Its charges in
+attocoulombs rms are 83.9 and 86.4 at the two resets' ends, 119.7 and 71.5 when phase 1 ends and
+112.7 and 146.5 when phase 2 ends (band-pass and low-pass). With the first OTA, which had 1.5 pF
 Miller capacitors and a 20 uA tail, the same estimate gave 65.0 dB at ff_hot.
 
 ## Curves
@@ -181,7 +181,7 @@ common mode through the sense pair Ms1 and Ms2, and the switched-capacitor CMFB 
 second-stage sources through vc. Its noise is sized for what the switches sample: Miller
 capacitors of 7.2 pF a side set the first stage's kT/C-like term, an 80 uA tail keeps the loop's
 crossover near 10 MHz so that the reset still clears the bus, long NMOS loads of 72 um2 hold down
-the 1/f noise in the band, and 5.8 pF from each output to vss lowers the output noise that the K
+the 1/f noise in the band, and 4.6 pF from each output to vss lowers the output noise that the K
 plates take. The CMFB's reference vref is the gate voltage that a 4/13 copy of
 the output branch needs with its drain held at vcm by a small servo amplifier, so the output
 common mode tracks vcm over process and temperature.
@@ -190,7 +190,7 @@ common mode tracks vcm over process and temperature.
 
 ota_core (one OTA, its CMFB, the two reset switches and the sixteen select switches) is drawn in
 Magic by layout/ota_core.tcl. The input pair is a common-centroid quad, the output stage and the
-vref copy share one array, the Miller capacitors and output loads are 2x2 arrays of 30 um and 27 um
+vref copy share one array, the Miller capacitors and output loads are 2x2 arrays of 30 um and 24 um
 units, the CMFB capacitors form one common-centroid array inside a ring of
 grounded dummies, and the select switches stand in channel order along the bottom edge. Every
 bench of the filter bank simulates its extraction (capacitance only), which layout/extract.tcl
@@ -199,14 +199,14 @@ takes from the GDS with the parallel fingers of each transistor merged into one 
 ![Layout of ota_core (build/layout/ota_core.gds, make layout_png)](ota_core_layout.png)
 
 The bus capacitances below are the sums of the extracted capacitors between each pair of nets
-(`make layout`, build/layout/ota_core_pex.spice, commit 4b6f255). The budget for Cs is 3 fF a
+(`make layout`, build/layout/ota_core_pex.spice, commit 01d2997). The budget for Cs is 3 fF a
 side.
 
 | Capacitance | Value |
 |---|---|
 | Cs, summing bus to the output bus it faces (sn to op, sp to on) | 1.58 fF, 2.06 fF |
-| Summing buses to vss (sn, sp) | 70.0 fF, 59.8 fF |
-| Output buses to vss (op, on), beside the 5.8 pF loads | 443.5 fF, 433.0 fF |
+| Summing buses to vss (sn, sp) | 68.3 fF, 69.3 fF |
+| Output buses to vss (op, on), beside the 4.6 pF loads | 387.6 fF, 385.1 fF |
 | Summing bus to summing bus, output bus to output bus | 3.9 fF, 17.4 fF |
 
 ## Channel tiles

@@ -339,16 +339,19 @@ each on the model bench's noise deck with the extraction edited to the new sizes
 
 - Miller capacitors of 4.4 pF, loads W 6 L 12 and 2 pF output loads at the old 20 uA tail:
   70.7 dB for the worst channel at tt, 69.0 dB at ff_hot.
-- Miller capacitors of 7.3 pF and 6 pF output loads at 20 uA: 70.6 dB at ff_hot, but the loop's
-  crossover fell to 2 to 3 MHz. The one-frame steps no longer fitted (103 uV rms at tt, 297 uV at
-  ss_cold), channel 4's Q fell to 2.5 at ss_cold, and the reset left 4.6e-3 of the previous output
-  on the bus against 3e-4. Rejected.
+- Miller capacitors of 4.4 to 7.3 pF with 6 pF output loads at 20 uA: up to 70.6 dB at ff_hot,
+  but the loop's crossover fell to 2 to 3 MHz. With 7.3 pF the one-frame steps no longer fitted
+  (103 uV rms at tt, 297 uV at ss_cold) and channel 4's Q fell to 2.4 at ss_cold; with 4.4 pF the
+  reset left 4.6e-3 of the previous output on the bus against 3e-4. Rejected.
 - The crossover restored by an 80 uA tail, Miller capacitors of 7.3 pF, loads W 12 L 6, the pair
   at W 48 L 1.5 and 3.9 pF output loads: 69.7 dB at ff_hot (channel 2), 71.7 dB at tt, 73.8 dB at
   ss_cold, bus residue 2.7e-5.
 - The pair at W 40 L 1.25, whose smaller gate takes 0.1 pF off each bus, and 5.8 pF output loads.
-  Drawn and extracted, this gives 70.36 dB for the worst channel at ff_hot (model bench through
-  signoff at each corner, commit 4b6f255).
+  Drawn and extracted, this gave 70.36 dB for the worst channel at ff_hot (model bench through
+  signoff at each corner, commit 4b6f255), but in the CI run of that commit the model missed the
+  transistors on channel 4 at ss_cold by 1.08% (step) and 1.01% (ring) against 1%, since A1 now
+  recovered too slowly from channel 4's K5 in phase 2. Output loads of 4.6 pF bring both to 0.58%
+  and 0.55% and leave 70.18 dB for channel 2 at ff_hot (commit 01d2997).
 
 Scaling channels 2 to 4 by 9/7 was estimated at 1.5 dB more at ff_hot, but it grows the tiles to
 about 0.6 mm2 and was not done.
@@ -360,8 +363,16 @@ sequencer holds it to the end of h6 with the selects. With the fast first OTA th
 but with the third attempt above the steps fitted to 20.5 uV rms at ss_cold and gave channel 4 a Q
 of 4.70. Phase 2 now ends with the selects in every core bench, which fits to 3.7 uV.
 
+## Bus residue of 3.2e-4 at ff_hot after the redraw
+
+The taller ota_core put sn's side riser 5 um further out than sp's, with vss beside one and vdd
+beside the other, so sn carried 8 fF more to the supplies than sp. The reset's opening kicks both
+buses alike, and the imbalance turned 0.16 mV of that kick differential (3.2e-4 of the output,
+against 3e-4). The side risers now stand in mirror order at matched distances (117.5 and 117.4 fF),
+which gives 4.6e-5 at ff_hot.
+
 ## Miller capacitor drawn at 30 um
 
 The kit's Magic generator draws a cap_mim_m3_1 plate over 30 um as 30 um and says so only on
 stderr, so a 60.4 um Miller capacitor came out a quarter of its size. Each Miller capacitor is four
-30 um units and each output load four 27 um units, which LVS matches against m=4.
+30 um units and each output load four 24 um units, which LVS matches against m=4.
