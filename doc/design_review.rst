@@ -164,7 +164,10 @@ ss at -40 C with low passives and ff at 85 C with high passives. Every row held,
 a bus residue of 1.3e-4 and a carryover of 0.0027% with high passives at ff_hot. The wake with 8
 mismatch samples at ss_cold and ff_hot held wake_cm_error in every sample (largest 5.42 mV, sigma
 1.20 mV), with OTA offsets of sigma 2.1 to 2.6 mV. These crossing runs were made on the OTA before its
-redesign for the frozen noise (row 21) and have not been repeated on the present one.
+redesign for the frozen noise (row 21). On the present OTA only ota_ac, ota_residue and the model
+bench were run at the crossings, and signoff/pending (crossings) lists what they gave, a bus
+residue of 4.9e-4 at ff with high passives and a model bench stopped at its preset check at ff and
+1.71 V among it.
 
 Floorplan of the macro
 ----------------------

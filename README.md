@@ -47,39 +47,40 @@ sign-off.
 
 <!-- results table, written by `make tables` -->
 
-From the signoff run of commit a9dc589 (2026-12-24), written by `make tables`.
+From the signoff run of commit bd52ab7 (2026-12-25), written by `make tables`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Centre frequency error, every channel, model (centre_frequency) | at most 2 % | 0.116 % | 0.1221 % | 0.1221 % | model | met |
-| Q error, every channel, model (q) | at most 10 % | 0.6584 % | 0.4679 % | 1.377 % | model | met |
-| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer (thd) | at most -60 dBc | -117.7 dBc | -123.3 dBc | -109.6 dBc | model | met |
-| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model (dynamic_range) | at least 70 dB | 73.51 dB | 75.31 dB | 71.89 dB | model | met |
-| Dynamic range in channel 1, stretch (dynamic_range_stretch) | at least 76 dB | 73.51 dB | 75.31 dB | 71.89 dB | model | missed (stretch) |
-| Model against a 32-frame transistor step response on channel 4, share of peak (model_agreement) | at most 1 % | 0.06892 % | 0.1248 % | 0.1401 % | model against extracted core | met |
-| OTA open-loop gain, transistors (ota_gain) | at least 72 dB | 78.72 dB | 78.79 dB | 78.51 dB | extracted core | met |
-| OTA phase margin at unity feedback with its heaviest load (ota_stability) | at least 45 deg | 56.66 deg | 58.32 deg | 54.43 deg | extracted core | met |
-| Common-mode loop phase margin (cmfb_stability) | at least 45 deg | 102.2 deg | 102.8 deg | 101.2 deg | extracted core | met |
+| Centre frequency error, every channel, model (centre_frequency) | at most 2 % | 0.1221 % | 0.1221 % | 0.1404 % | model | met |
+| Q error, every channel, model (q) | at most 10 % | 0.4926 % | 1.186 % | 0.5866 % | model | met |
+| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer (thd) | at most -60 dBc | -114.4 dBc | -120 dBc | -107.1 dBc | model | met |
+| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model (dynamic_range) | at least 70 dB | 72.57 dB | 74.69 dB | 70.59 dB | model | met |
+| Dynamic range in channel 1, stretch (dynamic_range_stretch) | at least 76 dB | 72.57 dB | 74.69 dB | 70.59 dB | model | missed (stretch) |
+| Model against a 32-frame transistor step response on channel 4, share of peak (model_agreement) | at most 1 % | 0.027 % | 0.5782 % | 0.08117 % | model against extracted core | met |
+| OTA open-loop gain, transistors (ota_gain) | at least 72 dB | 75.66 dB | 75.59 dB | 75.57 dB | extracted core | met |
+| OTA phase margin at unity feedback with its heaviest load (ota_stability) | at least 45 deg | 68.44 deg | 71.55 deg | 64.44 deg | extracted core | met |
+| Common-mode loop phase margin (cmfb_stability) | at least 45 deg | 92.33 deg | 93.95 deg | 90.19 deg | extracted core | met |
 | Bias start-up time from power-down release, from the zero-current state (bias_startup) | at most 5 us | 2.379 us | 2.865 us | 1.967 us | schematic | met |
-| Step response of all four channels against the ideal biquads, share of peak (function_tt) | at most 3 % | 0.8078 % |  |  | extracted core | met |
-| Step response of all four channels against the ideal biquads, share of peak, every corner (function) | at most 15 % | 0.8078 % | 0.6793 % | 0.7858 % | extracted core | met |
-| Supply current, analog and sequencer (supply_current) | at most 600 uA | 397.5 uA |  |  | extracted core | met |
-| Carryover from a 1 V differential step on channel 3 into channel 4 (carryover) | at most 0.01 % | 7.47e-05 % | 9.25e-04 % | 4.50e-04 % | extracted core | met |
+| Step response of all four channels against the ideal biquads, share of peak (function_tt) | at most 3 % | 0.7636 % |  |  | extracted core | met |
+| Step response of all four channels against the ideal biquads, share of peak, every corner (function) | at most 15 % | 0.7636 % | 0.7758 % | 0.9419 % | extracted core | met |
+| Supply current, analog and sequencer (supply_current) | at most 600 uA | 541.3 uA |  |  | extracted core | met |
+| Carryover from a 1 V differential step on channel 3 into channel 4 (carryover) | at most 0.01 % | 0.001023 % | 4.05e-04 % | 8.37e-04 % | extracted core | met |
 | Wake from bias off to output common mode within 10 mV and differential outputs within 1 mV (wake) | at most 20 us | 12.65 us | 12.65 us | 12.65 us | extracted core | met |
 | Common-mode part of the wake, with mismatch (wake_cm_mismatch) | at most 20 us | 12.65 us |  |  | extracted core | met |
 | Differential part of the wake, with mismatch (wake_dm_mismatch) | at most 20 us | 22 us |  |  | extracted core | missed (stretch) |
-| Power-down current at 85 C, stretch (pd_current) | at most 1 uA | 0.01251 uA | 0.003416 uA | 0.06767 uA | extracted core | met (stretch) |
+| Power-down current at 85 C, stretch (pd_current) | at most 1 uA | 0.02717 uA | 0.005343 uA | 0.1701 uA | extracted core | met (stretch) |
 | Self-checking sequencer bench around the model, failures (logic_bench) | at most 0 | 0 |  |  | RTL | met |
 | Unknown sequencer outputs after reset, in Icarus (logic_reset) | at most 0 | 0 |  |  | RTL | met |
 | Routing violations of the sequencer in the stock OpenROAD flow (logic_routed) | at most 0 | 0 |  |  | routed sequencer | met |
 | Setup and hold slack of the sequencer at slow and fast corners with a 5% derate (logic_slack) | at least 0 ns | 0.2893 ns |  |  | routed sequencer | met |
-| First-stage common-mode loop phase margin, channel 4 and clear-state loads (cm1_stability) | at least 45 deg | 103.5 deg | 105.7 deg | 101 deg | extracted core | met |
-| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak (ring_agreement) | at most 1 % | 0.04986 % | 0.09701 % | 0.07015 % | model against extracted core | met |
-| Summing-bus residue when the reset ends, share of the previous differential output (bus_residue) | at most 0.0003 | 1.39e-05 | 5.17e-05 | 6.91e-05 | extracted core | met |
-| Differential charge an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage) | at most 2 uV | 0.006821 uV | 0.008884 uV | 0.00606 uV | extracted core | met |
-| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage_side) | at most 2 uV | 0.1969 uV | 0.1893 uV | 0.1073 uV | extracted core | met |
-| Output common-mode error of either OTA at the first valid sample after ready (wake_cm_error) | at most 10 mV | 3.084 mV | 3.609 mV | 3.055 mV | extracted core | met |
-| Open-loop gain of the drawn OTA core, extracted (core_gain) | at least 72 dB | 78.66 dB | 78.69 dB | 78.51 dB | extracted layout | met |
+| First-stage common-mode loop phase margin, channel 4 and clear-state loads (cm1_stability) | at least 45 deg | 86.2 deg | 89.51 deg | 82.34 deg | extracted core | met |
+| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak (ring_agreement) | at most 1 % | 0.0205 % | 0.5509 % | 0.07333 % | model against extracted core | met |
+| Dynamic range of the worst channel, 1 Vpp differential against in-band noise, model (dynamic_range_worst) | at least 70 dB | 71.85 dB | 73.58 dB | 70.18 dB | model | met |
+| Summing-bus residue when the reset ends, share of the previous differential output (bus_residue) | at most 0.0003 | 1.97e-05 | 1.91e-04 | 4.65e-05 | extracted core | met |
+| Differential charge an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage) | at most 2 uV | 0.006513 uV | 0.007684 uV | 0.006316 uV | extracted core | met |
+| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint (idle_leakage_side) | at most 2 uV | 0.1879 uV | 0.1693 uV | 0.106 uV | extracted core | met |
+| Output common-mode error of either OTA at the first valid sample after ready (wake_cm_error) | at most 10 mV | 2.921 mV | 3.382 mV | 2.621 mV | extracted core | met |
+| Open-loop gain of the drawn OTA core, extracted (core_gain) | at least 72 dB | 75.56 dB | 75.45 dB | 75.55 dB | extracted layout | met |
 
 <!-- end of results table -->
 
@@ -92,12 +93,13 @@ the coupling from channel 3's two states into channel 4's, fitted over three fra
 propagated through the equations for 64 frames. The dynamic range is an estimate from .noise of
 the charge that each switch opening freezes, for each channel (datasheet, Noise).
 
-The tables come from `bash .ci/run` on a clean clone of commit 128d109 (CI=true, an empty HOME,
-../shared beside it), which ended with exit 0. signoff/filterbank.toml ended in SIGNOFF PASS:
-every row above is met but for the two stretch rows dynamic_range_stretch and wake_dm_mismatch,
-which gate nothing, and the three planted faults (reset_late, fault_miller_node, fault_k2_short)
-were caught. signoff/ota_core.toml ended in SIGNOFF PASS with DRC, LVS, core_gain and its planted
-fault fault_cmfb_unit. The commits after 128d109 change only documents and signoff/pending.
+The tables come from `bash .ci/run` on a clean clone of commit bd52ab7 (CI=true, an empty HOME,
+../shared beside it), which ended with exit 0. Every configuration ended in SIGNOFF PASS. In
+signoff/filterbank.toml every row above is met but for the two stretch rows dynamic_range_stretch
+and wake_dm_mismatch, which gate nothing, and the three planted faults (reset_late,
+fault_miller_node, fault_k2_short) were caught; signoff/ota_core.toml passed DRC, LVS, core_gain
+and its planted fault fault_cmfb_unit. The commits after bd52ab7 change only documents, plots and
+signoff/pending.
 
 Outside CI, the 37-frame whole-circuit carryover deck (`make carryover_full`) gave 0.0047% at tt
 and 0.0119% at ff_hot at reltol 1e-4, and 0.00134% at ff_hot at reltol 1e-5 (commit 58f64af), so
@@ -112,38 +114,33 @@ included. They depend far less on the machine's load than minutes on the clock. 
 fails when their sum is over 150 CPU-minutes, unless signoff/pending holds the row ci_time.
 
 The bench table below gives each run's minutes on the clock instead, from its netlist to its last
-log, with eight runs side by side on the 8 cores, so they follow the machine's load. Nothing else
-of this project ran beside either of the two runs here. The run of commit 5509033 met the budget
-on the clock: 146.0 minutes with the planted faults, its longest run 13.5 minutes and the
-sign-off 25.5 minutes. The run of commit 128d109 below, with the same benches, took 201.5, 19.3
-and 35 minutes while the machine ran slowly (a 590-second sleep beside it took 25 minutes). Its
-ring bench has since been merged into the step bench, which runs the block benches once for both
-comparisons: at tt it took 19.3 CPU-minutes, against 16.0 and 8.2 for the step and ring benches
-apart on the same netlist. The budget stays open in signoff/pending (ci_time) until a whole CI run records its
-CPU time.
+log, with eight runs side by side on the 8 cores, so they follow the machine's load. The run of
+commit bd52ab7 took 200.9 CPU-minutes, 37.1 minutes on the clock, its longest bench run 19.5
+minutes; for its first quarter hour nine block-bench runs of the crossings (see the design review)
+ran beside it. The budget stays open in signoff/pending (ci_time).
 
 <!-- bench minutes, written by `make tables` -->
 
-From the signoff run of commit a9dc589 (2026-12-24), written by `make tables`.
+From the signoff run of commit bd52ab7 (2026-12-25), written by `make tables`.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| step | 3 | 60.7 | 20.7 |
-| wake | 11 | 57.8 | 6.9 |
-| carryover | 3 | 32.7 | 11.3 |
-| model | 3 | 16.9 | 5.8 |
-| idd | 1 | 15.1 | 15.1 |
-| ota_leak | 3 | 2.8 | 1.0 |
-| seq_flow | 1 | 2.2 | 2.2 |
-| bias_start | 9 | 1.4 | 0.2 |
-| ota_residue | 3 | 1.3 | 0.5 |
-| ota_ac | 9 | 1.3 | 0.2 |
-| pd | 3 | 0.7 | 0.3 |
+| step | 3 | 57.5 | 19.5 |
+| wake | 11 | 46.9 | 5.5 |
+| carryover | 3 | 30.6 | 11.2 |
+| model | 3 | 26.0 | 12.3 |
+| idd | 1 | 15.3 | 15.3 |
+| ota_leak | 3 | 2.4 | 0.8 |
+| ota_ac | 9 | 1.6 | 0.3 |
+| bias_start | 9 | 1.5 | 0.2 |
+| seq_flow | 1 | 1.5 | 1.5 |
+| ota_residue | 3 | 0.8 | 0.3 |
+| pd | 3 | 0.6 | 0.2 |
 | seq_sim | 1 | 0.0 | 0.0 |
-| model (planted fault_k2_short) | 3 | 9.2 | 3.2 |
+| model (planted fault_k2_short) | 3 | 12.3 | 5.0 |
 | ota_ac (planted fault_miller_node) | 9 | 0.9 | 0.1 |
 | seq_sim (planted reset_late) | 1 | 0.0 | 0.0 |
-| all | 63 | 203.3 | |
+| all | 63 | 198.0 | |
 
 <!-- end of bench minutes -->
 

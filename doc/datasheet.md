@@ -78,35 +78,36 @@ sine against the noise that the switches freeze, taken from .noise, integrated o
 
 <!-- characteristics table, written by `make tables` -->
 
-From the signoff run of commit a9dc589 (2026-12-24), written by `make tables`.
+From the signoff run of commit bd52ab7 (2026-12-25), written by `make tables`.
 
 | Parameter | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|
-| Centre frequency error, every channel, model | 0.116 | 0.116 | 0.1221 | % | model |
-| Q error, every channel, model | 0.4679 | 0.6584 | 1.377 | % | model |
-| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer | -123.3 | -117.7 | -109.6 | dBc | model |
-| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model | 71.89 | 73.51 | 75.31 | dB | model |
-| Dynamic range in channel 1, stretch | 71.89 | 73.51 | 75.31 | dB | model |
-| Model against a 32-frame transistor step response on channel 4, share of peak | 0.06892 | 0.06892 | 0.1401 | % | model against extracted core |
-| OTA open-loop gain, transistors | 78.51 | 80.61 | 82.32 | dB | extracted core |
-| OTA phase margin at unity feedback with its heaviest load | 54.43 | 57.1 | 73.22 | deg | extracted core |
-| Common-mode loop phase margin | 101.2 | 102.4 | 110.3 | deg | extracted core |
+| Centre frequency error, every channel, model | 0.1221 | 0.1221 | 0.1404 | % | model |
+| Q error, every channel, model | 0.4926 | 0.4926 | 1.186 | % | model |
+| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer | -120 | -114.4 | -107.1 | dBc | model |
+| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model | 70.59 | 72.57 | 74.69 | dB | model |
+| Dynamic range in channel 1, stretch | 70.59 | 72.57 | 74.69 | dB | model |
+| Model against a 32-frame transistor step response on channel 4, share of peak | 0.027 | 0.027 | 0.5782 | % | model against extracted core |
+| OTA open-loop gain, transistors | 75.57 | 77.34 | 78.87 | dB | extracted core |
+| OTA phase margin at unity feedback with its heaviest load | 64.44 | 70 | 82.12 | deg | extracted core |
+| Common-mode loop phase margin | 90.19 | 93.19 | 96.29 | deg | extracted core |
 | Bias start-up time from power-down release, from the zero-current state | 0.9248 | 2.343 | 2.865 | us | schematic |
-| Step response of all four channels against the ideal biquads, share of peak | 0.1352 | 0.8078 | 0.8078 | % | extracted core |
-| Step response of all four channels against the ideal biquads, share of peak, every corner | 0.1352 | 0.8078 | 0.8078 | % | extracted core |
-| Supply current, analog and sequencer | 397.5 | 397.5 | 397.5 | uA | extracted core |
-| Carryover from a 1 V differential step on channel 3 into channel 4 | 7.47e-05 | 7.47e-05 | 9.25e-04 | % | extracted core |
+| Step response of all four channels against the ideal biquads, share of peak | 0.08891 | 0.7636 | 0.7636 | % | extracted core |
+| Step response of all four channels against the ideal biquads, share of peak, every corner | 0.08891 | 0.7636 | 0.9419 | % | extracted core |
+| Supply current, analog and sequencer | 541.3 | 541.3 | 541.3 | uA | extracted core |
+| Carryover from a 1 V differential step on channel 3 into channel 4 | 4.05e-04 | 0.001023 | 0.001023 | % | extracted core |
 | Wake from bias off to output common mode within 10 mV and differential outputs within 1 mV | 12.64 | 12.65 | 12.65 | us | extracted core |
 | Common-mode part of the wake, with mismatch | 12.64 | 12.65 | 12.65 | us | extracted core |
 | Differential part of the wake, with mismatch | 22 | 22 | 22 | us | extracted core |
-| Power-down current at 85 C, stretch | 0.003416 | 0.01251 | 0.06767 | uA | extracted core |
-| First-stage common-mode loop phase margin, channel 4 and clear-state loads | 101 | 104.5 | 112 | deg | extracted core |
-| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak | 0.04986 | 0.04986 | 0.09701 | % | model against extracted core |
-| Summing-bus residue when the reset ends, share of the previous differential output | 1.39e-05 | 1.39e-05 | 6.91e-05 |  | extracted core |
-| Differential charge an idle channel's Cint loses in a frame, as volts on Cint | 0.00606 | 0.006821 | 0.008884 | uV | extracted core |
-| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint | 0.1073 | 0.1969 | 0.1969 | uV | extracted core |
-| Output common-mode error of either OTA at the first valid sample after ready | 2.391 | 3.084 | 3.609 | mV | extracted core |
-| Open-loop gain of the drawn OTA core, extracted | 78.51 | 80.71 | 82.4 | dB | extracted layout |
+| Power-down current at 85 C, stretch | 0.005343 | 0.02717 | 0.1701 | uA | extracted core |
+| First-stage common-mode loop phase margin, channel 4 and clear-state loads | 82.34 | 87.74 | 96.35 | deg | extracted core |
+| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak | 0.0205 | 0.0205 | 0.5509 | % | model against extracted core |
+| Dynamic range of the worst channel, 1 Vpp differential against in-band noise, model | 70.18 | 71.85 | 73.58 | dB | model |
+| Summing-bus residue when the reset ends, share of the previous differential output | 1.97e-05 | 1.97e-05 | 1.91e-04 |  | extracted core |
+| Differential charge an idle channel's Cint loses in a frame, as volts on Cint | 0.006316 | 0.006513 | 0.007684 | uV | extracted core |
+| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint | 0.106 | 0.1879 | 0.1879 | uV | extracted core |
+| Output common-mode error of either OTA at the first valid sample after ready | 2.256 | 2.921 | 3.382 | mV | extracted core |
+| Open-loop gain of the drawn OTA core, extracted | 75.45 | 77.36 | 78.89 | dB | extracted layout |
 
 <!-- end of characteristics table -->
 
@@ -162,7 +163,7 @@ one.
 
 <!-- curves, written by `make plots` -->
 
-From the signoff run of commit a9dc589 (2026-12-24).
+From the signoff run of commit bd52ab7 (2026-12-25).
 
 ![Band-pass gain of the model at tt, ss_cold and ff_hot (model bench)](model_response.png)
 
@@ -180,7 +181,8 @@ Each OTA is a two-stage Miller amplifier with a PMOS LVT input pair. The first s
 common mode through the sense pair Ms1 and Ms2, and the switched-capacitor CMFB drives the
 second-stage sources through vc. Its noise is sized for what the switches sample: Miller
 capacitors of 7.2 pF a side set the first stage's kT/C-like term, an 80 uA tail keeps the loop's
-crossover near 10 MHz so that the reset still clears the bus, long NMOS loads of 72 um2 hold down
+crossover at 5.3 to 8.6 MHz in the clear state (ota_ac over the corners and temperatures) so that
+the reset still clears the bus, long NMOS loads of 72 um2 hold down
 the 1/f noise in the band, and 4.6 pF from each output to vss lowers the output noise that the K
 plates take. The CMFB's reference vref is the gate voltage that a 4/13 copy of
 the output branch needs with its drain held at vcm by a small servo amplifier, so the output
