@@ -462,14 +462,14 @@ def noise_estimate(caps, kinds, densities, counts, fit, channel):
     (band_bp, band_lp) are added in amplitude, as if they were one.
     """
     capacitors = channel_capacitors(counts, caps["c_unit"], caps["c_half"])
-    cint_bp, cint_lp = capacitors["cint_bp"] ** 2, capacitors["cint_lp"] ** 2
-    unit = caps["c_unit"] ** 2
-    variance = {name: unit * sampled_variance(densities[name]) for name in OPENINGS}
-    frozen_bp = (variance["reset_bp"] + variance["phase1_bp"] + variance["phase2_bp"]) / cint_bp
-    frozen_lp = (variance["reset_lp"] + variance["phase1_lp"] + variance["phase2_lp"]) / cint_lp
+    cint_bp2, cint_lp2 = capacitors["cint_bp"] ** 2, capacitors["cint_lp"] ** 2
+    unit2 = caps["c_unit"] ** 2
+    variance = {name: unit2 * sampled_variance(densities[name]) for name in OPENINGS}
+    frozen_bp = (variance["reset_bp"] + variance["phase1_bp"] + variance["phase2_bp"]) / cint_bp2
+    frozen_lp = (variance["reset_lp"] + variance["phase1_lp"] + variance["phase2_lp"]) / cint_lp2
     boltzmann = {kind: max(taken - measured, 0.0) for kind, (_, measured, taken) in kinds.items()}
-    rest_bp = 4 * (boltzmann["plate"] * (capacitors["k2"] + capacitors["k3"]) + boltzmann["input"] * capacitors["k4"]) / cint_bp
-    rest_lp = 4 * boltzmann["plate"] * capacitors["k5"] / cint_lp
+    rest_bp = 4 * (boltzmann["plate"] * (capacitors["k2"] + capacitors["k3"]) + boltzmann["input"] * capacitors["k4"]) / cint_bp2
+    rest_lp = 4 * boltzmann["plate"] * capacitors["k5"] / cint_lp2
 
     # Integrate over the band
     low, high = channel.f0 * (1 - 1 / (2 * NOMINAL_Q)), channel.f0 * (1 + 1 / (2 * NOMINAL_Q))
@@ -478,12 +478,14 @@ def noise_estimate(caps, kinds, densities, counts, fit, channel):
     in_band_bp, in_band_lp = np.trapezoid(to_bp, frequencies), np.trapezoid(to_lp, frequencies)
     frozen = 2 / SAMPLE_RATE * (frozen_bp * in_band_bp + frozen_lp * in_band_lp)
     rest = 2 / SAMPLE_RATE * (rest_bp * in_band_bp + rest_lp * in_band_lp)
+
+    # Add the K plates' charges of both phases in amplitude over the band
     def in_band(first, second):
         return (np.sqrt(density_in(frequencies, densities[first], frequencies))
                 + np.sqrt(density_in(frequencies, densities[second], frequencies))) ** 2
 
-    ota = unit * (np.trapezoid(in_band("phase1_bp", "band_bp") * to_bp, frequencies) / cint_bp
-                  + np.trapezoid(in_band("phase1_lp", "band_lp") * to_lp, frequencies) / cint_lp)
+    ota = unit2 * (np.trapezoid(in_band("phase1_bp", "band_bp") * to_bp, frequencies) / cint_bp2
+                   + np.trapezoid(in_band("phase1_lp", "band_lp") * to_lp, frequencies) / cint_lp2)
     return {"frozen_vrms": math.sqrt(frozen), "rest_vrms": math.sqrt(rest), "ota_vrms": math.sqrt(ota),
             "noise_vrms": math.sqrt(frozen + rest + ota),
             "charge_arms": {name: math.sqrt(value) * 1e18 for name, value in variance.items()}}
@@ -521,7 +523,7 @@ def read_noise(folder, caps, counts, fits, temperature, vdd):
     estimates = {}
     for channel in CHANNELS:
         densities = dict(reset, **{name: read_density(folder / f"model_noise_{name}_{channel.number}.txt")
-                                   for name in (*OPENINGS[2:], "band_bp", "band_lp")})
+                                   for name in ("phase1_bp", "phase1_lp", "phase2_bp", "phase2_lp", "band_bp", "band_lp")})
         estimates[channel.number] = noise_estimate(caps, kinds, densities, counts[channel.number], fits[channel.number], channel)
     return kinds, estimates
 
