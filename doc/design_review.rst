@@ -152,6 +152,12 @@ now.
      - Blocks dynamic_range
      - 7.2 pF Miller capacitors, 80 uA tail, large loads, 4.6 pF output loads.
      - dynamic_range and dynamic_range_worst (exist, met).
+   * - 22
+     - The preset core bench reads carryover at tt and ss_cold well below the carry that the bus
+       residue implies, accumulated over many frames.
+     - Overstates carryover margin
+     - Documents name the bench and the implied carry.
+     - carryover row (exists); whole circuit at ss_cold (not yet).
 
 Runs outside CI
 ---------------

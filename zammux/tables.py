@@ -64,6 +64,8 @@ def source(folder, row):
         return "routed sequencer"
     if bench == "core_ac":
         return "extracted layout"
+    if bench == "carryover":
+        return "preset core bench, extracted core"
     netlists = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
     if not netlists:
         return "not run"

@@ -64,7 +64,7 @@ From the signoff run of commit bd52ab7 (2026-12-25), written by `make tables`.
 | Step response of all four channels against the ideal biquads, share of peak (function_tt) | at most 3 % | 0.7636 % |  |  | extracted core | met |
 | Step response of all four channels against the ideal biquads, share of peak, every corner (function) | at most 15 % | 0.7636 % | 0.7758 % | 0.9419 % | extracted core | met |
 | Supply current, analog and sequencer (supply_current) | at most 600 uA | 541.3 uA |  |  | extracted core | met |
-| Carryover from a 1 V differential step on channel 3 into channel 4 (carryover) | at most 0.01 % | 0.001023 % | 4.05e-04 % | 8.37e-04 % | extracted core | met |
+| Carryover from a 1 V differential step on channel 3 into channel 4 (carryover) | at most 0.01 % | 0.001023 % | 4.05e-04 % | 8.37e-04 % | preset core bench, extracted core | met |
 | Wake from bias off to output common mode within 10 mV and differential outputs within 1 mV (wake) | at most 20 us | 12.65 us | 12.65 us | 12.65 us | extracted core | met |
 | Common-mode part of the wake, with mismatch (wake_cm_mismatch) | at most 20 us | 12.65 us |  |  | extracted core | met |
 | Differential part of the wake, with mismatch (wake_dm_mismatch) | at most 20 us | 22 us |  |  | extracted core | missed (stretch) |
@@ -90,7 +90,11 @@ input, as a share of that channel's peak. The model agreement compares fbank_mod
 same corner, with channel 4 of the same step, and the ring agreement does the same for channel 4
 released from +0.5 V differential on the core bench. Carryover comes from the preset core bench:
 the coupling from channel 3's two states into channel 4's, fitted over three frames and
-propagated through the equations for 64 frames. The dynamic range is an estimate from .noise of
+propagated through the equations for 64 frames. At tt and ss_cold this bench reads well below
+the carry that the bus residue row implies: at ss_cold a residue of 1.91e-4 of channel 3's output
+on about 0.46 pF of bus puts 5.2e-6 of that output into channel 4's 17 pF Cint each frame, and this
+carry accumulates over many frames, so the margin to the limit is smaller than the carryover row
+shows. The whole circuit has not been run for carryover at ss_cold on the present OTA. The dynamic range is an estimate from .noise of
 the charge that each switch opening freezes, for each channel (datasheet, Noise).
 
 The tables come from `bash .ci/run` on a clean clone of commit bd52ab7 (CI=true, an empty HOME,

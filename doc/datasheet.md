@@ -74,7 +74,12 @@ benches, because on their extraction a whole-circuit run takes about nine times 
 that corner from DC sweeps, one-frame integrator steps and .noise of the extracted core. The
 dynamic range is an estimate, because ngspice has no periodic noise analysis: it sets the 1 Vpp
 sine against the noise that the switches freeze, taken from .noise, integrated over each channel's
--3 dB band (see Noise).
+-3 dB band (see Noise). The carryover figures come from the preset core bench, which fits the
+coupling from channel 3's states into channel 4's over three frames and propagates it for 64
+frames. At tt and ss_cold this bench reads well below the carry that the bus residue row implies
+(at ss_cold, 5.2e-6 of channel 3's output into channel 4's Cint each frame, accumulating over many
+frames), and the whole circuit has not been run for carryover at ss_cold on the present OTA, so
+the margin to the 0.01 % limit is smaller than the table shows.
 
 <!-- characteristics table, written by `make tables` -->
 
@@ -95,7 +100,7 @@ From the signoff run of commit bd52ab7 (2026-12-25), written by `make tables`.
 | Step response of all four channels against the ideal biquads, share of peak | 0.08891 | 0.7636 | 0.7636 | % | extracted core |
 | Step response of all four channels against the ideal biquads, share of peak, every corner | 0.08891 | 0.7636 | 0.9419 | % | extracted core |
 | Supply current, analog and sequencer | 541.3 | 541.3 | 541.3 | uA | extracted core |
-| Carryover from a 1 V differential step on channel 3 into channel 4 | 4.05e-04 | 0.001023 | 0.001023 | % | extracted core |
+| Carryover from a 1 V differential step on channel 3 into channel 4 | 4.05e-04 | 0.001023 | 0.001023 | % | preset core bench, extracted core |
 | Wake from bias off to output common mode within 10 mV and differential outputs within 1 mV | 12.64 | 12.65 | 12.65 | us | extracted core |
 | Common-mode part of the wake, with mismatch | 12.64 | 12.65 | 12.65 | us | extracted core |
 | Differential part of the wake, with mismatch | 22 | 22 | 22 | us | extracted core |

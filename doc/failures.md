@@ -376,3 +376,13 @@ which gives 4.6e-5 at ff_hot.
 The kit's Magic generator draws a cap_mim_m3_1 plate over 30 um as 30 um and says so only on
 stderr, so a 60.4 um Miller capacitor came out a quarter of its size. Each Miller capacitor is four
 30 um units and each output load four 24 um units, which LVS matches against m=4.
+
+## Carryover documented from the preset core bench alone
+
+The README and the datasheet gave the preset core bench's carryover (4.05e-4 % at ss_cold) as the
+macro's. That bench fits channel 3's coupling into channel 4 over three frames, and at tt and
+ss_cold it reads well below what the bus residue row implies: 1.91e-4 of channel 3's output on
+about 0.46 pF of bus is 5.2e-6 of that output into channel 4's 17 pF Cint each frame, which
+accumulates over many frames. A whole-circuit run with channel 3's step inverted, reported in an
+issue, gave 0.0070 % at ss_cold over 28 frames. The documents now name the bench and the implied
+carry, and say that the whole circuit was not run at ss_cold here on the present OTA.
