@@ -13,7 +13,10 @@ vlo lo 0 0
 vcms vcms 0 {0.3*vdd}
 rcm vcms vcm 100
 ccm vcm 0 10p
-ib ib 0 10u
+* The drawn bias, enabled, feeds the core as fbank_core feeds A1; its second output goes into
+* a diode like the other core's bias input, and its own vcm divider is left to its decoupling.
+xbias vdd 0 hi ib ib2 vcmb pdo pdo_b bias
+xmb2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1
 
 * Cint with its charge held by 1 GOhm branches; units of 49 fF
 .subckt cint sn op sp on vcm vss units=283

@@ -20,6 +20,9 @@ OTA loop gains of ota_core at unity feedback, channel 4 and clear-state loads
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
+* The drawn bias, enabled, feeds the two cores as fbank_core feeds A1 and A2; its own vcm divider
+* is left to its decoupling, and the cores take vcm from the source below.
+xbias vdd 0 hi ib1 ib2 vcmb pdo pdo_b bias
 vcms vcms 0 {0.3*vdd}
 rcm vcms vcm 100
 ccm vcm 0 10p
@@ -54,7 +57,6 @@ xc a b sky130_fd_pr__cap_mim_m3_1 W=4.95 L=4.95 MF={units} m={units}
 .ends
 
 * channel 4 in phase 1: only channel 4 selected, reset open, cmfb_a refreshing
-ib1 ib1 0 10u
 xc1 vdd 0 ib1 vcm lo hi lo hi lo hi hi lo hi lo lo hi lo hi
 + lo hi lo hi lo hi lo hi lo hi lo hi hi lo hi lo
 + sp1 sn1 op1 on1
@@ -72,7 +74,6 @@ cx1p op1 0 1p
 cx1n on1 0 1p
 
 * clear state: every channel selected, reset closed outside, cmfb_b across outputs and vc
-ib2 ib2 0 10u
 xc2 vdd 0 ib2 vcm lo hi lo hi lo hi lo hi lo hi hi lo hi lo
 + hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo
 + sp2 sn2 op2 on2

@@ -17,7 +17,10 @@ xdrv in e e_b l l_b vdd 0 driver
 
 * supplies, bias and common mode
 vdd vdd 0 {vdd}
-ib ibias 0 10u
+* The drawn bias, enabled, feeds the core as fbank_core feeds A1; its second output goes into
+* a diode like the other core's bias input, and its own vcm divider is left to its decoupling.
+xbias vdd 0 vdd ibias ib2 vcmb pdo pdo_b bias
+xmb2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1
 vcms vcms 0 {0.3*vdd}
 rcm vcms vcm 1k
 ccm vcm 0 10p
