@@ -89,8 +89,8 @@ N 420 -360 540 -360 {lab=tail}
 T {Mt: W 64 L 1 nf 8, LVT:
 tail 80 uA, eight Mb fingers} 440 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -300 0 0 {name=M1
-W=40
-L=1.25
+W=36.8
+L=1.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,12 +105,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 300 -300 0 1 {name=l4 lab=vdd}
 N 200 -300 260 -300 {lab=inp}
 N 300 -330 300 -360 {lab=tail}
-T {M1: W 40 L 1.25, LVT: 40 uA,
-gm for 8 MHz with the 7 pF Cc,
+T {M1: W 36.8 L 1.15, LVT: 40 uA,
+gm for 6 MHz with the 7 pF Cc,
 small gate for the bus; body on vdd} 130 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -300 0 1 {name=M2
-W=40
-L=1.25
+W=36.8
+L=1.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -211,7 +211,7 @@ N 360 80 420 80 {lab=vss}
 N 420 80 480 80 {lab=vss}
 N 420 80 420 520 {lab=vss}
 T {Ms1, Ms2: W 2 L 2 nf 2:
-M6 at 1/26 in 1 um fingers,
+M6 carries 28 times their current,
 sense the first-stage
 common mode} 330 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -440 0 0 {name=Mpd
@@ -283,8 +283,8 @@ C {devices/lab_pin.sym} 880 70 0 1 {name=l18 lab=vb3}
 T {M3d: W 1.5 L 6: one M3 finger,
 the loads' gate bias} 900 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -440 0 0 {name=M7p
-W=52
-L=1
+W=104
+L=2
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,12 +301,12 @@ N 1200 -470 1200 -520 {lab=vdd}
 N 1200 -410 1200 -100 {lab=outp}
 N 1200 -100 1200 100 {lab=outp}
 N 1200 -100 1290 -100 {lab=outp}
-T {M7p: W 52 L 1 nf 13: 58 uA
-source in 4 um fingers,
-vc from the CMFB} 1220 -400 0 0 0.2 0.2 {}
+T {M7p: W 104 L 2 nf 13: 64 uA
+source in 8 um fingers, L 2
+for gain, vc from the CMFB} 1220 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 130 0 0 {name=M6p
-W=52
-L=2
+W=65
+L=3
 nf=52
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -321,11 +321,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1160 130 0 0 {name=l20 lab=d1p}
 C {devices/lab_pin.sym} 1200 130 0 1 {name=l21 lab=vss}
 N 1200 160 1200 520 {lab=vss}
-T {M6p: W 52 L 2 nf 52: 58 uA,
-gm 0.74 mS for the 7 pF
-clear load; L 2 for gain} 1220 190 0 0 0.2 0.2 {}
+T {M6p: W 65 L 3 nf 52: 64 uA,
+gm 0.79 mS for the 7 pF
+clear load; L 3 for gain
+with the fast corner's
+bias at 85 C and 1.71 V} 1220 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1060 -250 0 0 {name=Rzp
-L=5.0
+L=4.0
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
@@ -334,9 +336,10 @@ C {devices/lab_pin.sym} 1040 -250 0 0 {name=l22 lab=vss}
 N 1060 -280 1060 -320 {lab=d1p}
 C {devices/lab_pin.sym} 1060 -320 0 0 {name=l23 lab=d1p}
 N 1060 -220 1060 -180 {lab=zp}
-T {Rzp: L 5: about 2.7 kOhm,
+T {Rzp: L 4: about 2.2 kOhm,
 LHP zero near the
-second pole} 900 -300 0 0 0.2 0.2 {}
+second pole; shorter
+freezes less noise} 900 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -150 0 0 {name=Ccp model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 N 1060 -120 1060 -100 {lab=outp}
 N 1060 -100 1200 -100 {lab=outp}
@@ -345,8 +348,8 @@ T {Ccp: W=L 30, 4 units: Cc about
 sampled noise; bottom
 plate on the output} 900 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 -440 0 1 {name=M7n
-W=52
-L=1
+W=104
+L=2
 nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -367,8 +370,8 @@ N 1440 -20 1440 100 {lab=outn}
 N 1350 -20 1440 -20 {lab=outn}
 T {M7n: matched to M7p} 1480 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 130 0 1 {name=M6n
-W=52
-L=2
+W=65
+L=3
 nf=52
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -385,7 +388,7 @@ C {devices/lab_pin.sym} 1440 130 0 0 {name=l27 lab=vss}
 N 1440 160 1440 520 {lab=vss}
 T {M6n: matched to M6p} 1480 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1580 -250 0 1 {name=Rzn
-L=5.0
+L=4.0
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
@@ -400,8 +403,8 @@ N 1580 -120 1580 -100 {lab=outn}
 N 1440 -100 1580 -100 {lab=outn}
 T {Ccn: matched to Ccp} 1620 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -440 0 0 {name=M7r
-W=16
-L=1
+W=32
+L=2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -422,8 +425,8 @@ N 1920 -410 1920 -300 {lab=dr}
 N 1920 -300 1920 -100 {lab=dr}
 N 1920 -100 1920 70 {lab=dr}
 N 1920 70 1920 100 {lab=dr}
-T {M7r: W 16 L 1 nf 4: M7 at
-4/13 in 4 um fingers, 18 uA;
+T {M7r: W 32 L 2 nf 4: M7 at
+4/13 in 8 um fingers, 20 uA;
 its gate is vref} 1940 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -150 0 0 {name=Ccr model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 1800 -120 1800 -100 {lab=dr}
@@ -432,8 +435,8 @@ T {Ccr: W=L 16: 0.5 pF Miller
 across M7r, servo loop
 3 MHz and 80 deg} 1640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 130 0 0 {name=M6rp
-W=8
-L=2
+W=10
+L=3
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -449,8 +452,8 @@ C {devices/lab_pin.sym} 1880 130 0 0 {name=l31 lab=d1p}
 C {devices/lab_pin.sym} 1920 130 0 1 {name=l32 lab=vss}
 N 1920 160 1920 520 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 130 0 1 {name=M6rn
-W=8
-L=2
+W=10
+L=3
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -467,8 +470,8 @@ C {devices/lab_pin.sym} 2000 130 0 0 {name=l34 lab=vss}
 N 2000 160 2000 520 {lab=vss}
 N 2000 100 2000 70 {lab=dr}
 N 1920 70 2000 70 {lab=dr}
-T {M6rp, M6rn: W 8 L 2 nf 8 each:
-M6 at 4/13 in 1 um fingers,
+T {M6rp, M6rn: W 10 L 3 nf 8 each:
+M6 at 4/13 in 1.25 um fingers,
 one half on each side} 1840 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 -440 0 0 {name=Mvt
 W=1

@@ -88,19 +88,21 @@ proc single {name ch drain gate {source ""}} {
 }
 
 # Output stage: M6p and M6n as 13-finger quarters, ABBA by row and by column, with the
-# vref branch's copies M6rp and M6rn as 4-finger pieces in the middle column
+# vref branch's copies M6rp and M6rn as 4-finger pieces in the middle column; fingers of w6 by l6
+set w6 1.25
+set l6 3
 set ym [expr {$top1 + 0.8}]
 set xc [expr {$xright / 2.0}]
-set wq [fetwidth 2 13]
+set wq [fetwidth $l6 13]
 set rows {{p rp n} {n rn p} {n rn p} {p rp n}}
 set dcol {2 4 8 10}
 
 # Shift the block until its drains drop into the bus channel clear of the switches' runs
-set x0 [expr {$xc - $wq - [fetwidth 2 4] / 2.0 - 1.0}]
+set x0 [expr {$xc - $wq - [fetwidth $l6 4] / 2.0 - 1.0}]
 while 1 {
     set xs {}
     foreach i $dcol {
-        foreach base [list $x0 [expr {$x0 + $wq + [fetwidth 2 4]}]] {lappend xs [expr {$base + 0.57 + $i * 2.29}]}
+        foreach base [list $x0 [expr {$x0 + $wq + [fetwidth $l6 4]}]] {lappend xs [expr {$base + 0.57 + $i * ($l6 + 0.29)}]}
     }
     set ok 1
     foreach x $xs {if {[freex $x 0.1 $TRK(C1,sn) $ym] != $x} {set ok 0}}
@@ -115,7 +117,7 @@ for {set r 0} {$r < 4} {incr r} {
     foreach s [lindex $rows $r] side {l c r} {
         set m m6${s}_$r$side
         if {$s in {rp rn}} {
-            set x [fet $m $x $y sky130_fd_pr__nfet_01v8 1 2 4 0]
+            set x [fet $m $x $y sky130_fd_pr__nfet_01v8 $w6 $l6 4 0]
             set yd [strap $m 1 upper [col $m 0] [col $m 4]]
             set G($m,d) [list [col $m [lindex $rcol $r]] $yd dr]
             strap $m 0 lower
@@ -123,7 +125,7 @@ for {set r 0} {$r < 4} {incr r} {
             set G($m) [list [gate $m $r] [gatey $m] d1[string index $s 1]]
             continue
         }
-        set x [fet $m $x $y sky130_fd_pr__nfet_01v8 1 2 13 0]
+        set x [fet $m $x $y sky130_fd_pr__nfet_01v8 $w6 $l6 13 0]
         set h [expr {[ab $m 3] - [ab $m 1]}]
         set yd [strap $m 0 upper]
         drop C1 o$s [col $m [lindex $dcol $r]] $yd
@@ -134,8 +136,10 @@ for {set r 0} {$r < 4} {incr r} {
     ringline [expr {$x0 + 0.3}] [expr {$x - 0.3}] $y
     set y [expr {$y + $h}]
 }
-vias [expr {$x0 + 1.0}] $ym 1 2
-drop C1 vss [expr {$x0 + 1.0}] $ym
+# The ring's vss drop, clear of the output buses' runs in the bus channel
+set xv [freex [expr {$x0 + 1.0}] 0.1 $TRK(C1,vss) $ym]
+vias $xv $ym 1 2
+drop C1 vss $xv $ym
 set top2 [channel C2 [expr {$y + 0.2}] {d1p d1n dr vss}]
 foreach m [array names G] {
     lassign $G($m) x yg net
@@ -194,7 +198,7 @@ set yp [expr {$top4 + 0.6}]
 set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1  mx11 0.42 0.5 1
           mpd 4 1 1  mpm 4 1 1
           mta 8 1 4  mb 8 1 1  mtb 8 1 4
-          m1a 10 1.25 1  m2a 10 1.25 1  m2b 10 1.25 1  m1b 10 1.25 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
+          m1a 9.2 1.15 1  m2a 9.2 1.15 1  m2b 9.2 1.15 1  m1b 9.2 1.15 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
 set wp 2.0
 foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
 set xp0 [expr {$xc - $wp / 2.0}]
@@ -235,7 +239,7 @@ foreach x [list $xr1 $xp1] {
 # whose terminals go up into C5 and join C4 through short links mirrored beside the quad
 set yq [expr {$yp + $hp + 0.6}]
 set xq0 [ab m1a 0]
-set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 10 1.25 1  m1c 10 1.25 1  m1d 10 1.25 1  m2d 10 1.25 1}]
+set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 9.2 1.15 1  m1c 9.2 1.15 1  m1d 9.2 1.15 1  m2d 9.2 1.15 1}]
 set hq [expr {[ab m2c 3] - $yq}]
 rect nwell [expr {$xq0 - 0.265}] [expr {$yp + $hp - 0.5}] [expr {$xq1 + 0.265}] [expr {$yq + $hq + 0.265}]
 set top5 [channel C5 [expr {$yq + $hq + 0.4}] {d1p sp tail sn d1n vss vdd vc vref dr op on}]
@@ -258,14 +262,16 @@ foreach net {d1p sp tail sn d1n} {lappend SPAN(C5,$net) [lindex $xs 0] [lindex $
 # swapped in the mirror image about the vref branch's copy M7r, so that both have one centroid
 set y7 [expr {$top5 + 0.6}]
 set pieces {p 2  n 2  p 2  n 2  p 2  n 3  r 4  p 3  n 2  p 2  n 2  p 2  n 2}
+set fw7 8
+set l7 2
 set w7 0
-foreach {s nf} $pieces {set w7 [expr {$w7 + [fetwidth 1 $nf]}]}
+foreach {s nf} $pieces {set w7 [expr {$w7 + [fetwidth $l7 $nf]}]}
 set x [expr {$xc - $w7 / 2.0}]
 set i 0
 set m7 {}
 foreach {s nf} $pieces {
     set m m7${s}_$i
-    set x [fet $m $x $y7 sky130_fd_pr__pfet_01v8 4 1 $nf 0]
+    set x [fet $m $x $y7 sky130_fd_pr__pfet_01v8 $fw7 $l7 $nf 0]
     lappend m7 $m $s
     incr i
 }
@@ -289,7 +295,7 @@ foreach s {p n r} {
 
 # Join the gate bars of each group of vc pieces
 foreach {a b} {m7p_0 m7n_5  m7p_7 m7n_12} {
-    set y [expr {[cy $a] + 2.0}]
+    set y [expr {[cy $a] + $fw7 / 2.0}]
     rect metal1 [finger $a 0] [expr {$y + 0.2}] [finger $b [expr {$D($b,nf) - 1}]] [expr {$y + 0.46}]
 }
 
@@ -371,7 +377,7 @@ foreach {name top} {clp op  cln on} {
 
 # Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
 set yc [expr {$top6 + 0.8}]
-set rzlength 5.0
+set rzlength 4.0
 set caps {rzp res 0 0  ccp cap 30 2  ccr cap 16 1  ccn cap 30 2  rzn res 0 0}
 set wc 0
 foreach {name kind w n} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : [mimwidth $w $n]) + 3.5}]}

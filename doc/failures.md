@@ -386,3 +386,27 @@ about 0.46 pF of bus is 5.2e-6 of that output into channel 4's 17 pF Cint each f
 accumulates over many frames. A whole-circuit run with channel 3's step inverted, reported in an
 issue, gave 0.0070 % at ss_cold over 28 frames. The documents now name the bench and the implied
 carry, and say that the whole circuit was not run at ss_cold here on the present OTA.
+
+## OTA gain of 70.7 dB at ff, 1.71 V, 85 C with the drawn bias
+
+The OTA benches fed ibias from an ideal 10 uA source at every corner. The drawn bias gives 14.5 uA
+at ff, 1.71 V, 85 C with low passives, about 45% above tt, mostly from the mobility's fall with
+temperature, and every current of the OTA follows it. There the input pair (L 1.25, 0.50 V from
+drain to source) and M6 (L 2, 0.52 V) had Early voltages of 6.7 V and 12.7 V, and the gain was
+70.68 dB (ota_ac on the extracted core and bias, signoff sim, commit 1700dfc). The benches now take
+ibias from the drawn bias, and the row ota_gain_ff_low_supply reads that crossing. Attempts, each
+on ota_ac and the model bench at ff_hot with the extraction edited to the new sizes, against the
+worst channel's 70.18 dB of dynamic range:
+
+- M6 at L 3 alone: 72.91 dB, but 69.90 dB of range, since the larger gate on d1 lowered the
+  second pole and more of the OTA's noise was frozen. The pair at L 1.5 (71.47 dB, 69.89 dB) and the
+  loads at W 24 (71.62 dB, 70.02 dB) cost range too. Rejected.
+- M7 at L 2 alone: 71.74 dB with 70.20 dB of range, so the output stage's load can grow.
+- M6 at W 52 L 3 with M7 at L 2, which cut the second stage's current by a third: 74.15 dB and
+  70.19 dB, but the reset left 2.2e-3 of the output on the bus at ss_cold against 3e-4. Rejected.
+- M6 at W 78 L 3, M7 at L 2 and Rz at L 3: 74.32 dB and 70.07 dB, a residue of 1.8e-5 at ss_cold,
+  since the shorter Rz adds less noise; drawn with the pair at W 36.8 L 1.15 for a smaller gate on
+  the buses, the second stage drew about 78 uA a side at tt. M6 at W 65 then kept the supply
+  current, but with Rz at L 3 its zero moved near the second pole at ss_cold (residue 7.8e-4).
+- M6 at W 65 L 3, M7 at W 104 L 2, Rz at L 4 and the pair at W 36.8 L 1.15, drawn: see the
+  datasheet for the figures of the signoff run.
