@@ -211,7 +211,7 @@ N 360 80 420 80 {lab=vss}
 N 420 80 480 80 {lab=vss}
 N 420 80 420 520 {lab=vss}
 T {Ms1, Ms2: W 2 L 2 nf 2:
-M6 carries 28 times their current,
+M6 carries 35 times their current,
 sense the first-stage
 common mode} 330 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -440 0 0 {name=Mpd
@@ -301,11 +301,11 @@ N 1200 -470 1200 -520 {lab=vdd}
 N 1200 -410 1200 -100 {lab=outp}
 N 1200 -100 1200 100 {lab=outp}
 N 1200 -100 1290 -100 {lab=outp}
-T {M7p: W 104 L 2 nf 13: 64 uA
+T {M7p: W 104 L 2 nf 13: 78 uA
 source in 8 um fingers, L 2
 for gain, vc from the CMFB} 1220 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 130 0 0 {name=M6p
-W=65
+W=78
 L=3
 nf=52
 mult=1
@@ -321,13 +321,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1160 130 0 0 {name=l20 lab=d1p}
 C {devices/lab_pin.sym} 1200 130 0 1 {name=l21 lab=vss}
 N 1200 160 1200 520 {lab=vss}
-T {M6p: W 65 L 3 nf 52: 64 uA,
-gm 0.79 mS for the 7 pF
+T {M6p: W 78 L 3 nf 52: 78 uA,
+gm 0.96 mS for the 7 pF
 clear load; L 3 for gain
 with the fast corner's
 bias at 85 C and 1.71 V} 1220 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1060 -250 0 0 {name=Rzp
-L=4.0
+L=3.0
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 1040 -250 0 0 {name=l22 lab=vss}
 N 1060 -280 1060 -320 {lab=d1p}
 C {devices/lab_pin.sym} 1060 -320 0 0 {name=l23 lab=d1p}
 N 1060 -220 1060 -180 {lab=zp}
-T {Rzp: L 4: about 2.2 kOhm,
+T {Rzp: L 3: about 1.9 kOhm,
 LHP zero near the
 second pole; shorter
 freezes less noise} 900 -300 0 0 0.2 0.2 {}
@@ -370,7 +370,7 @@ N 1440 -20 1440 100 {lab=outn}
 N 1350 -20 1440 -20 {lab=outn}
 T {M7n: matched to M7p} 1480 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 130 0 1 {name=M6n
-W=65
+W=78
 L=3
 nf=52
 mult=1
@@ -388,7 +388,7 @@ C {devices/lab_pin.sym} 1440 130 0 0 {name=l27 lab=vss}
 N 1440 160 1440 520 {lab=vss}
 T {M6n: matched to M6p} 1480 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1580 -250 0 1 {name=Rzn
-L=4.0
+L=3.0
 model=res_high_po_0p69
 spiceprefix=X
 mult=1
@@ -426,7 +426,7 @@ N 1920 -300 1920 -100 {lab=dr}
 N 1920 -100 1920 70 {lab=dr}
 N 1920 70 1920 100 {lab=dr}
 T {M7r: W 32 L 2 nf 4: M7 at
-4/13 in 8 um fingers, 20 uA;
+4/13 in 8 um fingers, 24 uA;
 its gate is vref} 1940 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -150 0 0 {name=Ccr model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 1800 -120 1800 -100 {lab=dr}
@@ -435,7 +435,7 @@ T {Ccr: W=L 16: 0.5 pF Miller
 across M7r, servo loop
 3 MHz and 80 deg} 1640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 130 0 0 {name=M6rp
-W=10
+W=12
 L=3
 nf=8
 mult=1
@@ -452,7 +452,7 @@ C {devices/lab_pin.sym} 1880 130 0 0 {name=l31 lab=d1p}
 C {devices/lab_pin.sym} 1920 130 0 1 {name=l32 lab=vss}
 N 1920 160 1920 520 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 130 0 1 {name=M6rn
-W=10
+W=12
 L=3
 nf=8
 mult=1
@@ -470,8 +470,8 @@ C {devices/lab_pin.sym} 2000 130 0 0 {name=l34 lab=vss}
 N 2000 160 2000 520 {lab=vss}
 N 2000 100 2000 70 {lab=dr}
 N 1920 70 2000 70 {lab=dr}
-T {M6rp, M6rn: W 10 L 3 nf 8 each:
-M6 at 4/13 in 1.25 um fingers,
+T {M6rp, M6rn: W 12 L 3 nf 8 each:
+M6 at 4/13 in 1.5 um fingers,
 one half on each side} 1840 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 -440 0 0 {name=Mvt
 W=1

@@ -89,7 +89,7 @@ proc single {name ch drain gate {source ""}} {
 
 # Output stage: M6p and M6n as 13-finger quarters, ABBA by row and by column, with the
 # vref branch's copies M6rp and M6rn as 4-finger pieces in the middle column; fingers of w6 by l6
-set w6 1.25
+set w6 1.5
 set l6 3
 set ym [expr {$top1 + 0.8}]
 set xc [expr {$xright / 2.0}]
@@ -377,7 +377,7 @@ foreach {name top} {clp op  cln on} {
 
 # Miller capacitors and nulling resistors mirrored about the vref branch's capacitor
 set yc [expr {$top6 + 0.8}]
-set rzlength 4.0
+set rzlength 3.0
 set caps {rzp res 0 0  ccp cap 30 2  ccr cap 16 1  ccn cap 30 2  rzn res 0 0}
 set wc 0
 foreach {name kind w n} $caps {set wc [expr {$wc + ($kind eq "res" ? 1.82 : [mimwidth $w $n]) + 3.5}]}

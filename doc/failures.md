@@ -405,8 +405,12 @@ worst channel's 70.18 dB of dynamic range:
 - M6 at W 52 L 3 with M7 at L 2, which cut the second stage's current by a third: 74.15 dB and
   70.19 dB, but the reset left 2.2e-3 of the output on the bus at ss_cold against 3e-4. Rejected.
 - M6 at W 78 L 3, M7 at L 2 and Rz at L 3: 74.32 dB and 70.07 dB, a residue of 1.8e-5 at ss_cold,
-  since the shorter Rz adds less noise; drawn with the pair at W 36.8 L 1.15 for a smaller gate on
-  the buses, the second stage drew about 78 uA a side at tt. M6 at W 65 then kept the supply
-  current, but with Rz at L 3 its zero moved near the second pole at ss_cold (residue 7.8e-4).
-- M6 at W 65 L 3, M7 at W 104 L 2, Rz at L 4 and the pair at W 36.8 L 1.15, drawn: see the
-  datasheet for the figures of the signoff run.
+  since the shorter Rz adds less noise, and 0.43% and 0.41% of model agreement (step and ring) at
+  ss_cold. Drawn with the pair at W 36.8 L 1.15 for a smaller gate on the buses: 73.79 dB, 55.7
+  degrees, a second stage of 78 uA a side at tt.
+- M6 at W 65 to draw less supply current (second stage 64 uA a side, 524.9 uA in all at tt): with
+  Rz at L 3 its zero moved near the second pole at ss_cold (residue 7.8e-4); with Rz at L 4,
+  drawn (commit 1f7deb8), 73.72 dB, 70.26 dB and a residue of 7.8e-5, but in the clean-clone CI
+  run A1 recovered too slowly at ss_cold: model agreement 1.85% and ring agreement 1.75% against
+  1%, and the preset core bench's carryover 0.035% against 0.01%. Rejected, back to M6 at W 78
+  with Rz at L 3.
