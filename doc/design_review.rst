@@ -153,11 +153,17 @@ now.
      - 7.2 pF Miller capacitors, 80 uA tail, large loads, 4.6 pF output loads.
      - dynamic_range and dynamic_range_worst (exist, met).
    * - 22
-     - The preset core bench reads carryover at tt and ss_cold well below the carry that the bus
-       residue implies, accumulated over many frames.
+     - The preset core bench reads carryover at tt and ss_cold below the bus residue's accumulated
+       carry.
      - Overstates carryover margin
      - Documents name the bench and the implied carry.
-     - carryover row (exists); whole circuit at ss_cold (not yet).
+     - carryover row; whole circuit at ss_cold not yet.
+   * - 23
+     - Benches biased by an ideal 10 uA; the drawn bias gives 45% more at ff, 85 C: 70.7 dB at
+       1.71 V.
+     - Blocks ota_gain
+     - M6 L 3, M7 L 2, Rz L 3, smaller pair; drawn bias in benches.
+     - ota_gain_ff_low_supply (exists).
 
 Runs outside CI
 ---------------
@@ -170,10 +176,9 @@ ss at -40 C with low passives and ff at 85 C with high passives. Every row held,
 a bus residue of 1.3e-4 and a carryover of 0.0027% with high passives at ff_hot. The wake with 8
 mismatch samples at ss_cold and ff_hot held wake_cm_error in every sample (largest 5.42 mV, sigma
 1.20 mV), with OTA offsets of sigma 2.1 to 2.6 mV. These crossing runs were made on the OTA before its
-redesign for the frozen noise (row 21). On the present OTA only ota_ac, ota_residue and the model
-bench were run at the crossings, and signoff/pending (crossings) lists what they gave, a bus
-residue of 4.9e-4 at ff with high passives and a model bench stopped at its preset check at ff and
-1.71 V among it.
+redesign for the frozen noise (row 21). On the present OTA (rows 21 and 23) only ota_ac,
+ota_residue and the model bench were run at the crossings, and signoff/pending (crossings) lists
+what they gave.
 
 Floorplan of the macro
 ----------------------

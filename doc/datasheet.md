@@ -76,43 +76,44 @@ dynamic range is an estimate, because ngspice has no periodic noise analysis: it
 sine against the noise that the switches freeze, taken from .noise, integrated over each channel's
 -3 dB band (see Noise). The carryover figures come from the preset core bench, which fits the
 coupling from channel 3's states into channel 4's over three frames and propagates it for 64
-frames. At tt and ss_cold this bench reads well below the carry that the bus residue row implies
-(at ss_cold, 5.2e-6 of channel 3's output into channel 4's Cint each frame, accumulating over many
-frames), and the whole circuit has not been run for carryover at ss_cold on the present OTA, so
-the margin to the 0.01 % limit is smaller than the table shows.
+frames: 0.0042 % at ss_cold, where it fits 6.4e-6 of channel 3's band-pass state into channel 4's
+a frame. The bus residue row's carry there is smaller (1.8e-5 of the output on about 0.46 pF of
+bus, 4.9e-7 of it into channel 4's 17 pF Cint a frame). The whole circuit has not been run for
+carryover at ss_cold on the present OTA.
 
 <!-- characteristics table, written by `make tables` -->
 
-From the signoff run of commit bd52ab7 (2026-12-25), written by `make tables`.
+From the signoff run of commit 42e6ffe (2026-12-25), written by `make tables`.
 
 | Parameter | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|
-| Centre frequency error, every channel, model | 0.1221 | 0.1221 | 0.1404 | % | model |
-| Q error, every channel, model | 0.4926 | 0.4926 | 1.186 | % | model |
-| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer | -120 | -114.4 | -107.1 | dBc | model |
-| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model | 70.59 | 72.57 | 74.69 | dB | model |
-| Dynamic range in channel 1, stretch | 70.59 | 72.57 | 74.69 | dB | model |
-| Model against a 32-frame transistor step response on channel 4, share of peak | 0.027 | 0.027 | 0.5782 | % | model against extracted core |
-| OTA open-loop gain, transistors | 75.57 | 77.34 | 78.87 | dB | extracted core |
-| OTA phase margin at unity feedback with its heaviest load | 64.44 | 70 | 82.12 | deg | extracted core |
-| Common-mode loop phase margin | 90.19 | 93.19 | 96.29 | deg | extracted core |
+| Centre frequency error, every channel, model | 0.1038 | 0.1221 | 0.1282 | % | model |
+| Q error, every channel, model | 0.2806 | 0.2806 | 0.5947 | % | model |
+| THD at 1 Vpp differential on channel 4, model with fitted OTA transfer | -119.7 | -114.7 | -107.6 | dBc | model |
+| Dynamic range in channel 1, 1 Vpp differential against in-band noise, model | 70.69 | 72.6 | 74.69 | dB | model |
+| Dynamic range in channel 1, stretch | 70.69 | 72.6 | 74.69 | dB | model |
+| Model against a 32-frame transistor step response on channel 4, share of peak | 0.04666 | 0.04666 | 0.4265 | % | model against extracted core |
+| OTA open-loop gain, transistors | 76.14 | 80.24 | 81.79 | dB | extracted core |
+| OTA phase margin at unity feedback with its heaviest load | 55.74 | 58.25 | 68.25 | deg | extracted core |
+| Common-mode loop phase margin | 87.57 | 88.79 | 89.65 | deg | extracted core |
 | Bias start-up time from power-down release, from the zero-current state | 0.9248 | 2.343 | 2.865 | us | schematic |
-| Step response of all four channels against the ideal biquads, share of peak | 0.08891 | 0.7636 | 0.7636 | % | extracted core |
-| Step response of all four channels against the ideal biquads, share of peak, every corner | 0.08891 | 0.7636 | 0.9419 | % | extracted core |
-| Supply current, analog and sequencer | 541.3 | 541.3 | 541.3 | uA | extracted core |
-| Carryover from a 1 V differential step on channel 3 into channel 4 | 4.05e-04 | 0.001023 | 0.001023 | % | preset core bench, extracted core |
+| Step response of all four channels against the ideal biquads, share of peak | 0.08356 | 0.7253 | 0.7253 | % | extracted core |
+| Step response of all four channels against the ideal biquads, share of peak, every corner | 0.08356 | 0.7253 | 0.8818 | % | extracted core |
+| Supply current, analog and sequencer | 591.1 | 591.1 | 591.1 | uA | extracted core |
+| Carryover from a 1 V differential step on channel 3 into channel 4 | 2.19e-04 | 4.40e-04 | 0.0042 | % | preset core bench, extracted core |
 | Wake from bias off to output common mode within 10 mV and differential outputs within 1 mV | 12.64 | 12.65 | 12.65 | us | extracted core |
 | Common-mode part of the wake, with mismatch | 12.64 | 12.65 | 12.65 | us | extracted core |
-| Differential part of the wake, with mismatch | 22 | 22 | 22 | us | extracted core |
-| Power-down current at 85 C, stretch | 0.005343 | 0.02717 | 0.1701 | uA | extracted core |
-| First-stage common-mode loop phase margin, channel 4 and clear-state loads | 82.34 | 87.74 | 96.35 | deg | extracted core |
-| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak | 0.0205 | 0.0205 | 0.5509 | % | model against extracted core |
-| Dynamic range of the worst channel, 1 Vpp differential against in-band noise, model | 70.18 | 71.85 | 73.58 | dB | model |
-| Summing-bus residue when the reset ends, share of the previous differential output | 1.97e-05 | 1.97e-05 | 1.91e-04 |  | extracted core |
-| Differential charge an idle channel's Cint loses in a frame, as volts on Cint | 0.006316 | 0.006513 | 0.007684 | uV | extracted core |
-| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint | 0.106 | 0.1879 | 0.1879 | uV | extracted core |
-| Output common-mode error of either OTA at the first valid sample after ready | 2.256 | 2.921 | 3.382 | mV | extracted core |
-| Open-loop gain of the drawn OTA core, extracted | 75.45 | 77.36 | 78.89 | dB | extracted layout |
+| Differential part of the wake, with mismatch | 12.64 | 22 | 22 | us | extracted core |
+| Power-down current at 85 C, stretch | 0.005381 | 0.02724 | 0.1703 | uA | extracted core |
+| OTA open-loop gain, transistors, fast at 1.71 V and 85 C | 73.79 |  | 73.95 | dB | extracted core |
+| First-stage common-mode loop phase margin, channel 4 and clear-state loads | 88.56 | 91.8 | 103 | deg | extracted core |
+| Model against channel 4 ringing from +0.5 V differential for 32 frames, share of peak | 0.06259 | 0.08421 | 0.4114 | % | model against extracted core |
+| Dynamic range of the worst channel, 1 Vpp differential against in-band noise, model | 70.22 | 71.66 | 73.37 | dB | model |
+| Summing-bus residue when the reset ends, share of the previous differential output | 8.99e-08 | 8.99e-08 | 4.46e-05 |  | extracted core |
+| Differential charge an idle channel's Cint loses in a frame, as volts on Cint | 0.006394 | 0.006448 | 0.007544 | uV | extracted core |
+| Charge one side of an idle channel's Cint loses in a frame, as volts on Cint | 0.03781 | 0.1314 | 0.1314 | uV | extracted core |
+| Output common-mode error of either OTA at the first valid sample after ready | 2.173 | 3.219 | 3.26 | mV | extracted core |
+| Open-loop gain of the drawn OTA core, extracted | 76.01 | 80.25 | 81.78 | dB | extracted layout |
 
 <!-- end of characteristics table -->
 
@@ -126,12 +127,14 @@ From the signoff run of commit bd52ab7 (2026-12-25), written by `make tables`.
 Channel 1 has every capacitor scaled by 9/7 against the other channels' proportions, because its
 kT/C noise sets the dynamic range. Until the top cell is drawn, the netlist carries its wiring
 budget as estimated loads (150 fF from each summing wire to ground and 3 fF of Cs a side). With
-them, channels 1 to 4 lose 4.9, 6.4, 6.3 and 6.6 x 1e-4 of their state a frame beyond K3 at tt
-(model bench at tt on the extracted core, bias and driver, commit 01d2997), and K3 is predistorted
-to take that up. The finite gain gives part of the damping: the summing-node capacitance over the
-OTA gain (gsum/A, with a gain of 7,309 or 77.3 dB at zero output) costs 3.9, 5.5, 7.1 and 10.4 x
-1e-5 a frame over both integrators. The specification's estimate of 84/A gives 1.15 % at that
-gain. The rest is Cs and the charge that the switches leave.
+them, channels 1 to 4 lose 4.6, 5.9, 6.0 and 5.8 x 1e-4 of their state a frame beyond K3 at tt
+(model bench at tt on the extracted core, bias and driver, in the clean-clone CI run of commit
+42e6ffe). K3 is predistorted to take up the damping that the OTA before commit 1f7deb8 gave (4.9,
+6.4, 6.3 and 6.6 x 1e-4); with the present OTA's higher gain the Q error at tt is 0.28 %, so K3
+was left. The finite gain gives part of the damping: the summing-node capacitance over the OTA
+gain (gsum/A, with a gain of 10,280 or 80.2 dB at zero output, ota_ac at tt) costs 2.8, 3.9, 5.1
+and 7.4 x 1e-5 a frame over both integrators. The specification's estimate of 84/A gives 0.82 % at
+that gain. The rest is Cs and the charge that the switches leave.
 
 ## Noise
 
@@ -146,19 +149,20 @@ enters through the K plates alone, since the bus charges of the reset and of the
 there.
 
 In-band noise of each channel over its -3 dB band, in uVrms, from the model bench at each corner
-(extracted core, schematic channels with the estimated top-level loads, runs of commit 01d2997):
+(extracted core, schematic channels with the estimated top-level loads, clean-clone CI run of
+commit 42e6ffe):
 
 | Channel | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 | 83.20 (72.57 dB) | 65.12 (74.69 dB) | 104.48 (70.59 dB) |
-| 2 | 88.99 (71.98 dB) | 70.75 (73.97 dB) | 109.50 (70.18 dB) |
-| 3 | 86.73 (72.21 dB) | 70.46 (74.01 dB) | 103.82 (70.64 dB) |
-| 4 | 90.37 (71.85 dB) | 74.01 (73.58 dB) | 106.11 (70.45 dB) |
+| 1 | 82.90 (72.60 dB) | 65.15 (74.69 dB) | 103.23 (70.69 dB) |
+| 2 | 89.25 (71.96 dB) | 71.21 (73.92 dB) | 108.96 (70.22 dB) |
+| 3 | 87.89 (72.09 dB) | 71.73 (73.86 dB) | 104.90 (70.55 dB) |
+| 4 | 92.40 (71.66 dB) | 75.86 (73.37 dB) | 108.37 (70.27 dB) |
 
-Channel 2 at ff_hot, the least range, splits into 104.42 uV frozen by the openings, 26.97 uV of
-kT/C beyond what .noise gives the switches and 18.92 uV of the OTA in the band. Its charges in
-attocoulombs rms are 83.9 and 86.4 at the two resets' ends, 119.7 and 71.5 when phase 1 ends and
-112.7 and 146.5 when phase 2 ends (band-pass and low-pass). With the first OTA, which had 1.5 pF
+Channel 2 at ff_hot, the least range, splits into 103.77 uV frozen by the openings, 26.96 uV of
+kT/C beyond what .noise gives the switches and 19.41 uV of the OTA in the band. Its charges in
+attocoulombs rms are 80.8 and 83.0 at the two resets' ends, 122.4 and 71.5 when phase 1 ends and
+110.7 and 146.7 when phase 2 ends (band-pass and low-pass). With the first OTA, which had 1.5 pF
 Miller capacitors and a 20 uA tail, the same estimate gave 65.0 dB at ff_hot.
 
 ## Curves
@@ -168,7 +172,7 @@ one.
 
 <!-- curves, written by `make plots` -->
 
-From the signoff run of commit bd52ab7 (2026-12-25).
+From the signoff run of commit 42e6ffe (2026-12-25).
 
 ![Band-pass gain of the model at tt, ss_cold and ff_hot (model bench)](model_response.png)
 
@@ -186,10 +190,17 @@ Each OTA is a two-stage Miller amplifier with a PMOS LVT input pair. The first s
 common mode through the sense pair Ms1 and Ms2, and the switched-capacitor CMFB drives the
 second-stage sources through vc. Its noise is sized for what the switches sample: Miller
 capacitors of 7.2 pF a side set the first stage's kT/C-like term, an 80 uA tail keeps the loop's
-crossover at 5.3 to 8.6 MHz in the clear state (ota_ac over the corners and temperatures) so that
-the reset still clears the bus, long NMOS loads of 72 um2 hold down
+crossover at 4.9 to 8.3 MHz in the clear state (ota_ac over the corners, temperatures and both
+supply ends) so that the reset still clears the bus, long NMOS loads of 72 um2 hold down
 the 1/f noise in the band, and 4.6 pF from each output to vss lowers the output noise that the K
-plates take. The CMFB's reference vref is the gate voltage that a 4/13 copy of
+plates take. The bias's current, and every current of the OTA with it, is about 45% above tt at
+ff and 85 C, which lowers gm·ro; M6 at L 3 and M7 at L 2 keep the open-loop gain at 73.79 dB or
+more at every crossing of tt, ss and ff with 1.71 and 1.89 V and -40, 27 and 85 C, biased by the
+drawn bias (ota_ac on the extracted core and bias, signoff sim, commit 42e6ffe, outside CI; least
+at ff, 1.71 V, 85 C, least phase margin 55.7 degrees). M6's larger gate lowers the second pole and
+freezes more of the OTA's noise, which a shorter Rz (L 3, about 1.9 kOhm, less thermal noise in
+series with Cc) and a smaller input pair (W 36.8 L 1.15, less gate on the buses) give back. The
+second stage carries 78 uA a side at tt; at 64 uA A1 recovered too slowly at ss_cold. The CMFB's reference vref is the gate voltage that a 4/13 copy of
 the output branch needs with its drain held at vcm by a small servo amplifier, so the output
 common mode tracks vcm over process and temperature.
 
@@ -206,15 +217,15 @@ takes from the GDS with the parallel fingers of each transistor merged into one 
 ![Layout of ota_core (build/layout/ota_core.gds, make layout_png)](ota_core_layout.png)
 
 The bus capacitances below are the sums of the extracted capacitors between each pair of nets
-(`make layout`, build/layout/ota_core_pex.spice, commit 01d2997). The budget for Cs is 3 fF a
+(`make layout`, build/layout/ota_core_pex.spice, commit 42e6ffe). The budget for Cs is 3 fF a
 side.
 
 | Capacitance | Value |
 |---|---|
-| Cs, summing bus to the output bus it faces (sn to op, sp to on) | 1.58 fF, 2.06 fF |
-| Summing buses to vss (sn, sp) | 68.3 fF, 69.3 fF |
-| Output buses to vss (op, on), beside the 4.6 pF loads | 387.6 fF, 385.1 fF |
-| Summing bus to summing bus, output bus to output bus | 3.9 fF, 17.4 fF |
+| Cs, summing bus to the output bus it faces (sn to op, sp to on) | 1.57 fF, 1.92 fF |
+| Summing buses to vss (sn, sp) | 68.5 fF, 69.6 fF |
+| Output buses to vss (op, on), beside the 4.6 pF loads | 388.0 fF, 386.1 fF |
+| Summing bus to summing bus, output bus to output bus | 3.9 fF, 21.5 fF |
 
 ## Channel tiles
 
