@@ -194,11 +194,14 @@ drop C3 vss [expr {$xn1 + 0.4}] $yn
 
 # First stage, PMOS: pd clamps, sense mirror, the tail's halves about the bias mirror with fingers
 # as wide as its one, the lower row of the input pair's quad, then the servo amplifier's pair and tail
+# Each of the input pair's eight pieces is one finger of w1 by l1, a quarter of M1 or M2
+set w1 9.2
+set l1 1.15
 set yp [expr {$top4 + 0.6}]
-set prow {mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1  mx11 0.42 0.5 1
-          mpd 4 1 1  mpm 4 1 1
-          mta 8 1 4  mb 8 1 1  mtb 8 1 4
-          m1a 9.2 1.15 1  m2a 9.2 1.15 1  m2b 9.2 1.15 1  m1b 9.2 1.15 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1}
+set prow [list mx1 0.42 0.5 1  mx2 0.42 0.5 1  mx3 0.42 0.5 1  mxc 0.42 0.5 1  mx11 0.42 0.5 1 \
+          mpd 4 1 1  mpm 4 1 1 \
+          mta 8 1 4  mb 8 1 1  mtb 8 1 4 \
+          m1a $w1 $l1 1  m2a $w1 $l1 1  m2b $w1 $l1 1  m1b $w1 $l1 1  mv1 2 1 1  mvt 1 1 1  mv2 2 1 1]
 set wp 2.0
 foreach {name w l nf} $prow {set wp [expr {$wp + [fetwidth $l $nf] + $gap}]}
 set xp0 [expr {$xc - $wp / 2.0}]
@@ -239,7 +242,7 @@ foreach x [list $xr1 $xp1] {
 # whose terminals go up into C5 and join C4 through short links mirrored beside the quad
 set yq [expr {$yp + $hp + 0.6}]
 set xq0 [ab m1a 0]
-set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt {m2c 9.2 1.15 1  m1c 9.2 1.15 1  m1d 9.2 1.15 1  m2d 9.2 1.15 1}]
+set xq1 [row $xq0 $yq sky130_fd_pr__pfet_01v8_lvt [list m2c $w1 $l1 1  m1c $w1 $l1 1  m1d $w1 $l1 1  m2d $w1 $l1 1]]
 set hq [expr {[ab m2c 3] - $yq}]
 rect nwell [expr {$xq0 - 0.265}] [expr {$yp + $hp - 0.5}] [expr {$xq1 + 0.265}] [expr {$yq + $hq + 0.265}]
 set top5 [channel C5 [expr {$yq + $hq + 0.4}] {d1p sp tail sn d1n vss vdd vc vref dr op on}]
